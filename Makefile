@@ -4,11 +4,19 @@ CXXSTD := -std=c++17
 LDFLAGS ?=
 
 BUILD := build
+VENV := $(BUILD)/venv
+PEAKRDL := $(VENV)/bin/peakrdl
+PEAKRDL_PACKAGES := peakrdl-cli==1.5.0 peakrdl-regblock==1.3.1 peakrdl-cheader==1.1.0 \
+    peakrdl-markdown==1.0.3 systemrdl-compiler==1.33.0 antlr4-python3-runtime==4.13.2 \
+    colorama==0.4.6 Jinja2==3.1.6 Markdown==3.11.4 MarkupSafe==3.0.4 py-markdown-table==1.3.0 \
+    typing_extensions==4.16.0
+LOGIC_SOURCES := rtl/txpll_regs_pkg.sv $(filter-out rtl/txpll_regs_pkg.sv,$(wildcard rtl/*.sv))
 MEASURE_SOURCES := $(wildcard model/measure/*.cpp)
 MEASURE_OBJECTS := $(MEASURE_SOURCES:model/%.cpp=$(BUILD)/obj/%.o)
 MEASURE_TEST_OBJECTS := $(BUILD)/obj/measure/test/measure_test.o
 
-.PHONY: tools test test-measure test-logic lint signoff lock-corners tdc-sweep clean
+.PHONY: tools test test-measure test-logic lint signoff lock-corners tdc-sweep clean \
+        regs regs-check logic-reset logic-synth venv
 
 tools: $(BUILD)/bin/measure
 
@@ -24,7 +32,7 @@ $(BUILD)/obj/%.o: model/%.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXSTD) $(CXXFLAGS) -MMD -MP -c $< -o $@
 
-test: test-measure test-logic lint
+test: test-measure test-logic lint logic-reset regs-check test-model
 
 test-measure: $(BUILD)/bin/measure $(BUILD)/bin/measure_test
 	$(BUILD)/bin/measure_test $(BUILD)/bin/measure tests/cases/measure $(BUILD)/test/measure
@@ -39,9 +47,54 @@ $(BUILD)/test/loop_filter_tb.vvp: tb/loop_filter_tb.sv rtl/loop_filter.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 lint:
-	verilator --lint-only -Wall rtl/loop_filter.sv
+	verilator --lint-only -Wall --top-module txpll_ctrl rtl/lint.vlt $(LOGIC_SOURCES)
 
-signoff: tools
+# Icarus can't read the generated register block (unpacked structs), so the reset test
+# runs on txpll_ctrl as Yosys elaborates it from the same sources.
+logic-reset: $(BUILD)/test/txpll_ctrl_reset_tb.vvp
+	vvp -n $< | tee $(BUILD)/test/txpll_ctrl_reset_tb.log
+	grep -q '^txpll_ctrl_reset_tb: pass$$' $(BUILD)/test/txpll_ctrl_reset_tb.log
+
+$(BUILD)/test/txpll_ctrl_reset_tb.vvp: tb/txpll_ctrl_reset_tb.sv $(BUILD)/test/txpll_ctrl_elaborated.v
+	iverilog -g2012 -Wall -o $@ $^
+
+$(BUILD)/test/txpll_ctrl_elaborated.v: $(LOGIC_SOURCES)
+	@mkdir -p $(@D)
+	yosys -q -p "read_slang $(LOGIC_SOURCES) --top txpll_ctrl; proc; opt_clean; write_verilog -noattr $@"
+
+logic-synth:
+	@mkdir -p $(BUILD)/test
+	TMPDIR=/tmp yosys -q -l $(BUILD)/test/txpll_ctrl_synth.log \
+	    -p "read_slang $(LOGIC_SOURCES) --top txpll_ctrl; synth -top txpll_ctrl; tee -o $(BUILD)/test/txpll_ctrl_synth.stat stat"
+	grep -E '^ +[0-9]+ +cells$$' $(BUILD)/test/txpll_ctrl_synth.stat
+
+# register map, generated from rtl/txpll_regs.rdl
+venv: $(PEAKRDL)
+
+$(PEAKRDL):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet $(PEAKRDL_PACKAGES)
+
+define generate-regs
+	$(PEAKRDL) regblock rtl/txpll_regs.rdl -o $(1) --cpuif apb4-flat --default-reset arst_n
+	$(PEAKRDL) c-header rtl/txpll_regs.rdl -o $(2)
+	$(PEAKRDL) markdown rtl/txpll_regs.rdl -o $(3)
+endef
+
+regs: $(PEAKRDL)
+	@mkdir -p sw
+	$(call generate-regs,rtl,sw/txpll_regs.h,doc/registers.md)
+
+regs-check: $(PEAKRDL)
+	rm -rf $(BUILD)/regs-check
+	mkdir -p $(BUILD)/regs-check
+	$(call generate-regs,$(BUILD)/regs-check,$(BUILD)/regs-check/txpll_regs.h,$(BUILD)/regs-check/registers.md)
+	diff -u rtl/txpll_regs.sv $(BUILD)/regs-check/txpll_regs.sv
+	diff -u rtl/txpll_regs_pkg.sv $(BUILD)/regs-check/txpll_regs_pkg.sv
+	diff -u sw/txpll_regs.h $(BUILD)/regs-check/txpll_regs.h
+	diff -u doc/registers.md $(BUILD)/regs-check/registers.md
+
+signoff: tools model
 	signoff run signoff/txpll.toml
 
 # settling runs that sign-off leaves out for their CPU time, about 75 minutes a corner
@@ -57,6 +110,65 @@ tdc-sweep: tools
 	eval "$$(benches/env.sh tt $(BUILD)/tdc-sweep/tt16 ratio=16)"; \
 	    benches/tdc.sh sweep > $(BUILD)/tdc-sweep/tt16/tdc.out; \
 	    cat $(BUILD)/tdc-sweep/tt16/tdc.out
+
+# loop model around the verilated logic
+VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
+VERILATED := $(BUILD)/verilated
+VERILATED_LIBRARIES := $(VERILATED)/libVtxpll_ctrl.a $(VERILATED)/libverilated.a
+MODEL_SOURCES := $(wildcard model/*.cpp)
+MODEL_OBJECTS := $(MODEL_SOURCES:model/%.cpp=$(BUILD)/obj/model/%.o)
+MODEL_TEST_OBJECTS := $(BUILD)/obj/model/test/model_test.o
+MODEL_CORNERS := tt ss ff
+
+.PHONY: model test-model logic-bench model-figures
+
+model: $(BUILD)/bin/txpll_model
+
+# Verilator runs make itself and leaves an output untouched when its sources did not change,
+# so the outputs are touched to keep this rule from running again.
+$(VERILATED_LIBRARIES) $(VERILATED)/Vtxpll_ctrl.h &: $(LOGIC_SOURCES) rtl/lint.vlt
+	verilator --cc --build --quiet -O3 --top-module txpll_ctrl --Mdir $(VERILATED) -CFLAGS -O2 \
+	    rtl/lint.vlt $(LOGIC_SOURCES)
+	touch $(VERILATED_LIBRARIES) $(VERILATED)/Vtxpll_ctrl.h
+
+$(BUILD)/obj/model/%.o: model/%.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXSTD) $(CXXFLAGS) -MMD -MP -c $< -o $@
+
+$(MODEL_OBJECTS): CXXFLAGS += -Imodel -Isw -I$(VERILATED) -isystem $(VERILATOR_ROOT)/include \
+    -isystem $(VERILATOR_ROOT)/include/vltstd
+$(MODEL_OBJECTS): | $(VERILATED)/Vtxpll_ctrl.h
+
+$(BUILD)/bin/txpll_model: $(MODEL_OBJECTS) $(BUILD)/obj/measure/measurements.o $(BUILD)/obj/measure/edges.o \
+    $(VERILATED_LIBRARIES)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(LDFLAGS) -o $@ $^ -pthread
+
+$(BUILD)/bin/model_test: $(MODEL_TEST_OBJECTS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(LDFLAGS) -o $@ $^
+
+test-model: $(BUILD)/bin/txpll_model $(BUILD)/bin/model_test
+	$(BUILD)/bin/model_test $(BUILD)/bin/txpll_model tests/cases/model $(BUILD)/test/model
+
+logic-bench: $(BUILD)/bin/txpll_model
+	benches/logic.sh
+
+# noise figures are estimates from the placeholder noise parameters
+model-figures: $(BUILD)/bin/txpll_model
+	set -e; for corner in $(MODEL_CORNERS); do \
+	    echo "model with typed-in parameters, tests/cases/model/$$corner.params"; \
+	    $(BUILD)/bin/txpll_model figures tests/cases/model/$$corner.params; \
+	done
+
+-include $(MODEL_OBJECTS:.o=.d) $(MODEL_TEST_OBJECTS:.o=.d)
+
+# both DLLs from power-up with preset control voltages, and across a 16 to 17 step, at tt
+.PHONY: dll-cases
+dll-cases:
+	eval "$$(benches/env.sh tt $(BUILD)/dll-cases/tt)"; \
+	    status=0; benches/dll/cases.sh all > $(BUILD)/dll-cases/tt/cases.out || status=$$?; \
+	    cat $(BUILD)/dll-cases/tt/cases.out; exit $$status
 
 clean:
 	rm -rf $(BUILD)/bin $(BUILD)/obj $(BUILD)/test

@@ -2,38 +2,58 @@ module loop_filter (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [11:0] code,
+    input  logic [1:0]  level,
     input  logic [7:0]  kp,
     input  logic [7:0]  ki,
     input  logic [6:0]  preset,
-    output logic [6:0]  fine
+    input  logic        step_up,
+    input  logic        step_down,
+    input  logic [6:0]  band_step,
+    output logic [6:0]  fine,
+    output logic        rail
 );
 
-    // The error is odd in half steps, so ki times half the error needs one bit
-    // below the ten of ki. The integrator keeps that bit to stay exact.
-    localparam int FRACTION = 11;
-    localparam int WIDTH = 22;
+    // The error is in quarter steps, so ki times a quarter of the error needs two bits
+    // below the ten of ki. The integrator keeps them to stay exact.
+    localparam int FRACTION = 12;
+    localparam int WIDTH = 24;
     localparam logic signed [WIDTH-1:0] TOP = WIDTH'(127) <<< FRACTION;
 
     logic [FRACTION+6:0] integrator;
     logic [FRACTION+6:0] integrator_next;
     logic [3:0] count;
-    logic signed [WIDTH-1:0] error;
+    logic signed [6:0] error;
+    logic signed [15:0] integral_step;
+    logic signed [15:0] proportional_step;
+    logic signed [WIDTH-1:0] shift;
     logic signed [WIDTH-1:0] integral;
     logic signed [WIDTH-1:0] proportional;
     logic signed [WIDTH-1:0] whole;
     logic [6:0] fine_next;
 
-    // phase error in half steps about the 5/6 edge
+    // phase error in quarter steps about the 5/6 edge
+    // The known dither level of the sample is added back, so the error keeps none of the
+    // dither's own spread. Left in, the dither would about double the error's variance.
     always_comb begin
         count = '0;
         for (int i = 0; i < 12; i++)
             count = count + {3'b0, code[i]};
-        error = $signed(WIDTH'({count, 1'b0})) - WIDTH'(11);
+        error = $signed({1'b0, count, 2'b0}) - 7'sd22 + $signed({5'b0, level});
+    end
+
+    // band follow re-centre
+    always_comb begin
+        shift = '0;
+        if (step_up)
+            shift = -($signed(WIDTH'(band_step)) <<< FRACTION);
+        else if (step_down)
+            shift = $signed(WIDTH'(band_step)) <<< FRACTION;
     end
 
     // integral path, clamped to the fine range
     always_comb begin
-        integral = $signed(WIDTH'(integrator)) + $signed(WIDTH'(ki)) * error;
+        integral_step = $signed({1'b0, ki}) * error;
+        integral = $signed(WIDTH'(integrator)) + WIDTH'(integral_step) + shift;
         if (integral < 0)
             integral = '0;
         else if (integral > TOP)
@@ -43,7 +63,8 @@ module loop_filter (
 
     // proportional path and output
     always_comb begin
-        proportional = ($signed(WIDTH'(kp)) * error) <<< (FRACTION - 7);
+        proportional_step = $signed({1'b0, kp}) * error;
+        proportional = WIDTH'(proportional_step) <<< (FRACTION - 8);
         whole = (integral + proportional) >>> FRACTION;
         if (whole < 0)
             fine_next = '0;
@@ -52,6 +73,8 @@ module loop_filter (
         else
             fine_next = 7'(whole);
     end
+
+    assign rail = integrator == '0 || integrator == (FRACTION+7)'(TOP);
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin

@@ -8,10 +8,16 @@ module loop_filter_tb;
     logic [7:0] kp = '0;
     logic [7:0] ki = '0;
     logic [6:0] preset = 7'd64;
+    logic [1:0] level = '0;
+    logic step_up = 1'b0;
+    logic step_down = 1'b0;
+    logic [6:0] band_step = 7'd70;
     logic [6:0] fine;
+    logic rail;
     int failures = 0;
 
-    loop_filter filter (.clk, .rst_n, .code, .kp, .ki, .preset, .fine);
+    loop_filter filter (.clk, .rst_n, .code, .level, .kp, .ki, .preset, .step_up, .step_down, .band_step,
+                        .fine, .rail);
 
     always #2000 clk = ~clk;
 
@@ -112,6 +118,66 @@ module loop_filter_tb;
         #1 expect_fine(67, "latency, at the edge");
         #999 code = thermometer(6);
         #2000 expect_fine(67, "latency, held through the cycle");
+
+        // dither level added back in quarter steps
+        restart(40, 64, 0);
+        #999 level = 2'd2;
+        settle(5, 1);
+        expect_fine(40, "kp 1, code 5, level 2");
+        #999 level = 2'd3;
+        settle(6, 1);
+        expect_fine(41, "kp 1, code 6, level 3");
+        restart(40, 128, 0);
+        #999 level = 2'd1;
+        settle(5, 1);
+        expect_fine(39, "kp 2, code 5, level 1");
+        #999 level = 2'd3;
+        settle(5, 1);
+        expect_fine(40, "kp 2, code 5, level 3");
+        restart(40, 0, 128);
+        #999 level = 2'd2;
+        settle(5, 40);
+        expect_fine(40, "ki 1/8, 40 cycles of code 5 at level 2");
+        #999 level = 2'd0;
+
+        // band follow re-centre, same edge as the step
+        restart(113, 0, 0);
+        settle(6, 1);
+        expect_fine(113, "before the step up");
+        @(negedge clk);
+        step_up = 1'b1;
+        @(posedge clk);
+        #1 expect_fine(43, "step up by 70");
+        step_up = 1'b0;
+        band_step = 7'd66;
+        @(negedge clk);
+        step_down = 1'b1;
+        @(posedge clk);
+        #1 expect_fine(109, "step down by 66");
+        step_down = 1'b0;
+        band_step = 7'd70;
+        settle(6, 4);
+        expect_fine(109, "held after the steps");
+
+        // rail flag
+        restart(0, 0, 0);
+        settle(6, 1);
+        if (rail !== 1'b1) begin
+            $display("FAIL rail at 0: rail %b", rail);
+            failures++;
+        end
+        restart(127, 0, 0);
+        settle(6, 1);
+        if (rail !== 1'b1) begin
+            $display("FAIL rail at 127: rail %b", rail);
+            failures++;
+        end
+        restart(64, 0, 0);
+        settle(6, 1);
+        if (rail !== 1'b0) begin
+            $display("FAIL rail at 64: rail %b", rail);
+            failures++;
+        end
 
         // reset while running
         restart(64, 0, 255);

@@ -21,10 +21,15 @@ module loop_filter_cosim #(
         .clk,
         .rst_n,
         .code,
+        .level(2'd0),
         .kp(8'(KP)),
         .ki(8'(KI)),
         .preset(7'(PRESET)),
-        .fine(filtered)
+        .step_up(1'b0),
+        .step_down(1'b0),
+        .band_step(7'd70),
+        .fine(filtered),
+        .rail()
     );
 
     // one line a sample for the bench: time, ones in the code, error in half steps, integrator before

@@ -27,6 +27,9 @@ const char* usage =
     "  bands\n"
     "  tdc       --vdd V\n"
     "  vernier   (table of stage, slow and fast tap times)\n"
+    "  transfer  (table of time, f_mod, x_ref and x_out in seconds)\n"
+    "  jitter    --from HZ --to HZ (table of time and x in seconds)\n"
+    "  edgespur  --ratio N (table of output edge times)\n"
     "waveform subcommands and tdc also take --threshold V (default vdd/2)\n";
 
 const std::map<std::string, std::set<std::string>> required = {
@@ -39,7 +42,12 @@ const std::map<std::string, std::set<std::string>> required = {
     {"bands", {}},
     {"tdc", {"vdd"}},
     {"vernier", {}},
+    {"transfer", {}},
+    {"jitter", {"from", "to"}},
+    {"edgespur", {"ratio"}},
 };
+
+const std::set<std::string> waveform_commands = {"phase", "frequency", "power", "spur", "duty", "dll", "tdc"};
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -145,6 +153,32 @@ Figures measure(const std::string& command, const Options& options, const std::s
         return figures;
     }
 
+    if (command == "transfer") {
+        Table table = read_table(path);
+        require_increasing(table, "time");
+        LoopTransfer transfer = loop_transfer(table.column("time"), table.column("f_mod"), table.column("x_ref"),
+                                              table.column("x_out"));
+        figures.emplace_back("bw_mhz", transfer.bandwidth / 1e6);
+        figures.emplace_back("peaking_db", transfer.peaking_db);
+        figures.emplace_back("tones", transfer.tones);
+        return figures;
+    }
+
+    if (command == "jitter") {
+        Table table = read_table(path);
+        require_increasing(table, "time");
+        double jitter = integrated_jitter(table.column("time"), table.column("x"), options.positive("from"),
+                                          options.positive("to"));
+        figures.emplace_back("jitter_ps", jitter * 1e12);
+        return figures;
+    }
+
+    if (command == "edgespur") {
+        Table table = read_table(path);
+        figures.emplace_back("spur_dbc", edge_spur(table.column("edge"), options.count("ratio")));
+        return figures;
+    }
+
     Waveforms waveforms(path, options);
     int cycles = options.count("cycles");
     std::vector<double> t_ref = waveforms.edges(options, command == "dll" ? "clk" : "ref").rising;
@@ -199,7 +233,7 @@ int main(int argc, char** argv)
                 continue;
             }
             std::string name = word.substr(2);
-            if (required.at(command).count(name) == 0 && !(name == "threshold" && command != "bands"))
+            if (required.at(command).count(name) == 0 && !(name == "threshold" && waveform_commands.count(command)))
                 throw UsageError("option " + word + " does not apply to " + command);
             if (i + 1 >= argc)
                 throw UsageError("option " + word + " needs a value");

@@ -3,10 +3,12 @@
 #include "edges.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <complex>
 #include <cstdio>
 #include <map>
+#include <set>
 #include <stdexcept>
 #include <string>
 
@@ -370,4 +372,241 @@ VernierStep vernier_step(const std::vector<double>& stage, const std::vector<dou
     for (int k = 0; k + 1 < tdc_bits; ++k)
         result.dnl = std::max(result.dnl, std::abs((t[k + 1] - t[k]) / lsb - 1));
     return result;
+}
+
+namespace {
+
+struct Tone {
+    std::complex<double> amplitude;
+    double residual_rms;
+};
+
+// least squares of x against cos, sin, an offset and a slope, so slow drift leaves the tone alone
+Tone fit_tone(const std::vector<double>& t, const std::vector<double>& x, std::size_t begin, std::size_t end,
+              double omega)
+{
+    double t_mid = (t[begin] + t[end - 1]) / 2;
+    double t_half = std::max((t[end - 1] - t[begin]) / 2, 1e-300);
+    auto basis = [&](std::size_t i) {
+        double u = t[i] - t_mid;
+        return std::array<double, 4>{std::cos(omega * t[i]), std::sin(omega * t[i]), 1.0, u / t_half};
+    };
+
+    std::array<std::array<double, 5>, 4> system{};
+    for (std::size_t i = begin; i < end; ++i) {
+        std::array<double, 4> b = basis(i);
+        for (int row = 0; row < 4; ++row) {
+            for (int column = 0; column < 4; ++column)
+                system[row][column] += b[row] * b[column];
+            system[row][4] += b[row] * x[i];
+        }
+    }
+
+    // gaussian elimination with partial pivoting
+    for (int column = 0; column < 4; ++column) {
+        int pivot = column;
+        for (int row = column + 1; row < 4; ++row)
+            if (std::abs(system[row][column]) > std::abs(system[pivot][column]))
+                pivot = row;
+        std::swap(system[column], system[pivot]);
+        if (std::abs(system[column][column]) < 1e-12 * (end - begin))
+            throw std::runtime_error("tone fit is singular (too few points or too few periods)");
+        for (int row = 0; row < 4; ++row) {
+            if (row == column)
+                continue;
+            double factor = system[row][column] / system[column][column];
+            for (int k = column; k < 5; ++k)
+                system[row][k] -= factor * system[column][k];
+        }
+    }
+    std::array<double, 4> c{};
+    for (int row = 0; row < 4; ++row)
+        c[row] = system[row][4] / system[row][row];
+
+    double square = 0;
+    for (std::size_t i = begin; i < end; ++i) {
+        std::array<double, 4> b = basis(i);
+        double residual = x[i] - (c[0] * b[0] + c[1] * b[1] + c[2] * b[2] + c[3] * b[3]);
+        square += residual * residual;
+    }
+    return {{c[0], -c[1]}, std::sqrt(square / (end - begin))};
+}
+
+void fft(std::vector<std::complex<double>>& a)
+{
+    std::size_t n = a.size();
+    for (std::size_t i = 1, j = 0; i < n; ++i) {
+        std::size_t bit = n >> 1;
+        for (; j & bit; bit >>= 1)
+            j ^= bit;
+        j ^= bit;
+        if (i < j)
+            std::swap(a[i], a[j]);
+    }
+    for (std::size_t length = 2; length <= n; length <<= 1) {
+        std::complex<double> root = std::polar(1.0, -2 * pi / length);
+        for (std::size_t start = 0; start < n; start += length) {
+            std::complex<double> w = 1;
+            for (std::size_t k = 0; k < length / 2; ++k) {
+                std::complex<double> even = a[start + k];
+                std::complex<double> odd = a[start + k + length / 2] * w;
+                a[start + k] = even + odd;
+                a[start + k + length / 2] = even - odd;
+                w *= root;
+            }
+        }
+    }
+}
+
+}
+
+// Each run of rows with one f_mod is a tone. The gain of the lowest tone must be near one and in phase,
+// so an output record of the wrong sign or scale fails rather than giving a bandwidth.
+LoopTransfer loop_transfer(const std::vector<double>& time, const std::vector<double>& f_mod,
+                           const std::vector<double>& x_ref, const std::vector<double>& x_out)
+{
+    struct Point {
+        double f;
+        std::complex<double> h;
+    };
+    std::vector<Point> points;
+    std::set<double> seen;
+
+    // tones
+    std::size_t begin = 0;
+    while (begin < time.size()) {
+        double f = f_mod[begin];
+        std::size_t end = begin;
+        while (end < time.size() && f_mod[end] == f)
+            ++end;
+        if (!(f > 0))
+            throw std::runtime_error("f_mod " + number(f) + " is not a positive frequency");
+        if (!seen.insert(f).second)
+            throw std::runtime_error("tone " + number(f) + " Hz appears in two separate runs of rows");
+        if (end - begin < 16 || (time[end - 1] - time[begin]) * f < 2)
+            throw std::runtime_error("tone " + number(f) + " Hz spans fewer than two periods or 16 rows");
+
+        double omega = 2 * pi * f;
+        Tone ref = fit_tone(time, x_ref, begin, end, omega);
+        Tone out = fit_tone(time, x_out, begin, end, omega);
+        if (!(std::abs(ref.amplitude) > 0) || ref.residual_rms > 0.1 * std::abs(ref.amplitude))
+            throw std::runtime_error("x_ref holds no clean tone at " + number(f) + " Hz");
+        points.push_back({f, out.amplitude / ref.amplitude});
+        begin = end;
+    }
+    if (points.size() < 3)
+        throw std::runtime_error("fewer than three tones");
+    std::sort(points.begin(), points.end(), [](const Point& a, const Point& b) { return a.f < b.f; });
+
+    // lowest tone in phase
+    const Point& lowest = points.front();
+    double gain = std::abs(lowest.h);
+    double phase_deg = std::arg(lowest.h) * 180 / pi;
+    if (gain < 0.8 || gain > 1.25 || std::abs(phase_deg) > 45)
+        throw std::runtime_error("the output does not follow the reference at " + number(lowest.f) + " Hz (gain "
+                                 + number(gain) + ", phase " + number(phase_deg) + " deg)");
+
+    // -3 dB point, interpolated in log frequency
+    auto db = [](const Point& p) { return 20 * std::log10(std::abs(p.h)); };
+    const double corner = -10 * std::log10(2.0);
+    LoopTransfer transfer{NAN, -INFINITY, static_cast<int>(points.size())};
+    for (std::size_t i = 1; i < points.size() && std::isnan(transfer.bandwidth); ++i) {
+        if (db(points[i]) >= corner)
+            continue;
+        double share = (db(points[i - 1]) - corner) / (db(points[i - 1]) - db(points[i]));
+        transfer.bandwidth = std::exp(std::log(points[i - 1].f) + share * std::log(points[i].f / points[i - 1].f));
+    }
+    if (std::isnan(transfer.bandwidth))
+        throw std::runtime_error("the transfer stays above -3 dB up to " + number(points.back().f) + " Hz");
+    for (const Point& p : points)
+        transfer.peaking_db = std::max(transfer.peaking_db, db(p));
+    return transfer;
+}
+
+// Welch average of Hann-windowed, detrended segments of a power-of-two length that resolves f_low,
+// overlapped by half.
+double integrated_jitter(const std::vector<double>& time, const std::vector<double>& x, double f_low, double f_high)
+{
+    std::size_t n = time.size();
+    if (n < 2)
+        throw std::runtime_error("fewer than two samples");
+    double dt = (time.back() - time.front()) / (n - 1);
+    for (std::size_t i = 1; i < n; ++i)
+        if (std::abs(time[i] - time[i - 1] - dt) > 1e-6 * dt)
+            throw std::runtime_error("samples are not evenly spaced at data row " + std::to_string(i + 1));
+    double fs = 1 / dt;
+    if (!(f_low > 0) || !(f_high > f_low) || f_high >= fs / 2)
+        throw std::runtime_error("band " + number(f_low) + " to " + number(f_high) + " Hz does not fit below "
+                                 + number(fs / 2) + " Hz");
+
+    std::size_t length = 1;
+    while (length < fs / f_low)
+        length <<= 1;
+    std::size_t hop = length / 2;
+    std::size_t segments = n >= length ? (n - length) / hop + 1 : 0;
+    if (segments < 3)
+        throw std::runtime_error("the record holds " + std::to_string(n) + " samples, fewer than three "
+                                 "overlapped segments of " + std::to_string(length));
+
+    std::vector<double> window(length);
+    double window_energy = 0;
+    for (std::size_t i = 0; i < length; ++i) {
+        window[i] = 0.5 - 0.5 * std::cos(2 * pi * i / length);
+        window_energy += window[i] * window[i];
+    }
+
+    std::vector<double> psd(length / 2, 0.0);
+    std::vector<std::complex<double>> buffer(length);
+    for (std::size_t segment = 0; segment < segments; ++segment) {
+        std::size_t start = segment * hop;
+
+        // linear detrend
+        double i_mean = (length - 1) / 2.0;
+        double x_mean = 0;
+        for (std::size_t i = 0; i < length; ++i)
+            x_mean += x[start + i] / length;
+        double covariance = 0;
+        double variance = 0;
+        for (std::size_t i = 0; i < length; ++i) {
+            covariance += (i - i_mean) * (x[start + i] - x_mean);
+            variance += (i - i_mean) * (i - i_mean);
+        }
+        double slope = covariance / variance;
+
+        for (std::size_t i = 0; i < length; ++i)
+            buffer[i] = window[i] * (x[start + i] - x_mean - slope * (i - i_mean));
+        fft(buffer);
+        for (std::size_t k = 1; k < length / 2; ++k)
+            psd[k] += 2 * std::norm(buffer[k]) / (fs * window_energy) / segments;
+    }
+
+    double bin = fs / length;
+    double variance = 0;
+    for (std::size_t k = 1; k < length / 2; ++k)
+        if (k * bin >= f_low && k * bin <= f_high)
+            variance += psd[k] * bin;
+    return std::sqrt(variance);
+}
+
+// Edge times are fitted with a straight line and a tone at the reference frequency, which is one cycle in
+// every ratio edges. A phase modulation of beta radians gives sidebands of beta / 2 against the carrier.
+double edge_spur(const std::vector<double>& t_edge, int ratio)
+{
+    if (ratio < 2)
+        throw std::runtime_error("ratio must be at least 2");
+    std::size_t cycles = t_edge.size() / ratio;
+    if (cycles < 2)
+        throw std::runtime_error(std::to_string(t_edge.size()) + " edges hold fewer than two reference cycles");
+    std::size_t n = cycles * ratio;
+    for (std::size_t i = 1; i < n; ++i)
+        if (!(t_edge[i] > t_edge[i - 1]))
+            throw std::runtime_error("edge times do not increase at edge " + std::to_string(i + 1));
+
+    std::vector<double> index(n);
+    for (std::size_t i = 0; i < n; ++i)
+        index[i] = static_cast<double>(i);
+    Tone tone = fit_tone(index, t_edge, 0, n, 2 * pi / ratio);
+    double f_out = (n - 1) / (t_edge[n - 1] - t_edge[0]);
+    double beta = 2 * pi * f_out * std::abs(tone.amplitude);
+    return 20 * std::log10(beta / 2);
 }

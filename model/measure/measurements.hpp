@@ -70,3 +70,16 @@ struct VernierStep {
 
 VernierStep vernier_step(const std::vector<double>& stage, const std::vector<double>& slow,
                          const std::vector<double>& fast);
+
+struct LoopTransfer {
+    double bandwidth;
+    double peaking_db;
+    int tones;
+};
+
+LoopTransfer loop_transfer(const std::vector<double>& time, const std::vector<double>& f_mod,
+                           const std::vector<double>& x_ref, const std::vector<double>& x_out);
+
+double integrated_jitter(const std::vector<double>& time, const std::vector<double>& x, double f_low, double f_high);
+
+double edge_spur(const std::vector<double>& t_edge, int ratio);

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <cstdint>
 #include <cstdio>
 #include <filesystem>
@@ -9,6 +10,7 @@
 #include <functional>
 #include <iostream>
 #include <map>
+#include <random>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -787,6 +789,193 @@ void test_vernier()
                    "no column fast");
 }
 
+
+// loop transfer
+
+struct Tones {
+    std::vector<double> time;
+    std::vector<double> f_mod;
+    std::vector<double> x_ref;
+    std::vector<double> x_out;
+};
+
+// type II second-order loop, the form of a PI loop well below the reference
+std::complex<double> second_order(double f, double f_n, double zeta)
+{
+    std::complex<double> s(0, 2 * pi * f);
+    double w = 2 * pi * f_n;
+    return (2 * zeta * w * s + w * w) / (s * s + 2 * zeta * w * s + w * w);
+}
+
+std::string transfer_table(const std::string& name, const std::vector<double>& frequencies, double gain_scale,
+                           double f_n, double zeta)
+{
+    const double amplitude = 2e-12;
+    Random random(21);
+    double t = 0;
+    Tones tones;
+    for (double f : frequencies) {
+        std::complex<double> h = gain_scale * second_order(f, f_n, zeta);
+        double step = 3 / f / 64;
+        for (int i = 0; i < 64; ++i, t += step) {
+            double noise = 0.01 * amplitude * (random.uniform(-1, 1) + random.uniform(-1, 1));
+            tones.time.push_back(t);
+            tones.f_mod.push_back(f);
+            tones.x_ref.push_back(amplitude * std::sin(2 * pi * f * t));
+            tones.x_out.push_back(amplitude * std::abs(h) * std::sin(2 * pi * f * t + std::arg(h)) + 3e-12
+                                  + 1e-6 * t + noise);
+        }
+    }
+
+    fs::path path = scratch / name;
+    std::ofstream file(path);
+    file << "time f_mod x_ref x_out\n";
+    for (std::size_t i = 0; i < tones.time.size(); ++i)
+        file << text(tones.time[i]) << " " << text(tones.f_mod[i]) << " " << text(tones.x_ref[i]) << " "
+             << text(tones.x_out[i]) << "\n";
+    return path.string();
+}
+
+void test_transfer()
+{
+    const double f_n = 2.5e6;
+    const double zeta = 0.7;
+
+    // reference answer on a fine grid
+    double peak_db = -INFINITY;
+    for (double f = 1e4; f < 5e7; f *= 1.0005)
+        peak_db = std::max(peak_db, 20 * std::log10(std::abs(second_order(f, f_n, zeta))));
+    double low = 1e6;
+    double high = 1e8;
+    for (int iteration = 0; iteration < 100; ++iteration) {
+        double mid = std::sqrt(low * high);
+        (std::abs(second_order(mid, f_n, zeta)) > std::sqrt(0.5) ? low : high) = mid;
+    }
+    double bandwidth_mhz = low / 1e6;
+
+    std::vector<double> rising;
+    for (double f = 0.25e6; f <= 25e6; f += 0.25e6)
+        rising.push_back(f);
+    std::vector<double> falling(rising.rbegin(), rising.rend());
+    auto arguments = [](const std::string& path) { return std::vector<std::string>{"transfer", path}; };
+
+    std::vector<Expect> expected = {
+        {"bw_mhz", bandwidth_mhz, 0.01 * bandwidth_mhz}, {"peaking_db", peak_db, 0.05}, {"tones", 100, 0}};
+    expect_figures("transfer: second-order loop, tones rising",
+                   arguments(transfer_table("transfer_up.txt", rising, 1, f_n, zeta)), expected);
+    expect_figures("transfer: second-order loop, tones falling",
+                   arguments(transfer_table("transfer_down.txt", falling, 1, f_n, zeta)), expected);
+
+    // a wider loop reads wider
+    expect_figures("transfer: natural frequency doubled",
+                   arguments(transfer_table("transfer_wide.txt", rising, 1, 2 * f_n, zeta)),
+                   {{"bw_mhz", 2 * bandwidth_mhz, 0.02 * bandwidth_mhz}, {"peaking_db", peak_db, 0.05},
+                    {"tones", 100, 0}});
+
+    const std::string off = "does not follow the reference";
+    expect_failure("transfer: output of the wrong sign",
+                   arguments(transfer_table("transfer_sign.txt", rising, -1, f_n, zeta)), off);
+    expect_failure("transfer: output twice the reference",
+                   arguments(transfer_table("transfer_double.txt", rising, 2, f_n, zeta)), off);
+    expect_failure("transfer: tones end above -3 dB",
+                   arguments(transfer_table("transfer_short.txt", {0.25e6, 0.5e6, 1e6, 2e6}, 1, f_n, zeta)),
+                   "stays above -3 dB");
+    expect_failure("transfer: missing x_out column", arguments(case_file("transfer_missing_column.txt")),
+                   "no column x_out");
+    expect_failure("transfer: reference without modulation", arguments(case_file("transfer_no_modulation.txt")),
+                   "no clean tone");
+}
+
+// jitter
+
+std::string jitter_table(const std::string& name, std::size_t samples, const std::function<double(double)>& x,
+                         double spacing_error = 0)
+{
+    fs::path path = scratch / name;
+    FILE* file = std::fopen(path.c_str(), "w");
+    if (!file)
+        throw std::runtime_error("cannot write " + path.string());
+    std::fprintf(file, "time x\n");
+    for (std::size_t i = 0; i < samples; ++i) {
+        double t = i * t_ref + (i == samples / 2 ? spacing_error : 0);
+        std::fprintf(file, "%.15e %.15e\n", t, x(t));
+    }
+    std::fclose(file);
+    return path.string();
+}
+
+void test_jitter()
+{
+    auto arguments = [](const std::string& path, const std::string& to = "100e6") {
+        return std::vector<std::string>{"jitter", "--from", "10e3", "--to", to, path};
+    };
+    const std::size_t samples = 4 * 32768;
+
+    // 1 ps at 1 MHz in band, 5 ps at 110 MHz out of band, and a 100 ppm frequency offset
+    auto tones = [](double t) {
+        return 1e-12 * std::sin(2 * pi * 1e6 * t + 0.4) + 5e-12 * std::sin(2 * pi * 110e6 * t) + 1e-4 * t;
+    };
+    expect_figures("jitter: 1 ps tone in band", arguments(jitter_table("jitter_tones.txt", samples, tones)),
+                   {{"jitter_ps", 1 / std::sqrt(2.0), 0.01}});
+
+    // white noise of 1 ps rms, of which 100 MHz less 10 kHz of the 125 MHz lies in band
+    std::mt19937_64 generator(5);
+    std::normal_distribution<double> normal(0, 1e-12);
+    std::vector<double> white(samples);
+    for (double& value : white)
+        value = normal(generator);
+    std::size_t next = 0;
+    std::string white_path = jitter_table("jitter_white.txt", samples, [&](double) { return white[next++]; });
+    expect_figures("jitter: white noise", arguments(white_path),
+                   {{"jitter_ps", std::sqrt((100e6 - 10e3) / 125e6), 0.02}});
+
+    expect_failure("jitter: band above the Nyquist frequency", arguments(white_path, "200e6"), "does not fit");
+    expect_failure("jitter: two segments only", arguments(jitter_table("jitter_short.txt", 65535, tones)),
+                   "fewer than three");
+    expect_failure("jitter: one sample late",
+                   arguments(jitter_table("jitter_uneven.txt", samples, tones, 0.1e-9)), "not evenly spaced");
+}
+
+// spur from edge times
+
+std::string edge_table(const std::string& name, int ratio, int cycles, double a_ref, double a_second, double offset,
+                       bool reversed = false)
+{
+    fs::path path = scratch / name;
+    std::ofstream file(path);
+    file << "edge\n";
+    double period = t_ref / ratio / (1 + offset);
+    std::vector<double> edges;
+    for (int i = 0; i < ratio * cycles + 5; ++i) {
+        double t = 1e-9 + i * period;
+        edges.push_back(t + a_ref * std::sin(2 * pi * t / t_ref + 0.7) + a_second * std::sin(4 * pi * t / t_ref));
+    }
+    if (reversed)
+        std::swap(edges[10], edges[11]);
+    for (double t : edges)
+        file << text(t) << "\n";
+    return path.string();
+}
+
+void test_edge_spur()
+{
+    auto arguments = [](const std::string& path) {
+        return std::vector<std::string>{"edgespur", "--ratio", "16", path};
+    };
+
+    // beta / 2 = pi f_out a
+    double expected = 20 * std::log10(pi * 16 / t_ref * 0.1e-12);
+    expect_figures("edgespur: 0.1 ps at the reference frequency",
+                   arguments(edge_table("edges_01.txt", 16, 64, 0.1e-12, 0.3e-12, 0)), {{"spur_dbc", expected, 0.01}});
+    expect_figures("edgespur: 0.2 ps and a 50 ppm offset",
+                   arguments(edge_table("edges_02.txt", 16, 64, 0.2e-12, 0, 50e-6)),
+                   {{"spur_dbc", expected + 20 * std::log10(2.0), 0.01}});
+    expect_failure("edgespur: one reference cycle", arguments(edge_table("edges_short.txt", 16, 1, 0.1e-12, 0, 0)),
+                   "fewer than two");
+    expect_failure("edgespur: edges out of order",
+                   arguments(edge_table("edges_order.txt", 16, 8, 0.1e-12, 0, 0, true)), "do not increase");
+}
+
 // garbled and missing inputs
 
 void test_inputs()
@@ -822,7 +1011,7 @@ void test_inputs()
     for (const auto& [name, message] : garbled)
         expect_failure("inputs: " + name, with(case_file(name)), message);
 
-    expect_failure("usage: unknown subcommand", {"jitter", case_file("clocks.txt")}, "unknown subcommand");
+    expect_failure("usage: unknown subcommand", {"wander", case_file("clocks.txt")}, "unknown subcommand");
     std::vector<std::string> no_cycles(phase.begin(), phase.end() - 2);
     no_cycles.push_back(case_file("clocks.txt"));
     expect_failure("usage: missing --cycles", no_cycles, "needs --cycles");
@@ -880,6 +1069,7 @@ int main(int argc, char** argv)
     const std::vector<std::pair<std::string, std::function<void()>>> groups = {
         {"phase", test_phase}, {"frequency", test_frequency}, {"power", test_power}, {"spur", test_spur},
         {"duty", test_duty},   {"dll", test_dll},             {"bands", test_bands}, {"tdc", test_tdc}, {"vernier", test_vernier},
+        {"transfer", test_transfer}, {"jitter", test_jitter}, {"edgespur", test_edge_spur},
         {"inputs", test_inputs}, {"ngspice", test_ngspice},
     };
     for (const auto& [name, group] : groups) {

@@ -1,0 +1,229 @@
+#include "blocks.hpp"
+
+#include <cmath>
+#include <stdexcept>
+#include <string>
+
+namespace {
+
+const double pi = std::acos(-1.0);
+const double f_step = 4e9;
+
+// white FM per cycle from L at 1 MHz: L = f0^3 sigma_T^2 / df^2
+double cycle_jitter(const Params& p)
+{
+    double l = std::pow(10.0, p.dco_white_dbc / 10);
+    return std::sqrt(l * 1e12 / (f_step * f_step * f_step));
+}
+
+}
+
+DcoLaw::DcoLaw(const Params& p, double fine_scale)
+{
+    double fine_step = p.dco_fine_step * fine_scale;
+    r = p.dco_band_step / fine_step;
+    t_top = 1 / p.dco_fmax;
+    double t_bottom = 1 / p.dco_fmin;
+    double t_step = 1 / f_step;
+    double slope = fine_step / (f_step * f_step);
+    double u_max = (bands - 1) * r + (fine_codes - 1);
+    if (f_step <= p.dco_fmin || f_step >= p.dco_fmax)
+        throw std::runtime_error(p.corner + ": the DCO range does not hold 4 GHz, where its steps are given");
+
+    // exponent by the first sign change above -2, then bisection
+    auto mismatch = [&](double q) {
+        double span = std::abs(1 - q) < 1e-9 ? std::log(t_bottom / t_top)
+                                              : (std::pow(t_bottom, 1 - q) - std::pow(t_top, 1 - q)) / (1 - q);
+        return span - slope * u_max / std::pow(t_step, q);
+    };
+    double low = -2;
+    double high = NAN;
+    for (double q = -2 + 0.01; q <= 4; q += 0.01) {
+        if ((mismatch(low) < 0) != (mismatch(q) < 0)) {
+            high = q;
+            break;
+        }
+        low = q;
+    }
+    if (std::isnan(high))
+        throw std::runtime_error(p.corner + ": no monotonic DCO law meets the range and the steps near 4 GHz");
+    for (int iteration = 0; iteration < 80; ++iteration) {
+        double mid = (low + high) / 2;
+        ((mismatch(low) < 0) == (mismatch(mid) < 0) ? low : high) = mid;
+    }
+    exponent = (low + high) / 2;
+    k = slope / std::pow(t_step, exponent);
+}
+
+double DcoLaw::frequency(int band, int fine) const
+{
+    double u = (bands - 1 - band) * r + (fine_codes - 1 - fine);
+    if (std::abs(1 - exponent) < 1e-9)
+        return 1 / (t_top * std::exp(k * u));
+    return 1 / std::pow(std::pow(t_top, 1 - exponent) + (1 - exponent) * k * u, 1 / (1 - exponent));
+}
+
+// S_y = h / f from a sum of equal-variance processes with corners spaced by rho: each carries h ln(rho)
+Flicker::Flicker(double h_flicker, std::uint64_t seed) : generator(seed)
+{
+    const double rho = std::sqrt(10.0);
+    for (double f = 1e3; f < 4e7; f *= rho)
+        corner.push_back(f);
+    state.assign(corner.size(), 0.0);
+    variance = h_flicker * std::log(rho);
+}
+
+double Flicker::step(double dt)
+{
+    double y = 0;
+    for (std::size_t i = 0; i < corner.size(); ++i) {
+        double a = std::exp(-2 * pi * corner[i] * dt);
+        state[i] = a * state[i] + std::sqrt(variance * (1 - a * a)) * normal(generator);
+        y += state[i];
+    }
+    return y;
+}
+
+Dco::Dco(const Params& p, const DcoLaw& law, Noise noise) : law(law), generator(noise.seed)
+{
+    f = law.frequency(band, fine);
+    if (noise.on)
+        sigma_cycle = cycle_jitter(p) * f_step;
+    phase_next = 1 + sigma_cycle * normal(generator);
+}
+
+void Dco::retune(double t)
+{
+    phase_last += f * (t - t_last);
+    t_last = t;
+    f = law.frequency(band, fine) * scale * (1 + flicker);
+}
+
+void Dco::set_codes(double t, int new_band, int new_fine)
+{
+    if (new_band == band && new_fine == fine)
+        return;
+    band = new_band;
+    fine = new_fine;
+    retune(t);
+}
+
+void Dco::set_scale(double t, double new_scale)
+{
+    scale = new_scale;
+    retune(t);
+}
+
+void Dco::set_flicker(double t, double y)
+{
+    flicker = y;
+    retune(t);
+}
+
+void Dco::edge()
+{
+    t_last = next_edge();
+    phase_last = phase_next;
+    phase_edge = phase_next;
+    ++count;
+    phase_next = phase_edge + std::max(0.5, 1 + sigma_cycle * normal(generator));
+}
+
+double Dco::phase(double t) const
+{
+    double integrated = phase_last + f * (t - t_last);
+    return count + (integrated - phase_edge) / (phase_next - phase_edge);
+}
+
+bool DivN::edge()
+{
+    if (held)
+        return false;
+    if (++count < n)
+        return false;
+    count = 0;
+    n = pending;
+    return true;
+}
+
+void DivN::reset(bool asserted)
+{
+    held = asserted;
+    if (asserted) {
+        count = 0;
+        n = pending;
+    }
+}
+
+Dll::Dll(double lock_time, double cells_per_period, const Params& p, bool never_lock)
+    : lock_time(lock_time), cells_per_period(cells_per_period), cell_min(p.dll_cell_min), cell_max(p.dll_cell_max),
+      never(never_lock)
+{
+}
+
+void Dll::update(double t, bool reset, double t_dco)
+{
+    if (reset) {
+        released = false;
+        lock = false;
+        return;
+    }
+    if (!released) {
+        released = true;
+        t_start = t;
+    }
+    double cell = cells_per_period * t_dco;
+    if (cell < cell_min || cell > cell_max) {
+        t_start = t;
+        lock = false;
+        return;
+    }
+    lock = !never && t - t_start >= lock_time;
+}
+
+double Dll::cell_delay(double t_dco) const
+{
+    return lock ? cells_per_period * t_dco : cell_min;
+}
+
+VdlTdc::VdlTdc(const Params& p, Noise noise) : p(p), sigma(noise.on ? p.tdc_noise : 0), generator(noise.seed) {}
+
+// The dither block tracks a DLL1 cell, so its level is T_dco/80 whatever the TDC gain error.
+Measurement VdlTdc::start(double t_ref, double t_period, int dither, int ratio, const Dll& dll1, const Dll& dll2,
+                          double t_dco) const
+{
+    if (ratio < 15 || ratio > 17)
+        throw std::runtime_error("div_n ratio " + std::to_string(ratio) + " has no TDC gain");
+    Measurement m{};
+    m.t_period = t_period;
+    m.t_start = t_ref + dither * t_dco / 80;
+    m.d_fast = dll2.cell_delay(t_dco);
+    m.d_slow = dll1.locked() ? 0.75 * t_dco + p.tdc_gain[ratio - 15] * t_dco / 20 : dll1.cell_delay(t_dco);
+    m.lsb = m.d_slow - m.d_fast;
+    m.t_capture = m.t_start + (tdc_stages + 1) * m.d_slow;
+    return m;
+}
+
+// Each arbiter is clocked by the last FB edge to reach its stage before the capture and takes the level
+// of REF there, so a stage that no FB edge reaches keeps its old decision.
+std::uint16_t VdlTdc::capture(const Measurement& m, const std::vector<double>& t_fb)
+{
+    double jitter = sigma * normal(generator);
+    double t_high = m.t_period / 2;
+    std::uint16_t code = 0;
+    for (int j = 0; j < tdc_stages; ++j) {
+        double a_slow = m.t_start + (j + 1) * m.d_slow + p.tdc_arbiter_offset + p.tdc_inl[j] * m.lsb;
+        double latest = -INFINITY;
+        for (double t : t_fb)
+            if (t + (j + 1) * m.d_fast <= m.t_capture)
+                latest = std::max(latest, t);
+        if (std::isfinite(latest)) {
+            double delta = latest + (j + 1) * m.d_fast + jitter - a_slow;
+            double previous = delta + m.t_period;
+            bits[j] = (delta >= 0 && delta < t_high) || (delta < 0 && previous >= 0 && previous < t_high);
+        }
+        if (bits[j])
+            code |= 1u << j;
+    }
+    return code;
+}

@@ -1,0 +1,146 @@
+#pragma once
+
+#include "params.hpp"
+
+#include <array>
+#include <cstdint>
+#include <random>
+#include <vector>
+
+constexpr int bands = 64;
+constexpr int fine_codes = 128;
+
+// Period against switched capacitance u in fine units, with dT/du = k T^p. The exponent is fitted so that
+// the law meets both ends of the range and the fine step near 4 GHz, and any such law is monotonic.
+class DcoLaw {
+public:
+    DcoLaw(const Params& p, double fine_scale);
+
+    double frequency(int band, int fine) const;
+    double fine_per_band() const { return r; }
+
+private:
+    double r;
+    double t_top;
+    double k;
+    double exponent;
+};
+
+struct Noise {
+    bool on;
+    std::uint64_t seed;
+};
+
+// flicker FM as a bank of first-order processes, one every half decade
+class Flicker {
+public:
+    Flicker(double h_flicker, std::uint64_t seed);
+
+    double step(double dt);
+
+private:
+    std::vector<double> corner;
+    std::vector<double> state;
+    double variance;
+    std::mt19937_64 generator;
+    std::normal_distribution<double> normal{0, 1};
+};
+
+// Phase is counted in cycles of an ideal integrator, and each cycle needs 1 + epsilon of it, so the
+// period jitter accumulates as white FM. Edges are whole output cycles.
+class Dco {
+public:
+    Dco(const Params& p, const DcoLaw& law, Noise noise);
+
+    void set_codes(double t, int band, int fine);
+    void set_scale(double t, double scale);
+    void set_flicker(double t, double y);
+
+    double next_edge() const { return t_last + (phase_next - phase_last) / f; }
+    void edge();
+    double phase(double t) const;
+    double frequency() const { return f; }
+
+private:
+    void retune(double t);
+
+    const DcoLaw& law;
+    int band = 32;
+    int fine = 64;
+    double scale = 1;
+    double flicker = 0;
+    double f;
+    double t_last = 0;
+    double phase_last = 0;
+    double phase_edge = 0;
+    double phase_next = 1;
+    long long count = 0;
+    double sigma_cycle = 0;
+    std::mt19937_64 generator;
+    std::normal_distribution<double> normal{0, 1};
+};
+
+class DivN {
+public:
+    explicit DivN(double delay) : delay(delay) {}
+
+    // true when this input edge is the one that raises FB
+    bool edge();
+    void reset(bool asserted);
+    void set_ratio(int n) { pending = n; }
+    int ratio() const { return n; }
+
+    const double delay;
+
+private:
+    int n = 16;
+    int pending = 16;
+    int count = 0;
+    bool held = true;
+};
+
+// lock flag after the lock time from the release of dll_rst, restarted while the cell delay it must
+// reach lies outside the locked range
+class Dll {
+public:
+    Dll(double lock_time, double cells_per_period, const Params& p, bool never_lock);
+
+    void update(double t, bool reset, double t_dco);
+    bool locked() const { return lock; }
+    double cell_delay(double t_dco) const;
+
+private:
+    double lock_time;
+    double cells_per_period;
+    double cell_min;
+    double cell_max;
+    bool never;
+    bool released = false;
+    double t_start = 0;
+    bool lock = false;
+};
+
+struct Measurement {
+    double t_period;
+    double t_start;
+    double d_slow;
+    double d_fast;
+    double lsb;
+    double t_capture;
+};
+
+class VdlTdc {
+public:
+    VdlTdc(const Params& p, Noise noise);
+
+    Measurement start(double t_ref, double t_period, int dither, int ratio, const Dll& dll1, const Dll& dll2,
+                      double t_dco) const;
+    std::uint16_t capture(const Measurement& m, const std::vector<double>& t_fb);
+
+private:
+    const Params& p;
+    std::array<bool, tdc_stages> bits{};
+    double sigma;
+    std::mt19937_64 generator;
+    std::normal_distribution<double> normal{0, 1};
+};

@@ -1,0 +1,153 @@
+#include "loop.hpp"
+#include "params.hpp"
+#include "runs.hpp"
+
+#include "verilated.h"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace {
+
+const char* usage =
+    "usage: txpll_model COMMAND PARAMS...\n"
+    "  law PARAMS                 fitted DCO law\n"
+    "  coldstart PARAMS RATIO     one cold start\n"
+    "  transfer PARAMS RATIO PS   calibrated gains and the transfer under PS of phase modulation\n"
+    "  figures PARAMS             cold start, bandwidth, peaking, jitter and spur at each ratio\n"
+    "  bench PARAMS SWEEP...      logic bench at PARAMS, band sweep over every SWEEP file\n";
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+void figure(const std::string& name, double value)
+{
+    if (!std::isfinite(value))
+        throw std::runtime_error(name + " is not finite");
+    std::printf("%s = %.6g\n", name.c_str(), value);
+    std::fflush(stdout);
+}
+
+int ratio_argument(const std::string& text)
+{
+    if (text != "15" && text != "16" && text != "17")
+        throw UsageError("ratio " + text + " is not 15, 16 or 17");
+    return std::stoi(text);
+}
+
+void speed(std::clock_t start)
+{
+    double cpu = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
+    figure("simulated_us", Loop::simulated * 1e6);
+    figure("cpu_s", cpu);
+    figure("speed_us_per_cpu_s", Loop::simulated * 1e6 / std::max(cpu, 1e-3));
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    std::clock_t start = std::clock();
+    try {
+        Verilated::commandArgs(1, argv);
+        if (argc < 3)
+            throw UsageError("too few arguments");
+        std::string command = argv[1];
+        Params p = read_params(argv[2]);
+
+        if (command == "law") {
+            if (argc != 3)
+                throw UsageError("law takes one PARAMS file");
+            DcoLaw law(p, 1);
+            figure("fine_per_band", law.fine_per_band());
+            figure("f_bottom_ghz", law.frequency(0, 0) / 1e9);
+            figure("f_top_ghz", law.frequency(bands - 1, fine_codes - 1) / 1e9);
+
+            // steps at the band whose middle lies nearest 4 GHz
+            int band = 0;
+            for (int b = 1; b < bands; ++b)
+                if (std::abs(law.frequency(b, 64) - 4e9) < std::abs(law.frequency(band, 64) - 4e9))
+                    band = b;
+            figure("fine_step_mhz", (law.frequency(band, 65) - law.frequency(band, 63)) / 2e6);
+            figure("band_step_mhz", (law.frequency(band + 1, 64) - law.frequency(band - 1, 64)) / 2e6);
+        } else if (command == "coldstart") {
+            if (argc != 4)
+                throw UsageError("coldstart takes PARAMS and RATIO");
+            int ratio = ratio_argument(argv[3]);
+            Loop loop(p, Setup{});
+            Start result = cold_start(loop, ratio);
+            if (!result.locked)
+                throw std::runtime_error("no lock, flags " + std::to_string(result.flags) + ", state "
+                                         + std::to_string(result.state));
+            figure("coldstart_us", result.t_lock * 1e6);
+            figure("freq_error_ppm", result.error_ppm);
+            figure("band", result.band);
+            figure("fine", result.fine);
+        } else if (command == "transfer") {
+            if (argc != 5)
+                throw UsageError("transfer takes PARAMS, RATIO and PS");
+            int ratio = ratio_argument(argv[3]);
+            char* end = nullptr;
+            double amplitude = std::strtod(argv[4], &end) * 1e-12;
+            if (*end != '\0' || !(amplitude > 0) || amplitude > 100e-12)
+                throw UsageError(std::string("modulation ") + argv[4] + " is not a delay of up to 100 ps");
+            Transfer transfer = pm_transfer(p, ratio, 200 + ratio, amplitude);
+            figure("alpha", transfer.alpha);
+            figure("beta", transfer.beta);
+            figure("bw_mhz", transfer.bandwidth / 1e6);
+            figure("peaking_db", transfer.peaking_db);
+        } else if (command == "figures") {
+            if (argc != 3)
+                throw UsageError("figures takes one PARAMS file");
+            for (int ratio : {15, 16, 17}) {
+                Loop loop(p, Setup{});
+                Start result = cold_start(loop, ratio);
+                if (!result.locked)
+                    throw std::runtime_error("no lock at ratio " + std::to_string(ratio));
+                figure("coldstart_us", result.t_lock * 1e6);
+            }
+            for (int ratio : {15, 16, 17}) {
+                Transfer transfer = pm_transfer(p, ratio, 200 + ratio, 2e-12);
+                figure("bw_mhz", transfer.bandwidth / 1e6);
+                figure("peaking_db", transfer.peaking_db);
+            }
+            for (int ratio : {15, 16, 17}) {
+                Jitter jitter = locked_jitter(p, ratio, 300 + ratio);
+                figure("jitter_ps", jitter.jitter * 1e12);
+                figure("spur_dbc", jitter.spur_dbc);
+            }
+            speed(start);
+        } else if (command == "bench") {
+            std::vector<Params> sweep;
+            for (int i = 3; i < argc; ++i)
+                sweep.push_back(read_params(argv[i]));
+            if (sweep.empty())
+                throw UsageError("bench needs at least one SWEEP file");
+            int failures = 0;
+            for (const Case& result : logic_bench(p, sweep)) {
+                std::printf("case %s: %s, %s\n", result.name.c_str(), result.pass ? "pass" : "FAIL",
+                            result.detail.c_str());
+                std::fflush(stdout);
+                failures += !result.pass;
+            }
+            figure("failures", failures);
+            speed(start);
+        } else {
+            throw UsageError("unknown command " + command);
+        }
+    } catch (const UsageError& error) {
+        std::cerr << "txpll_model: " << error.what() << "\n" << usage;
+        return 1;
+    } catch (const std::exception& error) {
+        std::cerr << "txpll_model: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

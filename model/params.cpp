@@ -1,0 +1,130 @@
+#include "params.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <cstdio>
+#include <map>
+#include <stdexcept>
+#include <vector>
+
+namespace {
+
+std::string trim(const std::string& text)
+{
+    std::size_t first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
+        return "";
+    std::size_t last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+bool is_name(const std::string& text)
+{
+    if (text.empty())
+        return false;
+    for (char c : text)
+        if (!((c >= 'a' && c <= 'z') || (c >= '0' && c <= '9') || c == '_'))
+            return false;
+    return true;
+}
+
+std::string text(double value)
+{
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%g", value);
+    return buffer;
+}
+
+struct Field {
+    std::string name;
+    double* target;
+    double low;
+    double high;
+};
+
+}
+
+Params read_params(const std::string& path)
+{
+    Params p{};
+    std::size_t slash = path.find_last_of('/');
+    std::string file = slash == std::string::npos ? path : path.substr(slash + 1);
+    p.corner = file.substr(0, file.find('.'));
+
+    // name, slot and the range that a sane figure lies in
+    std::vector<Field> fields = {
+        {"dco_fmin_hz", &p.dco_fmin, 0.1e9, 20e9},
+        {"dco_fmax_hz", &p.dco_fmax, 0.1e9, 20e9},
+        {"dco_band_step_hz", &p.dco_band_step, 1e6, 1e9},
+        {"dco_fine_step_hz", &p.dco_fine_step, 1e3, 1e8},
+        {"dco_white_dbc_1mhz", &p.dco_white_dbc, -200, -40},
+        {"dco_flicker_corner_hz", &p.dco_flicker_corner, 0, 1e9},
+        {"div_delay_s", &p.div_delay, 0, 1e-9},
+        {"tdc_gain_15", &p.tdc_gain[0], 0.5, 2},
+        {"tdc_gain_16", &p.tdc_gain[1], 0.5, 2},
+        {"tdc_gain_17", &p.tdc_gain[2], 0.5, 2},
+        {"tdc_arbiter_offset_s", &p.tdc_arbiter_offset, -50e-12, 50e-12},
+        {"tdc_noise_s", &p.tdc_noise, 0, 50e-12},
+        {"dll1_lock_s", &p.dll1_lock, 0, 10e-6},
+        {"dll2_lock_s", &p.dll2_lock, 0, 10e-6},
+        {"dll_cell_min_s", &p.dll_cell_min, 10e-12, 1e-9},
+        {"dll_cell_max_s", &p.dll_cell_max, 10e-12, 1e-9},
+    };
+    for (int k = 0; k < tdc_stages; ++k)
+        fields.push_back({"tdc_inl_" + std::to_string(k), &p.tdc_inl[k], -3, 3});
+
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error(path + ": cannot open");
+
+    std::map<std::string, double> values;
+    std::string line;
+    int number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        std::string where = path + ": line " + std::to_string(number);
+        std::string text = trim(line.substr(0, line.find('#')));
+        if (text.empty())
+            continue;
+
+        std::size_t equals = text.find('=');
+        if (equals == std::string::npos || text.find('=', equals + 1) != std::string::npos)
+            throw std::runtime_error(where + " is not 'name = value'");
+        std::string name = trim(text.substr(0, equals));
+        std::string value = trim(text.substr(equals + 1));
+        if (!is_name(name))
+            throw std::runtime_error(where + ": '" + name + "' is not a parameter name");
+
+        const char* begin = value.c_str();
+        char* end = nullptr;
+        errno = 0;
+        double parsed = std::strtod(begin, &end);
+        if (value.empty() || end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(parsed))
+            throw std::runtime_error(where + ": '" + value + "' for " + name + " is not a finite number");
+        if (!values.emplace(name, parsed).second)
+            throw std::runtime_error(where + ": " + name + " is given twice");
+    }
+    if (input.bad())
+        throw std::runtime_error(path + ": read error");
+
+    for (const Field& field : fields) {
+        auto found = values.find(field.name);
+        if (found == values.end())
+            throw std::runtime_error(path + ": no " + field.name);
+        if (found->second < field.low || found->second > field.high)
+            throw std::runtime_error(path + ": " + field.name + " = " + text(found->second) + " lies outside "
+                                     + text(field.low) + " to " + text(field.high));
+        *field.target = found->second;
+        values.erase(found);
+    }
+    if (!values.empty())
+        throw std::runtime_error(path + ": unknown parameter " + values.begin()->first);
+
+    if (p.dco_fmin >= p.dco_fmax)
+        throw std::runtime_error(path + ": dco_fmin_hz is not below dco_fmax_hz");
+    if (p.dll_cell_min >= p.dll_cell_max)
+        throw std::runtime_error(path + ": dll_cell_min_s is not below dll_cell_max_s");
+    return p;
+}

@@ -1,0 +1,31 @@
+#pragma once
+
+#include <array>
+#include <string>
+
+constexpr int tdc_stages = 12;
+
+struct Params {
+    std::string corner;
+
+    double dco_fmin;
+    double dco_fmax;
+    double dco_band_step;
+    double dco_fine_step;
+    double dco_white_dbc;
+    double dco_flicker_corner;
+
+    double div_delay;
+
+    std::array<double, 3> tdc_gain;
+    double tdc_arbiter_offset;
+    std::array<double, tdc_stages> tdc_inl;
+    double tdc_noise;
+
+    double dll1_lock;
+    double dll2_lock;
+    double dll_cell_min;
+    double dll_cell_max;
+};
+
+Params read_params(const std::string& path);

@@ -1,0 +1,56 @@
+#pragma once
+
+#include "loop.hpp"
+#include "params.hpp"
+
+#include <cstdint>
+#include <string>
+#include <vector>
+
+struct Start {
+    bool locked = false;
+    double t_lock = 0;
+    std::uint32_t flags = 0;
+    int state = 0;
+    double error_ppm = 0;
+    int band = 0;
+    int fine = 0;
+};
+
+Start cold_start(Loop& loop, int ratio, int max_cycles = 2000);
+double frequency_error_ppm(Loop& loop, int ratio, int cycles);
+
+struct Transfer {
+    double alpha;
+    double beta;
+    double bandwidth;
+    double peaking_db;
+};
+
+Transfer pm_transfer(const Params& p, int ratio, std::uint64_t seed, double amplitude);
+
+struct Jitter {
+    double jitter;
+    double spur_dbc;
+};
+
+Jitter locked_jitter(const Params& p, int ratio, std::uint64_t seed);
+
+struct Drift {
+    bool locked_throughout = false;
+    int band_changes = 0;
+    std::uint32_t flags = 0;
+    double excursion = 0;
+    double bound = 0;
+    int saturated = 0;
+};
+
+Drift band_drift(const Params& p, std::uint64_t seed);
+
+struct Case {
+    std::string name;
+    bool pass;
+    std::string detail;
+};
+
+std::vector<Case> logic_bench(const Params& bench, const std::vector<Params>& sweep);

@@ -1,0 +1,269 @@
+#include <sys/wait.h>
+
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace fs = std::filesystem;
+
+namespace {
+
+const double pi = std::acos(-1.0);
+
+std::string tool;
+fs::path cases;
+fs::path scratch;
+int passed = 0;
+int failed = 0;
+
+void report(const std::string& test, const std::string& problem)
+{
+    if (problem.empty()) {
+        ++passed;
+        std::cout << "ok    " << test << "\n";
+    } else {
+        ++failed;
+        std::cout << "FAIL  " << test << ": " << problem << "\n";
+    }
+}
+
+std::string quote(const std::string& word)
+{
+    std::string quoted = "'";
+    for (char c : word)
+        quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    return quoted + "'";
+}
+
+struct Run {
+    int status = -1;
+    std::string out;
+    std::string err;
+};
+
+Run run(const std::vector<std::string>& arguments)
+{
+    fs::path err_path = scratch / "stderr.txt";
+    std::string command = quote(tool);
+    for (const std::string& argument : arguments)
+        command += " " + quote(argument);
+    command += " 2> " + quote(err_path.string());
+
+    Run result;
+    FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        return result;
+    char buffer[4096];
+    std::size_t count;
+    while ((count = std::fread(buffer, 1, sizeof buffer, pipe)) > 0)
+        result.out.append(buffer, count);
+    int status = pclose(pipe);
+    if (status != -1 && WIFEXITED(status))
+        result.status = WEXITSTATUS(status);
+    std::ifstream err(err_path);
+    std::stringstream text;
+    text << err.rdbuf();
+    result.err = text.str();
+    return result;
+}
+
+std::string describe(const Run& result)
+{
+    return "exit " + std::to_string(result.status) + ", stdout '" + result.out + "', stderr '" + result.err + "'";
+}
+
+std::string case_file(const std::string& name)
+{
+    fs::path path = cases / name;
+    if (!fs::exists(path))
+        throw std::runtime_error("test input " + path.string() + " is missing");
+    return path.string();
+}
+
+// every line must be 'name = number', each name once
+bool figures_of(const Run& result, std::map<std::string, double>& figures, std::string& problem)
+{
+    if (result.status != 0) {
+        problem = describe(result);
+        return false;
+    }
+    std::istringstream lines(result.out);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string name, equals, number, extra;
+        words >> name >> equals >> number;
+        char* end = nullptr;
+        double value = std::strtod(number.c_str(), &end);
+        if (equals != "=" || number.empty() || *end != '\0' || (words >> extra) || figures.count(name)) {
+            problem = "unparsed line '" + line + "'";
+            return false;
+        }
+        figures[name] = value;
+    }
+    return true;
+}
+
+struct Expect {
+    std::string name;
+    double value;
+    double tolerance;
+};
+
+void expect_figures(const std::string& test, const std::vector<std::string>& arguments,
+                    const std::vector<Expect>& expected)
+{
+    std::map<std::string, double> figures;
+    std::string problems;
+    if (!figures_of(run(arguments), figures, problems))
+        return report(test, problems);
+    for (const Expect& figure : expected) {
+        auto found = figures.find(figure.name);
+        if (found == figures.end())
+            problems += figure.name + " missing; ";
+        else if (!(std::abs(found->second - figure.value) <= figure.tolerance))
+            problems += figure.name + " = " + std::to_string(found->second) + ", expected "
+                        + std::to_string(figure.value) + " within " + std::to_string(figure.tolerance) + "; ";
+    }
+    report(test, problems);
+}
+
+void expect_failure(const std::string& test, const std::vector<std::string>& arguments, const std::string& message)
+{
+    Run result = run(arguments);
+    if (result.status != 1 || !result.out.empty() || result.err.find(message) == std::string::npos)
+        return report(test, "expected exit 1, no figures and '" + message + "' on stderr; got " + describe(result));
+    report(test, "");
+}
+
+// the DCO law meets the figures typed into each corner's file
+
+void test_law()
+{
+    struct Corner {
+        std::string name;
+        double f_min_ghz;
+        double f_max_ghz;
+        double band_mhz;
+        double fine_mhz;
+    };
+    for (const Corner& c : {Corner{"tt", 2.204, 7.085, 75.5, 1.086}, Corner{"ss", 1.267, 4.572, 108.4, 1.528},
+                            Corner{"ff", 3.602, 10.58, 50.4, 0.707}})
+        expect_figures("law: " + c.name + " range and steps near 4 GHz", {"law", case_file(c.name + ".params")},
+                       {{"fine_per_band", c.band_mhz / c.fine_mhz, 1e-3},
+                        {"f_bottom_ghz", c.f_min_ghz, 1e-6},
+                        {"f_top_ghz", c.f_max_ghz, 1e-6},
+                        {"fine_step_mhz", c.fine_mhz, 0.05 * c.fine_mhz},
+                        {"band_step_mhz", c.band_mhz, 0.05 * c.band_mhz}});
+}
+
+// The sequence is about 1100 REF cycles long, and the locked frequency is exact on average.
+void test_cold_start()
+{
+    for (const std::string ratio : {"15", "16", "17"})
+        expect_figures("cold start: tt at " + ratio, {"coldstart", case_file("tt.params"), ratio},
+                       {{"coldstart_us", 4.5, 0.5}, {"freq_error_ppm", 0, 300}});
+}
+
+// sampled PI loop with one cycle of latency: y(k+1) = y(k) + u(k), u(k) = (alpha + beta / (1 - 1/z)) e(k-1)
+std::complex<double> sampled_loop(double f, double alpha, double beta)
+{
+    std::complex<double> z = std::polar(1.0, 2 * pi * f * 4e-9);
+    std::complex<double> open = (alpha + beta / (1.0 - 1.0 / z)) / z / (z - 1.0);
+    return open / (1.0 + open);
+}
+
+// Ten picoseconds of modulation keeps the dithered detector in its linear range, so the transfer must match
+// the sampled-loop formula for the gains that calibration set.
+void test_transfer()
+{
+    std::string test = "transfer: tt at 16 under 10 ps against the sampled loop";
+    std::map<std::string, double> figures;
+    std::string problem;
+    if (!figures_of(run({"transfer", case_file("tt.params"), "16", "10"}), figures, problem))
+        return report(test, problem);
+    for (const char* name : {"alpha", "beta", "bw_mhz", "peaking_db"})
+        if (!figures.count(name))
+            return report(test, std::string(name) + " missing");
+
+    double alpha = figures["alpha"];
+    double beta = figures["beta"];
+    double peak_db = -INFINITY;
+    double bandwidth = NAN;
+    for (double f = 0.1e6; f < 60e6; f += 0.01e6) {
+        double db = 20 * std::log10(std::abs(sampled_loop(f, alpha, beta)));
+        peak_db = std::max(peak_db, db);
+        if (std::isnan(bandwidth) && db < -10 * std::log10(2.0))
+            bandwidth = f / 1e6;
+    }
+
+    std::ostringstream problems;
+    if (std::abs(alpha / 0.105 - 1) > 0.1 || std::abs(beta / 1.9e-3 - 1) > 0.1)
+        problems << "gains " << alpha << " and " << beta << " are not within 10% of 0.105 and 1.9e-3; ";
+    if (std::abs(figures["bw_mhz"] / bandwidth - 1) > 0.08)
+        problems << "bw_mhz " << figures["bw_mhz"] << " against " << bandwidth << "; ";
+    if (std::abs(figures["peaking_db"] - peak_db) > 0.4)
+        problems << "peaking_db " << figures["peaking_db"] << " against " << peak_db << "; ";
+    report(test, problems.str());
+}
+
+void test_inputs()
+{
+    const std::vector<std::pair<std::string, std::string>> garbled = {
+        {"missing_parameter.params", "no tdc_noise_s"},
+        {"garbled_value.params", "'1.0e-12ps' for tdc_noise_s is not a finite number"},
+        {"repeated_parameter.params", "dll1_lock_s is given twice"},
+        {"unknown_parameter.params", "unknown parameter dco_gain_hz"},
+        {"out_of_range.params", "dco_fine_step_hz = 1.086e+12 lies outside"},
+        {"no_equals.params", "line 39 is not 'name = value'"},
+        {"range_below_4ghz.params", "does not hold 4 GHz"},
+    };
+    for (const auto& [name, message] : garbled)
+        expect_failure("inputs: " + name, {"law", case_file(name)}, message);
+
+    fs::path missing = scratch / "no_such.params";
+    fs::remove(missing);
+    expect_failure("inputs: missing file", {"law", missing.string()}, "cannot open");
+    expect_failure("usage: ratio 18", {"coldstart", case_file("tt.params"), "18"}, "is not 15, 16 or 17");
+    expect_failure("usage: unknown command", {"settle", case_file("tt.params")}, "unknown command");
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 4) {
+        std::cerr << "usage: model_test TOOL CASES SCRATCH\n";
+        return 2;
+    }
+    tool = fs::absolute(argv[1]).string();
+    cases = argv[2];
+    scratch = argv[3];
+
+    if (!fs::exists(tool))
+        report("tool", "no tool at " + tool);
+    fs::create_directories(scratch);
+
+    const std::vector<std::pair<std::string, std::function<void()>>> groups = {
+        {"law", test_law}, {"cold start", test_cold_start}, {"transfer", test_transfer}, {"inputs", test_inputs},
+    };
+    for (const auto& [name, group] : groups) {
+        try {
+            group();
+        } catch (const std::exception& error) {
+            report(name, error.what());
+        }
+    }
+
+    std::cout << "model: " << passed << " passed, " << failed << " failed\n";
+    return failed == 0 && passed > 0 ? 0 : 1;
+}

@@ -1,0 +1,103 @@
+# Loop model
+
+The loop model is an event-driven simulator of the txpll around the Verilated txpll_ctrl. Each
+analog block is a small C++ class named as the block, and the logic is the same SystemVerilog that
+the flow builds, so the start-up sequence, calibration, PI filter, dither, band follower and lock
+detector all act as they do on the chip. Time advances from one DCO edge to the next, and REF edges,
+clk_ref falls, TDC captures and record samples are placed between them. All noise is drawn from
+fixed seeds.
+
+## Blocks
+
+| Block | Model |
+|---|---|
+| dco | period against switched capacitance in fine units u = (63 - band) r + (127 - fine), with dT/du = k T^p fitted to the range and to the fine step near 4 GHz, where r is the band step over the fine step. White FM is drawn each cycle and flicker FM comes from ten first-order processes spaced a half decade apart. |
+| div4 | toggles clk_cnt on every second DCO edge |
+| div_n | FB rises on the Nth DCO edge after div_rst falls and every N edges after that, plus the divider delay |
+| dll1, dll2 | lock flag asserted a lock time after dll_rst is released, restarted while the cell delay needed (0.8 T_dco and 0.75 T_dco) lies outside the locked range. Cells sit at the minimum delay until lock. |
+| vdl_tdc | start delayed by the dither level times T_dco/80. Stage k compares the slow and fast arrival times with the step gain and its own transition error, and each arbiter is clocked by the last FB edge to reach it before the capture, one slow cell after the end of the chain. The logic samples the word on the next REF edge. |
+
+A code measured at REF edge k moves fine at edge k+1, as in the logic. The DLLs and the TDC take the
+DCO period at the REF edge.
+
+## Parameters
+
+A corner is described by a file of `name = value` lines, in which `#` starts a comment. A missing,
+repeated, unknown, non-numeric or out-of-range parameter stops the model with a message. The files
+in tests/cases/model hold figures typed in from the block benches, and placeholders where no bench
+has measured the figure yet (the noise, the divider delay, the TDC transitions and the ff TDC gain).
+
+| Name | Unit | Meaning |
+|---|---|---|
+| dco_fmin_hz, dco_fmax_hz | Hz | band 0 at fine 0, band 63 at fine 127 |
+| dco_band_step_hz, dco_fine_step_hz | Hz | steps near 4 GHz |
+| dco_white_dbc_1mhz | dBc/Hz | white FM phase noise at 1 MHz from 4 GHz |
+| dco_flicker_corner_hz | Hz | offset where flicker FM equals white FM |
+| div_delay_s | s | div_n clock to FB |
+| tdc_gain_15, tdc_gain_16, tdc_gain_17 | | TDC step over T_dco/20 at each ratio |
+| tdc_arbiter_offset_s | s | offset common to every arbiter |
+| tdc_inl_0 to tdc_inl_11 | LSB | transition error of each stage |
+| tdc_noise_s | s | rms noise on the measured interval (chains, DLLs and pumps) |
+| dll1_lock_s, dll2_lock_s | s | lock time from the release of dll_rst |
+| dll_cell_min_s, dll_cell_max_s | s | locked range of a delay cell |
+
+## Commands
+
+`build/bin/txpll_model COMMAND PARAMS ...` prints each figure as `name = value`.
+
+| Command | Figures |
+|---|---|
+| law PARAMS | fitted DCO range and the steps at the band nearest 4 GHz |
+| coldstart PARAMS RATIO | coldstart_us from the release of rst_n to locked, freq_error_ppm, band, fine |
+| transfer PARAMS RATIO PS | alpha and beta that the calibration set, bw_mhz and peaking_db under PS of modulation |
+| figures PARAMS | coldstart_us, bw_mhz, peaking_db (2 ps of modulation), jitter_ps and spur_dbc at 15, 16 and 17, and the speed |
+| bench PARAMS SWEEP... | the logic bench cases, each on one line |
+
+Bandwidth and peaking come from sinusoidal delay on REF at 19 tones from 0.5 to 40 MHz in the noisy
+locked loop, each tone settled for 512 cycles and fitted over 16384. Jitter is integrated from
+10 kHz to 100 MHz over a Welch spectrum of the output time error sampled on the REF grid
+(163840 cycles). The spur is fitted to the DCO edges of the last 256 cycles of that run. These
+measurements are in model/measure with their tests.
+
+`make test-model` checks the law against the typed-in figures, the cold start, the transfer under
+10 ps of modulation against the sampled-loop formula for the calibrated gains, and every garbled
+parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
+is the logic bench.
+
+## Logic bench
+
+The logic bench runs each case below and prints `failures` (cases that failed or gave no result)
+and `reset_unknowns` from `make logic-reset`. It exits non-zero only when the model does not build
+or the reset test prints no figure.
+
+| Case | Pass when |
+|---|---|
+| cold_start_15, _16, _17 | locked within 5 us, no flag, mean frequency within 300 ppm |
+| ratio_16_to_17 | relocked at 17 after the ratio write, no flag |
+| ref_high, ref_low | REF 8% beyond either end of the DCO range: search_fail, never locked |
+| dll_never_locks | dll_fail alone, never locked |
+| dco_gain_low | fine gain 0.3 times the corner's: cal_fail alone |
+| drift_band_change | DCO slowed by 1.5 bands over 100 us and back: locked throughout, two band steps, no flag, no code at 0 or 12, excursion under 5 LSB |
+| loss_of_lock_restart | 1.5 ns REF phase step with restart_on_lol: lol set, relocked, lol cleared by writing one |
+| band_sweep_tt, _ss, _ff | target at 8 points across one band at each ratio: all 24 starts locked with no flag |
+
+## Results
+
+From `make model-figures` with the typed-in parameter files. Jitter and spur use placeholder noise
+parameters, so they are estimates of the method and not of the circuit.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| cold start, worst ratio (us) | 4.38 | 4.30 | 4.32 | at most 5 |
+| bandwidth at 15 / 16 / 17, 2 ps modulation (MHz) | 7.67 / 6.25 / 6.31 | 6.91 / 5.43 / 4.24 | 7.21 / 6.53 / 5.95 | 4.5 to 7.5 |
+| peaking at 15 / 16 / 17, 2 ps modulation (dB) | 1.65 / 2.18 / 1.62 | 2.57 / 1.81 / 1.36 | 1.59 / 1.87 / 1.79 | at most 1.5 |
+| jitter at 15 / 16 / 17, 10 kHz to 100 MHz (ps) | 1.62 / 1.49 / 1.72 | 1.96 / 1.56 / 1.51 | 1.56 / 1.42 / 1.42 | at most 5 |
+| reference spur, worst ratio (dBc) | -82.3 | -80.1 | -78.2 | |
+
+Under 10 ps of modulation (`txpll_model transfer PARAMS RATIO 10`) the model gives 5.61 MHz and
+1.02 dB at tt and N = 16, 6.18 MHz and 1.22 dB at ss and N = 17, and 5.97 MHz and 0.80 dB at ff and
+N = 16, close to what the sampled-loop formula predicts for the calibrated gains. Under 2 ps the
+residual quantiser of the four-level dither (a quarter step, about 3.1 ps) and the fine code, which
+moves 0.2 to 0.5 code for each quarter step of error in the proportional path, both lie above the
+modulation. The loop then responds to the tone through its own noise and reads 0.2 to 1.5 dB more
+peaking. The model runs 670 to 870 us of loop time in a CPU second on the design machine.
