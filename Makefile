@@ -127,6 +127,7 @@ model: $(BUILD)/bin/txpll_model
 # Verilator runs make itself and leaves an output untouched when its sources did not change,
 # so the outputs are touched to keep this rule from running again.
 $(VERILATED_LIBRARIES) $(VERILATED)/Vtxpll_ctrl.h &: $(LOGIC_SOURCES) rtl/lint.vlt
+	@mkdir -p $(VERILATED)
 	verilator --cc --build --quiet -O3 --top-module txpll_ctrl --Mdir $(VERILATED) -CFLAGS -O2 \
 	    rtl/lint.vlt $(LOGIC_SOURCES)
 	touch $(VERILATED_LIBRARIES) $(VERILATED)/Vtxpll_ctrl.h

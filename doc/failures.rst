@@ -171,3 +171,44 @@ Whole transistor loop over budget
    BSIM-CMG devices and the 4 GHz ring holds the step at a few picoseconds. The lock bench therefore uses the two runs of the
    specification: a settling run with a behavioural oscillator and divider and ten
    reference cycles on transistors alone.
+
+Control logic
+-------------
+
+Fine code held through a restart
+   After a restart from lock the fine code stayed at the last loop value through
+   reset and band search, because in those states the filter reloaded its own
+   output. The sequencer now forces fine 64 in reset and search. Found by the logic
+   testbench's loss-of-lock case.
+
+Acquire time-out after a loss of lock
+   With restart on loss of lock disabled, a loss of lock led to acq_fail after 256
+   cycles, which opened a loop that would have recovered. Acquire has no time-out
+   after a loss of lock.
+
+Counter crossing latency
+   The DCO/4 count crosses into the REF domain in Gray code, so a sample is off by
+   at most one count but arrives two cycles late. Each count window therefore waits
+   four cycles, which makes the band search 408 cycles and the calibration 520,
+   against the plan's 396 and 516. Cold start stays within 4.4 us in the loop model.
+
+Loop model
+----------
+
+DCO law
+   A period linear in switched capacitance missed the range at ss by 30% and at ff
+   by 11%, because the band step near 4 GHz lies near one end of those ranges, and a
+   quadratic fit had several roots and a pole. The model's law has dT/du = k T^p,
+   with p fitted to both ends of the range and to the fine step near 4 GHz, which is
+   monotonic at every corner.
+
+Loop peaking under 2 ps of phase modulation
+   With 2 ps of sinusoidal phase modulation on REF the loop model read 1.36 to
+   2.57 dB of peaking and 4.24 to 7.67 MHz over corners and ratios, over the 1.5 dB
+   limit at 8 of 9 points, while 10 ps gave the sampled-loop figures. The fine code
+   was rounded down to whole codes, so a proportional step of 0.2 to 0.5 code for a
+   quarter step of error was mostly lost. In the model a fine code with its exact
+   fraction gave 0.74 to 1.47 dB, and eight dither levels gave nothing over four. A
+   first-order sigma-delta modulator on the fine code at the REF rate
+   (ctrl.modulator_enable, set at reset) gives 0.80 to 1.21 dB and 5.15 to 6.08 MHz
+   with typed-in parameters, and lowers the model's jitter by 0.1 to 0.6 ps.

@@ -32,6 +32,9 @@ constexpr std::uint32_t gain = offsetof(txpll_regs_t, gain);
 constexpr std::uint32_t enable = TXPLL_REGS__CTRL__ENABLE_bm;
 constexpr std::uint32_t restart_on_lol = TXPLL_REGS__CTRL__RESTART_ON_LOL_bm;
 constexpr std::uint32_t dither_enable = TXPLL_REGS__CTRL__DITHER_ENABLE_bm;
+constexpr std::uint32_t modulator_enable = TXPLL_REGS__CTRL__MODULATOR_ENABLE_bm;
+// enable, dither and modulator as they come out of reset
+constexpr std::uint32_t ctrl_enables = enable | dither_enable | modulator_enable;
 
 constexpr std::uint32_t dll_fail = TXPLL_REGS__FLAGS__DLL_FAIL_bm;
 constexpr std::uint32_t search_fail = TXPLL_REGS__FLAGS__SEARCH_FAIL_bm;

@@ -82,7 +82,7 @@ Start cold_start(Loop& loop, int ratio, int max_cycles)
     loop.reset(8);
     double t0 = loop.time();
     if (ratio != 16)
-        loop.write(reg::ctrl, reg::ratio_field(ratio) | reg::enable | reg::dither_enable);
+        loop.write(reg::ctrl, reg::ratio_field(ratio) | reg::ctrl_enables);
 
     for (int cycle = 0; cycle < max_cycles && !loop.locked(); ++cycle) {
         loop.cycle();
@@ -260,7 +260,7 @@ std::vector<Case> logic_bench(const Params& p, const std::vector<Params>& sweep)
         if (!clean_lock(first))
             return Case{"", false, "first lock at 16: " + describe(first)};
         double t0 = loop.time();
-        loop.write(reg::ctrl, reg::ratio_field(17) | reg::enable | reg::dither_enable);
+        loop.write(reg::ctrl, reg::ratio_field(17) | reg::ctrl_enables);
         int cycle = 0;
         for (; cycle < 64 && loop.locked(); ++cycle)
             loop.cycle();
@@ -321,7 +321,7 @@ std::vector<Case> logic_bench(const Params& p, const std::vector<Params>& sweep)
         Start first = cold_start(loop, 16);
         if (!clean_lock(first))
             return Case{"", false, "first lock: " + describe(first)};
-        loop.write(reg::ctrl, reg::ratio_field(16) | reg::enable | reg::dither_enable | reg::restart_on_lol);
+        loop.write(reg::ctrl, reg::ratio_field(16) | reg::ctrl_enables | reg::restart_on_lol);
         loop.cycles(64);
         double t_step = loop.time() + 2 * loop.t_ref();
         loop.ref_delay = [t_step](double t) { return t >= t_step ? 1.5e-9 : 0.0; };

@@ -9,6 +9,7 @@ module loop_filter (
     input  logic        step_up,
     input  logic        step_down,
     input  logic [6:0]  band_step,
+    input  logic        modulate,
     output logic [6:0]  fine,
     output logic        rail
 );
@@ -28,8 +29,11 @@ module loop_filter (
     logic signed [WIDTH-1:0] shift;
     logic signed [WIDTH-1:0] integral;
     logic signed [WIDTH-1:0] proportional;
+    logic signed [WIDTH-1:0] total;
     logic signed [WIDTH-1:0] whole;
     logic [6:0] fine_next;
+    logic [FRACTION-1:0] residue;
+    logic [FRACTION-1:0] residue_next;
 
     // phase error in quarter steps about the 5/6 edge
     // The known dither level of the sample is added back, so the error keeps none of the
@@ -61,17 +65,26 @@ module loop_filter (
         integrator_next = (FRACTION+7)'(integral);
     end
 
-    // proportional path and output
+    // proportional path and fine modulator
+    // The fraction left over from each cycle is added to the next before rounding down, a
+    // first-order sigma-delta at the REF rate, so the mean of fine carries the fraction.
+    // Rounded down alone, a proportional step of 0.2 to 0.5 code a quarter step is mostly
+    // lost, and the loop gain under a 2 ps phase error depends on where the fraction sits.
     always_comb begin
         proportional_step = $signed({1'b0, kp}) * error;
         proportional = WIDTH'(proportional_step) <<< (FRACTION - 8);
-        whole = (integral + proportional) >>> FRACTION;
-        if (whole < 0)
+        total = integral + proportional + (modulate ? $signed(WIDTH'(residue)) : '0);
+        whole = total >>> FRACTION;
+        residue_next = modulate ? FRACTION'(total) : '0;
+        if (whole < 0) begin
             fine_next = '0;
-        else if (whole > 127)
+            residue_next = '0;
+        end else if (whole > 127) begin
             fine_next = 7'd127;
-        else
+            residue_next = '0;
+        end else begin
             fine_next = 7'(whole);
+        end
     end
 
     assign rail = integrator == '0 || integrator == (FRACTION+7)'(TOP);
@@ -80,9 +93,11 @@ module loop_filter (
         if (!rst_n) begin
             integrator <= {preset, {FRACTION{1'b0}}};
             fine <= preset;
+            residue <= '0;
         end else begin
             integrator <= integrator_next;
             fine <= fine_next;
+            residue <= residue_next;
         end
     end
 

@@ -96,6 +96,7 @@ module txpll_ctrl (
     logic enable;
     logic restart_on_lol;
     logic dither_enable;
+    logic modulator_enable;
     logic [6:0] band_step;
 
     logic [3:0] ones;
@@ -161,6 +162,7 @@ module txpll_ctrl (
     assign enable = hwif_out.ctrl.enable.value;
     assign restart_on_lol = hwif_out.ctrl.restart_on_lol.value;
     assign dither_enable = hwif_out.ctrl.dither_enable.value;
+    assign modulator_enable = hwif_out.ctrl.modulator_enable.value;
     assign band_step = hwif_out.band_step.step.value;
 
     always_comb begin
@@ -532,6 +534,7 @@ module txpll_ctrl (
         .step_up,
         .step_down,
         .band_step,
+        .modulate(modulator_enable),
         .fine,
         .rail
     );

@@ -148,6 +148,10 @@ module txpll_regs (
                 logic next;
                 logic load_next;
             } dither_enable;
+            struct {
+                logic next;
+                logic load_next;
+            } modulator_enable;
         } ctrl;
         struct {
             struct {
@@ -204,6 +208,9 @@ module txpll_regs (
             struct {
                 logic value;
             } dither_enable;
+            struct {
+                logic value;
+            } modulator_enable;
         } ctrl;
         struct {
             struct {
@@ -330,6 +337,29 @@ module txpll_regs (
         end
     end
     assign hwif_out.ctrl.dither_enable.value = field_storage.ctrl.dither_enable.value;
+    // Field: txpll_regs.ctrl.modulator_enable
+    always_comb begin
+        automatic logic [0:0] next_c;
+        automatic logic load_next_c;
+        next_c = field_storage.ctrl.modulator_enable.value;
+        load_next_c = '0;
+        if(decoded_reg_strb.ctrl && decoded_req_is_wr) begin // SW write
+            next_c = (field_storage.ctrl.modulator_enable.value & ~decoded_wr_biten[5:5]) | (decoded_wr_data[5:5] & decoded_wr_biten[5:5]);
+            load_next_c = '1;
+        end
+        field_combo.ctrl.modulator_enable.next = next_c;
+        field_combo.ctrl.modulator_enable.load_next = load_next_c;
+    end
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
+            field_storage.ctrl.modulator_enable.value <= 1'h1;
+        end else begin
+            if(field_combo.ctrl.modulator_enable.load_next) begin
+                field_storage.ctrl.modulator_enable.value <= field_combo.ctrl.modulator_enable.next;
+            end
+        end
+    end
+    assign hwif_out.ctrl.modulator_enable.value = field_storage.ctrl.modulator_enable.value;
     // Field: txpll_regs.flags.dll_fail
     always_comb begin
         automatic logic [0:0] next_c;
@@ -550,6 +580,7 @@ module txpll_regs (
             readback_data_var[2] = field_storage.ctrl.enable.value;
             readback_data_var[3] = field_storage.ctrl.restart_on_lol.value;
             readback_data_var[4] = field_storage.ctrl.dither_enable.value;
+            readback_data_var[5] = field_storage.ctrl.modulator_enable.value;
         end
         if(rd_mux_addr == 5'h4) begin
             readback_data_var[3:0] = hwif_in.status.state.next;

@@ -117,10 +117,15 @@ package txpll_regs_pkg;
     } txpll_regs__ctrl__dither_enable__out_t;
 
     typedef struct {
+        logic value;
+    } txpll_regs__ctrl__modulator_enable__out_t;
+
+    typedef struct {
         txpll_regs__ctrl__ratio__out_t ratio;
         txpll_regs__ctrl__enable__out_t enable;
         txpll_regs__ctrl__restart_on_lol__out_t restart_on_lol;
         txpll_regs__ctrl__dither_enable__out_t dither_enable;
+        txpll_regs__ctrl__modulator_enable__out_t modulator_enable;
     } txpll_regs__ctrl__out_t;
 
     typedef struct {

@@ -12,12 +12,14 @@ module loop_filter_tb;
     logic step_up = 1'b0;
     logic step_down = 1'b0;
     logic [6:0] band_step = 7'd70;
+    logic modulate = 1'b0;
     logic [6:0] fine;
     logic rail;
     int failures = 0;
+    int sum;
 
     loop_filter filter (.clk, .rst_n, .code, .level, .kp, .ki, .preset, .step_up, .step_down, .band_step,
-                        .fine, .rail);
+                        .modulate, .fine, .rail);
 
     always #2000 clk = ~clk;
 
@@ -178,6 +180,46 @@ module loop_filter_tb;
             $display("FAIL rail at 64: rail %b", rail);
             failures++;
         end
+
+        // modulator, a quarter code a cycle from kp
+        modulate = 1'b1;
+        restart(40, 32, 0);
+        settle(6, 1);
+        expect_fine(40, "modulator, first cycle of 40.25");
+        sum = fine;
+        repeat (7) begin
+            @(posedge clk);
+            #1 sum += fine;
+        end
+        if (sum != 322) begin
+            $display("FAIL modulator: fine summed to %0d over 8 cycles of 40.25, expected 322", sum);
+            failures++;
+        end
+
+        // modulator, 6/256 code a cycle
+        restart(40, 3, 0);
+        settle(6, 1);
+        sum = fine - 40;
+        repeat (255) begin
+            @(posedge clk);
+            #1 sum += fine - 40;
+            if (fine != 40 && fine != 41) begin
+                $display("FAIL modulator: fine %0d at 40 + 6/256", fine);
+                failures++;
+            end
+        end
+        if (sum != 6) begin
+            $display("FAIL modulator: fine above 40 summed to %0d over 256 cycles, expected 6", sum);
+            failures++;
+        end
+
+        // modulator, residue cleared at the rails
+        restart(127, 19, 0);
+        settle(12, 4);
+        expect_fine(127, "modulator, upper rail");
+        settle(5, 1);
+        expect_fine(126, "modulator, upper rail released");
+        modulate = 1'b0;
 
         // reset while running
         restart(64, 0, 255);

@@ -28,12 +28,13 @@ module loop_filter_cosim #(
         .step_up(1'b0),
         .step_down(1'b0),
         .band_step(7'd70),
+        .modulate(1'b1),
         .fine(filtered),
         .rail()
     );
 
-    // one line a sample for the bench: time, ones in the code, error in half steps, integrator before
-    // the sample and the unrounded sum after it, both with eleven fractional bits, and the new fine code
+    // one line a sample for the bench: time, ones in the code, error in quarter steps, integrator before
+    // the sample and the unrounded sum after it, both with twelve fractional bits, and the new fine code
     always @(posedge clk)
         if (rst_n === 1'b1)
             $display("filter %0t %0d %0d %0d %0d %0d", $time, filter.count, filter.error, filter.integrator,

@@ -183,13 +183,14 @@ std::complex<double> sampled_loop(double f, double alpha, double beta)
 }
 
 // Ten picoseconds of modulation keeps the dithered detector in its linear range, so the transfer must match
-// the sampled-loop formula for the gains that calibration set.
-void test_transfer()
+// the sampled-loop formula for the gains that calibration set. Two picoseconds must match as well, which
+// needs the fine modulator. Rounded down to whole codes, fine read 6.25 MHz and 2.18 dB there.
+void compare_transfer(const std::string& picoseconds)
 {
-    std::string test = "transfer: tt at 16 under 10 ps against the sampled loop";
+    std::string test = "transfer: tt at 16 under " + picoseconds + " ps against the sampled loop";
     std::map<std::string, double> figures;
     std::string problem;
-    if (!figures_of(run({"transfer", case_file("tt.params"), "16", "10"}), figures, problem))
+    if (!figures_of(run({"transfer", case_file("tt.params"), "16", picoseconds}), figures, problem))
         return report(test, problem);
     for (const char* name : {"alpha", "beta", "bw_mhz", "peaking_db"})
         if (!figures.count(name))
@@ -214,6 +215,12 @@ void test_transfer()
     if (std::abs(figures["peaking_db"] - peak_db) > 0.4)
         problems << "peaking_db " << figures["peaking_db"] << " against " << peak_db << "; ";
     report(test, problems.str());
+}
+
+void test_transfer()
+{
+    compare_transfer("10");
+    compare_transfer("2");
 }
 
 void test_inputs()

@@ -2,8 +2,8 @@
 
 The loop model is an event-driven simulator of the txpll around the Verilated txpll_ctrl. Each
 analog block is a small C++ class named as the block, and the logic is the same SystemVerilog that
-the flow builds, so the start-up sequence, calibration, PI filter, dither, band follower and lock
-detector all act as they do on the chip. Time advances from one DCO edge to the next, and REF edges,
+the flow builds, so the start-up sequence, calibration, PI filter, fine modulator, dither, band
+follower and lock detector all act as they do on the chip. Time advances from one DCO edge to the next, and REF edges,
 clk_ref falls, TDC captures and record samples are placed between them. All noise is drawn from
 fixed seeds.
 
@@ -60,8 +60,8 @@ locked loop, each tone settled for 512 cycles and fitted over 16384. Jitter is i
 measurements are in model/measure with their tests.
 
 `make test-model` checks the law against the typed-in figures, the cold start, the transfer under
-10 ps of modulation against the sampled-loop formula for the calibrated gains, and every garbled
-parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
+10 ps and under 2 ps of modulation at tt and N = 16 against the sampled-loop formula for the
+calibrated gains (bandwidth within 8%, peaking within 0.4 dB), and every garbled parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
 is the logic bench.
 
 ## Logic bench
@@ -88,16 +88,16 @@ parameters, so they are estimates of the method and not of the circuit.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| cold start, worst ratio (us) | 4.38 | 4.30 | 4.32 | at most 5 |
-| bandwidth at 15 / 16 / 17, 2 ps modulation (MHz) | 7.67 / 6.25 / 6.31 | 6.91 / 5.43 / 4.24 | 7.21 / 6.53 / 5.95 | 4.5 to 7.5 |
-| peaking at 15 / 16 / 17, 2 ps modulation (dB) | 1.65 / 2.18 / 1.62 | 2.57 / 1.81 / 1.36 | 1.59 / 1.87 / 1.79 | at most 1.5 |
-| jitter at 15 / 16 / 17, 10 kHz to 100 MHz (ps) | 1.62 / 1.49 / 1.72 | 1.96 / 1.56 / 1.51 | 1.56 / 1.42 / 1.42 | at most 5 |
-| reference spur, worst ratio (dBc) | -82.3 | -80.1 | -78.2 | |
+| cold start, worst ratio (us) | 4.36 | 4.26 | 4.32 | at most 5 |
+| bandwidth at 15 / 16 / 17, 2 ps modulation (MHz) | 5.79 / 5.82 / 6.00 | 5.40 / 5.15 / 5.64 | 6.08 / 5.88 / 6.03 | 4.5 to 7.5 |
+| peaking at 15 / 16 / 17, 2 ps modulation (dB) | 1.04 / 0.89 / 0.82 | 1.04 / 0.93 / 1.10 | 0.80 / 1.21 / 0.84 | at most 1.5 |
+| jitter at 15 / 16 / 17, 10 kHz to 100 MHz (ps) | 1.37 / 1.29 / 1.25 | 1.39 / 1.33 / 1.29 | 1.33 / 1.26 / 1.22 | at most 5 |
+| reference spur, worst ratio (dBc) | -84.2 | -81.0 | -80.0 | |
 
-Under 10 ps of modulation (`txpll_model transfer PARAMS RATIO 10`) the model gives 5.61 MHz and
-1.02 dB at tt and N = 16, 6.18 MHz and 1.22 dB at ss and N = 17, and 5.97 MHz and 0.80 dB at ff and
+Under 10 ps of modulation (`txpll_model transfer PARAMS RATIO 10`) the model gives 5.73 MHz and
+1.06 dB at tt and N = 16, 6.00 MHz and 1.07 dB at ss and N = 17, and 6.00 MHz and 1.04 dB at ff and
 N = 16, close to what the sampled-loop formula predicts for the calibrated gains. Under 2 ps the
-residual quantiser of the four-level dither (a quarter step, about 3.1 ps) and the fine code, which
-moves 0.2 to 0.5 code for each quarter step of error in the proportional path, both lie above the
-modulation. The loop then responds to the tone through its own noise and reads 0.2 to 1.5 dB more
-peaking. The model runs 670 to 870 us of loop time in a CPU second on the design machine.
+result rests on the fine modulator (modulator_enable). With fine rounded down to whole codes, a
+proportional step of 0.2 to 0.5 code for each quarter step of error was mostly lost, and the same
+runs read 4.24 to 7.67 MHz and 1.36 to 2.57 dB. The model runs 660 to 990 us of loop time in a CPU
+second on the design machine.
