@@ -102,12 +102,33 @@ Kicked replica bias
    nanoseconds to recover. The held decks now also set the initial supply voltage.
 
 DLL1 static error
-   DLL1 locks from reset with +2.24 ps of static error at tt and N = 16, over the
-   plan's 2 ps. The late-up filter of the phase detector loads the up node and slows
-   its edge by about 6.5 ps, which offsets a -4.2 ps skew from the pump's switch
-   charge and a 2.5% current mismatch. Moving the filter behind a buffer gave
-   -4.2 ps, so the change was not kept. The fix needed is a pump whose switch nodes
-   are held at vctrl when off.
+   DLL1 locked from reset with +2.24 ps of static error at tt and N = 16, over the
+   plan's 2 ps. The pump's switch nodes swung to the rails while off and dumped their
+   charge on every pulse, and the late-up filter of the detector loaded the up node.
+   The pump now steers each current either to vctrl or to a dummy node, which a
+   five-transistor amplifier holds at vctrl through the source gates, so the source
+   also matches the sink at the loop's own voltage. The late-up filter hangs off its
+   own inverter. Both DLLs now lock within 1.41 ps at every corner (benches/dll
+   cases at tt, ss and ff, N = 16, and tt at N = 15).
+
+Pump start-up
+   The pump's matching loop needs about 10 ns from power-up, and a start within that
+   time kicks vctrl by a few millivolts. A faster variant with its capacitor on the
+   reference diode overshot at ss by 70 mV and was not kept. The pump is held in
+   reset for at least 12 ns after power-up.
+
+DLL detector race
+   The late-up clear fired about 150 ps after up, inside the slow-side errors of a
+   start-up, so a late tap edge set dn for a whole period and the line ran slow. The
+   clear now fires after 260 ps at tt and 166 ps at ff, as long as the five-cell line
+   at reset allows, and dy carries the same filter and load as uy. Case (a) of
+   make dll-cases starts the dividers, clock buffers and both DLLs from all-zero
+   nodes and ends locked; case (b) steps the clock from 16 to 17 times 250 MHz with
+   the DLLs running, and both relock within about 6 ns.
+
+Half supply in control measures
+   ``meas ... when v(x)={vdd/2}`` inside a control block is not evaluated, so the edge
+   measures of the DLL benches failed. The scripts pass the half supply as a number.
 
 Converter cost
    The 2 ps sweep across all codes costs about a CPU minute a reference cycle, about

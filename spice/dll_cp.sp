@@ -3,23 +3,53 @@
 * reference mirror
 Nn1 ibias ibias ref1 vss nmos_rvt l=20n nfin=4   $ 4 fins x 2 stacked, output resistance
 Nn2 ref1 ibias vss vss nmos_rvt l=20n nfin=4   $ as Nn1
-Nn3 pgate ibias ref2 vss nmos_rvt l=20n nfin=4   $ as Nn1
-Nn4 ref2 ibias vss vss nmos_rvt l=20n nfin=4   $ as Nn1
-Np1 pgate pgate ref3 vdd pmos_rvt l=20n nfin=12  $ 12 fins, pmos about a third as strong
-Np2 ref3 pgate vdd vdd pmos_rvt l=20n nfin=12   $ as Np1
 
-* pump, three times the reference current
+* pump sources, three times the reference current
 Np3 src1 pgate vdd vdd pmos_rvt l=20n nfin=36   $ 36 fins x 2 stacked, three times the reference
 Np4 src pgate src1 vdd pmos_rvt l=20n nfin=36   $ as Np3
-Np5 vctrl upb src vdd pmos_rvt l=20n nfin=48     $ 48 fins, its release charge balances the nmos switch
-Nn5 vctrl dn hold vss nmos_rvt l=20n nfin=10     $ 10 fins
-Nn15 hold rstb sink vss nmos_rvt l=20n nfin=24   $ 24 fins, pump held off in reset
-Nn6 sink ibias sink1 vss nmos_rvt l=20n nfin=12   $ 12 fins x 2 stacked, matched to the source
+Nn6 sink ibias sink1 vss nmos_rvt l=20n nfin=12   $ 12 fins x 2 stacked, three times the reference
 Nn7 sink1 ibias vss vss nmos_rvt l=20n nfin=12   $ as Nn6
-Np6 upb up vdd vdd pmos_rvt l=20n nfin=4   $ 4 fins, switch driver
-Np10 upb rstb vdd vdd pmos_rvt l=20n nfin=2   $ 2 fins, holds the up switch off in reset
-Nn8 upb up gate1 vss nmos_rvt l=20n nfin=4   $ as Np6
-Nn16 gate1 rstb vss vss nmos_rvt l=20n nfin=4   $ as Np6
+
+* steering switches
+* Each source runs all the time and is steered either to vctrl or to the dummy node, which is held at
+* vctrl, so src and sink stay put when a switch changes over and no stored charge reaches the loop
+* capacitor.
+Np5 vctrl upb src vdd pmos_lvt l=20n nfin=16   $ 16 fins, small drop at full current
+Np11 dummy upd src vdd pmos_lvt l=20n nfin=16   $ as Np5, same drop when steered away
+Nn5 vctrl dnm sink vss nmos_lvt l=20n nfin=8   $ 8 fins, small drop at full current
+Nn15 dummy dnd sink vss nmos_lvt l=20n nfin=8   $ as Nn5, same drop when steered away
+
+* current matching
+* The amplifier sets the source gates so that the dummy node, which takes both currents while the pump
+* is idle, sits at vctrl. The source then matches the sink at the loop's own voltage.
+Nn29 mtail ibias vss vss nmos_rvt l=20n nfin=8   $ 8 fins, twice the reference for a short start-up
+Nn30 mmirror dummy mtail vss nmos_slvt l=20n nfin=8   $ 8 fins slvt, works down to the lowest vctrl
+Nn31 pgate vctrl mtail vss nmos_slvt l=20n nfin=8   $ as Nn30
+Np22 mmirror mmirror vdd vdd pmos_rvt l=20n nfin=4   $ 4 fins, current mirror load
+Np23 pgate mmirror vdd vdd pmos_rvt l=20n nfin=4   $ as Np22
+* The matching loop needs about 10 ns from power-up before the currents match, so the pump must stay in
+* reset at least that long.
+Rzero pgate pzero {2k*res_scale}   $ zero well under the crossover of the matching loop
+Cpgate pzero vdd {1p*cap_scale}   $ dominant pole of the matching loop
+Cdummy dummy vss {300f*cap_scale}   $ holds the dummy node through the switch-over
+
+* switch drivers, pump steered away in reset
+* The dummy switch of each side changes one stage after its main switch on both edges, so both sides
+* see the same overlap and gap.
+Np6 upb up vdd vdd pmos_rvt l=20n nfin=4   $ 4 fins, nand pull-up
+Np10 upb rstb vdd vdd pmos_rvt l=20n nfin=4   $ as Np6
+Nn8 upb up gate1 vss nmos_rvt l=20n nfin=4   $ 4 fins, nand stack
+Nn16 gate1 rstb vss vss nmos_rvt l=20n nfin=4   $ as Nn8
+Np12 upd upb vdd vdd pmos_rvt l=20n nfin=4   $ 4 fins, dummy driver
+Nn18 upd upb vss vss nmos_rvt l=20n nfin=3   $ 3 fins, dummy driver
+Np13 dnb dn vdd vdd pmos_rvt l=20n nfin=4   $ as Np6
+Np14 dnb rstb vdd vdd pmos_rvt l=20n nfin=4   $ as Np6
+Nn19 dnb dn gate2 vss nmos_rvt l=20n nfin=4   $ as Nn8
+Nn20 gate2 rstb vss vss nmos_rvt l=20n nfin=4   $ as Nn8
+Np15 dnm dnb vdd vdd pmos_rvt l=20n nfin=4   $ 4 fins, main driver
+Nn21 dnm dnb vss vss nmos_rvt l=20n nfin=3   $ 3 fins, main driver
+Np16 dnd dnm vdd vdd pmos_rvt l=20n nfin=4   $ as Np12
+Nn22 dnd dnm vss vss nmos_rvt l=20n nfin=3   $ as Nn18
 
 * loop capacitor, also the decoupling that keeps edge kicks off vbn
 Cloop vctrl vss {2p*cap_scale}   $ loop capacitor, sets the DLL bandwidth well under the clock rate
@@ -46,21 +76,27 @@ Cbp vbp vdd {200f*cap_scale}   $ holds vbp against the cell edges
 
 * wire load
 Cw1 ref1 vss {0.15f*cap_scale*wire_scale}
-Cw2 ref2 vss {0.15f*cap_scale*wire_scale}
-Cw3 ref3 vss {0.15f*cap_scale*wire_scale}
-Cw4 pgate vss {0.15f*cap_scale*wire_scale}
-Cw5 src1 vss {0.15f*cap_scale*wire_scale}
-Cw6 src vss {0.15f*cap_scale*wire_scale}
-Cw7 sink vss {0.15f*cap_scale*wire_scale}
-Cw8 sink1 vss {0.15f*cap_scale*wire_scale}
-Cw9 upb vss {0.15f*cap_scale*wire_scale}
-Cw10 rstb vss {0.15f*cap_scale*wire_scale}
-Cw11 rep1 vss {0.15f*cap_scale*wire_scale}
-Cw12 rep2 vss {0.15f*cap_scale*wire_scale}
-Cw13 rep3 vss {0.15f*cap_scale*wire_scale}
-Cw14 vbn vss {0.15f*cap_scale*wire_scale}
-Cw15 vreset vss {0.15f*cap_scale*wire_scale}
-Cw16 divider vss {0.15f*cap_scale*wire_scale}
-Cw17 hold vss {0.15f*cap_scale*wire_scale}
-Cw18 gate1 vss {0.15f*cap_scale*wire_scale}
+Cw2 pgate vss {0.15f*cap_scale*wire_scale}
+Cw3 pzero vss {0.15f*cap_scale*wire_scale}
+Cw4 mtail vss {0.15f*cap_scale*wire_scale}
+Cw5 mmirror vss {0.15f*cap_scale*wire_scale}
+Cw6 src1 vss {0.15f*cap_scale*wire_scale}
+Cw7 src vss {0.15f*cap_scale*wire_scale}
+Cw8 sink vss {0.15f*cap_scale*wire_scale}
+Cw9 sink1 vss {0.15f*cap_scale*wire_scale}
+Cw10 dummy vss {0.15f*cap_scale*wire_scale}
+Cw11 upb vss {0.15f*cap_scale*wire_scale}
+Cw12 upd vss {0.15f*cap_scale*wire_scale}
+Cw13 gate1 vss {0.15f*cap_scale*wire_scale}
+Cw14 dnb vss {0.15f*cap_scale*wire_scale}
+Cw15 dnm vss {0.15f*cap_scale*wire_scale}
+Cw16 dnd vss {0.15f*cap_scale*wire_scale}
+Cw17 gate2 vss {0.15f*cap_scale*wire_scale}
+Cw18 rstb vss {0.15f*cap_scale*wire_scale}
+Cw19 rep1 vss {0.15f*cap_scale*wire_scale}
+Cw20 rep2 vss {0.15f*cap_scale*wire_scale}
+Cw21 rep3 vss {0.15f*cap_scale*wire_scale}
+Cw22 vbn vss {0.15f*cap_scale*wire_scale}
+Cw23 vreset vss {0.15f*cap_scale*wire_scale}
+Cw24 divider vss {0.15f*cap_scale*wire_scale}
 .ends dll_cp

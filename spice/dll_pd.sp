@@ -24,8 +24,10 @@ Nn9 up uy vss vss nmos_rvt l=20n nfin=3   $ 3 fins, drives the pump switch
 
 * dn flip-flop
 Np10 dhead reset vdd vdd pmos_rvt l=20n nfin=2   $ 2 fins, logic node
-Np11 dx dlyi dhead vdd pmos_rvt l=20n nfin=2   $ 2 fins, logic node
+Np19 dhead2 vss dhead vdd pmos_rvt l=20n nfin=2   $ as Np6, always on so dn has the stack of up
+Np11 dx dlyi dhead2 vdd pmos_rvt l=20n nfin=2   $ 2 fins, logic node
 Nn10 dx reset vss vss nmos_rvt l=20n nfin=2   $ 2 fins, logic node
+Nn21 dx vss vss vss nmos_rvt l=20n nfin=2   $ as Nn6, always off, loads dx as late loads ux
 Np12 dy dx vdd vdd pmos_rvt l=20n nfin=2   $ 2 fins, logic node
 Nn11 dy dlyi dmid vss nmos_rvt l=20n nfin=2   $ 2 fins, logic node
 Nn12 dmid dx vss vss nmos_rvt l=20n nfin=2   $ 2 fins, logic node
@@ -39,12 +41,25 @@ Nn14 reset uy vss vss nmos_rvt l=20n nfin=2   $ 2 fins, logic node
 Nn15 reset dy vss vss nmos_rvt l=20n nfin=2   $ 2 fins, logic node
 
 * up held too long
-* An up pulse longer than the shortest line delay can only come from pairing a clock edge with the
-* tap edge it launched, so up is cleared after about 150 ps and the next tap edge sets dn.
-Rlate uy uslow {30k*res_scale}   $ with Clate clears a late up after about 150 ps
-Clate uslow vss {4f*cap_scale}   $ with Rlate
-Np16 late uslow vdd vdd pmos_rvt l=20n nfin=1   $ 1 fin, logic node
-Nn16 late uslow vss vss nmos_rvt l=20n nfin=1   $ 1 fin, logic node
+* An up pulse longer than the shortest line delay can only come from pairing a clock edge with the tap
+* edge it launched, so up is cleared after about 260 ps (170 ps at ff, 380 ps at ss) and the next tap edge
+* sets dn. A slow-side error beyond that delay is read the same way and drives the line slower, so the
+* delay is set as long as the five-cell line at reset allows (240 ps at ff). The filter hangs off its own
+* inverter to keep its load off uy, and dy carries the same load.
+Np24 uyb uy vdd vdd pmos_rvt l=20n nfin=1   $ 1 fin, keeps the filter off the up node
+Nn24 uyb uy vss vss nmos_rvt l=20n nfin=1   $ 1 fin
+Rlate uyb uslow {45k*res_scale}   $ with Clate clears a late up after about 260 ps
+Clate uslow vss {5f*cap_scale}   $ with Rlate
+Np25 lateb uslow vdd vdd pmos_rvt l=20n nfin=1   $ 1 fin, logic node
+Nn25 lateb uslow vss vss nmos_rvt l=20n nfin=1   $ 1 fin, logic node
+Np16 late lateb vdd vdd pmos_rvt l=20n nfin=1   $ 1 fin, logic node
+Nn16 late lateb vss vss nmos_rvt l=20n nfin=1   $ 1 fin, logic node
+
+* matching load on dy
+Np26 dyb dy vdd vdd pmos_rvt l=20n nfin=1   $ as Np24
+Nn26 dyb dy vss vss nmos_rvt l=20n nfin=1   $ as Nn24
+Rdslow dyb dslow {45k*res_scale}   $ as Rlate
+Cdslow dslow vss {5f*cap_scale}   $ as Clate
 
 * lock flag
 * The filter node charges through Rcharge and is pulled down through Rleak while up or dn is high, so it
@@ -81,4 +96,8 @@ Cw18 late vss {0.15f*cap_scale*wire_scale}
 Cw19 drain vss {0.15f*cap_scale*wire_scale}
 Cw20 lockb vss {0.15f*cap_scale*wire_scale}
 Cw21 lock vss {0.15f*cap_scale*wire_scale}
+Cw22 dhead2 vss {0.15f*cap_scale*wire_scale}
+Cw23 uyb vss {0.15f*cap_scale*wire_scale}
+Cw24 lateb vss {0.15f*cap_scale*wire_scale}
+Cw25 dyb vss {0.15f*cap_scale*wire_scale}
 .ends dll_pd

@@ -1,14 +1,16 @@
 #!/usr/bin/env bash
 # locks both DLLs from reset and prints lock time, static error, cell delay and bias of each
-# standalone: eval "$(benches/env.sh tt build/work/dll/tt)"; benches/dll/dll.sh [ratio]
+# standalone: eval "$(benches/env.sh tt build/work/dll/tt)"; benches/dll/dll.sh [ratio] [1|2]
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 ratio=${1:-${SIGNOFF_RATIO:-16}}
+which_dlls=${2:-"1 2"}
 dir=${SIGNOFF_DIR:-$root/build/work/dll}
 stop_ns=${DLL_STOP_NS:-110}
 step_ps=${DLL_STEP_PS:-4}
 release_ns=20
+half=$(awk -v vdd="${SIGNOFF_VDD:-0.7}" 'BEGIN { printf "%.6g", vdd / 2 }')
 mkdir -p "$dir"
 
 # one deck a DLL, run side by side, because a deck holding both steps at the edges of either
@@ -80,8 +82,8 @@ while done = 0
 end
 
 * lock from reset
-meas tran release when v(rst)={vdd/2} fall=1 td=$((release_ns - 1))n
-meas tran locked when v(lock)={vdd/2} rise=1 td=${release_ns}.1n
+meas tran release when v(rst)=$half fall=1 td=$((release_ns - 1))n
+meas tran locked when v(lock)=$half rise=1 td=${release_ns}.1n
 let lock${which}_ns = (locked - release)*1e9
 echo "lock${which}_ns = \$&lock${which}_ns"
 
@@ -92,9 +94,9 @@ let index = 0
 let sum = 0
 while index < count
   let from = ${stop_ns}e-9 - (index + 3)*period
-  meas tran edge when v(xdll.line)={vdd/2} rise=1 td=\$&from
+  meas tran edge when v(xdll.line)=$half rise=1 td=\$&from
   let after = edge + period/2
-  meas tran last when v($tap)={vdd/2} rise=1 td=\$&after
+  meas tran last when v($tap)=$half rise=1 td=\$&after
   let sum = sum + last - edge
   let index = index + 1
 end
@@ -128,13 +130,14 @@ DECK
 }
 
 status=0
-for which in 1 2; do
+for which in $which_dlls; do
     write_deck $which > "$dir/dll${which}_n$ratio.sp"
     (cd "$dir" && ngspice -b "dll${which}_n$ratio.sp" > "dll${which}_n$ratio.log" 2>&1) &
 done
-wait %1 || status=1
-wait %2 || status=1
-for which in 1 2; do
+for job in $(jobs -p); do
+    wait "$job" || status=1
+done
+for which in $which_dlls; do
     log=$dir/dll${which}_n$ratio.log
     grep -q "^power${which}_uw = [-0-9]" "$log" || { echo "dll.sh: dll$which run failed, see $log" >&2; status=1; }
     grep -E '^[a-z0-9_]+ = ' "$log" || true
