@@ -111,6 +111,23 @@ tdc-sweep: tools
 	    benches/tdc.sh sweep > $(BUILD)/tdc-sweep/tt16/tdc.out; \
 	    cat $(BUILD)/tdc-sweep/tt16/tdc.out
 
+# tdc bench with both DLLs closed, not yet in sign-off: it misses its settling check and costs
+# 14 to 33 CPU minutes a run
+.PHONY: tdc-closed
+tdc-closed: tools
+	eval "$$(benches/env.sh tt $(BUILD)/tdc-closed/tt15 ratio=15)"; \
+	    benches/tdc_closed.sh > $(BUILD)/tdc-closed/tt15/tdc.out; \
+	    cat $(BUILD)/tdc-closed/tt15/tdc.out
+
+# dither delay levels at each corner, about 7 to 15 CPU minutes a corner
+.PHONY: dither-corners
+dither-corners:
+	set -e; for corner in tt ss ff; do \
+	    eval "$$(benches/env.sh $$corner $(BUILD)/dither-corners/$$corner)"; \
+	    benches/dither/dither.sh > $(BUILD)/dither-corners/$$corner/dither.out; \
+	    cat $(BUILD)/dither-corners/$$corner/dither.out; \
+	done
+
 # loop model around the verilated logic
 VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
 VERILATED := $(BUILD)/verilated

@@ -135,6 +135,31 @@ Converter cost
    90 CPU minutes a run, against the plan's 8. Sign-off therefore reads two rows
    and takes the step from the tap edges, and the sweep is a make target.
 
+Converter pull on the DLL biases
+   In the tdc bench with both DLLs closed (benches/tdc_closed.sh) and the converter
+   firing every reference cycle, the chains' edges pull vbn1, vbp1, vbn2 and vbp2,
+   which reach the lines only through Rbn and Cbp. DLL1's line delay swings by 9 ps
+   within a reference cycle at tt and by -20 to +13 ps at ff, and the step grows along
+   the chain from 12.7 to 14.1 ps at tt and N = 16. Not fixed. The chains need their
+   own decoupled or buffered bias.
+
+Closed-loop tdc bench over budget
+   The tdc bench with both DLLs closed costs 14 to 33 CPU minutes a run against the
+   plan's 4, and its DLL1 control voltage still moves 0.14 to 0.21 mV a reference
+   cycle at the end, about 1 ps, so it fails its own settling check. The converter
+   run costs about 65 to 110 CPU seconds a simulated nanosecond: about 1500 BSIM-CMG
+   instances and 11,000 parasitic elements of the 12 kit flip-flops, at twice the
+   time points that a charge tolerance of 1e-17 asks for. Sign-off keeps the held
+   lines, and the closed bench is the make target tdc-closed.
+
+Start kick of the closed lines
+   From rest, the first clock edge reaches the detector with no tap edge to pair
+   with, and the pump's inner nodes settle, which moves the control voltage by 3 to
+   26 mV. Passing the last point of one run to the next as initial conditions kicked
+   vbp by up to 30 mV, because the models' inner nodes can't be set. The closed bench
+   solves the pumps at a held voltage, measures the kick in a short run and starts
+   that much lower.
+
 Loop
 ----
 
@@ -158,7 +183,7 @@ DLL run-away at start of the transistor run
    clock edge, where clearing a late up pulse races the dn edge, and dn stayed set
    for a whole period. The transistor run now starts div4, div6 and the DLL clock
    buffers in their rest state, and the DLLs then hold within 2 mV. The race itself
-   is still in the phase detector and is listed as open.
+   was then mended in the detector (see DLL detector race).
 
 Fine code read at one instant
    The fine code read by the bench at a single instant was 33.8 instead of 30,
@@ -192,6 +217,38 @@ Whole transistor loop over budget
    BSIM-CMG devices and the 4 GHz ring holds the step at a few picoseconds. The lock bench therefore uses the two runs of the
    specification: a settling run with a behavioural oscillator and divider and ten
    reference cycles on transistors alone.
+
+Model bench
+-----------
+
+Vernier chains started from ground
+   With uic and no rest state the slow edge died after stage 7 at ss and N = 15, and
+   at tt the steps came out up to 2% off, because the starved nodes and arbiters were
+   still settling when the edges arrived. The model bench starts every cell and
+   arbiter in its rest state, as the tdc bench does.
+
+Ring noise at the buffer's switching point
+   With ring node 1 held at 0.350 V at tt, the operating point of the .noise run went
+   to nan and the analysis stopped. That point is repeated 20 mV higher; 3 mV was not
+   enough.
+
+Pump current at ff
+   The operating point of the pump with dn high fails at ff at node xbias.pgate,
+   even from 0.15 vdd. The pump current comes from a 500 ns ramp after a supply ramp
+   under uic, less the loop capacitor's own ramp current.
+
+Kit flip-flop missing under sign-off
+   The model bench's chains runs stopped on an unknown subcircuit under sign-off,
+   because the bench did not list DFFHQNx1_ASAP7_75t_R, which benches/env.sh writes
+   into its netlist. The bench lists it now.
+
+DCO law near 4 GHz
+   The model's law misses the held-back codes by up to -8.8% at tt (band 45, fine
+   20: 4.504 GHz measured, 4.106 GHz from the law), and +2.2% and +0.3% at ss and
+   ff, because the law is fitted to the range ends and the fine step and puts 4 GHz
+   about four bands above the measured band 39 at tt. Calibration absorbs the gain,
+   so the loop figures hold, but the model's band search runs on the wrong bands.
+   The fix is a law fitted through the measured band nearest 4 GHz.
 
 Control logic
 -------------
@@ -233,3 +290,23 @@ Loop peaking under 2 ps of phase modulation
    first-order sigma-delta modulator on the fine code at the REF rate
    (ctrl.modulator_enable, set at reset) gives 0.80 to 1.21 dB and 5.15 to 6.08 MHz
    with typed-in parameters, and lowers the model's jitter by 0.1 to 0.6 ps.
+
+Dither delay
+------------
+
+Ramp-only dither units
+   Units on the ramp node alone, with rvt switches, gave steps from 0.974 to 1.030
+   of cell1/64 over the locked range at tt, because about 30 ps of the cell delay is
+   not ramp and the switch lag matters more at fast bias. lvt switches and a second
+   unit on the fall node hold the step within 0.6% at tt.
+
+Dither step against corner
+   With the levels set at tt, the step is 4% low at ss and 9% high at ff. A third of
+   each unit is switch capacitance, which does not follow cap_scale, while the DLL
+   holds the cell delay. Open. A unit that mixes the series-switch form with a
+   tied-plate form, whose error at ff has the opposite sign, is the proposed fix.
+
+Shared bias in the dither bench
+   Four dither blocks and their loads on one replica bias shifted the load cell's
+   delay by up to 1.3 ps with the code, because edges switching together kick vbn and
+   vbp. Each block has its own replica in the bench.

@@ -1,0 +1,670 @@
+#!/usr/bin/env bash
+# standalone: eval "$(benches/env.sh tt build/work/modelbench/tt)"; benches/model.sh
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+decks=$root/benches/model
+model=$root/build/bin/txpll_model
+measure=$root/build/bin/measure
+dir=${SIGNOFF_DIR:?model.sh: SIGNOFF_DIR is not set}
+vdd=${SIGNOFF_VDD:?model.sh: SIGNOFF_VDD is not set}
+corner=${SIGNOFF_CORNER:-corner}
+cap_scale=${SIGNOFF_CAP_SCALE:-1}
+wire_scale=${SIGNOFF_WIRE_SCALE:-1}
+temp=${SIGNOFF_TEMP:?model.sh: SIGNOFF_TEMP is not set}
+half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
+jobs=2
+
+fail() {
+    echo "model.sh: $*" >&2
+    exit 1
+}
+
+calc() {
+    awk "BEGIN { printf \"%.9g\", $1 }"
+}
+
+number() {
+    [[ $1 =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]]
+}
+
+# figure a run printed as name = number
+result() {
+    local log=$1 key=$2 value
+    value=$(awk -v key="$key" '$1 == key && $2 == "=" { value = $3 } END { print value }' "$log")
+    number "$value" || fail "no figure $key in $log"
+    echo "$value"
+}
+
+# run folder with params.spice: netlists, parents and the values that the deck reads
+setup() {
+    local folder=$1 parents=$2 pair parent
+    shift 2
+    mkdir -p "$folder"
+    {
+        echo ".include \"$SIGNOFF_HEADER\""
+        echo ".include \"$SIGNOFF_NETLIST\""
+        for parent in $parents; do
+            echo ".include \"$root/spice/$parent.sp\""
+        done
+        for pair in "half=$half" "$@"; do
+            echo ".param $pair"
+            echo ".csparam $pair"
+        done
+    } > "$folder/params.spice"
+}
+
+# One deck in its folder, which must reach its stop time. A rejected Newton step is fatal with the
+# OSDI models and where it strikes depends on the step sequence, so a run that stops short is
+# repeated once with its step cut to 0.7 and a charge tolerance of 1e-17, which lets the step
+# control see the small nodes of the kit cells.
+simulate() {
+    local folder=$1 deck=$2 stop=$3 reached cpu try
+    for try in 1 2; do
+        (cd "$folder" && /usr/bin/time -f "%U %S" -o run.time ngspice -b "$decks/$deck.cir" > run.log 2>&1) || true
+        cpu=$(awk 'END { printf "%.1f", $1 + $2 }' "$folder/run.time")
+        echo "cpu_seconds = $cpu" >> "$folder/run.log"
+        reached=$(awk '$1 == "stop_time" && $2 == "=" { print $3 }' "$folder/run.log")
+        if [ -n "$reached" ] && awk -v r="$reached" -v s="$stop" 'BEGIN { exit !(r >= s * (1 - 1e-5)) }'; then
+            return 0
+        fi
+        (( try == 2 )) && break
+        mv "$folder/run.log" "$folder/short.log"
+        echo "model.sh: $deck in $folder stopped short, repeated with a finer step" >&2
+        {
+            awk '$1 == ".param" || $1 == ".csparam" { if ($2 ~ /^step=/) $2 = "step=" substr($2, 6) * 0.7 } { print }' \
+                "$folder/params.spice"
+            echo ".options chgtol=1e-17"
+        } > "$folder/params.retry"
+        mv "$folder/params.retry" "$folder/params.spice"
+    done
+    fail "$deck in $folder stopped short twice, see $folder/run.log"
+}
+
+# CPU seconds of the logs given
+cpu_of() {
+    cat "$@" /dev/null | awk '$1 == "cpu_seconds" && $2 == "=" { sum += $3 } END { printf "%.1f", sum }'
+}
+
+# commands run $jobs at a time, each a quoted function call
+parallel() {
+    local -a pids=()
+    local job status=0 pid
+    for job in "$@"; do
+        eval "$job" &
+        pids+=($!)
+        if (( ${#pids[@]} == jobs )); then
+            for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+            pids=()
+        fi
+    done
+    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+    return $status
+}
+
+# one oscillator point, from a guess of its frequency that must not lie above it
+dco_point() {
+    local name=$1 band=$2 fine=$3 guess=$4 divider=${5:-0} period step settle stop
+    period=$(calc "1 / $guess")
+    step=$(calc "($period / 50 < 2.5e-12) ? $period / 50 : 2.5e-12")
+    settle=$(calc "(2 * $period > 0.4e-9) ? 2 * $period : 0.4e-9")
+    stop=$(calc "$settle + 9 * $period")
+    (( divider )) && stop=$(calc "($stop > 0.5e-9 + 19 * $period) ? $stop : 0.5e-9 + 19 * $period")
+    setup "$dir/dco/$name" "" band="$band" fine="$fine" step="$step" stop="$stop" settle="$settle" \
+        cycles=6 release=0.5e-9
+    simulate "$dir/dco/$name" "$( (( divider )) && echo divider || echo dco)" "$stop"
+    result "$dir/dco/$name/run.log" frequency > /dev/null
+}
+
+frequency() {
+    result "$dir/dco/$1/run.log" frequency
+}
+
+# band whose fine midpoint should lie at 4 GHz if the period grew linearly with the switched
+# capacitance, one band being about 70 fine codes
+band_guess() {
+    awk -v low="$1" -v high="$2" 'BEGIN {
+        u_max = 63 * 70 + 127
+        u = (1 / 4e9 - 1 / high) / (1 / low - 1 / high) * u_max
+        band = int(63 - (u - 63) / 70 + 0.5)
+        if (band < 1) band = 1
+        if (band > 62) band = 62
+        print band
+    }'
+}
+
+# a frequency safely below the point's own, with the period taken as linear in the switched capacitance
+guess() {
+    awk -v low="$f_min" -v high="$f_max" -v band="$1" -v fine="$2" 'BEGIN {
+        u = (63 - band) * 70 + 127 - fine
+        printf "%.6g\n", 0.75 / (1 / high + (1 / low - 1 / high) * u / (63 * 70 + 127))
+    }'
+}
+
+# frequency at a code from the model's law (period slope k T^p against the capacitance in fine units),
+# fitted as the model fits it, for the check points
+law_frequency() {
+    awk -v fmin="$1" -v fmax="$2" -v band_step="$3" -v fine_step="$4" -v band="$5" -v fine="$6" '
+        function mismatch(q) {
+            if ((1 - q) ^ 2 < 1e-18) span = log(t_bottom / t_top)
+            else span = (t_bottom ^ (1 - q) - t_top ^ (1 - q)) / (1 - q)
+            return span - slope * u_max / t_step ^ q
+        }
+        BEGIN {
+            r = band_step / fine_step; t_top = 1 / fmax; t_bottom = 1 / fmin
+            t_step = 1 / 4e9; slope = fine_step / 16e18; u_max = 63 * r + 127
+            low = -2; high = ""
+            for (q = -1.99; q <= 4; q += 0.01) {
+                if ((mismatch(low) < 0) != (mismatch(q) < 0)) { high = q; break }
+                low = q
+            }
+            if (high == "") exit 1
+            for (i = 0; i < 80; i++) {
+                mid = (low + high) / 2
+                if ((mismatch(low) < 0) == (mismatch(mid) < 0)) low = mid; else high = mid
+            }
+            p = (low + high) / 2; k = slope / t_step ^ p
+            u = (63 - band) * r + (127 - fine)
+            if ((1 - p) ^ 2 < 1e-18) printf "%.6g\n", 1 / (t_top * exp(k * u))
+            else printf "%.6g\n", 1 / (t_top ^ (1 - p) + (1 - p) * k * u) ^ (1 / (1 - p))
+        }'
+}
+
+dco_law() {
+    local band next low high middle count=0 check points=() b f predicted measured error
+    dco_point b63f127 63 127 2.5e9
+    f_max=$(frequency b63f127)
+    dco_point b0f0 0 0 "$(calc "$f_max / 4.5")"
+    f_min=$(frequency b0f0)
+    awk -v a="$f_min" -v b="$f_max" 'BEGIN { exit !(a < 4e9 && b > 4e9) }' \
+        || fail "the DCO range $f_min to $f_max Hz does not hold 4 GHz"
+
+    # band nearest 4 GHz at fine 64, by a secant in period from a first guess, with its neighbours
+    # for the band step
+    band=$(band_guess "$f_min" "$f_max")
+    dco_point b${band}f64 "$band" 64 "$(guess "$band" 64)"
+    next=$(awk -v f="$(frequency b${band}f64)" -v b="$band" -v low="$f_min" -v high="$f_max" 'BEGIN {
+        per_band = 70 * (1 / low - 1 / high) / (63 * 70 + 127)
+        b = int(b + (1 / f - 1 / 4e9) / per_band + 100.5) - 100
+        print (b < 1) ? 1 : (b > 62) ? 62 : b }')
+    if (( next != band )); then
+        dco_point b${next}f64 "$next" 64 "$(guess "$next" 64)"
+        band=$(awk -v a="$band" -v b="$next" -v fa="$(frequency b${band}f64)" -v fb="$(frequency b${next}f64)" 'BEGIN {
+            x = int(a + (b - a) * (1 / fa - 1 / 4e9) / (1 / fa - 1 / fb) + 100.5) - 100
+            print (x < 1) ? 1 : (x > 62) ? 62 : x }')
+    fi
+    while :; do
+        count=$((count + 1))
+        (( count <= 4 )) || fail "no band found whose fine midpoint lies nearest 4 GHz"
+        for b in $((band - 1)) $band $((band + 1)); do
+            [ -f "$dir/dco/b${b}f64/run.log" ] || dco_point b${b}f64 "$b" 64 "$(guess "$b" 64)"
+        done
+        low=$(frequency b$((band - 1))f64)
+        high=$(frequency b$((band + 1))f64)
+        middle=$(frequency b${band}f64)
+        if awk -v m="$middle" -v h="$high" 'BEGIN { exit !((h - 4e9) ^ 2 < (m - 4e9) ^ 2) }' && (( band < 62 )); then
+            band=$((band + 1))
+        elif awk -v m="$middle" -v l="$low" 'BEGIN { exit !((l - 4e9) ^ 2 < (m - 4e9) ^ 2) }' && (( band > 1 )); then
+            band=$((band - 1))
+        else
+            break
+        fi
+    done
+    band_4ghz=$band
+    f_4ghz=$middle
+    band_step=$(calc "($high - $low) / 2")
+    dco_point divider "$band" 64 "$(guess "$band" 64)" 1
+    div_delay=$(result "$dir/dco/divider/run.log" fb_delay)
+
+    # fine step across the band, then the check points held back from the fit
+    checks="$((band > 12 ? band - 12 : 0)),100 $((band < 57 ? band + 6 : 63)),20 $((band / 2)),64 $(((band + 63) / 2)),40"
+    points=("dco_point b${band}f0 $band 0 $(guess $band 0)" "dco_point b${band}f127 $band 127 $(guess $band 127)")
+    for check in $checks; do
+        points+=("dco_point check_${check/,/_} ${check/,/ } $(guess ${check/,/ })")
+    done
+    parallel "${points[@]}"
+    fine_step=$(calc "($(frequency b${band}f127) - $(frequency b${band}f0)) / 127")
+
+    law_error=0
+    for check in $checks; do
+        read -r b f <<< "${check/,/ }"
+        predicted=$(law_frequency "$f_min" "$f_max" "$band_step" "$fine_step" "$b" "$f") \
+            || fail "no monotonic DCO law meets the measured range and steps"
+        measured=$(frequency "check_${b}_$f")
+        error=$(calc "($predicted - $measured) / $measured * 100")
+        echo "note: law check at band $b fine $f, measured $(calc "$measured / 1e9") GHz, law $(calc "$predicted / 1e9") GHz ($error %)"
+        law_error=$(calc "(($error) * ($error) > ($law_error) * ($law_error)) ? $error : $law_error")
+    done
+}
+
+# dll biases
+
+replica() {
+    awk -v want="$1" -v column="$(($2 + 1))" 'NR > 1 {
+        if (NR > 2 && $1 >= want) { printf "%.5f", last + ($column - last) * (want - x) / ($1 - x); found = 1; exit }
+        x = $1; last = $column
+    } END { if (!found) exit 1 }' "$dir/bias/bias.txt" || fail "control voltage $1 outside the bias table"
+}
+
+# The pump current comes from a ramp rather than a dc sweep, whose operating point with dn high
+# fails at the fast corner.
+bias_table() {
+    setup "$dir/bias" "" vdd="$vdd" low="$(calc "0.15 * $vdd")"
+    simulate "$dir/bias" bias 1
+    [ "$(wc -l < "$dir/bias/bias.txt")" -gt 100 ] || fail "no bias table in $dir/bias"
+    setup "$dir/pump" "" low="$(calc "0.15 * $vdd")" ramp=500e-9 stop=502e-9
+    simulate "$dir/pump" pump 502e-9
+    [ "$(wc -l < "$dir/pump/pump.txt")" -gt 500 ] || fail "no pump table in $dir/pump"
+}
+
+# one cell of each line against six control voltages for each
+stage_run() {
+    local name=$1 list1=$2 list2=$3 which k volt pairs=()
+    for which in 1 2; do
+        k=0
+        for volt in $(eval echo "\$list$which"); do
+            pairs+=("vn${which}_$k=$volt" "vp${which}_$k=$(replica "$volt" "$which")")
+            k=$((k + 1))
+        done
+    done
+    setup "$dir/$name" "" "${pairs[@]}" step=3e-12 stop=2e-9
+    simulate "$dir/$name" stage 2e-9
+}
+
+# control voltage where the cell delay of a line meets its target, by interpolation in 1 / delay,
+# with the two table points around it
+crossing() {
+    local which=$1 target=$2
+    cat "$dir"/stage*/run.log | awk -v which="$which" -v target="$target" '
+        $1 == "stage" && $2 == which && $5 > $4 && $4 > 0 { volt[++n] = $3; rate[n] = 1 / ($5 - $4) }
+        END {
+            for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (volt[j] < volt[i]) {
+                v = volt[i]; volt[i] = volt[j]; volt[j] = v; r = rate[i]; rate[i] = rate[j]; rate[j] = r
+            }
+            want = 1 / target
+            for (i = 1; i < n; i++) if (rate[i] <= want && rate[i + 1] >= want) {
+                slope = (1 / rate[i + 1] - 1 / rate[i]) / (volt[i + 1] - volt[i])
+                printf "%.6f %.6f %.6f %.6g\n", volt[i] + (volt[i + 1] - volt[i]) * (want - rate[i]) / (rate[i + 1] - rate[i]), volt[i], volt[i + 1], slope
+                exit
+            }
+            exit 1
+        }'
+}
+
+# lock voltages of both lines at each ratio, from a coarse table and a finer one around them
+dll_voltages() {
+    local which ratio target low high estimate slope list
+    bias_table
+    stage_run stage1 "$(awk -v v="$vdd" 'BEGIN { for (i = 0; i < 6; i++) printf "%.5f ", (0.30 + 0.1 * i) * v }')" \
+        "$(awk -v v="$vdd" 'BEGIN { for (i = 0; i < 6; i++) printf "%.5f ", (0.30 + 0.1 * i) * v }')"
+    for which in 1 2; do
+        low=""
+        for ratio in 15 17; do
+            target=$(calc "($which == 1 ? 0.8 : 0.75) / ($ratio * 250e6)")
+            read -r estimate _ _ _ < <(crossing "$which" "$target") \
+                || fail "no control voltage in $dir/stage1 gives dll$which a cell delay of $target s"
+            if [ -z "$low" ]; then low=$estimate; else high=$estimate; fi
+        done
+        list=$(awk -v a="$low" -v b="$high" -v v="$vdd" 'BEGIN {
+            a -= 0.02 * v; b += 0.02 * v
+            for (i = 0; i < 6; i++) printf "%.5f ", a + (b - a) * i / 5 }')
+        eval "list$which=\"$list\""
+    done
+    stage_run stage2 "$list1" "$list2"
+    {
+        for ratio in 15 16 17; do
+            for which in 1 2; do
+                target=$(calc "($which == 1 ? 0.8 : 0.75) / ($ratio * 250e6)")
+                read -r estimate _ _ slope < <(crossing "$which" "$target") \
+                    || fail "no control voltage gives dll$which a cell delay of $target s"
+                echo "vbn${which}_$ratio = $estimate"
+                echo "vbp${which}_$ratio = $(replica "$estimate" "$which")"
+                echo "slope${which}_$ratio = $slope"
+            done
+        done
+    } > "$dir/stage2/lock.txt"
+}
+
+lock_value() {
+    result "$dir/stage2/lock.txt" "$1"
+}
+
+# step gain at one ratio from the tap edges, with stop behind start by 5.5 steps
+chains_run() {
+    local ratio=$1 folder=$dir/chains$1 t_dco stop name pairs=()
+    t_dco=$(calc "1 / ($ratio * 250e6)")
+    for name in vbn1 vbp1 vbn2 vbp2; do
+        pairs+=("$name=$(lock_value "${name}_$ratio")")
+    done
+    stop=$(calc "0.3e-9 + 13 * 0.8 * $t_dco")
+    setup "$folder" "vdl_tdc" "${pairs[@]}" lag="$(calc "5.5 * $t_dco / 20")" edge=0.2e-9 step=4e-12 stop="$stop"
+    simulate "$folder" chains "$stop"
+    {
+        echo "stage slow fast"
+        awk '$1 == "tap" && $3 > 0 && $4 > 0 { print $2, $3, $4 }' "$folder/run.log"
+    } > "$folder/taps.txt"
+    [ "$(wc -l < "$folder/taps.txt")" -eq 13 ] || fail "tap edges missing in $folder/run.log"
+    "$measure" vernier "$folder/taps.txt" > "$folder/vernier.txt" || fail "measure vernier failed on $folder/taps.txt"
+}
+
+# value of one element of a leaf block in the netlist, such as "dll_cp Cloop", with its scale applied
+element() {
+    awk -v block="$1" -v name="$2" -v cap="$cap_scale" -v res="${SIGNOFF_RES_SCALE:-1}" '
+        $1 == ".subckt" { inside = $2 == block }
+        $1 == ".ends" { inside = 0 }
+        inside && $1 == name {
+            value = $4; gsub(/[{}]/, "", value); split(value, part, "*")
+            number = part[1]; unit = substr(number, length(number)); number = substr(number, 1, length(number) - 1)
+            scale = (unit == "p") ? 1e-12 : (unit == "f") ? 1e-15 : (unit == "k") ? 1e3 : (unit == "n") ? 1e-9 : 0
+            if (scale == 0) exit 1
+            number *= scale
+            if (part[2] == "cap_scale") number *= cap
+            if (part[2] == "res_scale") number *= res
+            printf "%.6g\n", number; found = 1; exit
+        }
+        END { if (!found) exit 1 }' "$SIGNOFF_NETLIST" || fail "no element $2 of $1 in $SIGNOFF_NETLIST"
+}
+
+# Lock time of one line from reset at N = 16. The control voltage leaves the reset level at the
+# pump's measured current (less the ramp's own charge of the loop capacitor) times the dn duty
+# (1 - line delay / clock period) over the loop capacitor, until the mean pulse falls under the 6 %
+# at which the lock detector's filter can charge, and the filter then charges to half supply.
+dll_lock_time() {
+    local which=$1 cells period column loop
+    cells=$((which == 1 ? 5 : 8))
+    period=$(calc "($which == 1 ? 4 : 6) / 4e9")
+    column=$((which + 2))
+    loop=$(element dll_cp Cloop)
+    {
+        awk -v c="$column" -v loop="$loop" 'NR > 2 && $1 > 2.5e-9 { print "pump", $2, $c - loop * ($2 - v) / ($1 - t) } NR > 1 { t = $1; v = $2 }' \
+            "$dir/pump/pump.txt"
+        cat "$dir"/stage*/run.log | awk -v w="$which" '$1 == "stage" && $2 == w && $5 > $4 && $4 > 0 { print "cell", $3, $5 - $4 }'
+    } | awk -v v0="$(calc "$vdd * $(element dll_cp Rbottom) / ($(element dll_cp Rtop) + $(element dll_cp Rbottom))")" \
+            -v cells="$cells" -v period="$period" -v c="$loop" \
+            -v flag="$(calc "$(element dll_pd Rcharge) * $(element dll_pd Cfilter) * log(2)")" '
+        $1 == "pump" { pv[++np] = $2; pi[np] = $3 }
+        $1 == "cell" { cv[++nc] = $2; cr[nc] = 1 / $3 }
+        function lookup(x, xs, ys, n,   i) {
+            for (i = 1; i < n; i++) if (xs[i] <= x && xs[i + 1] >= x)
+                return ys[i] + (ys[i + 1] - ys[i]) * (x - xs[i]) / (xs[i + 1] - xs[i])
+            return -1
+        }
+        END {
+            for (i = 1; i <= nc; i++) for (j = i + 1; j <= nc; j++) if (cv[j] < cv[i]) {
+                t = cv[i]; cv[i] = cv[j]; cv[j] = t; t = cr[i]; cr[i] = cr[j]; cr[j] = t
+            }
+            v = v0; t = 0; dt = 10e-12
+            while (t < 1e-6) {
+                rate = lookup(v, cv, cr, nc)
+                current = lookup(v, pv, pi, np)
+                if (rate <= 0 || current <= 0) exit 1
+                duty = 1 - cells / rate / period
+                if (duty < 0.06) { printf "%.4g %.4g\n", t + flag, v; exit 0 }
+                v -= current * duty * dt / c
+                t += dt
+            }
+            exit 1
+        }'
+}
+
+# kicks
+
+isf_run() {
+    local name=$1 amplitude=$2
+    setup "$dir/$name" "" band="$band_4ghz" fine=64 step="$isf_step" stop="$isf_stop"
+    cp "$dir/kicks.spice" "$dir/$name/kicks.spice"
+    sed -i "s/KICK/$amplitude/g" "$dir/$name/kicks.spice"
+    simulate "$dir/$name" isf "$isf_stop"
+    [ "$(wc -l < "$dir/$name/waves.txt")" -gt 1000 ] || fail "no waveforms in $dir/$name"
+}
+
+# Impulse sensitivity from 24 kicks of 2 fC on ring node 1, one every 3 cycles and 1/24 of a cycle
+# later each time, against the same run with no charge. Each kick's shift is read 2 cycles after it.
+isf() {
+    local period line j t
+    period=$(calc "1 / $f_4ghz")
+    isf_step=$(calc "$period / 150")
+    kick_charge=2e-15
+    kicks=24
+    isf_start=1e-9
+    isf_spacing=$(calc "3 * $period + $period / $kicks")
+    isf_stop=$(calc "$isf_start + ($kicks + 1) * $isf_spacing")
+    line="ikick 0 xdco.ring1 pwl(0 0"
+    for ((j = 0; j < kicks; j++)); do
+        t=$(calc "$isf_start + $j * $isf_spacing")
+        line+=" $(calc "$t") 0 $(calc "$t + 1e-12") KICK $(calc "$t + 2e-12") 0"
+    done
+    echo "$line)" > "$dir/kicks.spice"
+    parallel "isf_run isf_kicked $(calc "$kick_charge / 1e-12")" "isf_run isf_quiet 0"
+
+    # shift of each kick, with the ring node voltages at its time for the noise points
+    awk -v half="$half" -v start="$isf_start" -v spacing="$isf_spacing" -v kicks="$kicks" -v period="$period" '
+        FNR == 1 { file++; n = 0; next }
+        {
+            if (FNR > 2 && last < half && $2 >= half) edge[file, ++n] = t + (half - last) / ($2 - last) * ($1 - t)
+            if (file == 2) { time[FNR] = $1; r1[FNR] = $3; r2[FNR] = $4; r3[FNR] = $5; rows = FNR }
+            t = $1; last = $2
+        }
+        END {
+            row = 2
+            for (j = 0; j < kicks; j++) {
+                tk = start + j * spacing
+                before = 0; after = 0
+                for (e = 1; edge[2, e] != ""; e++) {
+                    if (edge[2, e] < tk) before = e
+                    if (!after && edge[2, e] > tk + 2 * period) after = e
+                }
+                if (!before || !after || edge[1, after] == "") exit 1
+                shift = (edge[1, after] - edge[2, after]) - (edge[1, before] - edge[2, before])
+                while (row < rows && time[row + 1] <= tk) row++
+                share = (tk - time[row]) / (time[row + 1] - time[row])
+                printf "kick %d %.6g %.6g %.5f %.5f %.5f\n", j, tk - edge[2, before], shift,
+                    r1[row] + share * (r1[row + 1] - r1[row]), r2[row] + share * (r2[row + 1] - r2[row]),
+                    r3[row] + share * (r3[row + 1] - r3[row])
+            }
+            printf "floor %.6g\n", edge[1, 2] - edge[2, 2]
+        }' "$dir/isf_kicked/waves.txt" "$dir/isf_quiet/waves.txt" > "$dir/isf.txt" \
+        || fail "kicks without edges around them in $dir/isf_kicked"
+}
+
+# points file for the noise deck, ring node 1 moved by an offset
+noise_points() {
+    awk -v offset="$1" -v only="$2" '
+        BEGIN { print "*ng_script" }
+        $1 == "kick" && (only == "" || index(" " only " ", " " $2 " ")) {
+            printf "alter vhold1 dc = %.5f\nalter vhold2 dc = %s\nalter vhold3 dc = %s\n", $5 + offset, $6, $7
+            print "noise v(sense) vhold1 dec 1 1e4 1e9"
+            print "setplot previous"
+            print "let density = onoise_spectrum"
+            printf "echo noise %d $&density\n", $2
+            print "destroy all"
+        }
+        END { print "echo stop_time = 1" }' "$dir/isf.txt"
+}
+
+# Device noise at the bias of every kick, then the white and flicker figures. The operating point
+# can fail where ring node 1 sits at the switching point of the output buffer, so a point that gives
+# no density is repeated once with that node 20 mV higher.
+dco_noise() {
+    local folder=$dir/noise_dco missing logs
+    mkdir -p "$folder"
+    setup "$folder" "" band="$band_4ghz" fine=64
+    noise_points 0 "" > "$folder/points.ngs"
+    simulate "$folder" noise_dco 1
+    missing=$(awk -v kicks="$kicks" '$1 == "noise" && NF == 8 { found[$2] = 1 }
+        END { for (j = 0; j < kicks; j++) if (!(j in found)) printf "%d ", j }' "$folder/run.log")
+    if [ -n "$missing" ]; then
+        echo "note: no noise density at kicks ${missing% }, repeated with ring node 1 raised by 20 mV"
+        setup "$folder/retry" "" band="$band_4ghz" fine=64
+        noise_points 0.02 "$missing" > "$folder/retry/points.ngs"
+        simulate "$folder/retry" noise_dco 1
+    fi
+    logs=("$folder/run.log")
+    [ -z "$missing" ] || logs+=("$folder/retry/run.log")
+    awk '$1 == "noise" && NF == 8' "${logs[@]}" > "$folder/density.txt"
+    [ "$(awk '{ print $2 }' "$folder/density.txt" | sort -u | wc -l)" -eq "$kicks" ] \
+        || fail "a noise point is missing in $folder/run.log"
+
+    # White current noise from the density at 1 GHz and flicker from the excess at 10 kHz, both into
+    # ring node 1 and taken as the same at nodes 2 and 3 a third of a cycle apart. The lobes of the
+    # sensitivity of either sign are taken as uncorrelated, because pull-up and pull-down devices
+    # set them, which gives the larger flicker corner.
+    read -r white_dbc flicker_corner cycle_jitter < <(awk -v q="$kick_charge" -v f0="$f_4ghz" -v kicks="$kicks" '
+        $1 == "kick" { h[$2] = $4 / q }
+        $1 == "noise" { white[$2] = $8 ^ 2; flicker[$2] = ($3 ^ 2 - $8 ^ 2) * 1e4; if (flicker[$2] < 0) flicker[$2] = 0 }
+        END {
+            dt = 1 / f0 / kicks
+            for (j = 0; j < kicks; j++) {
+                variance += 3 * h[j] ^ 2 * white[j] / 2 * dt
+                if (h[j] > 0) up += h[j] * sqrt(flicker[j]) * dt; else down += h[j] * sqrt(flicker[j]) * dt
+            }
+            g2 = 3 * (up ^ 2 + down ^ 2)
+            printf "%.4g %.4g %.4g\n", 10 * log(4e9 ^ 3 * variance / 1e12) / log(10), g2 * f0 / (2 * variance), sqrt(variance)
+        }' "$dir/isf.txt" "$folder/density.txt")
+    number "$white_dbc" && number "$flicker_corner" || fail "no noise figures from $dir/isf.txt and $folder/run.log"
+}
+
+# chain and dll noise on the measured interval at mid code (6 stages), at N = 16
+tdc_noise() {
+    local folder=$dir/noise_cell
+    setup "$folder" "" vbn1="$(lock_value vbn1_16)" vbp1="$(lock_value vbp1_16)" \
+        vbn2="$(lock_value vbn2_16)" vbp2="$(lock_value vbp2_16)"
+    simulate "$folder" noise_cell 1
+    read -r chain_noise dll_noise < <(awk -v vdd="$vdd" -v cap="$cap_scale" -v wire="$wire_scale" \
+            -v crise="$(element delay_cell Crise)" -v cfall="$(element delay_cell Cfall)" \
+            -v kelvin="$(calc "$temp + 273.15")" -v loop="$(element dll_cp Cloop)" -v slope1="$(lock_value slope1_16)" -v slope2="$(lock_value slope2_16)" '
+        $1 == "current" { current[$2] = $3 }
+        $1 == "noise" && NF == 8 { white[$2] = $8 ^ 2; flicker[$2] = ($3 ^ 2 - $8 ^ 2) * 1e4; if (flicker[$2] < 0) flicker[$2] = 0 }
+        END {
+            c["rise1"] = c["rise2"] = crise + 0.15e-15 * wire * cap
+            c["fall1"] = c["fall2"] = cfall + 0.15e-15 * wire * cap
+            for (ramp in c) {
+                if (!(ramp in white) || current[ramp] <= 0) exit 1
+                t = c[ramp] * vdd / 2 / current[ramp]
+                cell += white[ramp] / 2 * t / current[ramp] ^ 2 + (t / current[ramp]) ^ 2 * flicker[ramp] * log(1e4)
+            }
+            sigma_v = sqrt(1.380649e-23 * kelvin / loop)
+            printf "%.4g %.4g\n", sqrt(6 * cell), 6 * sigma_v * sqrt(slope1 ^ 2 + slope2 ^ 2)
+        }' "$folder/run.log") || fail "no cell noise in $folder/run.log"
+    tdc_noise=$(calc "sqrt($chain_noise ^ 2 + $dll_noise ^ 2)")
+}
+
+[ -x "$model" ] || fail "no $model, run make model first"
+[ -x "$measure" ] || fail "no $measure, run make tools first"
+mkdir -p "$dir"
+
+# The oscillator points run one at a time beside the dll and converter runs, so at most two
+# simulators run at once. Each branch leaves its figures in a file.
+(
+    jobs=1
+    dco_law
+    {
+        echo "f_min = $f_min"
+        echo "f_max = $f_max"
+        echo "band = $band_4ghz"
+        echo "f_band = $f_4ghz"
+        echo "band_step = $band_step"
+        echo "fine_step = $fine_step"
+        echo "div_delay = $div_delay"
+        echo "law_error = $law_error"
+    } > "$dir/dco/figures.txt"
+) > "$dir/dco_branch.log" 2>&1 &
+dco_branch=$!
+(
+    dll_voltages
+    chains_run 15
+    chains_run 16
+    chains_run 17
+    tdc_noise
+    {
+        for which in 1 2; do
+            read -r lock_time lock_voltage < <(dll_lock_time "$which") || fail "no lock time estimate for dll$which"
+            echo "dll${which}_lock = $lock_time"
+            echo "dll${which}_lock_voltage = $lock_voltage"
+        done
+        echo "chain_noise = $chain_noise"
+        echo "dll_noise = $dll_noise"
+        echo "tdc_noise = $tdc_noise"
+    } > "$dir/tdc_figures.txt"
+) > "$dir/tdc_branch.log" 2>&1 &
+tdc_branch=$!
+status=0
+wait $dco_branch || status=1
+wait $tdc_branch || status=1
+cat "$dir/dco_branch.log" "$dir/tdc_branch.log"
+(( status == 0 )) || fail "a block run failed"
+
+dco_value() {
+    result "$dir/dco/figures.txt" "$1"
+}
+
+tdc_value() {
+    result "$dir/tdc_figures.txt" "$1"
+}
+
+band_4ghz=$(dco_value band)
+f_4ghz=$(dco_value f_band)
+isf
+dco_noise
+
+# parameter file of this corner
+params=$dir/$corner.params
+typed=$root/tests/cases/model/$corner.params
+[ -f "$typed" ] || fail "no $typed for the held parameters"
+held() {
+    awk -v key="$1" '$1 == key && $2 == "=" { value = $3 } END { if (value == "") exit 1; print value }' "$typed" \
+        || fail "no $1 in $typed"
+}
+{
+    echo "# $corner corner, measured by benches/model.sh in this folder"
+    echo "dco_fmin_hz = $(dco_value f_min)"
+    echo "dco_fmax_hz = $(dco_value f_max)"
+    echo "dco_band_step_hz = $(dco_value band_step)"
+    echo "dco_fine_step_hz = $(dco_value fine_step)"
+    echo "dco_white_dbc_1mhz = $white_dbc"
+    echo "dco_flicker_corner_hz = $flicker_corner"
+    echo "div_delay_s = $(dco_value div_delay)"
+    for ratio in 15 16 17; do
+        step=$(result "$dir/chains$ratio/vernier.txt" step_ps)
+        echo "tdc_gain_$ratio = $(calc "$step * 1e-12 / (1 / ($ratio * 250e6) / 20)")"
+    done
+    echo "tdc_noise_s = $(tdc_value tdc_noise)"
+    echo "dll1_lock_s = $(tdc_value dll1_lock)"
+    echo "dll2_lock_s = $(tdc_value dll2_lock)"
+    echo "# held from tests/cases/model/$corner.params"
+    for name in tdc_arbiter_offset_s $(seq -f 'tdc_inl_%g' 0 11) dll_cell_min_s dll_cell_max_s; do
+        echo "$name = $(held "$name")"
+    done
+} > "$params"
+
+# loop figures, the worst ratio judged
+"$model" figures "$params" > "$dir/figures.txt" 2> "$dir/figures.err" || fail "the model failed on $params, see $dir/figures.err"
+awk -v corner="$corner" '
+    $2 != "=" { next }
+    $1 == "coldstart_us" { cold[++nc] = $3 }
+    $1 == "bw_mhz" { bw[++nb] = $3 }
+    $1 == "peaking_db" { peak[++np] = $3 }
+    $1 == "jitter_ps" { jitter[++nj] = $3 }
+    END {
+        if (nc != 3 || nb != 3 || np != 3 || nj != 3) exit 1
+        for (i = 1; i <= 3; i++) {
+            printf "note: N = %d, cold start %s us, bandwidth %s MHz, peaking %s dB, jitter %s ps (model)\n", 14 + i, cold[i], bw[i], peak[i], jitter[i]
+            if (i == 1 || cold[i] > worst_cold) worst_cold = cold[i]
+            if (i == 1 || peak[i] > worst_peak) worst_peak = peak[i]
+            if (i == 1 || jitter[i] > worst_jitter) worst_jitter = jitter[i]
+            if (i == 1 || (bw[i] - 6) ^ 2 > (worst_bw - 6) ^ 2) worst_bw = bw[i]
+        }
+        printf "bw_mhz = %s\npeaking_db = %s\njitter_ps = %s\ncoldstart_us = %s\n", worst_bw, worst_peak, worst_jitter, worst_cold
+    }' "$dir/figures.txt" || fail "the model printed no figures at every ratio, see $dir/figures.txt"
+
+# block figures, from the schematic at this corner
+for ratio in 15 16 17; do
+    echo "note: N = $ratio, TDC step $(result "$dir/chains$ratio/vernier.txt" step_ps) ps from the tap edges with the DLL biases held at the voltages where one cell loaded as in its line gives 0.8 and 0.75 T_dco, so the static errors of the DLL loops are left out"
+done
+echo "note: DCO $(calc "$(dco_value f_min) / 1e9") to $(calc "$(dco_value f_max) / 1e9") GHz, band $band_4ghz at fine 64 gives $(calc "$f_4ghz / 1e9") GHz with steps of $(calc "$(dco_value band_step) / 1e6") MHz a band and $(calc "$(dco_value fine_step) / 1e6") MHz a code, divider delay $(calc "$(dco_value div_delay) * 1e12") ps"
+echo "law_error_pct = $(dco_value law_error)"
+echo "note: law_error_pct is the worst error of the model's DCO law at four codes held back from its fit"
+echo "note: DLL lock times $(calc "$(tdc_value dll1_lock) * 1e9") and $(calc "$(tdc_value dll2_lock) * 1e9") ns are estimates, the measured pump current and line delay integrated from the reset level to a 6 % dn duty, plus the lock filter's charge time, with no run from reset"
+echo "note: jitter is an estimate, not a simulated random jitter. The DCO's white noise ($white_dbc dBc/Hz at 1 MHz, $(calc "$cycle_jitter * 1e15") fs a cycle) and flicker corner ($(calc "$flicker_corner / 1e6") MHz) come from the impulse sensitivity of $kicks kicks of 2 fC in one transient and .noise at the ring's bias at each kick. The TDC noise of $(calc "$(tdc_value tdc_noise) * 1e12") ps combines the chain cells ($(calc "$(tdc_value chain_noise) * 1e12") ps from .noise of both ramps over 6 stages at N = 16) and the DLL control voltages ($(calc "$(tdc_value dll_noise) * 1e12") ps from kT/C on the loop capacitors), and the model adds the TDC quantisation"
+echo "note: held from the typed-in corner file, not measured here: the arbiter offset, the stage transition errors and the DLL locked range"
+echo "note: CPU seconds of every ngspice run together, $(cpu_of $(find "$dir" -name run.log -o -name short.log))"

@@ -1,0 +1,24 @@
+dll pump discharge current against a slow ramp of the control voltage
+.include "params.spice"
+.options klu method=trap
+
+* supply from zero, so no operating point is needed
+vdd vdd 0 pwl(0 0 1n {vdd})
+
+* pumps with dn held high
+xbias vdd 0 ib1 ib2 bias
+xcp1 vdd 0 ib1 0 vdd 0 sink1 vbn1 vbp1 dll_cp
+xcp2 vdd 0 ib2 0 vdd 0 sink2 vbn2 vbp2 dll_cp
+vsense1 vctrl sink1 0
+vsense2 vctrl sink2 0
+vhold vctrl 0 pwl(0 0 1n 0 2n {low} {2n+ramp} {vdd})
+
+.control
+tran 0.5n $&stop 0 0.5n uic
+let stop_time = time[length(time) - 1]
+echo stop_time = $&stop_time
+set wr_singlescale
+set wr_vecnames
+wrdata pump.txt v(vctrl) i(vsense1) i(vsense2)
+.endc
+.end
