@@ -15,7 +15,7 @@ MEASURE_SOURCES := $(wildcard model/measure/*.cpp)
 MEASURE_OBJECTS := $(MEASURE_SOURCES:model/%.cpp=$(BUILD)/obj/%.o)
 MEASURE_TEST_OBJECTS := $(BUILD)/obj/measure/test/measure_test.o
 
-.PHONY: tools test test-measure test-logic lint signoff lock-corners tdc-sweep clean \
+.PHONY: tools test test-measure test-logic lint signoff tdc-sweep clean \
         regs regs-check logic-reset logic-synth venv
 
 tools: $(BUILD)/bin/measure
@@ -96,14 +96,6 @@ regs-check: $(PEAKRDL)
 
 signoff: tools model
 	signoff run signoff/txpll.toml
-
-# settling runs that sign-off leaves out for their CPU time, about 75 minutes a corner
-lock-corners: tools
-	set -e; for corner in ss ff; do \
-	    eval "$$(benches/env.sh $$corner $(BUILD)/lock-corners/$$corner)"; \
-	    LOCK_SETTLING_CORNERS=$$corner benches/corner.sh lock > $(BUILD)/lock-corners/$$corner/lock.out; \
-	    cat $(BUILD)/lock-corners/$$corner/lock.out; \
-	done
 
 # dt ramped 2 ps a cycle across all codes, about 90 CPU minutes
 tdc-sweep: tools

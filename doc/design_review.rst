@@ -39,10 +39,10 @@ Findings of the first review
      - DLLs held in reset through the search and released for the calibration counts;
        locked range of the delay cell widened to 170 to 225 ps.
      - tdc bench locks both DLLs from reset at every corner and ratio; cold_start
-     - Open. The tdc bench in sign-off holds the DLL lines at the search result, and
-       the lock from reset is in make tdc-sweep, not run to its end yet. Design runs
-       locked both DLLs from reset at tt and DLL1 at ss. The sequencer is not built,
-       and cold_start is pending.
+     - Partly covered. The sequencer releases the DLLs for the calibration counts, and
+       cold_start is met in the model bench at every corner (4.11 to 4.30 us). The
+       closed-loop tdc bench (make tdc-closed) locks both DLLs from reset at tt and ff,
+       N = 15, but is not in sign-off (dll_lock_in_signoff in the pending list).
    * - R3
      - DLL static phase error is magnified 16 times in the step: delta1 = +4 ps and
        delta2 = -3 ps give 14.5 ps at N = 15.
@@ -50,8 +50,9 @@ Findings of the first review
      - Static error within 2 ps (DLL1) and 3 ps (DLL2), current-matched pump, short
        reset delay in the phase detector, detector input loaded like an arbiter.
      - tdc bench prints delta1 and delta2 at every corner and ratio; tdc_step
-     - Open. The lock decks print delta1 and delta2. DLL1 gave +2.24 ps at tt and N =
-       16 in a design run, over the 2 ps budget, and is listed as open.
+     - Met in the DLL cases: with the current-steering pump both DLLs lock within
+       1.41 ps at tt, ss and ff (make dll-cases and design runs of its decks). The tdc
+       bench in sign-off still takes the step from held lines (dll_lock_in_signoff).
    * - R4
      - Band search with 32-cycle counts and a greater-or-equal compare ends one band
        low in about 9% of starts, which needs fine code 129.
@@ -59,7 +60,9 @@ Findings of the first review
      - A band counts as high only above the target; the last two steps count 128
        cycles; presets accepted within 24 to 104.
      - logic bench sweep of the target across band offsets; cold_start
-     - Not built. The band search is part of the logic, which is pending.
+     - Built. The logic bench sweeps the target across a whole band at each corner's
+       band-to-fine ratio (24 of 24 starts locked at tt, ss and ff), and cold_start is
+       met at every corner in the model bench.
    * - R5
      - Regulating code 6 lets the phase wander across a whole step: 3.6 ps rms at 1 to
        5 MHz.
@@ -76,14 +79,16 @@ Findings of the first review
      - Loss of lock armed only after lock, cleared at each sequence start; acquire
        time-out of 256 cycles.
      - logic bench (cold start at each ratio, 16 to 17 change)
-     - Not built. The lock detector is part of the logic, which is pending.
+     - Built. The logic bench's cold starts at 15, 16 and 17 and its 16 to 17 change
+       lock with no sticky flag.
    * - R7
      - A binary search can't tell at band 0 or 63 whether the target is reachable.
      - medium
      - At the table ends, search_fail comes from the calibration counts extrapolated
        to fine 0 and 127.
      - logic bench and bring-up with the reference out of range
-     - Not built. The band search is part of the logic, which is pending.
+     - Built. The logic bench's reference-high and reference-low cases end in
+       search_fail alone.
    * - R8
      - REF falls at stage k at 2.0 + 0.2k ns, before the capture at 2.6 ns, so a latch
        or precharged arbiter loses bits.
@@ -100,8 +105,10 @@ Findings of the first review
      - The tdc and model benches lock both DLLs from reset on transistors and pass the
        lock time on.
      - tdc bench prints each lock time; cold_start
-     - Open. The lock decks print both lock times (22.6 and 27.9 ns at tt in a design
-       run) but sign-off does not run them. The model that would use them is pending.
+     - Partly covered. The model bench estimates both lock times at its corner from
+       the pump current and line delay (21.4 and 21.5 ns at tt), which is optimistic
+       against the from-reset runs (22.6 and 27.9 ns at tt, 21.9 and 26.1 ns at tt and
+       N = 15 in the closed tdc bench). The closed tdc bench is not in sign-off.
    * - R10
      - CI budget short by about three times (about 680 CPU minutes).
      - medium
@@ -127,7 +134,8 @@ Findings of the first review
      - The band follows drift in lock and the integrator is re-centred by the band
        step.
      - logic bench with a drifting DCO in the model
-     - Not built. The band follower is part of the logic, which is pending (see S2).
+     - Built. The band follower re-centres by the band_step register (see S2), and the
+       logic bench's drift case holds lock through two band changes.
    * - R13
      - A fine range of 128 MHz over 127 steps needs more than 1 MHz a step; kp with 4
        fractional bits rounds by 3.9%.
@@ -164,10 +172,14 @@ A second reading of the plan, with no simulation, found two further cases.
      - The model bench measures bandwidth and peaking with about 2 ps of phase
        modulation in the noisy locked run, never from a step or a linear formula.
        The TDC gain in lock is linearised, for example by a dither of one step at the
-       TDC start input outside the output path, or the gains are set for the
-       detector gain at the corner's jitter.
+       TDC start input outside the output path, spread evenly over one step in four
+       levels and subtracted in the logic. Gains set for the bang-bang gain are no fix,
+       because the jitter falls with the bandwidth.
      - loop_bw and loop_peaking from the model bench's noisy run
-     - Not built. The model bench is pending and the case is listed.
+     - Fixed in the logic and the model, with the dither delay built but not yet wired
+       into the transistor decks. The model bench gives 5.68 to 6.24 MHz and 1.09 to
+       1.33 dB at the worst ratio of each corner. The fine code's sigma-delta modulator
+       was needed as well (see V6).
    * - S2
      - A band step measured with 128-cycle counts of DCO/4 (7.8 MHz a count) can read
        31 MHz for a 40 MHz step. When drift moves the band in lock, the integrator
@@ -180,5 +192,180 @@ A second reading of the plan, with no simulation, found two further cases.
        ratios. A model case drifts through a band change and bounds the phase
        excursion.
      - model case with a drifting DCO through a band change, lock held
-     - Not built. The band follower and the model are pending and the case is
-       listed.
+     - Fixed. band_step is a register, 70 at reset. The logic bench drifts the DCO
+       by 1.5 bands and back in lock: two band steps, no flag, and a phase excursion
+       of 15.2 ps against a 63.4 ps bound.
+
+Review of the first loop
+------------------------
+
+The first loop was read as a design review (netlists, benches, sign-off logs and the
+lock run's waveforms, with a clean CI run repeated). V6 and V7 are the cases S1 and
+S2 above, found again with the first loop's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - A clean CI run took 73 minutes on 8 cores with lock at tt alone (and 116
+       minutes at the next landing), against 120 minutes at which a landing is
+       refused. The settling run costs about 1.2 CPU minutes a reference cycle.
+     - high
+     - The lock bench is listed first so that its long runs start at once. The
+       settling deck drives REF and FB through kit inverters and lets its step follow
+       the converter edges (charge tolerance 1e-17, xmu 0.4, trtol restored to 7).
+       About 75% of the CPU goes into loading 948 BSIM-CMG devices, of which the
+       delay cells are 36%, the capture flip-flops 30% and the arbiters 19%.
+     - the CI run's sign-off log; CPU table in the README
+     - Open. The settling run still costs 58 to 76 CPU minutes at each corner, above
+       the 0.8 CPU minutes a cycle that the 45-minute lock bench needs, so CI stays
+       above 60 minutes.
+   * - V2
+     - The tdc bench took the step from lines held at an open-loop search, so the
+       DLLs' static errors never reached it, and at ff the search failed.
+     - high
+     - A tdc bench with both DLLs closed, locking from reset once a corner
+       (benches/tdc_closed.sh). The open-loop search now keeps a bracket and pairs
+       the second clock edge with the second tap edge, so ff gives a figure.
+     - make tdc-closed; tdc_step at every corner and ratio
+     - Open. The closed bench costs 14 to 33 CPU minutes a run and fails its own
+       settling check, and it showed the converter pulling the live DLL biases
+       (tdc_bias_pull in the pending list). Sign-off keeps the held lines.
+   * - V3
+     - A tap edge about 150 ps after the clock edge raced the late-up clear, dn stayed
+       set for a period and the line ran away.
+     - high
+     - The late-up clear fires after 260 ps at tt (166 ps at ff), as long as the
+       shortest line at reset allows, from a filter on its own inverter, with dy
+       loaded alike.
+     - make dll-cases: case (a) from all-zero nodes, case (b) a 16 to 17 step
+     - Fixed. Both cases end locked at tt (delta1 +1.28 and +1.09 ps, delta2 +1.17
+       ps), and design runs of case (a) lock at ss and ff.
+   * - V4
+     - DLL1 static error +2.24 ps at tt and N = 16 against the 2 ps budget.
+     - medium
+     - Current-steering pump whose dummy node an amplifier holds at vctrl, which also
+       matches the source to the sink.
+     - make dll-cases and design runs of its decks at tt, ss and ff
+     - Fixed. Both DLLs lock within 1.41 ps at every corner at N = 16 and at tt and
+       N = 15.
+   * - V5
+     - The settling run holds both pumps idle, so the DLLs never act in it.
+     - medium
+     - Clocking the DLLs from the behavioural oscillator would add about 460 devices
+       to the run's 950 and break its CPU budget, so both pumps stay idle with their
+       capacitors preset at the searched voltages, and the bench says so.
+     - lock bench notes; README
+     - Stated, not fixed.
+   * - V6
+     - Near the 5/6 edge the TDC acts as a bang-bang detector, so the bandwidth in lock
+       follows the jitter.
+     - high
+     - Four-level subtractive dither from an LFSR in txpll_ctrl, and a sigma-delta
+       modulator on the fine code, without which 2 ps of modulation read 1.36 to
+       2.57 dB of peaking.
+     - loop_bw and loop_peaking from the model bench's noisy run with 2 ps of phase
+       modulation on REF
+     - Met in the model at every corner (5.68 to 6.24 MHz, 1.09 to 1.33 dB at the
+       worst ratio). The dither delay is built but not yet wired into the transistor
+       decks.
+   * - V7
+     - A band step counted over 128 cycles misreads a 40 MHz step as 31 MHz and loses
+       lock on a band change in lock.
+     - high
+     - Integrator re-centred by the band_step register (70 fine codes at reset).
+     - logic bench drift case
+     - Fixed. Two band changes in lock, no flag, 15.2 ps excursion.
+   * - V8
+     - With about 70 fine codes a band, the preset after the search can lie anywhere
+       in 64..134, above the 24..104 window.
+     - high
+     - A preset outside 24..104 moves one band and shifts by band_step.
+     - logic bench sweep across a whole band at each corner's band-to-fine ratio
+     - Fixed. 24 of 24 starts lock at tt, ss and ff.
+   * - V9
+     - The settling run's ring is fitted to the same runs as the model, so agreement
+       can't see an error in the loaded ring's gain.
+     - medium
+     - The transistor run compares FB's movement in each cycle with what the fitted
+       gain predicts for the fine codes applied.
+     - lock bench, dco_gain_ratio
+     - Built. 1.038 at tt in a design run of the transistor run.
+
+Review of the dither delay
+--------------------------
+
+The dither delay was reviewed by a reader who had only the specification, the plan
+and the block with its bench and figures. No simulation was made for the review, and
+the detector gains below come from a model of the code staircase with 2.1 ps of
+jitter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - txpll_ctrl changes dither[1:0] a flip-flop delay after the rising REF edge,
+       while that edge spends 169 to 228 ps in the block, so edge k is delayed mostly
+       by level k+1 while the logic subtracts level k.
+     - high
+     - Register dither[1:0] on the falling edge of clk_ref, keeping the level
+       register for the subtraction on the rising edge.
+     - dither bench sweeping the code change from 1 ns before to 300 ps after the
+       rising edge
+     - Open, listed under dither_delay.
+   * - D2
+     - The level scale is 0.96 at ss and 1.08 at ff, so the detector gain moves by
+       about 1/(2 - g) while the model takes the levels as exact.
+     - medium
+     - Hold the scale within 2%, and give the model the measured levels.
+     - dither bench at every corner, then the model bench
+     - Open, listed under dither_delay.
+   * - D3
+     - A plate wire is a fifth of a unit, so at wire_scale 2 the scale is estimated at
+       1.20 at tt and 1.28 at ff.
+     - medium
+     - Make the switch and wire a small share of the unit.
+     - dither bench at wire_scale 2
+     - Open, not run.
+   * - D4
+     - Levels spanning one nominal step make the gain near lock follow the step at the
+       5/6 edge, which mismatch spreads by about 45% rms in the reviewer's model.
+     - medium
+     - Spread the levels over two or three steps, or publish the spread.
+     - model bandwidth with each tdc_mismatch seed's transitions
+     - Open. The mismatch bench is not built.
+   * - D5
+     - The lock decks place FB without the block's latency of about one cell, so the
+       start error would fall outside the TDC range once it is wired in.
+     - medium
+     - Add the measured latency to the lock lag.
+     - transistor run reads codes 5 and 6 from its first cycle
+     - Open. The block is not wired in yet.
+   * - D6
+     - Level k shifts the code window by k/4 of a step, so code 0 starts at -53 ps
+       instead of -62.5 ps at 4 GHz.
+     - low
+     - State the range as -53 to +75 ps.
+     - model 60 ps steps in both directions with loss of lock armed
+     - Open.
+   * - D7
+     - The levels are measured on a private bias at the block's output, not on the
+       shared DLL1 bias at the first tap.
+     - low
+     - Report the levels at the tap.
+     - one run with the block ahead of vdl_tdc on the shared DLL1 bias
+     - Open.

@@ -34,7 +34,7 @@ else
     dco_fit
     dco_check
     if [ "$divider" = behavioural ]; then
-        fb_first=$(calc "$(result preset start1) + ($first_edge - 4) / $f_preset")
+        fb_first=$(calc "$(result preset start) + ($first_edge - 4) / $f_preset")
     fi
     t_first=$(calc "$fb_first - $start_lag - 10e-12")
 fi
@@ -44,6 +44,14 @@ stop=$(calc "$t_first + ($cycles + 0.5) / $f_ref")
 
 "$root/benches/cosim/build.sh" "$dir/loop.vvp" "$kp" "$ki" "$preset" behavioural_top \
     "$root/benches/behavioural/behavioural_top.sv" "$root/benches/behavioural/tdc_model.sv"
+
+# code as rail nodes, LSB first
+rail_bits() {
+    local value=$1 width=$2 i
+    for ((i = 0; i < width; i++)); do
+        if (( (value >> i) & 1 )); then printf ' vio'; else printf ' 0'; fi
+    done
+}
 
 oscillator() {
     if [ "$dco" = behavioural ]; then
@@ -60,7 +68,7 @@ DECK
     else
         cat <<DECK
 * oscillator and the blocks it drives in the top
-xdco vdd 0$(bits "$band" 6 | sed 's/high/vio/g') fine0 fine1 fine2 fine3 fine4 fine5 fine6 out dco
+xdco vdd 0$(rail_bits "$band" 6) fine0 fine1 fine2 fine3 fine4 fine5 fine6 out dco
 xoutbuf vdd 0 out clk_out outbuf
 Cload clk_out 0 5f
 xdiv_n vdd 0 out vio 0 div_rst fb div_n
@@ -85,10 +93,11 @@ else
     use_divider=0
 fi
 
-cat > "$dir/loop.cir" <<DECK
+setup loop "" step=$step
+cat > "$dir/loop/loop.cir" <<DECK
 txpll loop with a $dco oscillator and a $divider divider, N = $ratio
-.include "$SIGNOFF_HEADER"
-.include "$SIGNOFF_NETLIST"
+.include setup.spice
+.csparam step={step}
 
 vdd vdd 0 {vdd}
 vio vio 0 {vdd}
@@ -121,18 +130,19 @@ xif6 0 vio fine_b6 fine6 INVx1_ASAP7_75t_R
 .options method=trap
 .control
 save v(ref) v(fb) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6)
-tran $step $stop 0 $step uic
+tran \$&step $stop 0 \$&step uic
 let fine = (v(fine0) + 2 * v(fine1) + 4 * v(fine2) + 8 * v(fine3) + 16 * v(fine4) + 32 * v(fine5) + 64 * v(fine6)) / $vdd
 set wr_singlescale
 set wr_vecnames
 wrdata $dir/loop.txt v(ref) v(fb) fine
-$(stop_lines)
+let stop_time = time[length(time) - 1]
+echo stop_time = \$&stop_time
 .endc
 .end
 DECK
 
-simulate loop "$stop"
-grep '^tdc ' "$dir/loop.log" > "$dir/tdc.txt" || fail "no TDC model lines in $dir/loop.log"
+simulate loop "$dir/loop/loop.cir" "$stop"
+grep '^tdc ' "$dir/loop/run.log" > "$dir/tdc.txt" || fail "no TDC model lines in $dir/loop/run.log"
 
 # figures from the tdc model, one line a reference cycle, settling about the mean of the last cycles
 awk -v fine="$(awk 'END { print $NF }' "$dir/loop.txt")" -v kp="$kp" -v ki="$ki" -v k="$k_dco" \

@@ -1,0 +1,59 @@
+dco with the blocks of the top at one band and fine code, divider released at 1 ns
+.include setup.spice
+.options method=trap klu
+.func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
+.csparam step={step}
+.csparam stop={stop}
+.csparam half={vdd/2}
+
+* supplies and codes from the rails
+vdd vdd 0 {vdd}
+vio vio 0 {vdd}
+vband0 band0 0 {vdd*bit(band, 0)}
+vband1 band1 0 {vdd*bit(band, 1)}
+vband2 band2 0 {vdd*bit(band, 2)}
+vband3 band3 0 {vdd*bit(band, 3)}
+vband4 band4 0 {vdd*bit(band, 4)}
+vband5 band5 0 {vdd*bit(band, 5)}
+vfine0 fine0 0 {vdd*bit(fine, 0)}
+vfine1 fine1 0 {vdd*bit(fine, 1)}
+vfine2 fine2 0 {vdd*bit(fine, 2)}
+vfine3 fine3 0 {vdd*bit(fine, 3)}
+vfine4 fine4 0 {vdd*bit(fine, 4)}
+vfine5 fine5 0 {vdd*bit(fine, 5)}
+vfine6 fine6 0 {vdd*bit(fine, 6)}
+
+* divider reset, released at 1 ns as in the transistor run
+vrst rst_source 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
+rrst rst_source div_rst {100*res_scale}
+
+* oscillator and the blocks that it drives in the top
+xdco vdd 0 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out dco
+xoutbuf vdd 0 out clk_out outbuf
+xdiv_n vdd 0 out vio 0 div_rst fb div_n
+xdiv4 vdd 0 out clk4 div4
+xdiv6 vdd 0 out clk6 div6
+Cload clk_out 0 {5f*cap_scale}
+Cw1 out 0 {0.15f*cap_scale}
+Cw2 fb 0 {0.15f*cap_scale*wire_scale}
+.ic v(xdco.ring1)=0 v(xdco.ring2)={vdd}
+
+* The first FB edge after release gives the rst-to-FB timing, and the oscillator edge
+* before it gives the divider delay.
+.control
+save v(out) v(fb)
+tran $&step $&stop 0 $&step uic
+meas tran start when v(out)=$&half rise=4
+meas tran end when v(out)=$&half rise=20
+let frequency = 16 / (end - start)
+echo frequency = $&frequency
+meas tran fb_first when v(fb)=$&half rise=1 td=1.1n
+echo fb_first = $&fb_first
+let from = fb_first - 1 / frequency
+meas tran in_edge when v(out)=$&half rise=1 td=$&from
+let fb_delay = fb_first - in_edge
+echo fb_delay = $&fb_delay
+let stop_time = time[length(time) - 1]
+echo stop_time = $&stop_time
+.endc
+.end
