@@ -95,7 +95,7 @@ regs-check: $(PEAKRDL)
 	diff -u doc/registers.md $(BUILD)/regs-check/registers.md
 
 signoff: tools model
-	signoff run signoff/txpll.toml
+	signoff run -j 32 signoff/txpll.toml
 
 # dt ramped 2 ps a cycle across all codes, about 90 CPU minutes
 tdc-sweep: tools

@@ -2,6 +2,10 @@
 # usage: benches/logic.sh, from signoff as a bench with no corners or by hand
 set -euo pipefail
 
+# Sign-off starts every run at once (signoff run -j 32), and this bench yields the cores to the
+# lock bench, whose settling runs are the longest chain of the run.
+renice -n 10 -p $$ > /dev/null || echo "note: the bench runs at its normal priority, because renice failed"
+
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 dir=${SIGNOFF_DIR:-$root/build/logic-bench}
 model=$root/build/bin/txpll_model

@@ -2,6 +2,10 @@
 # standalone: eval "$(benches/env.sh tt build/work/modelbench/tt)"; benches/model.sh
 set -euo pipefail
 
+# Sign-off starts every run at once (signoff run -j 32), and this bench yields the cores to the
+# lock bench, whose settling runs are the longest chain of the run.
+renice -n 10 -p $$ > /dev/null || echo "note: the bench runs at its normal priority, because renice failed"
+
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 decks=$root/benches/model
 model=$root/build/bin/txpll_model

@@ -3,6 +3,10 @@
 # by hand, eval "$(benches/env.sh tt build/work/tdc/tt16 ratio=16)" first
 set -euo pipefail
 
+# Sign-off starts every run at once (signoff run -j 32), and this bench yields the cores to the
+# lock bench, whose settling runs are the longest chain of the run.
+renice -n 10 -p $$ > /dev/null || echo "note: the bench runs at its normal priority, because renice failed"
+
 root=$(cd "$(dirname "$0")/.." && pwd)
 measure=$root/build/bin/measure
 mode=${1:-check}
