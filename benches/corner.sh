@@ -58,13 +58,25 @@ simulate() {
     run_once "$name" "$deck" "$stop" && return 0
 
     # A rejected Newton step is fatal with the OSDI models, and where it strikes depends on the
-    # step sequence, so a run that stops short is repeated once with its steps cut to 0.8.
+    # step sequence, so a run that stops short is repeated with its steps cut to 0.8.
     mv "$dir/$name/run.log" "$dir/$name/first.log"
     echo "corner.sh: $name stopped short, repeated with a finer step (first log $dir/$name/first.log)" >&2
+    cp "$dir/$name/setup.spice" "$dir/$name/setup.first"
     awk '$1 == ".param" && $2 ~ /^(max_)?step=/ { split($2, pair, "="); $2 = pair[1] "=" pair[2] * 0.8 } { print }' \
-        "$dir/$name/setup.spice" > "$dir/$name/setup.retry" && mv "$dir/$name/setup.retry" "$dir/$name/setup.spice"
-    run_once "$name" "$deck" "$stop" || fail "$name: stopped short twice, see $dir/$name/run.log"
-    awk '$1 == "cpu_seconds" { print }' "$dir/$name/first.log" >> "$dir/$name/run.log"
+        "$dir/$name/setup.first" > "$dir/$name/setup.spice"
+    if run_once "$name" "$deck" "$stop"; then
+        awk '$1 == "cpu_seconds" { print }' "$dir/$name/first.log" >> "$dir/$name/run.log"
+        return 0
+    fi
+
+    # The transistor run at ff stopped on a time step too small at both steps, just after a REF
+    # edge. The third try keeps the first step and lets the step control see the small inner
+    # nodes of the kit cells through a charge tolerance of 1e-17, damped by xmu.
+    mv "$dir/$name/run.log" "$dir/$name/second.log"
+    echo "corner.sh: $name stopped short twice, repeated with chgtol 1e-17 (second log $dir/$name/second.log)" >&2
+    { cat "$dir/$name/setup.first"; echo ".options chgtol=1e-17 xmu=0.4"; } > "$dir/$name/setup.spice"
+    run_once "$name" "$deck" "$stop" || fail "$name: stopped short three times, see $dir/$name/run.log"
+    awk '$1 == "cpu_seconds" { print }' "$dir/$name/first.log" "$dir/$name/second.log" >> "$dir/$name/run.log"
 }
 
 run_once() {

@@ -224,7 +224,7 @@ S2 above, found again with the first loop's figures.
        About 75% of the CPU goes into loading 948 BSIM-CMG devices, of which the
        delay cells are 36%, the capture flip-flops 30% and the arbiters 19%.
      - the CI run's sign-off log; CPU table in the README
-     - Open. The settling run still costs 58 to 76 CPU minutes at each corner, above
+     - Open. The settling run still costs 50 to 76 CPU minutes at each corner, above
        the 0.8 CPU minutes a cycle that the 45-minute lock bench needs, so CI stays
        above 60 minutes.
    * - V2

@@ -218,6 +218,36 @@ Whole transistor loop over budget
    specification: a settling run with a behavioural oscillator and divider and ten
    reference cycles on transistors alone.
 
+Lock bench started last in sign-off
+   Sign-off takes its runs in the order of the specification's rows, so the lock
+   bench, whose rows come last, started after the dco, tdc and model runs had taken
+   the workers, and a clean CI run was on course for about 130 minutes. Listing the
+   bench first in the configuration does not change that order. CI now starts every
+   run at once (signoff run -j 32), and every bench except lock lowers its own
+   priority, so the lock bench's settling runs take the cores first.
+
+Benches timed out at a lower priority
+   In the first CI run with every run started at once, the dco, tdc and model runs
+   were stopped by their own time limits (60, 60 and 15 minutes), because at the
+   lower priority they waited for the settling runs. Their limits are raised to 115
+   minutes. This was not yet run again.
+
+Transistor run at ss reads codes 12 and 9 at its start
+   In the CI run the ss transistor run captured counts 12 and 9 in its first two
+   samples while FB lay 77 and 76 ps behind REF, then 6, 5 and 4 (error -6 quarter
+   steps) for five samples, so the bench's count check failed and ss gave no lock
+   figures. The same run passed with the earlier pump. The likely cause is the
+   start of the pump's matching loop: pgate, pzero and the dummy node start at 0 V
+   under uic, so each DLL pulse in the first nanoseconds steers an unmatched current
+   into vctrl while the TDC biases settle. Not fixed. The run needs those nodes preset
+   at their operating point, or the pumps settled before the first REF edge.
+
+Transistor run at ff stops short
+   The ff transistor run stopped on a time step too small at 5.44 ns, just after the
+   first REF edge, and again at 13.6 ns with the step cut to 2 ps. A third try keeps
+   the first step with a charge tolerance of 1e-17 and xmu 0.4, as the line runs use.
+   Its result was not known when this was written.
+
 Model bench
 -----------
 
