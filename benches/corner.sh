@@ -315,12 +315,23 @@ settling_run() {
 }
 
 # every block on transistors from preset codes and voltages, FB placed at the lock point
+# The pumps' matching loops need some 10 to 20 ns from power-up, and from 0 V their source gates
+# turn the sources fully on, so every DLL pulse of the first nanoseconds dumps charge into vctrl.
+# Their nodes are therefore started where an idle run at the lock voltages leaves them.
+pump_rest() {
+    setup pump "" vctrl1="$vctrl1" vctrl2="$vctrl2" stop=40e-9
+    simulate pump "$decks/pump.cir" 40e-9
+}
+
 transistor_run() {
+    pump_rest
     t_first=$(calc "$fb_first - $lock_lag - 10e-12")
     stop_transistor=$(calc "$t_first + ($check_cycles + 0.5) / $f_ref")
     setup transistor "dll1 dll2 vdl_tdc txpll" band="$band" f_ref=$f_ref vctrl1="$vctrl1" vbn1="$vbn1" vbp1="$vbp1" \
         vctrl2="$vctrl2" vbn2="$vbn2" vbp2="$vbp2" t_first="$t_first" cycles=$((check_cycles + 1)) \
-        step=$step stop="$stop_transistor"
+        step=$step stop="$stop_transistor" pgate1="$(result pump pgate1)" pzero1="$(result pump pzero1)" \
+        dummy1="$(result pump dummy1)" pgate2="$(result pump pgate2)" pzero2="$(result pump pzero2)" \
+        dummy2="$(result pump dummy2)"
     simulate transistor "$decks/transistor.cir" "$stop_transistor"
 }
 

@@ -238,9 +238,13 @@ Transistor run at ss reads codes 12 and 9 at its start
    steps) for five samples, so the bench's count check failed and ss gave no lock
    figures. The same run passed with the earlier pump. The likely cause is the
    start of the pump's matching loop: pgate, pzero and the dummy node start at 0 V
-   under uic, so each DLL pulse in the first nanoseconds steers an unmatched current
-   into vctrl while the TDC biases settle. Not fixed. The run needs those nodes preset
-   at their operating point, or the pumps settled before the first REF edge.
+   under uic, and an idle pump at ss holds pgate near 1.5 mV for its first
+   nanoseconds, with the sources fully on, before it settles at 0.274 V after some
+   15 ns. Each DLL pulse of that time dumps charge into vctrl. The lock bench now
+   runs both pumps idle at the lock voltages for 40 ns and starts the transistor run
+   with pgate, pzero and the dummy node at the values that run leaves. A standalone
+   run of the ss transistor deck with these starting values was still running when
+   this was written.
 
 Transistor run at ff stops short
    The ff transistor run stopped on a time step too small at 5.44 ns, just after the

@@ -76,6 +76,8 @@ xifine6 0 vio fine_b6 fine6 INVx1_ASAP7_75t_R
 .ic v(xtop.xdll2.vctrl)={vctrl2} v(xtop.vbn2)={vbn2} v(xtop.vbp2)={vbp2}
 .ic v(xtop.xdll1.xcp.rstb)={vdd} v(xtop.xdll1.xcp.upb)={vdd}
 .ic v(xtop.xdll2.xcp.rstb)={vdd} v(xtop.xdll2.xcp.upb)={vdd}
+.ic v(xtop.xdll1.xcp.pgate)={pgate1} v(xtop.xdll1.xcp.pzero)={pzero1} v(xtop.xdll1.xcp.dummy)={dummy1}
+.ic v(xtop.xdll2.xcp.pgate)={pgate2} v(xtop.xdll2.xcp.pzero)={pzero2} v(xtop.xdll2.xcp.dummy)={dummy2}
 
 * converter and DLL lines at rest
 * From all nodes at zero a false edge runs down each chain, and the OSDI models can fail
