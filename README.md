@@ -77,11 +77,11 @@ benches/env.sh, which writes the same header and netlist that sign-off gives a b
 | TDC step, N = 16 (ps) | 12.64 | 12.83 | | 10.6 to 14.4 | tt: design run with the current pump; ss: sign-off run at f61b4ec |
 | TDC step, N = 17 (ps) | 11.91 | 12.18 | 11.79 | 10.6 to 14.4 | tt, ss: sign-off run at f61b4ec; ff: design run with the current pump |
 | DLL static errors delta1 / delta2 (ps) | +1.28 / +1.17 | -0.14 / -0.70 | +1.34 / +1.41 | 2 / 3 (plan) | design runs of make dll-cases |
-| REF to FB peak to peak, last 32 cycles (ps) | 4.76 | 4.21 | 4.18 | at most 37.5 | tt, ff: design runs of the lock bench; ss: CI run at ad5551a |
-| mean frequency error, last 32 cycles (ppm) | 32.5 | 26.0 | 18.2 | at most 300 | as above |
-| supply power of the analog blocks (mW) | 2.77 | 2.06 | | at most 15 at tt | tt: design run; ss: CI run at ad5551a |
-| reference spur (dBc) | -55.9 | -46.3 | | at most -35 at ss | as above |
-| DCO gain in the loop against the fit | 1.038 | 1.372 | | | as above |
+| REF to FB peak to peak, last 32 cycles (ps) | 5.24 | 4.21 | 4.18 | at most 37.5 | tt, ss: CI run at ad5551a; ff: design run of the lock bench |
+| mean frequency error, last 32 cycles (ppm) | 35.7 | 26.0 | 18.2 | at most 300 | as above |
+| supply power of the analog blocks (mW) | 2.77 | 2.06 | | at most 15 at tt | CI run at ad5551a |
+| reference spur (dBc) | -53.5 | -46.3 | | at most -35 at ss | as above |
+| DCO gain in the loop against the fit | 1.062 | 1.372 | | | as above |
 | loop bandwidth, worst ratio (MHz) | 6.24 | 5.68 | 5.82 | 4.5 to 7.5 | model, design runs of the model bench |
 | loop peaking, worst ratio (dB) | 1.33 | 1.09 | 1.20 | at most 1.5 | model, as above |
 | integrated jitter, 10 kHz to 100 MHz (ps) | 1.35 | 1.43 | 1.36 | at most 5 | model estimate from the ISF and .noise, as above |
@@ -90,7 +90,7 @@ benches/env.sh, which writes the same header and netlist that sign-off gives a b
 | logic bench failures / reset unknowns | 0 / 0 | | | 0 / 0 | CI run at ad5551a |
 
 The ss figures of the lock bench come from a run whose transistor check failed (see
-below), so sign-off discards them.
+below), so sign-off discards them. The tt lock bench passed in that CI run.
 
 The settling run has a behavioural oscillator and divider fitted to the DCO runs at the
 corner, with the TDC and the bias block on transistors and the loop filter cosimulated
@@ -129,9 +129,9 @@ design runs otherwise, with /usr/bin/time and ngspice's rusage, one thread a run
 
 | Bench | CPU minutes a run | Runs in sign-off | Source |
 |---|---|---|---|
-| lock, characterisation | 7 to 11 | 3 | CI run (ss 6.9), design runs |
-| lock, settling run | 50 to 76 | 3 | CI run (ss 50.3), design runs (ss 57.7, ff 75.9) |
-| lock, transistor run | 21 to 23, more at ff with its retries | 3 | CI run (ss 21.2), design run (tt 23.2) |
+| lock, characterisation | 7 to 11 | 3 | CI run (tt 8.4, ss 6.9), design run (ff 10.8) |
+| lock, settling run | 50 to 76 | 3 | CI run (tt 59.2, ss 50.3), design run (ff 75.9) |
+| lock, transistor run | 21 to 23, more at ff with its retries | 3 | CI run (tt 22.4, ss 21.2) |
 | tdc, DLL line search | 5.2 to 9.1 | 18 | CI run |
 | tdc, whole run | about 10 | 18 | design run (tt, N = 16: 10.2) |
 | dco | 18 to 30 | 3 | earlier sign-off runs |
@@ -140,7 +140,7 @@ design runs otherwise, with /usr/bin/time and ngspice's rusage, one thread a run
 
 CI is not within its 60 minutes. In the CI run at ad5551a every run started at once,
 and the lock bench's settling runs held the critical path: the ss lock bench finished
-after 61 minutes and tt and ff were still running after 67. The dco, tdc and model
+after 61 minutes, tt after 71, and ff was still running after 78. The dco, tdc and model
 runs, at a lower priority, were stopped by their time limits (since raised to 115
 minutes), and the ss transistor run failed its count check. Both faults are described
 in doc/failures.rst.
