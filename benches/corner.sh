@@ -15,6 +15,7 @@ beta=1.9e-3
 start_error=60e-12
 settle_cycles=16
 held_cycles=32
+settling_corners=${LOCK_SETTLING_CORNERS:-tt}
 check_cycles=10
 
 # The ring fails to converge at 5 ps steps, so every run with it takes 2.5 ps, 100 a DCO cycle.
@@ -69,14 +70,7 @@ simulate() {
         return 0
     fi
 
-    # The transistor run at ff stopped on a time step too small at both steps, just after a REF
-    # edge. The third try keeps the first step and lets the step control see the small inner
-    # nodes of the kit cells through a charge tolerance of 1e-17, damped by xmu.
-    mv "$dir/$name/run.log" "$dir/$name/second.log"
-    echo "corner.sh: $name stopped short twice, repeated with chgtol 1e-17 (second log $dir/$name/second.log)" >&2
-    { cat "$dir/$name/setup.first"; echo ".options chgtol=1e-17 xmu=0.4"; } > "$dir/$name/setup.spice"
-    run_once "$name" "$deck" "$stop" || fail "$name: stopped short three times, see $dir/$name/run.log"
-    awk '$1 == "cpu_seconds" { print }' "$dir/$name/first.log" "$dir/$name/second.log" >> "$dir/$name/run.log"
+    fail "$name: stopped short twice, see $dir/$name/run.log"
 }
 
 run_once() {
@@ -427,17 +421,27 @@ lock() {
     filter_build
     characterisation_cpu=$(cpu $(cd "$dir" && ls -d band[0-9]*) fit32 fit64 fit96 preset "${dll_runs[@]}")
 
-    # both runs side by side, the transistor run placing FB at the design lock point of 5.5 steps
-    settling_run & pid_settling=$!
+    # Both runs side by side, the transistor run placing FB at the design lock point of 5.5 steps.
+    # The settling run costs 50 to 76 CPU minutes, so sign-off makes it at the corners in
+    # settling_corners only, to keep the CI run within its time.
+    local settle_here=0
+    [[ " $settling_corners " == *" ${SIGNOFF_CORNER:-none} "* ]] && settle_here=1
+    if (( settle_here )); then
+        settling_run & pid_settling=$!
+    fi
     transistor_run & pid_transistor=$!
-    wait $pid_settling || fail "settling run failed"
+    if (( settle_here )); then
+        wait $pid_settling || fail "settling run failed"
+    fi
     wait $pid_transistor || fail "transistor run failed"
 
     # figures
-    settle_lines=$(settling)
-    phase_pp=$(measured phase_pp_ps phase --ref 'v(ref)' --fb 'v(fb)' --vdd "$vdd" --cycles $held_cycles "$settling_table")
-    phase_mean=$(measured phase_mean_ps phase --ref 'v(ref)' --fb 'v(fb)' --vdd "$vdd" --cycles $held_cycles "$settling_table")
-    freq_error=$(measured freq_error_ppm frequency --ref 'v(ref)' --out 'v(fb)' --vdd "$vdd" --cycles $held_cycles --ratio 1 "$settling_table")
+    if (( settle_here )); then
+        settle_lines=$(settling)
+        phase_pp=$(measured phase_pp_ps phase --ref 'v(ref)' --fb 'v(fb)' --vdd "$vdd" --cycles $held_cycles "$settling_table")
+        phase_mean=$(measured phase_mean_ps phase --ref 'v(ref)' --fb 'v(fb)' --vdd "$vdd" --cycles $held_cycles "$settling_table")
+        freq_error=$(measured freq_error_ppm frequency --ref 'v(ref)' --out 'v(fb)' --vdd "$vdd" --cycles $held_cycles --ratio 1 "$settling_table")
+    fi
     power=$(measured power_mw power --supply 'i(vdd)' --ref 'v(ref)' --vdd "$vdd" --cycles $((check_cycles - 1)) "$transistor_table")
     spur=$(measured spur_dbc spur --ref 'v(ref)' --out 'v(clk_out)' --vdd "$vdd" --cycles $((check_cycles - 1)) --ratio $ratio "$transistor_table")
     duty=$(measured duty_pct duty --ref 'v(ref)' --out 'v(clk_out)' --vdd "$vdd" --cycles $((check_cycles - 1)) "$transistor_table")
@@ -454,12 +458,16 @@ lock() {
     echo "kp = $kp"
     echo "ki = $ki"
 
-    echo "note: phase_pp_ps, freq_error_ppm and settle_cycles come from the settling run, behavioural oscillator and divider with the TDC, bias and filter"
-    echo "note: in the settling run both DLL pumps are idle with their capacitors preset at the searched lock voltages, so the DLLs do not act. Clocking them from a behavioural DCO/4 and DCO/6 would add about 460 devices to the 950 of the run and take the bench past its CPU budget"
-    echo "phase_pp_ps = $phase_pp"
-    echo "freq_error_ppm = $freq_error"
-    echo "$settle_lines"
-    echo "lock_lag_ps = $phase_mean"
+    if (( settle_here )); then
+        echo "note: phase_pp_ps, freq_error_ppm and settle_cycles come from the settling run, behavioural oscillator and divider with the TDC, bias and filter"
+        echo "note: in the settling run both DLL pumps are idle with their capacitors preset at the searched lock voltages, so the DLLs do not act. Clocking them from a behavioural DCO/4 and DCO/6 would add about 460 devices to the 950 of the run and take the bench past its CPU budget"
+        echo "phase_pp_ps = $phase_pp"
+        echo "freq_error_ppm = $freq_error"
+        echo "$settle_lines"
+        echo "lock_lag_ps = $phase_mean"
+    else
+        echo "note: no settling run at corner ${SIGNOFF_CORNER:-none}, so phase_pp_ps and freq_error_ppm are not measured here (LOCK_SETTLING_CORNERS='tt ss ff' makes it)"
+    fi
 
     echo "note: power_mw, spur_dbc and duty_pct come from the transistor run, $check_cycles reference cycles with every block on transistors"
     echo "power_mw = $power"
@@ -471,7 +479,11 @@ lock() {
     fi
 
     echo "note: DLL control voltages at the end of the transistor run, $(result transistor vctrl1_end) V and $(result transistor vctrl2_end) V"
-    echo "note: CPU seconds, characterisation $characterisation_cpu, settling run $(cpu settling), transistor run $(cpu transistor)"
+    if (( settle_here )); then
+        echo "note: CPU seconds, characterisation $characterisation_cpu, settling run $(cpu settling), transistor run $(cpu transistor)"
+    else
+        echo "note: CPU seconds, characterisation $characterisation_cpu, transistor run $(cpu transistor)"
+    fi
     (( check == 0 )) || fail "transistor run does not show the right count and correction"
 }
 

@@ -224,12 +224,15 @@ Lock bench started last in sign-off
    the workers, and a clean CI run was on course for about 130 minutes. Listing the
    bench first in the configuration does not change that order. CI now starts every
    run at once (signoff run -j 32), and every bench except lock lowers its own
-   priority, so the lock bench's settling runs take the cores first.
+   priority, so the lock bench's settling runs take the cores first. With the
+   settling run at all three corners the run still went past 80 minutes, so sign-off
+   makes it at tt only again, and the bench time limits of 95 minutes keep the whole
+   run under 100.
 
 Benches timed out at a lower priority
    In the first CI run with every run started at once, the dco, tdc and model runs
    were stopped by their own time limits (60, 60 and 15 minutes), because at the
-   lower priority they waited for the settling runs. Their limits are raised to 115
+   lower priority they waited for the settling runs. Their limits are raised to 95
    minutes. This was not yet run again.
 
 Transistor run at ss reads codes 12 and 9 at its start
@@ -248,9 +251,10 @@ Transistor run at ss reads codes 12 and 9 at its start
 
 Transistor run at ff stops short
    The ff transistor run stopped on a time step too small at 5.44 ns, just after the
-   first REF edge, and again at 13.6 ns with the step cut to 2 ps. A third try keeps
-   the first step with a charge tolerance of 1e-17 and xmu 0.4, as the line runs use.
-   Its result was not known when this was written.
+   first REF edge, and again at 13.6 ns with the step cut to 2 ps. A standalone try
+   at the first step with a charge tolerance of 1e-17 and xmu 0.4, as the line runs
+   use, had not finished after 65 CPU minutes, too long for the bench, so it is not a
+   retry of the bench. Open.
 
 Model bench
 -----------

@@ -139,11 +139,14 @@ design runs otherwise, with /usr/bin/time and ngspice's rusage, one thread a run
 | logic | under 1 | 1 | CI run |
 
 CI is not within its 60 minutes. In the CI run at ad5551a every run started at once,
-and the lock bench's settling runs held the critical path: the ss lock bench finished
-after 61 minutes, tt after 71, and ff was still running after 78. The dco, tdc and model
-runs, at a lower priority, were stopped by their time limits (since raised to 115
-minutes), and the ss transistor run failed its count check. Both faults are described
-in doc/failures.rst.
+with the settling run at every corner, and the lock bench's settling runs held the
+critical path: the ss lock bench finished after 61 minutes, tt after 71, and ff after
+about 80. The dco, tdc and model runs, at a lower priority, were stopped by their time
+limits, the ss transistor run failed its count check and the ff transistor run stopped
+short twice. Sign-off now makes the settling run at tt alone (LOCK_SETTLING_CORNERS
+selects the corners), the bench limits are 95 minutes, and the transistor run starts
+the pumps' matching loops at rest. These changes have not yet been through a whole
+CI run. The faults are described in doc/failures.rst.
 ## Commands
 
     make test       measurement and model tests, logic testbenches, lint, reset test, register check
