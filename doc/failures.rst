@@ -246,8 +246,8 @@ Transistor run at ss reads codes 12 and 9 at its start
    15 ns. Each DLL pulse of that time dumps charge into vctrl. The lock bench now
    runs both pumps idle at the lock voltages for 40 ns and starts the transistor run
    with pgate, pzero and the dummy node at the values that run leaves. A standalone
-   run of the ss transistor deck with these starting values was still running when
-   this was written.
+   run of the ss transistor deck of that CI run with these starting values captured
+   counts 7, 6 and then 5 in every sample, each with a correction of the right sign.
 
 Transistor run at ff stops short
    The ff transistor run stopped on a time step too small at 5.44 ns, just after the
