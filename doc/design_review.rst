@@ -326,7 +326,10 @@ jitter.
        register for the subtraction on the rising edge.
      - dither bench sweeping the code change from 1 ns before to 300 ps after the
        rising edge
-     - Open, listed under dither_delay.
+     - Fixed in the logic: dither[1:0] now moves on the falling edge of clk_ref and
+       the level register takes it on the rising edge, and the logic bench and the
+       model tests pass with it. The dither bench sweep of the change instant has not
+       run, and the block is not yet wired (dither_delay in the pending list).
    * - D2
      - The level scale is 0.96 at ss and 1.08 at ff, so the detector gain moves by
        about 1/(2 - g) while the model takes the levels as exact.
