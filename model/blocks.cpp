@@ -55,8 +55,14 @@ DcoLaw::DcoLaw(const Params& p, double fine_scale)
     k = slope / std::pow(t_step, exponent);
 }
 
+DcoLaw::DcoLaw(const Quadratic& fit) : fitted(true), fit(fit) {}
+
 double DcoLaw::frequency(int band, int fine) const
 {
+    if (fitted) {
+        double x = fine - 64;
+        return fit.f_mid + fit.b * x + fit.a * x * x;
+    }
     double u = (bands - 1 - band) * r + (fine_codes - 1 - fine);
     if (std::abs(1 - exponent) < 1e-9)
         return 1 / (t_top * std::exp(k * u));
@@ -120,6 +126,16 @@ void Dco::set_flicker(double t, double y)
     retune(t);
 }
 
+// moves the phase so that the next edge falls at t_edge, within one period of t
+void Dco::place_edge(double t, double t_edge)
+{
+    double ahead = (t_edge - t) * f;
+    if (!(ahead > 0 && ahead <= phase_next - phase_edge))
+        throw std::runtime_error("a DCO edge can only be placed within one period");
+    t_last = t;
+    phase_last = phase_next - ahead;
+}
+
 void Dco::edge()
 {
     t_last = next_edge();
@@ -144,6 +160,14 @@ bool DivN::edge()
     count = 0;
     n = pending;
     return true;
+}
+
+// released, FB on the given edge from now and every ratio edges after it
+void DivN::place(int ratio, int edges)
+{
+    held = false;
+    n = pending = ratio;
+    count = n - edges;
 }
 
 void DivN::reset(bool asserted)

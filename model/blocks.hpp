@@ -10,20 +10,30 @@
 constexpr int bands = 64;
 constexpr int fine_codes = 128;
 
+// frequency f_mid + b x + a x^2 at x = fine - 64, the same at every band
+struct Quadratic {
+    double f_mid;
+    double a;
+    double b;
+};
+
 // Period against switched capacitance u in fine units, with dT/du = k T^p. The exponent is fitted so that
 // the law meets both ends of the range and the fine step near 4 GHz, and any such law is monotonic.
 class DcoLaw {
 public:
     DcoLaw(const Params& p, double fine_scale);
+    explicit DcoLaw(const Quadratic& fit);
 
     double frequency(int band, int fine) const;
     double fine_per_band() const { return r; }
 
 private:
-    double r;
-    double t_top;
-    double k;
-    double exponent;
+    double r = 0;
+    double t_top = 0;
+    double k = 0;
+    double exponent = 0;
+    bool fitted = false;
+    Quadratic fit{};
 };
 
 struct Noise {
@@ -57,6 +67,7 @@ public:
     void set_flicker(double t, double y);
 
     double next_edge() const { return t_last + (phase_next - phase_last) / f; }
+    void place_edge(double t, double t_edge);
     void edge();
     double phase(double t) const;
     double frequency() const { return f; }
@@ -89,6 +100,7 @@ public:
     void reset(bool asserted);
     void set_ratio(int n) { pending = n; }
     int ratio() const { return n; }
+    void place(int ratio, int edges);
 
     const double delay;
 

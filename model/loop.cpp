@@ -3,6 +3,12 @@
 #include "Vtxpll_ctrl.h"
 #include "verilated.h"
 
+// the generated root class holds anonymous structs
+#pragma GCC diagnostic push
+#pragma GCC diagnostic ignored "-Wpedantic"
+#include "Vtxpll_ctrl___024root.h"
+#pragma GCC diagnostic pop
+
 #include <algorithm>
 #include <bitset>
 #include <cmath>
@@ -22,10 +28,15 @@ double flicker_level(const Params& p, bool noise)
     return 2 * f0 * sigma_t2 * p.dco_flicker_corner;
 }
 
+DcoLaw make_law(const Params& p, const Setup& setup)
+{
+    return setup.quadratic ? DcoLaw(*setup.quadratic) : DcoLaw(p, setup.fine_scale);
+}
+
 }
 
 Loop::Loop(const Params& p, const Setup& setup)
-    : p(p), setup(setup), law(p, setup.fine_scale), dco(p, law, {setup.noise, setup.seed}),
+    : p(p), setup(setup), law(make_law(p, setup)), dco(p, law, {setup.noise, setup.seed}),
       flicker(flicker_level(p, setup.noise), setup.seed + 1), div_n(p.div_delay),
       dll1(p.dll1_lock, 0.8, p, setup.dll_never_lock), dll2(p.dll2_lock, 0.75, p, setup.dll_never_lock),
       tdc(p, {setup.noise, setup.seed + 2}), context(new VerilatedContext), top(new Vtxpll_ctrl(context.get()))
@@ -63,6 +74,9 @@ void Loop::eval()
 bool Loop::locked() const { return top->locked; }
 int Loop::band() const { return top->band; }
 int Loop::fine() const { return top->fine; }
+int Loop::state() const { return top->rootp->txpll_ctrl__DOT__state; }
+int Loop::kp() const { return top->rootp->txpll_ctrl__DOT__kp; }
+int Loop::ki() const { return top->rootp->txpll_ctrl__DOT__ki; }
 
 void Loop::sample_every(double period, std::function<void(double)> callback)
 {
@@ -132,6 +146,8 @@ void Loop::dco_edge()
 
     if (div_n.edge()) {
         fb_times.push_back(t_now + div_n.delay);
+        if (fb_record)
+            fb_record->push_back(t_now + div_n.delay);
         if (fb_times.size() > 8)
             fb_times.erase(fb_times.begin());
     }
@@ -245,4 +261,45 @@ void Loop::write(std::uint32_t address, std::uint32_t data)
         return;
     }
     throw std::runtime_error("APB write of " + std::to_string(address) + " never completed");
+}
+
+// The sequencer and filter registers are loaded as a calibration would leave them, because no calibration
+// gives exactly the wanted gains and preset. The sequencer is left in close, so the filter loads the preset
+// on the next REF edge and samples its first code on the edge after. Verilator computes kp_next and ki_next
+// only after a clock edge, so they are loaded too, and the run checks the gains on every cycle.
+void Loop::close_at(const Closed& closed)
+{
+    write(reg::ctrl, reg::ratio_field(closed.ratio) | reg::enable | reg::modulator_enable);
+    cycles(2);
+    if (top->dither != 0)
+        throw std::runtime_error("dither still set after it was disabled");
+
+    Vtxpll_ctrl___024root& root = *top->rootp;
+    root.txpll_ctrl__DOT__state = reg::state_close;
+    root.txpll_ctrl__DOT__ratio = closed.ratio - 15;
+    root.txpll_ctrl__DOT__kp = closed.kp;
+    root.txpll_ctrl__DOT__ki = closed.ki;
+    root.txpll_ctrl__DOT__kp_next = closed.kp;
+    root.txpll_ctrl__DOT__ki_next = closed.ki;
+    root.txpll_ctrl__DOT__filter_load_n = 0;
+    root.txpll_ctrl__DOT__filter__DOT__integrator = static_cast<std::uint32_t>(closed.preset) << 12;
+    root.txpll_ctrl__DOT__filter__DOT__residue = 0;
+    root.fine = closed.preset;
+    root.div_rst = 0;
+    root.dll_rst = 0;
+    eval();
+    if (top->fine != closed.preset || top->sel != closed.ratio - 15)
+        throw std::runtime_error("the controller did not take the preset and ratio");
+
+    // FB the lag after the next REF edge, one divider delay after its DCO edge
+    double t = t_now;
+    dco.set_codes(t, top->band, top->fine);
+    double f = dco.frequency();
+    double t_edge = t_ref_next + closed.lag - div_n.delay;
+    int edges = static_cast<int>(std::ceil((t_edge - t) * f - 1e-9));
+    if (edges < 1)
+        throw std::runtime_error("FB can't be placed before the present time");
+    dco.place_edge(t, t_edge - (edges - 1) / f);
+    div_n.place(closed.ratio, edges);
+    fb_times.clear();
 }

@@ -9,6 +9,7 @@
 #include <deque>
 #include <functional>
 #include <memory>
+#include <optional>
 #include <vector>
 
 class VerilatedContext;
@@ -21,6 +22,16 @@ struct Setup {
     double fine_scale = 1;
     double dco_scale = 1;
     std::uint64_t seed = 1;
+    std::optional<Quadratic> quadratic;
+};
+
+// the loop closed from a fine preset with fixed gains and no dither, FB a lag after the next REF edge
+struct Closed {
+    int ratio;
+    int kp;
+    int ki;
+    int preset;
+    double lag;
 };
 
 namespace reg {
@@ -42,6 +53,9 @@ constexpr std::uint32_t cal_fail = TXPLL_REGS__FLAGS__CAL_FAIL_bm;
 constexpr std::uint32_t acq_fail = TXPLL_REGS__FLAGS__ACQ_FAIL_bm;
 constexpr std::uint32_t lol = TXPLL_REGS__FLAGS__LOL_bm;
 
+constexpr int state_close = 5;
+constexpr int state_acquire = 6;
+constexpr int state_locked = 7;
 constexpr std::uint32_t state_failed = 8;
 
 inline std::uint32_t ratio_field(int ratio)
@@ -74,6 +88,7 @@ public:
     void cycles(int count);
     std::uint32_t read(std::uint32_t address);
     void write(std::uint32_t address, std::uint32_t data);
+    void close_at(const Closed& closed);
 
     // loop time simulated by every loop of the process, for the speed figure
     static double simulated;
@@ -83,6 +98,9 @@ public:
     bool locked() const;
     int band() const;
     int fine() const;
+    int state() const;
+    int kp() const;
+    int ki() const;
     double output_phase(double t) const { return dco.phase(t); }
     const DcoLaw& dco_law() const { return law; }
 
@@ -93,6 +111,7 @@ public:
     // observation: a uniform sampler, DCO edges and TDC intervals
     void sample_every(double period, std::function<void(double)> sampler);
     std::vector<double>* edge_record = nullptr;
+    std::vector<double>* fb_record = nullptr;
     std::vector<Interval>* interval_record = nullptr;
 
 private:

@@ -8,6 +8,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
+#include <fstream>
 #include <iostream>
 #include <stdexcept>
 #include <string>
@@ -21,7 +22,8 @@ const char* usage =
     "  coldstart PARAMS RATIO     one cold start\n"
     "  transfer PARAMS RATIO PS   calibrated gains and the transfer under PS of phase modulation\n"
     "  figures PARAMS             cold start, bandwidth, peaking, jitter and spur at each ratio\n"
-    "  bench PARAMS SWEEP...      logic bench at PARAMS, band sweep over every SWEEP file\n";
+    "  bench PARAMS SWEEP...      logic bench at PARAMS, band sweep over every SWEEP file\n"
+    "  step PARAMS STEP TABLE     settling run of the lock bench, REF to FB time each cycle into TABLE\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -40,6 +42,40 @@ int ratio_argument(const std::string& text)
     if (text != "15" && text != "16" && text != "17")
         throw UsageError("ratio " + text + " is not 15, 16 or 17");
     return std::stoi(text);
+}
+
+int whole(const std::string& path, const std::string& name, double value)
+{
+    if (value != std::floor(value))
+        throw std::runtime_error(path + ": " + name + " is not a whole number");
+    return static_cast<int>(value);
+}
+
+StepSetup read_step(const std::string& path)
+{
+    StepSetup step{};
+    double ratio, kp, ki, preset, cycles;
+    read_fields(path, {
+                          {"ratio", &ratio, 15, 17},
+                          {"f_ref_hz", &step.f_ref, 10e6, 1e9},
+                          {"f_mid_hz", &step.dco.f_mid, 0.1e9, 20e9},
+                          {"fit_a_hz", &step.dco.a, -1e6, 1e6},
+                          {"fit_b_hz", &step.dco.b, 1e3, 1e8},
+                          {"div_delay_s", &step.div_delay, 0, 1e-9},
+                          {"kp", &kp, 1, 255},
+                          {"ki", &ki, 1, 255},
+                          {"preset", &preset, 0, 127},
+                          {"start_lag_s", &step.start_lag, -2e-9, 2e-9},
+                          {"cycles", &cycles, 2, 1e5},
+                      });
+    step.ratio = whole(path, "ratio", ratio);
+    step.kp = whole(path, "kp", kp);
+    step.ki = whole(path, "ki", ki);
+    step.preset = whole(path, "preset", preset);
+    step.cycles = whole(path, "cycles", cycles);
+    if (std::abs(step.start_lag) >= 0.5 / step.f_ref)
+        throw std::runtime_error(path + ": start_lag_s is not within half a REF period");
+    return step;
 }
 
 void speed(std::clock_t start)
@@ -139,6 +175,24 @@ int main(int argc, char** argv)
             }
             figure("failures", failures);
             speed(start);
+        } else if (command == "step") {
+            if (argc != 5)
+                throw UsageError("step takes PARAMS, STEP and TABLE");
+            StepRecord record = phase_step(p, read_step(argv[3]));
+            std::ofstream table(argv[4]);
+            table << "cycle ref_edge lag fine\n";
+            char line[128];
+            for (std::size_t k = 0; k < record.lag.size(); ++k) {
+                std::snprintf(line, sizeof line, "%zu %.12e %.6e %d\n", k, record.t_ref[k], record.lag[k],
+                              record.fine[k]);
+                table << line;
+            }
+            table.close();
+            if (!table)
+                throw std::runtime_error(std::string(argv[4]) + ": cannot write");
+            figure("cycles", static_cast<double>(record.lag.size()));
+            figure("first_lag_ps", record.lag.front() * 1e12);
+            figure("last_lag_ps", record.lag.back() * 1e12);
         } else {
             throw UsageError("unknown command " + command);
         }

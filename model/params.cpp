@@ -37,13 +37,6 @@ std::string text(double value)
     return buffer;
 }
 
-struct Field {
-    std::string name;
-    double* target;
-    double low;
-    double high;
-};
-
 }
 
 Params read_params(const std::string& path)
@@ -53,7 +46,6 @@ Params read_params(const std::string& path)
     std::string file = slash == std::string::npos ? path : path.substr(slash + 1);
     p.corner = file.substr(0, file.find('.'));
 
-    // name, slot and the range that a sane figure lies in
     std::vector<Field> fields = {
         {"dco_fmin_hz", &p.dco_fmin, 0.1e9, 20e9},
         {"dco_fmax_hz", &p.dco_fmax, 0.1e9, 20e9},
@@ -74,7 +66,17 @@ Params read_params(const std::string& path)
     };
     for (int k = 0; k < tdc_stages; ++k)
         fields.push_back({"tdc_inl_" + std::to_string(k), &p.tdc_inl[k], -3, 3});
+    read_fields(path, fields);
 
+    if (p.dco_fmin >= p.dco_fmax)
+        throw std::runtime_error(path + ": dco_fmin_hz is not below dco_fmax_hz");
+    if (p.dll_cell_min >= p.dll_cell_max)
+        throw std::runtime_error(path + ": dll_cell_min_s is not below dll_cell_max_s");
+    return p;
+}
+
+void read_fields(const std::string& path, const std::vector<Field>& fields)
+{
     std::ifstream input(path);
     if (!input)
         throw std::runtime_error(path + ": cannot open");
@@ -121,10 +123,4 @@ Params read_params(const std::string& path)
     }
     if (!values.empty())
         throw std::runtime_error(path + ": unknown parameter " + values.begin()->first);
-
-    if (p.dco_fmin >= p.dco_fmax)
-        throw std::runtime_error(path + ": dco_fmin_hz is not below dco_fmax_hz");
-    if (p.dll_cell_min >= p.dll_cell_max)
-        throw std::runtime_error(path + ": dll_cell_min_s is not below dll_cell_max_s");
-    return p;
 }

@@ -2,6 +2,7 @@
 
 #include <array>
 #include <string>
+#include <vector>
 
 constexpr int tdc_stages = 12;
 
@@ -29,3 +30,14 @@ struct Params {
 };
 
 Params read_params(const std::string& path);
+
+// a name, its slot and the range that a sane figure lies in
+struct Field {
+    std::string name;
+    double* target;
+    double low;
+    double high;
+};
+
+// name = value lines with # comments, each field exactly once and nothing else
+void read_fields(const std::string& path, const std::vector<Field>& fields);

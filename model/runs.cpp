@@ -226,6 +226,58 @@ Drift band_drift(const Params& p, std::uint64_t seed)
     return drift;
 }
 
+// The DLLs start locked, as the settling run holds both pumps at their lock voltages from the start, and
+// nothing is noisy, as in the settling run.
+StepRecord phase_step(const Params& corner, const StepSetup& step)
+{
+    Params p = corner;
+    p.div_delay = step.div_delay;
+    p.dll1_lock = 0;
+    p.dll2_lock = 0;
+    Setup setup;
+    setup.f_ref = step.f_ref;
+    setup.noise = false;
+    setup.quadratic = step.dco;
+
+    Loop loop(p, setup);
+    loop.reset(8);
+    loop.close_at({step.ratio, step.kp, step.ki, step.preset, step.start_lag});
+
+    StepRecord record;
+    std::vector<double> t_fb;
+    loop.fb_record = &t_fb;
+    for (int cycle = 0; cycle < step.cycles; ++cycle) {
+        loop.cycle();
+        record.t_ref.push_back(loop.time());
+        record.fine.push_back(loop.fine());
+        if (loop.state() != reg::state_acquire && loop.state() != reg::state_locked)
+            throw std::runtime_error("the sequencer left acquire and locked at cycle " + std::to_string(cycle));
+        if (loop.kp() != step.kp || loop.ki() != step.ki)
+            throw std::runtime_error("the gains are " + std::to_string(loop.kp()) + " and " + std::to_string(loop.ki())
+                                     + " at cycle " + std::to_string(cycle));
+    }
+    if (record.fine.front() != step.preset)
+        throw std::runtime_error("fine is " + std::to_string(record.fine.front())
+                                 + " in the first cycle, not the preset");
+
+    // FB edge of each REF edge, within half a period of it
+    loop.cycle();
+    loop.fb_record = nullptr;
+    for (double t : record.t_ref) {
+        double lag = NAN;
+        for (double t_edge : t_fb)
+            if (std::abs(t_edge - t) < loop.t_ref() / 2)
+                lag = t_edge - t;
+        if (std::isnan(lag))
+            throw std::runtime_error("no FB edge within half a period of the REF edge at "
+                                     + std::to_string(t * 1e9) + " ns");
+        record.lag.push_back(lag);
+    }
+    if (std::abs(record.lag.front() - step.start_lag) > 1e-15)
+        throw std::runtime_error("the first FB edge is not at the start lag");
+    return record;
+}
+
 std::vector<Case> logic_bench(const Params& p, const std::vector<Params>& sweep)
 {
     std::vector<Case> cases;

@@ -53,4 +53,25 @@ struct Case {
     std::string detail;
 };
 
+// the lock bench's settling run: fitted DCO, the filter from a preset, FB started a lag after REF
+struct StepSetup {
+    int ratio;
+    double f_ref;
+    Quadratic dco;
+    double div_delay;
+    int kp;
+    int ki;
+    int preset;
+    double start_lag;
+    int cycles;
+};
+
+struct StepRecord {
+    std::vector<double> t_ref;
+    std::vector<double> lag;
+    std::vector<int> fine;
+};
+
+StepRecord phase_step(const Params& p, const StepSetup& step);
+
 std::vector<Case> logic_bench(const Params& bench, const std::vector<Params>& sweep);

@@ -30,6 +30,8 @@ const char* usage =
     "  transfer  (table of time, f_mod, x_ref and x_out in seconds)\n"
     "  jitter    --from HZ --to HZ (table of time and x in seconds)\n"
     "  edgespur  --ratio N (table of output edge times)\n"
+    "  agreement --ref COL --fb COL --vdd V --held K --model TABLE (settling run against the model's\n"
+    "            table of cycle, ref_edge and lag)\n"
     "waveform subcommands and tdc also take --threshold V (default vdd/2)\n";
 
 const std::map<std::string, std::set<std::string>> required = {
@@ -45,9 +47,11 @@ const std::map<std::string, std::set<std::string>> required = {
     {"transfer", {}},
     {"jitter", {"from", "to"}},
     {"edgespur", {"ratio"}},
+    {"agreement", {"ref", "fb", "vdd", "held", "model"}},
 };
 
-const std::set<std::string> waveform_commands = {"phase", "frequency", "power", "spur", "duty", "dll", "tdc"};
+const std::set<std::string> waveform_commands = {"phase", "frequency", "power", "spur", "duty", "dll", "tdc",
+                                                 "agreement"};
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -180,6 +184,36 @@ Figures measure(const std::string& command, const Options& options, const std::s
     }
 
     Waveforms waveforms(path, options);
+
+    if (command == "agreement") {
+        int held = options.count("held");
+        std::vector<double> t_ref = waveforms.edges(options, "ref").rising;
+        std::vector<double> lags = cycle_lags(t_ref, waveforms.edges(options, "fb").rising, waveforms.time.back());
+        t_ref.resize(lags.size());
+        StepResponse settling = step_response(t_ref, lags, held);
+
+        Table table = read_table(options.text("model"));
+        require_increasing(table, "ref_edge");
+        if (table.rows() != lags.size())
+            throw std::runtime_error(table.path + " holds " + std::to_string(table.rows())
+                                     + " cycles, the settling run " + std::to_string(lags.size()));
+        StepResponse model = step_response(table.column("ref_edge"), table.column("lag"), held);
+
+        Agreement result = agreement(model, settling);
+        const std::pair<std::string, StepResponse> runs[] = {{"settling", settling}, {"model", model}};
+        for (const auto& [name, response] : runs) {
+            figures.emplace_back("rise_ns_" + name, response.rise_time * 1e9);
+            figures.emplace_back("peak_ps_" + name, response.peak * 1e12);
+            figures.emplace_back("final_ps_" + name, response.final * 1e12);
+            figures.emplace_back("overshoot_ps_" + name,
+                                 (response.peak - std::abs(response.final - response.start)) * 1e12);
+        }
+        figures.emplace_back("rise_diff_pct", result.rise_pct);
+        figures.emplace_back("peak_diff_pct", result.peak_pct);
+        figures.emplace_back("agreement_pct", result.worst_pct);
+        return figures;
+    }
+
     int cycles = options.count("cycles");
     std::vector<double> t_ref = waveforms.edges(options, command == "dll" ? "clk" : "ref").rising;
 

@@ -610,3 +610,81 @@ double edge_spur(const std::vector<double>& t_edge, int ratio)
     double beta = 2 * pi * f_out * std::abs(tone.amplitude);
     return 20 * std::log10(beta / 2);
 }
+
+// REF to FB time of every REF edge, paired with the nearest FB edge. The record may end before the partner
+// of a REF edge in its last half period, and that edge ends the list.
+std::vector<double> cycle_lags(const std::vector<double>& t_ref, const std::vector<double>& t_fb, double record_stop)
+{
+    if (t_ref.size() < 2)
+        throw std::runtime_error("REF has fewer than two rising edges");
+    double period = (t_ref.back() - t_ref.front()) / (t_ref.size() - 1);
+    std::vector<double> lags;
+    for (double t : t_ref) {
+        double lag = nearest(t_fb, t) - t;
+        if (std::abs(lag) < period / 2)
+            lags.push_back(lag);
+        else if (t + period / 2 > record_stop)
+            break;
+        else
+            throw std::runtime_error("no FB edge within half a period of the REF edge at " + picoseconds(t));
+    }
+    return lags;
+}
+
+// The lag passes through a three-cycle median first. Near lock the TDC reads the same count every cycle and
+// the fine modulator moves one code now and then, which moves FB by about one fine step's phase for a single
+// cycle in the settling run, so a single cycle must not set the peak or a crossing. The final value is the
+// mean of the last held cycles, and the peak is the largest move from the start in the direction of the step.
+StepResponse step_response(const std::vector<double>& t_ref, const std::vector<double>& lag, int held)
+{
+    std::size_t n = lag.size();
+    if (t_ref.size() != n)
+        throw std::runtime_error("the REF edges and the lags differ in number");
+    if (held < 2 || n < static_cast<std::size_t>(held) + 3)
+        throw std::runtime_error("the step record has " + std::to_string(n) + " cycles, too few for "
+                                 + std::to_string(held) + " held cycles after the step");
+    for (std::size_t k = 1; k < n; ++k)
+        if (!(t_ref[k] > t_ref[k - 1]))
+            throw std::runtime_error("the REF edges of the step record do not increase");
+
+    std::vector<double> smooth(lag);
+    for (std::size_t k = 1; k + 1 < n; ++k) {
+        std::array<double, 3> three = {lag[k - 1], lag[k], lag[k + 1]};
+        std::sort(three.begin(), three.end());
+        smooth[k] = three[1];
+    }
+
+    StepResponse response{};
+    response.start = lag.front();
+    response.final = mean(std::vector<double>(smooth.end() - held, smooth.end()));
+    double move = response.final - response.start;
+    if (std::abs(move) < 1e-12)
+        throw std::runtime_error("the lag moves by less than 1 ps from its start");
+    double direction = move > 0 ? 1 : -1;
+
+    // first crossing of a fraction of the move, between cycles
+    auto crossing = [&](double fraction) {
+        double level = response.start + fraction * move;
+        for (std::size_t k = 1; k < n; ++k)
+            if (direction * (smooth[k] - level) >= 0)
+                return interpolate(smooth, t_ref, k, level);
+        throw std::runtime_error("the lag never crosses " + number(100 * fraction) + "% of its move");
+    };
+    response.rise_time = crossing(0.9) - crossing(0.1);
+
+    response.peak = 0;
+    for (double value : smooth)
+        response.peak = std::max(response.peak, direction * (value - response.start));
+    return response;
+}
+
+Agreement agreement(const StepResponse& model, const StepResponse& reference)
+{
+    if (!(reference.rise_time > 0) || !(reference.peak > 0))
+        throw std::runtime_error("the reference run has no rise time or peak to compare with");
+    Agreement result{};
+    result.rise_pct = 100 * std::abs(model.rise_time - reference.rise_time) / reference.rise_time;
+    result.peak_pct = 100 * std::abs(model.peak - reference.peak) / reference.peak;
+    result.worst_pct = std::max(result.rise_pct, result.peak_pct);
+    return result;
+}

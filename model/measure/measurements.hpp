@@ -83,3 +83,22 @@ LoopTransfer loop_transfer(const std::vector<double>& time, const std::vector<do
 double integrated_jitter(const std::vector<double>& time, const std::vector<double>& x, double f_low, double f_high);
 
 double edge_spur(const std::vector<double>& t_edge, int ratio);
+
+std::vector<double> cycle_lags(const std::vector<double>& t_ref, const std::vector<double>& t_fb, double record_stop);
+
+struct StepResponse {
+    double start;
+    double final;
+    double rise_time;
+    double peak;
+};
+
+StepResponse step_response(const std::vector<double>& t_ref, const std::vector<double>& lag, int held);
+
+struct Agreement {
+    double rise_pct;
+    double peak_pct;
+    double worst_pct;
+};
+
+Agreement agreement(const StepResponse& model, const StepResponse& reference);

@@ -223,6 +223,74 @@ void test_transfer()
     compare_transfer("2");
 }
 
+// The first cycle runs at the preset and the second at the code that the first count sets, so the second
+// lag follows from the fitted law alone. FB follows its DCO edge by the divider delay, so the 16 DCO cycles
+// between the two FB edges run from the first lag less the delay. At 126.127 ps and a step of
+// 1.014 T_dco/20 the count is 9, an error of 14 quarter steps, and fine = 30 + 14 (77/256 + 22/4096) = 34.29,
+// or 34.
+double fitted(double fine)
+{
+    double x = fine - 64;
+    return 4.03761e9 + 1120312.5 * x + 468.75 * x * x;
+}
+
+void test_step()
+{
+    std::string test = "step: tt settling run, first two cycles and the end";
+    fs::path table = scratch / "step_tt.txt";
+    fs::remove(table);
+    std::map<std::string, double> figures;
+    std::string problem;
+    if (!figures_of(run({"step", case_file("tt.params"), case_file("step_tt.params"), table.string()}), figures,
+                    problem))
+        return report(test, problem);
+
+    std::vector<double> lag;
+    std::vector<int> fine;
+    std::ifstream file(table);
+    std::string header;
+    std::getline(file, header);
+    if (header != "cycle ref_edge lag fine")
+        return report(test, "table header '" + header + "'");
+    int cycle;
+    double t, value;
+    int code;
+    while (file >> cycle >> t >> value >> code) {
+        lag.push_back(value);
+        fine.push_back(code);
+    }
+    if (lag.size() != 51 || figures["cycles"] != 51)
+        return report(test, std::to_string(lag.size()) + " rows, 51 expected");
+
+    std::ostringstream problems;
+    double t_ref = 4e-9;
+    double delay = 66.026e-12;
+    double expected = delay + (16 - fitted(30) * (t_ref - 126.127e-12 + delay)) / fitted(34);
+    if (std::abs(lag[0] - 126.127e-12) > 1e-16 || std::abs(figures["first_lag_ps"] - 126.127) > 1e-4)
+        problems << "first lag " << lag[0] << "; ";
+    if (fine[0] != 30 || fine[1] != 34)
+        problems << "fine " << fine[0] << " and " << fine[1] << ", 30 and 34 expected; ";
+    if (std::abs(lag[1] - expected) > 0.01e-12)
+        problems << "second lag " << lag[1] * 1e12 << " ps, " << expected * 1e12 << " ps expected; ";
+    if (!(lag.back() > 5 * 12.675e-12 && lag.back() < 6 * 12.675e-12))
+        problems << "last lag " << lag.back() << " is not between 5 and 6 steps; ";
+    report(test, problems.str());
+
+    const std::vector<std::pair<std::string, std::string>> garbled = {
+        {"step_no_kp.params", "no kp"},
+        {"step_fractional_kp.params", "kp is not a whole number"},
+        {"step_lag_beyond.params", "start_lag_s = 2.1e-09 lies outside"},
+        {"step_falling_law.params", "fit_b_hz = -1.12031e+06 lies outside"},
+    };
+    for (const auto& [name, message] : garbled)
+        expect_failure("step: " + name, {"step", case_file("tt.params"), case_file(name), table.string()}, message);
+    expect_failure("step: table in a missing folder",
+                   {"step", case_file("tt.params"), case_file("step_tt.params"), (scratch / "no" / "t.txt").string()},
+                   "cannot write");
+    expect_failure("step: no table", {"step", case_file("tt.params"), case_file("step_tt.params")},
+                   "step takes PARAMS, STEP and TABLE");
+}
+
 void test_inputs()
 {
     const std::vector<std::pair<std::string, std::string>> garbled = {
@@ -261,7 +329,8 @@ int main(int argc, char** argv)
     fs::create_directories(scratch);
 
     const std::vector<std::pair<std::string, std::function<void()>>> groups = {
-        {"law", test_law}, {"cold start", test_cold_start}, {"transfer", test_transfer}, {"inputs", test_inputs},
+        {"law", test_law}, {"cold start", test_cold_start}, {"transfer", test_transfer}, {"step", test_step},
+        {"inputs", test_inputs},
     };
     for (const auto& [name, group] : groups) {
         try {

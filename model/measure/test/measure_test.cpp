@@ -976,6 +976,149 @@ void test_edge_spur()
                    arguments(edge_table("edges_order.txt", 16, 8, 0.1e-12, 0, 0, true)), "do not increase");
 }
 
+// step response against the model
+
+// lag in ps at each cycle: a ramp from start to final over ramp cycles, and an optional trough of 6 ps
+// beyond the final value over three cycles, two cycles after the ramp
+std::vector<double> step_lags(int cycles, double start, double final, double ramp, bool trough)
+{
+    std::vector<double> lags;
+    int end = static_cast<int>(std::ceil(ramp));
+    double beyond = final > start ? 6 : -6;
+    for (int k = 0; k < cycles; ++k) {
+        double lag = start + (final - start) * std::min(k / ramp, 1.0);
+        if (trough && (k == end + 1 || k == end + 5))
+            lag = final + beyond / 2;
+        if (trough && k >= end + 2 && k <= end + 4)
+            lag = final + beyond;
+        lags.push_back(lag);
+    }
+    return lags;
+}
+
+std::string settling_table(const std::string& name, const std::vector<double>& lags_ps, int missing_fb = -1)
+{
+    std::vector<double> ref = ref_rises(static_cast<int>(lags_ps.size()));
+    std::vector<double> fb;
+    for (std::size_t k = 0; k < ref.size(); ++k)
+        if (static_cast<int>(k) != missing_fb)
+            fb.push_back(ref[k] + lags_ps[k] * 1e-12);
+    Clock ref_clock = shifted(ref, t_ref / 2);
+    Clock fb_clock = shifted(fb, 0.3 * t_ref);
+
+    std::vector<double> corners;
+    ref_clock.add_corners(corners);
+    fb_clock.add_corners(corners);
+    std::vector<double> grid = time_grid(ref.back() + 1.5e-9, 1e-12, 9e-12, corners, 13);
+    return write_table(name, grid, {{"v(ref)", ref_clock}, {"v(fb)", fb_clock}});
+}
+
+// the model's table, with its REF edges on a grid of its own
+std::string model_table(const std::string& name, const std::vector<double>& lags_ps, const std::string& header,
+                        const std::string& garble = "")
+{
+    fs::path path = scratch / name;
+    std::ofstream file(path);
+    file << header << "\n";
+    for (std::size_t k = 0; k < lags_ps.size(); ++k) {
+        file << k << " " << text(3e-9 + k * t_ref) << " ";
+        file << (k == 7 && !garble.empty() ? garble : text(lags_ps[k] * 1e-12)) << " 64\n";
+    }
+    return path.string();
+}
+
+std::vector<std::string> agreement_arguments(const std::string& settling, const std::string& model, int held = 32)
+{
+    return {"agreement", "--ref", "v(ref)", "--fb", "v(fb)", "--vdd", text(vdd), "--held", std::to_string(held),
+            "--model", model, settling};
+}
+
+const std::string model_header = "cycle ref_edge lag fine";
+
+// A ramp from 130 to 70 ps over 16 cycles crosses 124 ps at 1.6 cycles and 76 ps at 14.4, so the rise
+// time is 12.8 cycles or 51.2 ns, and the peak move is 60 ps.
+void test_agreement()
+{
+    const int n = 60;
+    std::string base = settling_table("step_base.txt", step_lags(n, 130, 70, 16, false));
+    auto same = model_table("model_base.txt", step_lags(n, 130, 70, 16, false), model_header);
+    expect_figures("agreement: the same response reads 0", agreement_arguments(base, same),
+                   {{"rise_ns_settling", 51.2, 0.01}, {"rise_ns_model", 51.2, 0.01},
+                    {"peak_ps_settling", 60, 0.01}, {"peak_ps_model", 60, 0.01},
+                    {"final_ps_settling", 70, 0.01}, {"final_ps_model", 70, 0.01},
+                    {"overshoot_ps_settling", 0, 0.01}, {"overshoot_ps_model", 0, 0.01},
+                    {"rise_diff_pct", 0, 0.01}, {"peak_diff_pct", 0, 0.01}, {"agreement_pct", 0, 0.01}});
+
+    // worst of the two parts, each the larger in turn, and the trough in either run
+    auto slow = model_table("model_slow.txt", step_lags(n, 130, 70, 20, true), model_header);
+    expect_figures("agreement: rise time 25% off, peak 10% off", agreement_arguments(base, slow),
+                   {{"rise_ns_settling", 51.2, 0.01}, {"rise_ns_model", 64, 0.01},
+                    {"peak_ps_settling", 60, 0.01}, {"peak_ps_model", 66, 0.01},
+                    {"final_ps_settling", 70, 0.01}, {"final_ps_model", 70, 0.01},
+                    {"overshoot_ps_settling", 0, 0.01}, {"overshoot_ps_model", 6, 0.01},
+                    {"rise_diff_pct", 25, 0.01}, {"peak_diff_pct", 10, 0.01}, {"agreement_pct", 25, 0.01}});
+    auto near = model_table("model_near.txt", step_lags(n, 130, 70, 16.8, true), model_header);
+    expect_figures("agreement: rise time 5% off, peak 10% off", agreement_arguments(base, near),
+                   {{"rise_ns_settling", 51.2, 0.01}, {"rise_ns_model", 53.76, 0.01},
+                    {"peak_ps_settling", 60, 0.01}, {"peak_ps_model", 66, 0.01},
+                    {"final_ps_settling", 70, 0.01}, {"final_ps_model", 70, 0.01},
+                    {"overshoot_ps_settling", 0, 0.01}, {"overshoot_ps_model", 6, 0.01},
+                    {"rise_diff_pct", 5, 0.01}, {"peak_diff_pct", 10, 0.01}, {"agreement_pct", 10, 0.01}});
+    std::string trough = settling_table("step_trough.txt", step_lags(n, 130, 70, 16, true));
+    expect_figures("agreement: trough in the settling run", agreement_arguments(trough, same),
+                   {{"rise_ns_settling", 51.2, 0.01}, {"rise_ns_model", 51.2, 0.01},
+                    {"peak_ps_settling", 66, 0.01}, {"peak_ps_model", 60, 0.01},
+                    {"final_ps_settling", 70, 0.01}, {"final_ps_model", 70, 0.01},
+                    {"overshoot_ps_settling", 6, 0.01}, {"overshoot_ps_model", 0, 0.01},
+                    {"rise_diff_pct", 0, 0.01}, {"peak_diff_pct", 100.0 / 11, 0.01},
+                    {"agreement_pct", 100.0 / 11, 0.01}});
+
+    // a single cycle 1.5 ps beyond the tail sets neither the peak nor the final value
+    std::vector<double> glitch = step_lags(n, 130, 70, 16, false);
+    glitch[40] = 68.5;
+    std::string spike = settling_table("step_glitch.txt", glitch);
+    expect_figures("agreement: one-cycle glitch in the tail", agreement_arguments(spike, same),
+                   {{"rise_ns_settling", 51.2, 0.01}, {"rise_ns_model", 51.2, 0.01},
+                    {"peak_ps_settling", 60, 0.01}, {"peak_ps_model", 60, 0.01},
+                    {"final_ps_settling", 70, 0.01}, {"final_ps_model", 70, 0.01},
+                    {"overshoot_ps_settling", 0, 0.01}, {"overshoot_ps_model", 0, 0.01},
+                    {"rise_diff_pct", 0, 0.01}, {"peak_diff_pct", 0, 0.01}, {"agreement_pct", 0, 0.01}});
+
+    // FB moving later, against a model twice as fast
+    std::string rising = settling_table("step_rising.txt", step_lags(n, 10, 70, 16, false));
+    auto fast = model_table("model_fast.txt", step_lags(n, 10, 70, 8, false), model_header);
+    expect_figures("agreement: lag rising, model twice as fast", agreement_arguments(rising, fast),
+                   {{"rise_ns_settling", 51.2, 0.01}, {"rise_ns_model", 25.6, 0.01},
+                    {"peak_ps_settling", 60, 0.01}, {"peak_ps_model", 60, 0.01},
+                    {"final_ps_settling", 70, 0.01}, {"final_ps_model", 70, 0.01},
+                    {"overshoot_ps_settling", 0, 0.01}, {"overshoot_ps_model", 0, 0.01},
+                    {"rise_diff_pct", 50, 0.01}, {"peak_diff_pct", 0, 0.01}, {"agreement_pct", 50, 0.01}});
+
+    // missing and garbled inputs
+    fs::path missing = scratch / "no_such_model.txt";
+    fs::remove(missing);
+    expect_failure("agreement: missing model table", agreement_arguments(base, missing.string()), "cannot open");
+    expect_failure("agreement: model table without lag",
+                   agreement_arguments(base, model_table("model_no_lag.txt", step_lags(n, 130, 70, 16, false),
+                                                         "cycle ref_edge delay fine")),
+                   "no column lag");
+    expect_failure("agreement: model lag not a number",
+                   agreement_arguments(base, model_table("model_text.txt", step_lags(n, 130, 70, 16, false),
+                                                         model_header, "71ps")),
+                   "'71ps'");
+    expect_failure("agreement: model one cycle short",
+                   agreement_arguments(base, model_table("model_short.txt", step_lags(n - 1, 130, 70, 16, false),
+                                                         model_header)),
+                   "holds 59 cycles, the settling run 60");
+    std::string flat = settling_table("step_flat.txt", step_lags(n, 70, 70, 16, false));
+    expect_failure("agreement: no step", agreement_arguments(flat, same), "moves by less than 1 ps");
+    expect_failure("agreement: FB edge missing",
+                   agreement_arguments(settling_table("step_gap.txt", step_lags(n, 130, 70, 16, false), 20), same),
+                   "no FB edge within half a period");
+    expect_failure("agreement: more held cycles than the record", agreement_arguments(base, same, 58),
+                   "too few for 58 held cycles");
+}
+
 // garbled and missing inputs
 
 void test_inputs()
@@ -1070,6 +1213,7 @@ int main(int argc, char** argv)
         {"phase", test_phase}, {"frequency", test_frequency}, {"power", test_power}, {"spur", test_spur},
         {"duty", test_duty},   {"dll", test_dll},             {"bands", test_bands}, {"tdc", test_tdc}, {"vernier", test_vernier},
         {"transfer", test_transfer}, {"jitter", test_jitter}, {"edgespur", test_edge_spur},
+        {"agreement", test_agreement},
         {"inputs", test_inputs}, {"ngspice", test_ngspice},
     };
     for (const auto& [name, group] : groups) {

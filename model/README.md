@@ -52,6 +52,7 @@ has measured the figure yet (the noise, the divider delay, the TDC transitions a
 | transfer PARAMS RATIO PS | alpha and beta that the calibration set, bw_mhz and peaking_db under PS of modulation |
 | figures PARAMS | coldstart_us, bw_mhz, peaking_db (2 ps of modulation), jitter_ps and spur_dbc at 15, 16 and 17, and the speed |
 | bench PARAMS SWEEP... | the logic bench cases, each on one line |
+| step PARAMS STEP TABLE | the lock bench's settling run, its REF to FB time each cycle written to TABLE, and cycles, first_lag_ps and last_lag_ps |
 
 Bandwidth and peaking come from sinusoidal delay on REF at 19 tones from 0.5 to 40 MHz in the noisy
 locked loop, each tone settled for 512 cycles and fitted over 16384. Jitter is integrated from
@@ -61,8 +62,56 @@ measurements are in model/measure with their tests.
 
 `make test-model` checks the law against the typed-in figures, the cold start, the transfer under
 10 ps and under 2 ps of modulation at tt and N = 16 against the sampled-loop formula for the
-calibrated gains (bandwidth within 8%, peaking within 0.4 dB), and every garbled parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
+calibrated gains (bandwidth within 8%, peaking within 0.4 dB), the first two cycles of the tt settling
+run against the fitted law (within 0.01 ps), and every garbled parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
 is the logic bench.
+
+## Settling run
+
+`step` runs the experiment of the lock bench's settling run. The DCO follows the quadratic fitted in that
+run (f_mid + fit_b x + fit_a x^2 with x = fine - 64), FB follows its DCO edge by the measured divider
+delay, both DLLs are locked from the start as the held pumps keep them, and nothing is noisy. The
+sequencer and filter registers of txpll_ctrl are loaded with the run's kp, ki and preset, with the dither
+off and the fine modulator on, as in the cosimulated filter. FB is placed at the run's first REF to FB
+time, and each later code moves fine one REF edge after it is measured. The TDC takes its step, offset
+and transition errors from PARAMS. The STEP file has the same form as a parameter file.
+
+| Name | Unit | Meaning |
+|---|---|---|
+| ratio | | division ratio, 15 to 17 |
+| f_ref_hz | Hz | reference frequency |
+| f_mid_hz, fit_a_hz, fit_b_hz | Hz | fitted DCO frequency at fine 64, and its quadratic and linear terms a code |
+| div_delay_s | s | DCO edge to FB |
+| kp, ki, preset | | filter gains and fine preset |
+| start_lag_s | s | REF to FB time of the first cycle |
+| cycles | | REF cycles recorded |
+
+`benches/lock/agreement.sh FOLDER KP KI PRESET HELD` takes these from the settling run's folder, runs
+`step` with tests/cases/model/CORNER.params, and compares the two lag series with `measure agreement`.
+Each series passes through a three-cycle median. The final value is the mean of the last HELD cycles, the
+rise time runs from 10% to 90% of the move from the first lag to the final value, interpolated between
+cycles, and the peak is the largest move of the lag from its first value. agreement_pct is the larger
+of the relative differences in rise time and in peak, each against the settling run.
+
+The peak is taken over the whole move, because the overshoot beyond the final value is not set by the
+loop's response. Within about 20 cycles of the 60 ps step the lag falls just below the 5/6 transition,
+where the TDC reads 5 in every cycle. From there the integrator creeps down by ki/2048 of a code a cycle,
+the lag drifts by 0.03 to 0.15 ps a cycle, and the fine modulator drops one code in single cycles. In the
+settling run FB moves by about 1 ps in such a cycle (69.1 ps at cycle 43 at tt, between 70.2 and
+71.1 ps). The overshoot beyond the mean of the last 32 cycles is then 0.5 to 1.3 ps at every corner in
+both runs, under one fine step's phase and a tenth of a TDC step. The median keeps a single cycle from
+setting the peak or a crossing.
+
+On the settling runs of a CI sign-off run, with the typed-in corner files, the figures read as below.
+The model's 5/6 transition sits at 6 TDC steps with the placeholder arbiter offset of 0, while the
+settling runs' own counts put it 2 to 5 ps lower, so the model's lag ends 3 to 6 ps longer and its peak
+is smaller.
+
+| Corner | Rise time, settling run / model (ns) | Peak, settling run / model (ps) | agreement_pct |
+|---|---|---|---|
+| tt | 55.9 / 56.6 | 56.1 / 53.2 | 5.0 |
+| ss | 57.5 / 58.2 | 59.5 / 56.6 | 4.8 |
+| ff | 54.8 / 61.2 | 59.7 / 54.1 | 11.6, TDC step a placeholder |
 
 ## Logic bench
 
