@@ -329,6 +329,26 @@ Loop peaking under 2 ps of phase modulation
    (ctrl.modulator_enable, set at reset) gives 0.80 to 1.21 dB and 5.15 to 6.08 MHz
    with typed-in parameters, and lowers the model's jitter by 0.1 to 0.6 ps.
 
+Model TDC transition against the settling runs
+   The model's 5/6 transition sits at six steps with the typed-in arbiter offset
+   of 0, while the settling runs' own counts put it 2 to 5 ps lower, so the model's
+   lag after the 60 ps step ends 3 to 6 ps longer, and at ff, whose TDC step is
+   still a placeholder, agreement read 11.6% on the CI run at ad5551a. With the
+   offsets read from the counts it reads 2.3 to 4.2%. The fix is a measured arbiter
+   offset and ff step in the corner files.
+
+Filter gains lost in the model's step run
+   The step run loads the sequencer and the filter registers directly, and with kp
+   and ki alone the gains fell back to 0 on the next edge, because Verilator
+   recomputes kp_next and ki_next only after a clock edge. Both are loaded now, and
+   the run checks the state and the gains every cycle.
+
+Single-cycle FB jumps in the settling run
+   In cycles where the fine code changes, the settling run's FB edge moves about
+   1 ps for one cycle with no matching move of the oscillator's phase, most likely a
+   time-step effect on the FB edge. The agreement measurement passes both lag series
+   through a three-cycle median.
+
 Dither delay
 ------------
 
