@@ -261,26 +261,39 @@ bias_table() {
     [ "$(wc -l < "$dir/pump/pump.txt")" -gt 500 ] || fail "no pump table in $dir/pump"
 }
 
-# one cell of each line against six control voltages for each
-stage_run() {
-    local name=$1 list1=$2 list2=$3 which k volt pairs=()
+# held biases of both lines, vbp from the replica table
+bias_pairs() {
+    local which k volt lists=("$1" "$2")
     for which in 1 2; do
         k=0
-        for volt in $(eval echo "\$list$which"); do
-            pairs+=("vn${which}_$k=$volt" "vp${which}_$k=$(replica "$volt" "$which")")
+        for volt in ${lists[which - 1]}; do
+            echo "vn${which}_$k=$volt vp${which}_$k=$(replica "$volt" "$which")"
             k=$((k + 1))
         done
     done
-    setup "$dir/$name" "" "${pairs[@]}" step=3e-12 stop=2e-9
-    simulate "$dir/$name" stage 2e-9
 }
 
-# control voltage where the cell delay of a line meets its target, by interpolation in 1 / delay,
-# with the two table points around it
+# one loaded cell of each line against six control voltages for each, for a first estimate
+stage_run() {
+    setup "$dir/stage" "" $(bias_pairs "$1" "$2") step=3e-12 stop=2e-9
+    simulate "$dir/stage" stage 2e-9
+}
+
+# Both dll blocks against six control voltages each, timed at the inputs of their own detectors. The
+# run lasts long enough for dll2's line at the slow end of its table at N = 15.
+lines_run() {
+    local stop
+    stop=$(calc "0.4e-9 + 1.4 * 6 / (15 * 250e6)")
+    setup "$dir/lines" "dll1 dll2" $(bias_pairs "$1" "$2") step=3e-12 stop="$stop"
+    simulate "$dir/lines" lines "$stop"
+}
+
+# Control voltage where a delay meets its target, by interpolation in 1 / delay between the two table
+# points around it, with the slope of the delay there. The delay of a record runs from field 4 to 5.
 crossing() {
-    local which=$1 target=$2
-    cat "$dir"/stage*/run.log | awk -v which="$which" -v target="$target" '
-        $1 == "stage" && $2 == which && $5 > $4 && $4 > 0 { volt[++n] = $3; rate[n] = 1 / ($5 - $4) }
+    local log=$1 kind=$2 which=$3 target=$4
+    awk -v kind="$kind" -v which="$which" -v target="$target" '
+        $1 == kind && $2 == which && $5 > $4 && $4 > 0 { volt[++n] = $3; rate[n] = 1 / ($5 - $4) }
         END {
             for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (volt[j] < volt[i]) {
                 v = volt[i]; volt[i] = volt[j]; volt[j] = v; r = rate[i]; rate[i] = rate[j]; rate[j] = r
@@ -292,21 +305,24 @@ crossing() {
                 exit
             }
             exit 1
-        }'
+        }' "$log"
 }
 
-# lock voltages of both lines at each ratio, from a coarse table and a finer one around them
+# Lock voltages of both lines at each ratio. A single cell loaded as in its line places them roughly,
+# and the blocks themselves then give the voltage at which the detector of each sees its tap edge one
+# clock period after its reference edge (4 T_dco for dll1 on DCO/4, 6 T_dco for dll2 on DCO/6), so
+# the clock buffer, the detector inputs and every load of the block take part.
 dll_voltages() {
-    local which ratio target low high estimate slope list
+    local which ratio target low high estimate slope list cells
     bias_table
-    stage_run stage1 "$(awk -v v="$vdd" 'BEGIN { for (i = 0; i < 6; i++) printf "%.5f ", (0.30 + 0.1 * i) * v }')" \
+    stage_run "$(awk -v v="$vdd" 'BEGIN { for (i = 0; i < 6; i++) printf "%.5f ", (0.30 + 0.1 * i) * v }')" \
         "$(awk -v v="$vdd" 'BEGIN { for (i = 0; i < 6; i++) printf "%.5f ", (0.30 + 0.1 * i) * v }')"
     for which in 1 2; do
         low=""
         for ratio in 15 17; do
             target=$(calc "($which == 1 ? 0.8 : 0.75) / ($ratio * 250e6)")
-            read -r estimate _ _ _ < <(crossing "$which" "$target") \
-                || fail "no control voltage in $dir/stage1 gives dll$which a cell delay of $target s"
+            read -r estimate _ _ _ < <(crossing "$dir/stage/run.log" stage "$which" "$target") \
+                || fail "no control voltage in $dir/stage gives dll$which a cell delay of $target s"
             if [ -z "$low" ]; then low=$estimate; else high=$estimate; fi
         done
         list=$(awk -v a="$low" -v b="$high" -v v="$vdd" 'BEGIN {
@@ -314,23 +330,24 @@ dll_voltages() {
             for (i = 0; i < 6; i++) printf "%.5f ", a + (b - a) * i / 5 }')
         eval "list$which=\"$list\""
     done
-    stage_run stage2 "$list1" "$list2"
+    lines_run "$list1" "$list2"
     {
         for ratio in 15 16 17; do
             for which in 1 2; do
-                target=$(calc "($which == 1 ? 0.8 : 0.75) / ($ratio * 250e6)")
-                read -r estimate _ _ slope < <(crossing "$which" "$target") \
-                    || fail "no control voltage gives dll$which a cell delay of $target s"
+                cells=$((which == 1 ? 5 : 8))
+                target=$(calc "($which == 1 ? 4 : 6) / ($ratio * 250e6)")
+                read -r estimate _ _ slope < <(crossing "$dir/lines/run.log" line "$which" "$target") \
+                    || fail "no control voltage in $dir/lines gives the detector of dll$which a delay of $target s"
                 echo "vbn${which}_$ratio = $estimate"
                 echo "vbp${which}_$ratio = $(replica "$estimate" "$which")"
-                echo "slope${which}_$ratio = $slope"
+                echo "slope${which}_$ratio = $(calc "$slope / $cells")"
             done
         done
-    } > "$dir/stage2/lock.txt"
+    } > "$dir/lines/lock.txt"
 }
 
 lock_value() {
-    result "$dir/stage2/lock.txt" "$1"
+    result "$dir/lines/lock.txt" "$1"
 }
 
 # step gain at one ratio from the tap edges, with stop behind start by 5.5 steps
@@ -382,7 +399,10 @@ dll_lock_time() {
     {
         awk -v c="$column" -v loop="$loop" 'NR > 2 && $1 > 2.5e-9 { print "pump", $2, $c - loop * ($2 - v) / ($1 - t) } NR > 1 { t = $1; v = $2 }' \
             "$dir/pump/pump.txt"
-        cat "$dir"/stage*/run.log | awk -v w="$which" '$1 == "stage" && $2 == w && $5 > $4 && $4 > 0 { print "cell", $3, $5 - $4 }'
+        awk -v w="$which" -v cells="$cells" '
+            $1 == "stage" && $2 == w && $5 > $4 && $4 > 0 { print "cell", $3, $5 - $4 }
+            $1 == "line" && $2 == w && $5 > $4 && $4 > 0 { print "cell", $3, ($5 - $4) / cells }' \
+            "$dir/stage/run.log" "$dir/lines/run.log"
     } | awk -v v0="$(calc "$vdd * $(element dll_cp Rbottom) / ($(element dll_cp Rtop) + $(element dll_cp Rbottom))")" \
             -v cells="$cells" -v period="$period" -v c="$loop" \
             -v flag="$(calc "$(element dll_pd Rcharge) * $(element dll_pd Cfilter) * log(2)")" '
@@ -663,7 +683,7 @@ awk -v corner="$corner" '
 
 # block figures, from the schematic at this corner
 for ratio in 15 16 17; do
-    echo "note: N = $ratio, TDC step $(result "$dir/chains$ratio/vernier.txt" step_ps) ps from the tap edges with the DLL biases held at the voltages where one cell loaded as in its line gives 0.8 and 0.75 T_dco, so the static errors of the DLL loops are left out"
+    echo "note: N = $ratio, TDC step $(result "$dir/chains$ratio/vernier.txt" step_ps) ps from the tap edges with the DLL biases held at the voltages where the detector of each DLL block sees its line delay equal to its clock period, so the static errors of the DLL loops are left out"
 done
 echo "note: DCO $(calc "$(dco_value f_min) / 1e9") to $(calc "$(dco_value f_max) / 1e9") GHz, band $band_4ghz at fine 64 gives $(calc "$f_4ghz / 1e9") GHz with steps of $(calc "$(dco_value band_step) / 1e6") MHz a band and $(calc "$(dco_value fine_step) / 1e6") MHz a code, divider delay $(calc "$(dco_value div_delay) * 1e12") ps"
 echo "law_error_pct = $(dco_value law_error)"
