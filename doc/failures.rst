@@ -57,6 +57,26 @@ Corner spread
    met. The band step stays close to 70 fine codes at every corner, because both are
    set by capacitor ratios.
 
+DCO sweep stopped short
+   The one-process band sweep stopped on a time step too small at node
+   xband0.n_m0_d at random times, at steps of 5.75 ps and up at tt, 3.6 ps at ff and
+   15.8 ps at ss. xmu 0.45 avoided it but moved the frequency by 0.25 to 0.4%, and
+   itl4 and reltol did not reliably help. The step is now capped at 3.8% of the
+   fastest period, a band that stops short is repeated at half the step, and the cap
+   is lowered to 0.8 times for the bands after it.
+
+Fine 0 read high after each band restart
+   Measured from the third rise, bands 27 to 31 at tt read up to 3.5% high, because at
+   the uic start the band lines (one INVx1 driving up to 1572 switch fins) are kicked
+   and take about 1 ns to recover. Fine 0 is measured after 1.2 ns or three periods,
+   whichever is longer, with a first-cycle check that repeats the band.
+
+Band sweep on a non-monotonic band table
+   The sweep takes each band's step and period estimate from the band above, so with
+   band bits 4 and 5 swapped it gave up at band 31 with no figure, where the earlier
+   bench printed an overlap of -7.8. Such a slip now fails the bench instead of
+   failing the overlap row. Open.
+
 Dividers
 --------
 
@@ -159,6 +179,29 @@ Start kick of the closed lines
    vbp by up to 30 mV, because the models' inner nodes can't be set. The closed bench
    solves the pumps at a held voltage, measures the kick in a short run and starts
    that much lower.
+
+Arbiter pulls its inputs together
+   Near its threshold the arbiter kicks back onto both inputs, so a bisection on the
+   lag at its pins gave decisions out of order. The mismatch bench's arbiter bank
+   brackets on the source lag with held biases, and takes the threshold from decisions
+   more than 10 ps on the stop side.
+
+Bias kick in the arbiter bank
+   Twenty cells firing at once on one pump moved the driver delays by several ps
+   between decisions. The bank holds vbn and vbp with sources, and its last round takes
+   the threshold from the count of stop decisions.
+
+Chains coupled through the arbiters
+   Tap edges move by up to 0.5 ps with the FB lag, because each arbiter links slow_k
+   and fast_k, so transitions predicted from one run with every stop edge first were
+   0.5 to 1.5 ps late at code 8 of the nominal seed (0.04 to 0.12 LSB). Not corrected,
+   because one run a code would cost twelve times the CPU.
+
+Mismatch gain error
+   With a cell delay sigma of 1.30% the step spans 9.5 to 16.2 ps over the 16 seeds at
+   tt (sd 1.67 ps), from the DLL line errors (up to -1.24%) and the chain cells. This is
+   the gain error 16 e_s - 15 e_f that no row holds. Only a loop-gain trim would remove
+   it. Open, listed under tdc_mismatch_bandwidth.
 
 Loop
 ----
@@ -287,6 +330,14 @@ DCO law near 4 GHz
    about four bands above the measured band 39 at tt. Calibration absorbs the gain,
    so the loop figures hold, but the model's band search runs on the wrong bands.
    The fix is a law fitted through the measured band nearest 4 GHz.
+
+DLL blocks unseen by the model bench
+   The model bench set the DLL biases from a copy of one loaded cell and never read
+   spice/dll1.sp or dll2.sp, so a slip in a DLL block could not move a model row. It now
+   times each real block at its detector inputs. With the detector's reference moved to
+   the unbuffered clock (the fault dll1_detector_reference) the bandwidth at tt reads
+   9.9 MHz. Dummy arbiters left off dll1's taps move its line by only 0.03%, so no model
+   row can catch that slip.
 
 Control logic
 -------------
