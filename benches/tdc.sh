@@ -8,316 +8,397 @@ set -euo pipefail
 renice -n 10 -p $$ > /dev/null || echo "note: the bench runs at its normal priority, because renice failed"
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+decks=$root/benches/tdc
 measure=$root/build/bin/measure
 mode=${1:-check}
-
-# DLL line search shared with the lock bench, for the runs that do not lock from reset
-source "$root/benches/corner.sh"
+dir=${SIGNOFF_DIR:?tdc.sh: SIGNOFF_DIR is not set}
+vdd=${SIGNOFF_VDD:?tdc.sh: SIGNOFF_VDD is not set}
 ratio=${SIGNOFF_RATIO:-16}
-f_target=$(awk -v n="$ratio" 'BEGIN { printf "%.9g", n * 250e6 }')
-dir=$SIGNOFF_DIR
-vdd=$SIGNOFF_VDD
-half=$(awk -v vdd="$vdd" 'BEGIN { printf "%.6g", vdd / 2 }')
+wire_scale=${SIGNOFF_WIRE_SCALE:-1}
 
 fail() {
     echo "tdc.sh: $*" >&2
     exit 1
 }
 
-# figure NAME from a log, which must hold exactly one number for it
-figure() {
-    local name=$1 log=$2 value
-    value=$(awk -v key="$name" '$1 == key && $2 == "=" { value = $3 } END { print value }' "$log")
-    [[ $value =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "no figure $name in $log"
+calc() {
+    awk "BEGIN { printf \"%.9g\", $1 }"
+}
+
+# figure a run printed as name = number
+result() {
+    local log=$1 key=$2 value
+    value=$(awk -v key="$key" '$1 == key && $2 == "=" { value = $3 } END { print value }' "$log")
+    [[ $value =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "no figure $key in $log"
     echo "$value"
 }
 
-# lock run timing
-t_dco=$(calc "1 / ($ratio * 250e6)")
-release=4e-9
-lock_window=80e-9
-end_cycles=8
+[ "$mode" = check ] || [ "$mode" = sweep ] || fail "unknown mode '$mode'"
+[ -x "$measure" ] || fail "no $measure, build it first"
+command -v python3 > /dev/null || fail "no python3 for the state hand-over"
 
-# hold run timing
-# The converter costs about a CPU minute a reference cycle, so sign-off reads two rows (codes 5 and 11,
-# which hold bits 1 to 11 and keep bits 7 and 8 clear) and takes the step from the tap edges, while the
-# sweep mode ramps dt 2 ps a cycle across all codes.
-t_ref=4e-9
-start=1e-9
-settle=3.6e-9
+# The run at N = 16 with single wire loads locks both DLLs from reset, the others start them near
+# lock. TDC_FROM_RESET=1 or 0 forces the choice in a run by hand.
+from_reset=0
+if awk -v n="$ratio" -v w="$wire_scale" 'BEGIN { exit !(n == 16 && w == 1) }'; then
+    from_reset=1
+fi
+from_reset=${TDC_FROM_RESET:-$from_reset}
+
+t_dco=$(calc "1 / ($ratio * 250e6)")
+period1=$(calc "4 * $t_dco")
+period2=$(calc "6 * $t_dco")
+cell1=$(calc "$period1 / 5")
+cell2=$(calc "$period2 / 8")
+half=$(calc "$vdd / 2")
 lsb=$(calc "$t_dco / 20")
+
+# Settling. Both clocks repeat every 12 oscillator periods (three dll1 cycles, two dll2 cycles), and
+# the runs hand over on such a window. The loops are checked at the end of every window, and they count
+# as settled once the drift still to come, bounded from the last two changes of their mean error, is
+# under 0.5 ps for both. That moves the step by less than 0.1 ps. A run that has not settled after
+# settle_windows checks fails.
+window=$(calc "12 * $t_dco")
+settle_windows=24
+settle_bound=0.5
+release=4e-9
+reset_limit=150e-9
+
+# Converter run. The first reference cycle fires the converter on the settled loops and reads the
+# first row, and every later cycle reads one more, so each row after the first sees the pull of the
+# conversion before it, as in the loop. Sign-off reads two captured words (dt of 5.5 and 11.5 steps)
+# and takes the step from the tap edges of the second. The sweep ramps dt 2 ps a cycle across all codes.
+first_edge=0.2e-9
+ref_period=4e-9
+read_delay=$(calc "10.4 * $t_dco + 0.3e-9")
 if [ "$mode" = sweep ]; then
     dt_list=$(awk -v lsb="$lsb" 'BEGIN { for (dt = 0.3 * lsb; dt <= 12.5 * lsb * 1.06 + 2e-12; dt += 2e-12) printf "%.6e ", dt }')
 else
-    [ "$mode" = check ] || fail "unknown mode '$mode'"
     dt_list=$(awk -v lsb="$lsb" 'BEGIN { printf "%.6e %.6e", 5.5 * lsb, 11.5 * lsb }')
 fi
 read -r -a dts <<< "$dt_list"
 rows=${#dts[@]}
-half_rows=$(((rows + 1) / 2))
 
 # A rejected Newton step is fatal with the OSDI models, because the retry starts from the failed
-# iterate. A charge tolerance of 1e-17 lets the step control see the small internal nodes of the kit
-# cells and shorten the step before they swing, at about twice the time points of a plain 4 ps step,
-# which stopped short in some of the hold runs. A run that stops short is repeated at the next
-# setting (step, charge tolerance). xmu below one half damps the ringing of the stiff nodes.
-lock_attempts="4e-12,1e-17 3e-12,1e-17"
-hold_attempts="3e-12,1e-17 2e-12,1e-17"
+# iterate. The charge tolerance lets the step control see the small nodes of the kit cells and shorten
+# the step before they swing, and 1e-16 takes about 60% of the time of 1e-17. With a 4 ps step the
+# loops alone ran through at tt but stopped short after 2 ns at ff, and the converter runs stopped
+# short at tt and ff, each time at a clock driver input. With a 2 ps step the converter ran through at
+# tt in less time than at 4 ps (fewer rejected steps), and at ff only with Sparse 1.3 and 1e-17. Each
+# run tries the settings in turn (solver, step, charge tolerance).
+quick_attempts="klu,4e-12,1e-14 klu,4e-12,1e-17"
+loop_attempts="klu,4e-12,1e-16 klu,2e-12,1e-16 sparse,2e-12,1e-17"
+converter_attempts="klu,2e-12,1e-16 sparse,2e-12,1e-17"
 
-# line of one dll locked from reset, its clock at ratio x 250 MHz through kit inverters and the divider
-lock_deck() {
-    local which=$1 step=$2 chgtol=$3 cells divide period stop
-    if [ "$which" = 1 ]; then
-        cells=5
-        divide=4
-    else
-        cells=8
-        divide=6
-    fi
-    period=$(calc "$divide * $t_dco")
-    stop=$(calc "$release + $lock_window + ($end_cycles + 1) * $period")
-    cat <<DECK
-dll$which locked from reset, ratio $ratio
-.include "$SIGNOFF_HEADER"
-.include "$SIGNOFF_NETLIST"
-.include "$root/spice/dll$which.sp"
-.options klu method=trap xmu=0.4 chgtol=$chgtol
-
-* supply
-* vctrl starts at the reset level (0.72 vdd) that the pump's divider holds, so the long reset that
-* precedes release in the loop need not be simulated.
-vsup vdd 0 pwl(0 0 1n {vdd})
-.ic v(xdll.vctrl)={0.72*vdd} v(vbn)={0.72*vdd}
-
-* oscillator clock
-vdco dco_source 0 pulse(0 {vdd} 1n 20p 20p $(calc "$t_dco / 2 - 20e-12") $t_dco)
-rdco dco_source dco_in 100
-xdco1 0 vdd dco_in dco_mid INVx1_ASAP7_75t_R
-xdco2 0 vdd dco_mid dco INVx2_ASAP7_75t_R
-xdiv vdd 0 dco clk div$divide
-
-* reset
-vrst rst_source 0 pwl(0 {vdd} $release {vdd} $(calc "$release + 20e-12") 0)
-rrst rst_source rst_in 100
-xrst1 0 vdd rst_in rst_mid INVx1_ASAP7_75t_R
-xrst2 0 vdd rst_mid rst INVx1_ASAP7_75t_R
-
-* blocks, the spare bias output loaded by a diode as in a pump
-xbias vdd 0 ib$which spare bias
-Nspare spare spare 0 0 nmos_rvt l=20n nfin=2
-xdll vdd 0 clk rst ib$which vbn vbp lock dll$which
-
-* sequencer input
-xlock 0 vdd lock lockb INVx1_ASAP7_75t_R
-
-.save v(rst) v(lock) v(xdll.line) v(xdll.tap$cells) v(xdll.vctrl) v(vbn) v(vbp)
-.tran $step $stop 0 $step uic
-
-.control
-run
-rusage time
-let stop_time = time[length(time) - 1]
-echo stop_time = \$&stop_time
-
-* lock from reset
-meas tran released when v(rst)=$half fall=1
-meas tran locked when v(lock)=$half rise=1 td=$release
-let lock${which}_ns = (locked - released) * 1e9
-echo lock${which}_ns = \$&lock${which}_ns
-meas tran lock_end find v(lock) at=$(calc "$stop - $period")
-echo lock_end = \$&lock_end
-
-* static error over the last cycles, line delay against one clock period
-let index = 0
-let sum = 0
-while index < $end_cycles
-  let from = $stop - (index + 3) * $period
-  meas tran edge when v(xdll.line)=$half rise=1 td=\$&from
-  let after = edge + $period / 2
-  meas tran last when v(xdll.tap$cells)=$half rise=1 td=\$&after
-  let sum = sum + last - edge
-  let index = index + 1
-end
-let delta${which}_ps = (sum / $end_cycles - $period) * 1e12
-let cell${which}_ps = sum / $end_cycles / $cells * 1e12
-echo delta${which}_ps = \$&delta${which}_ps
-echo cell${which}_ps = \$&cell${which}_ps
-
-* bias at lock, averaged over the last cycles against the pump ripple
-let from = $stop - $end_cycles * $period
-meas tran vctrl${which} avg v(xdll.vctrl) from=\$&from to=$stop
-meas tran vbn${which} avg v(vbn) from=\$&from to=$stop
-meas tran vbp${which} avg v(vbp) from=\$&from to=$stop
-echo vctrl${which} = \$&vctrl${which}
-echo vbn${which} = \$&vbn${which}
-echo vbp${which} = \$&vbp${which}
-quit 0
-.endc
-.end
-DECK
+# params.spice for one run folder: netlists, options and the values the deck reads
+params() {
+    local folder=$1 solver=$2 step=$3 chgtol=$4 pair name value
+    shift 4
+    {
+        echo ".include \"$SIGNOFF_HEADER\""
+        echo ".include \"$SIGNOFF_NETLIST\""
+        echo ".include \"$root/spice/dll1.sp\""
+        echo ".include \"$root/spice/dll2.sp\""
+        echo ".include \"$root/spice/vdl_tdc.sp\""
+        echo ".options $solver method=trap xmu=0.4 chgtol=$chgtol"
+        for pair in "step=$step" "half=$half" "supply=$vdd" "tdco=$t_dco" "period1=$period1" "period2=$period2" \
+            "window=$window" "$@"; do
+            name=${pair%%=*}
+            value=${pair#*=}
+            echo ".param $name=$value"
+            echo ".csparam $name=$value"
+        done
+    } > "$folder/params.spice"
 }
 
-# reference and feedback source edges for rows first..last, fb dt behind ref; one more cycle ahead
-# of the first row wakes the chains up
-edges() {
-    local offset=$1 first=$2 last=$3
-    awk -v start="$start" -v t_ref="$t_ref" -v first="$first" -v last="$last" -v list="$dt_list" -v offset="$offset" 'BEGIN {
+# One ngspice run in its folder that reaches its stop time, tried at each setting in turn. The stop is a
+# number, or "until" for a run that prints its own.
+simulate() {
+    local folder=$1 deck=$2 stop=$3 attempt solver step chgtol reached target cpu settings=$loop_attempts
+    shift 3
+    case $deck in
+        stage) settings=$quick_attempts ;;
+        replica | pumps) settings=${loop_attempts%% *} ;;
+        converter) settings=$converter_attempts ;;
+    esac
+    for attempt in $settings; do
+        IFS=, read -r solver step chgtol <<< "$attempt"
+        params "$folder" "$solver" "$step" "$chgtol" "$@"
+        (cd "$folder" && /usr/bin/time -f "%U %S" -o "$deck.time" ngspice -b "$decks/$deck.cir" > "$deck.log" 2>&1) || true
+        cpu=$(awk 'END { printf "%.1f", $1 + $2 }' "$folder/$deck.time")
+        echo "cpu_seconds $cpu" >> "$folder/$deck.log"
+        target=$stop
+        [ "$stop" != until ] || target=$(awk '$1 == "until" && $2 == "=" { print $3 }' "$folder/$deck.log")
+        reached=$(awk '$1 == "stop_time" && $2 == "=" { print $3 }' "$folder/$deck.log")
+        if [ -n "$reached" ] && [ -n "$target" ] && awk -v reached="$reached" -v stop="$target" 'BEGIN { exit !(reached >= stop * (1 - 1e-6)) }'; then
+            # the stage table's lowest voltages leave the cell unswitched, and the table skips them
+            [ "$deck" = stage ] || ! grep -q "Error: measure\|failed!" "$folder/$deck.log" \
+                || fail "a measurement failed, see $folder/$deck.log"
+            return 0
+        fi
+        mv "$folder/$deck.log" "$folder/${deck}_${solver}_${step}_$chgtol.log"
+        echo "tdc.sh: $deck with $solver, step $step s and chgtol $chgtol stopped short, see $folder/${deck}_${solver}_${step}_$chgtol.log" >&2
+    done
+    fail "no run of $deck in $folder reached its stop time"
+}
+
+# rest state of delay cells and arbiters, inputs low
+rest_state() {
+    local cells=$1 arbiters=$2 cell
+    for cell in $cells; do
+        echo ".ic v($cell.rise)={vdd} v($cell.fall)={vdd} v($cell.head)={vdd}"
+    done
+    for cell in $arbiters; do
+        echo ".ic v($cell.set)={vdd} v($cell.reset)={vdd} v($cell.qb)={vdd}"
+    done
+}
+
+# replica bias table, vbp of each pump against the control voltage
+replica_table() {
+    mkdir -p "$dir/replica"
+    simulate "$dir/replica" replica 1
+    [ "$(wc -l < "$dir/replica/replica.txt")" -gt 100 ] || fail "no replica bias table in $dir/replica"
+}
+
+replica() {
+    awk -v want="$1" -v column="$(($2 + 1))" 'NR > 1 {
+        if (NR > 2 && $1 >= want) { printf "%.5f", last + ($column - last) * (want - x) / ($1 - x); found = 1; exit }
+        x = $1; last = $column
+    } END { if (!found) exit 1 }' "$dir/replica/replica.txt" || fail "control voltage $1 outside the replica table"
+}
+
+# Rising delay of one cell against the control voltage, a copy a voltage, the cell loaded by the next
+# one and a dummy arbiter as in dll1. Biases are held from the replica table. The dummy arbiters of
+# dll2 load the taps at their other input, which moves the delay by less than 0.5 ps.
+stage_run() {
+    local folder=$1 volts=$2 volt j=0 node
+    mkdir -p "$folder"
+    : > "$folder/stage_copies.spice"
+    echo "*ng_script" > "$folder/stage.ngs"
+    for volt in $volts; do
+        {
+            echo "vbn$j nb$j 0 $volt"
+            echo "vbp$j pb$j 0 $(replica "$volt" 1)"
+            echo "xa$j vdd 0 in nb$j pb$j first$j delay_cell"
+            echo "xb$j vdd 0 first$j nb$j pb$j timed$j delay_cell"
+            echo "xc$j vdd 0 timed$j nb$j pb$j next$j delay_cell"
+            for node in first timed next; do
+                echo "xd$node$j vdd 0 $node$j 0 dummy$node$j arbiter"
+                echo "Cd$node$j dummy$node$j 0 {0.15f*cap_scale*wire_scale}"
+            done
+            rest_state "xa$j xb$j xc$j" "xdfirst$j xdtimed$j xdnext$j"
+        } >> "$folder/stage_copies.spice"
+        {
+            echo "let in$j = 0"
+            echo "let out$j = 0"
+            echo "meas tran in$j when v(first$j)=$half rise=1"
+            echo "meas tran out$j when v(timed$j)=$half rise=1"
+            echo "echo stage $volt \$&in$j \$&out$j"
+        } >> "$folder/stage.ngs"
+        j=$((j + 1))
+    done
+    simulate "$folder" stage 1.8e-9 stop=1.8e-9
+}
+
+# control voltage where the cell delay meets its target, by interpolation in 1 / delay between the
+# two table points around it
+crossing() {
+    local target=$1
+    shift
+    cat "$@" | awk -v target="$target" '
+        $1 == "stage" && $4 > $3 && $3 > 0 { volt[++n] = $2; rate[n] = 1 / ($4 - $3) }
+        END {
+            for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (volt[j] < volt[i]) {
+                v = volt[i]; volt[i] = volt[j]; volt[j] = v; r = rate[i]; rate[i] = rate[j]; rate[j] = r
+            }
+            want = 1 / target
+            for (i = 1; i < n; i++) if (rate[i] <= want && rate[i + 1] >= want) {
+                printf "%.6f %.6f %.6f\n", volt[i] + (volt[i + 1] - volt[i]) * (want - rate[i]) / (rate[i + 1] - rate[i]), volt[i], volt[i + 1]
+                exit
+            }
+            exit 1
+        }'
+}
+
+# coarse table over the control range, then a finer one around both targets
+near_lock() {
+    local which target low high estimate volts=""
+    stage_run "$dir/stage1" "$(awk -v v="$vdd" 'BEGIN { for (i = 0; i < 8; i++) printf "%.5f ", (0.30 + 0.06 * i) * v }')"
+    for which in 1 2; do
+        target=$(eval echo "\$cell$which")
+        read -r estimate low high < <(crossing "$target" "$dir/stage1/stage.log") \
+            || fail "no control voltage gives a cell delay of $target s in $dir/stage1/stage.log"
+        volts+=$(awk -v a="$low" -v b="$high" 'BEGIN { for (i = 1; i <= 3; i++) printf "%.5f ", a + (b - a) * i / 4 }')
+    done
+    stage_run "$dir/stage2" "$(printf '%s\n' $volts | sort -u | tr '\n' ' ')"
+    for which in 1 2; do
+        target=$(eval echo "\$cell$which")
+        read -r estimate low high < <(crossing "$target" "$dir/stage1/stage.log" "$dir/stage2/stage.log") \
+            || fail "no control voltage gives a cell delay of $target s in $dir/stage2/stage.log"
+        declare -g "start$which=$estimate"
+    done
+}
+
+# Both DLLs at rest with the control voltages as given. Pumps and bias start from their operating
+# point with the control voltages held, so that no inner node of theirs has to settle.
+start_state() {
+    local which cells folder=$3
+    mkdir -p "$folder"
+    simulate "$folder" pumps 1 hold1="$1" hold2="$2"
+    echo ".ic v(vdd)={vdd} v(clk1_mid)={vdd} v(clk2_mid)={vdd} v(rst_mid)={vdd} v(ref_mid)={vdd} v(fb_mid)={vdd}"
+    awk '$2 == "=" && $1 != "stop_time" && $1 !~ /#|^v\(|^i\(/ && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ {
+            name = $1
+            if (name ~ /^xcp[12]\./) name = "xdll" substr(name, 4, 1) ".xcp." substr(name, 6)
+            else if (name ~ /^vctrl[12]$/) name = "xdll" substr(name, 6, 1) ".vctrl"
+            print ".ic v(" name ")=" $3
+        }' "$folder/pumps.log"
+    for which in 1 2; do
+        echo ".ic v(xdll$which.clkb)={vdd}"
+        cells=$((which == 1 ? 5 : 8))
+        rest_state "$(seq -f "xdll$which.x%g" 1 $cells)" "$(seq -f "xdll$which.xa%g" 1 $cells)"
+    done
+}
+
+# Both DLLs from the near-lock estimate until they settle, converter idle. The first clock
+# edge finds no tap edge and the late-up filter ends its up pulse, which moves each line by about 130 ps
+# at tt. A short run measures that step, and the settling run starts lower by as much.
+settle_run() {
+    local folder=$dir/settle stop probe_stop kick1 kick2
+    mkdir -p "$folder"
+    stop=$(calc "($settle_windows + 2) * $window")
+    probe_stop=$(calc "0.1e-9 + 0.6 * $period2")
+    start_state "$start1" "$start2" "$folder/pumps" > "$folder/start.spice"
+    simulate "$folder" settle "$probe_stop" probe=1 probe_stop=$probe_stop limit=$stop settle_windows=$settle_windows \
+        settle_bound=$settle_bound
+    mv "$folder/settle.log" "$folder/probe.log"
+    kick1=$(result "$folder/probe.log" kick1)
+    kick2=$(result "$folder/probe.log" kick2)
+    begin1=$(calc "2 * $start1 - $kick1")
+    begin2=$(calc "2 * $start2 - $kick2")
+    start_state "$begin1" "$begin2" "$folder/pumps" > "$folder/start.spice"
+    simulate "$folder" settle until probe=0 probe_stop=$probe_stop limit=$stop settle_windows=$settle_windows \
+        settle_bound=$settle_bound
+}
+
+# both DLLs from power-up and reset until both lock flags are up and they settle
+lock_run() {
+    mkdir -p "$dir/lock"
+    simulate "$dir/lock" lock until release=$release settle_windows=$settle_windows settle_bound=$settle_bound \
+        limit=$(calc "$release + $reset_limit + ($settle_windows + 1) * $window")
+    locked1=$(result "$dir/lock/lock.log" locked1)
+    locked2=$(result "$dir/lock/lock.log" locked2)
+    released=$(result "$dir/lock/lock.log" released)
+    awk -v a="$locked1" -v b="$locked2" -v r="$released" 'BEGIN { exit !(a > r && b > r) }' \
+        || fail "a DLL did not lock from reset within $reset_limit s, see $dir/lock/lock.log"
+}
+
+# hand-over: every node of the settled loops at the end of their run, the converter at rest
+state_file() {
+    python3 "$decks/state.py" "$base/state.raw" > "$dir/state.spice" || fail "no state in $base/state.raw"
+    rest_state "$(seq -f 'xtdc.xs%g' 1 13) $(seq -f 'xtdc.xf%g' 1 13)" "$(seq -f 'xtdc.xa%g' 1 12)" >> "$dir/state.spice"
+    rm "$base/state.raw"
+}
+
+# reference and feedback sources for rows first..last of the list, each its own reference cycle with
+# fb dt behind ref, after the given warm-up rows at the first row's dt
+rows_file() {
+    local first=$1 last=$2 warm=$3
+    awk -v start="$first_edge" -v period="$ref_period" -v first="$first" -v last="$last" -v list="$dt_list" \
+        -v warm="$warm" 'BEGIN {
         split(list, dt, " ")
-        printf "0 0"
-        for (i = 0; i <= last - first + 1; i++) {
-            row = first + (i > 0 ? i - 1 : 0)
-            t = start + i * t_ref + offset * dt[row]
-            printf " %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0", t, t + 20e-12, t + t_ref / 2, t + t_ref / 2 + 20e-12
+        for (source = 0; source < 2; source++) {
+            line = "0 0"
+            for (i = 1 - warm; i <= last - first + 1; i++) {
+                t = start + (i + warm - 1) * period + source * dt[first + (i < 1 ? 0 : i - 1)]
+                line = line sprintf(" %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0", t, t + 20e-12, t + period / 2, t + period / 2 + 20e-12)
+            }
+            printf "v%s %s_source 0 pwl(%s)\n", source ? "fb" : "ref", source ? "fb" : "ref", line
         }
     }'
 }
 
-# vernier converter on held dll biases, dt ramped a cycle at a time
-hold_deck() {
-    local first=$1 last=$2 step=$3 chgtol=$4 stop
-    stop=$(calc "$start + ($last - $first + 1) * $t_ref + $settle + 0.1e-9")
-    cat <<DECK
-vernier tdc on held dll biases, ratio $ratio, rows $first to $last
-.include "$SIGNOFF_HEADER"
-.include "$SIGNOFF_NETLIST"
-.include "$root/spice/vdl_tdc.sp"
-.options klu method=trap xmu=0.4 chgtol=$chgtol
-
-* supply and held biases
-* Both pumps hold with up, dn and rst low, their capacitors preset to the lock run's mean bias.
-vsup vdd 0 {vdd}
-.ic v(vdd)={vdd} v(vctrl1)=$vctrl1 v(vbn1)=$vbn1 v(vbp1)=$vbp1 v(vctrl2)=$vctrl2 v(vbn2)=$vbn2 v(vbp2)=$vbp2
-xbias vdd 0 ib1 ib2 bias
-xcp1 vdd 0 ib1 0 0 0 vctrl1 vbn1 vbp1 dll_cp
-xcp2 vdd 0 ib2 0 0 0 vctrl2 vbn2 vbp2 dll_cp
-
-* reference and feedback
-vref ref_source 0 pwl($(edges 0 "$first" "$last"))
-rref ref_source ref_in 100
-xref1 0 vdd ref_in ref_mid INVx1_ASAP7_75t_R
-xref2 0 vdd ref_mid ref INVx2_ASAP7_75t_R
-vfb fb_source 0 pwl($(edges 1 "$first" "$last"))
-rfb fb_source fb_in 100
-xfb1 0 vdd fb_in fb_mid INVx1_ASAP7_75t_R
-xfb2 0 vdd fb_mid fb INVx2_ASAP7_75t_R
-
-xtdc vdd 0 ref fb vbn1 vbp1 vbn2 vbp2 $(for k in $(seq 0 11); do printf 'code%d ' "$k"; done)vdl_tdc
-
-* logic inputs
-$(for k in $(seq 0 11); do echo "xload$k 0 vdd code$k load$k INVx1_ASAP7_75t_R"; done)
-
-.save v(vctrl1) v(vctrl2) $(for k in $(seq 0 11); do printf 'v(code%d) ' "$k"; done)$(for k in $(seq 1 12); do printf 'v(xtdc.slow%d) v(xtdc.fast%d) ' "$k" "$k"; done)
-.tran $step $stop 0 $step uic
-
-.control
-run
-rusage time
-let stop_time = time[length(time) - 1]
-echo stop_time = \$&stop_time
-
-* bias drift over the run
-let final = length(time) - 1
-let drift1_mv = (v(vctrl1)[final] - $vctrl1) * 1e3
-let drift2_mv = (v(vctrl2)[final] - $vctrl2) * 1e3
-echo drift1_mv = \$&drift1_mv
-echo drift2_mv = \$&drift2_mv
-
-* captured word, one row a reference cycle
-compose dts values $dt_list
-let index = 1
-while index <= $last - $first + 1
-  let at = $start + index * $t_ref + $settle
-  let dt = dts[index + $first - 2]
-$(for k in $(seq 0 11); do echo "  meas tran bit$k find v(code$k) at=\$&at"; done)
-  echo row \$&dt$(for k in $(seq 0 11); do printf ' $&bit%d' "$k"; done)
-  let from = $start + index * $t_ref - 0.1n
-$(for k in $(seq 1 12); do echo "  meas tran slow$k when v(xtdc.slow$k)=$half rise=1 td=\$&from"; echo "  meas tran fast$k when v(xtdc.fast$k)=$half rise=1 td=\$&from"; done)
-$(for k in $(seq 1 12); do echo "  echo tap \$&index $k \$&slow$k \$&fast$k"; done)
-  let index = index + 1
-end
-quit 0
-.endc
-.end
-DECK
+converter_run() {
+    local folder=$1 first=$2 last=$3 warm=$4 total stop
+    mkdir -p "$folder"
+    total=$((warm + last - first + 1))
+    stop=$(calc "$first_edge + ($total - 1) * $ref_period + $read_delay + 0.05e-9")
+    rows_file "$first" "$last" "$warm" > "$folder/rows.spice"
+    cp "$dir/state.spice" "$folder/state.spice"
+    simulate "$folder" converter "$stop" stop="$stop" rows=$total first_edge=$first_edge ref_period=$ref_period \
+        read_delay=$read_delay
 }
 
-# one ngspice run that reaches its stop time, tried at each setting in turn
-simulate_tdc() {
-    local name=$1 attempts=$2 writer=$3 attempt step chgtol reached stop
-    shift 3
-    for attempt in $attempts; do
-        IFS=, read -r step chgtol <<< "$attempt"
-        "$writer" "$@" "$step" "$chgtol" > "$dir/$name.cir"
-        stop=$(awk '$1 == ".tran" { print $3 }' "$dir/$name.cir")
-        if ngspice -b "$dir/$name.cir" > "$dir/$name.log" 2>&1; then
-            reached=$(awk '$1 == "stop_time" && $2 == "=" { print $3 }' "$dir/$name.log")
-            if [ -n "$reached" ] && awk -v reached="$reached" -v stop="$stop" 'BEGIN { exit !(reached >= stop * (1 - 1e-6)) }'; then
-                ! grep -q "Error: measure\|failed!" "$dir/$name.log" || fail "a measurement failed, see $dir/$name.log"
-                return 0
-            fi
-        fi
-        mv "$dir/$name.log" "$dir/${name}_${step}_$chgtol.log"
-        echo "tdc.sh: $name at step $step s and chgtol $chgtol stopped short, see $dir/${name}_${step}_$chgtol.log" >&2
-    done
-    fail "no run of $name reached its stop time"
+# CPU seconds of every ngspice run under the run folder, stopped-short runs included
+cpu_seconds() {
+    find "$dir" -name '*.log' -exec awk '$1 == "cpu_seconds" { sum += $2 } END { printf "%.0f\n", sum }' {} + \
+        | awk '{ sum += $1 } END { printf "%.0f", sum }'
 }
 
 mkdir -p "$dir"
 cd "$dir"
 
-# DLLs locked from reset for the sweep; sign-off, which runs the bench 18 times, holds each line
-# at the control voltage where its delay is one clock period, because a lock from reset costs
-# about 12 CPU minutes a DLL
-if [ "$mode" = sweep ]; then
-    simulate_tdc lock1 "$lock_attempts" lock_deck 1 &
-    first=$!
-    simulate_tdc lock2 "$lock_attempts" lock_deck 2 &
-    second=$!
-    status=0
-    wait "$first" || status=1
-    wait "$second" || status=1
-    [ "$status" -eq 0 ] || fail "a lock run failed"
-
-    for which in 1 2; do
-        log=$dir/lock$which.log
-        lock_end=$(figure lock_end "$log")
-        awk -v level="$lock_end" -v vdd="$vdd" 'BEGIN { exit !(level > vdd / 2) }' || fail "dll$which lock flag low at the end of $log"
-        lock_ns=$(figure "lock${which}_ns" "$log")
-        awk -v lock="$lock_ns" -v window="$lock_window" 'BEGIN { exit !(lock * 1e-9 + 20e-9 <= window) }' \
-            || fail "dll$which locked at $lock_ns ns, too late for a settled static error in $log"
-        echo "lock${which}_ns = $lock_ns"
-        echo "delta${which}_ps = $(figure "delta${which}_ps" "$log")"
-        declare "vctrl$which=$(figure "vctrl$which" "$log")"
-        declare "vbn$which=$(figure "vbn$which" "$log")"
-        declare "vbp$which=$(figure "vbp$which" "$log")"
-        echo "cell${which}_ps = $(figure "cell${which}_ps" "$log")"
-    done
-    echo "note: both DLLs locked from reset on div4 and div6, and the converter holds their mean bias"
+# settled loops
+replica_table
+if (( from_reset )); then
+    lock_run
+    base=$dir/lock
+    echo "lock1_ns = $(calc "($locked1 - $released) * 1e9")"
+    echo "lock2_ns = $(calc "($locked2 - $released) * 1e9")"
+    how="locked from reset and settled at $(calc "$(result "$base/lock.log" until) * 1e9") ns"
 else
-    dll_search
-    echo "note: DLL lines held where their delay is one clock period (errors $dll_error1 and $dll_error2 ps); make tdc-sweep locks them from reset"
+    near_lock
+    settle_run
+    base=$dir/settle
+    how="started at $begin1 V and $begin2 V, below $start1 V and $start2 V (where one delay cell loaded as in the line meets its share of the period) by the step of the first clock edge, and settled at $(calc "$(result "$base/settle.log" until) * 1e9") ns"
 fi
+log=$base/$(basename "$base").log
+for which in 1 2; do
+    idle=$(result "$log" "idle$which")
+    drift=$(result "$log" "drift$which")
+    echo "dll${which}_idle_error_ps = $idle"
+    echo "dll${which}_drift_ps = $drift"
+    awk -v d="$drift" -v b="$settle_bound" 'BEGIN { exit !(d <= b) }' \
+        || fail "dll$which not settled after $settle_windows windows: drift still to come up to $drift ps, see $log"
+    declare "idle$which=$idle"
+done
+echo "note: both DLLs in their own loops, $how (N = $ratio, wire scale $wire_scale), clocked at 4 and 6 oscillator periods by sources through kit inverters"
 
-# hold run, in two halves side by side for the sweep
+# converter, in two parts side by side for the sweep, each from the settled state with a warm-up row
+state_file
 if (( rows > 2 )); then
-    simulate_tdc hold1 "$hold_attempts" hold_deck 1 "$half_rows" &
+    half_rows=$(((rows + 1) / 2))
+    converter_run "$dir/converter1" 1 "$half_rows" 1 &
     first=$!
-    simulate_tdc hold2 "$hold_attempts" hold_deck $((half_rows + 1)) "$rows" &
+    converter_run "$dir/converter2" $((half_rows + 1)) "$rows" 1 &
     second=$!
     status=0
     wait "$first" || status=1
     wait "$second" || status=1
-    [ "$status" -eq 0 ] || fail "a hold run failed"
-    logs=("$dir/hold1.log" "$dir/hold2.log")
+    [ "$status" -eq 0 ] || fail "a converter run failed"
+    logs=("$dir/converter1/converter.log" "$dir/converter2/converter.log")
+    skip=1
 else
-    simulate_tdc hold1 "$hold_attempts" hold_deck 1 "$rows"
-    logs=("$dir/hold1.log")
+    converter_run "$dir/converter" 1 "$rows" 0
+    logs=("$dir/converter/converter.log")
+    skip=0
 fi
 
-# held bias drift, the larger of the runs
-for name in drift1_mv drift2_mv; do
-    cat "${logs[@]}" > "$dir/hold_all.log"
-    echo "$name = $(awk -v key="$name" '$1 == key && $2 == "=" { if ($3 * $3 > worst * worst) worst = $3 } END { print worst + 0 }' "$dir/hold_all.log")"
+# Static errors over the first reference cycle of the converter run, in which it fires once, so the
+# pull of a conversion is in the mean. The swing is the range of the single cycles.
+for which in 1 2; do
+    read -r mean low high < <(awk -v w="$which" -v from="$first_edge" -v to="$(calc "$first_edge + $ref_period")" \
+        '$1 == "cycle" && $2 == w && $3 >= from && $3 < to {
+            sum += $4; n++
+            if (n == 1 || $4 < low) low = $4
+            if (n == 1 || $4 > high) high = $4
+        }
+        END { if (n < 2) exit 1; printf "%.3f %.3f %.3f\n", sum / n, low, high }' "${logs[0]}") \
+        || fail "too few dll$which cycles in ${logs[0]}"
+    echo "dll${which}_error_ps = $mean"
+    echo "note: dll$which cycles while the converter fires range from $low to $high ps"
+done
+for name in swing_vbn1_mv swing_vbp1_mv swing_vbn2_mv swing_vbp2_mv; do
+    echo "$name = $(result "${logs[0]}" "$name")"
 done
 
 # captured words, one row a reference cycle
@@ -326,9 +407,10 @@ table=$dir/tdc_n$ratio.txt
     printf 'dt'
     for k in $(seq 0 11); do printf ' code%d' "$k"; done
     printf '\n'
-    awk '$1 == "row" { $1 = ""; sub(/^ /, ""); print }' "${logs[@]}"
+    for log in "${logs[@]}"; do awk -v skip="$skip" '$1 == "row" && $2 >= skip { $1 = $2 = ""; sub(/^ +/, ""); print }' "$log"; done \
+        | paste -d ' ' <(printf '%s\n' "${dts[@]}") -
 } > "$table"
-found=$(($(wc -l < "$table") - 1))
+found=$(awk 'NR > 1 && NF == 13' "$table" | wc -l)
 [ "$found" -eq "$rows" ] || fail "$found of $rows rows in $table"
 
 # each word a clean thermometer code, counts rising with dt
@@ -351,15 +433,30 @@ awk -v vdd="$vdd" 'NR > 1 {
         printf "unsettled_bits = %d\n", unsettled + 0
     }' "$table"
 
+# step the settled lines give before the converter fires
+step_idle=$(calc "($period1 * 1e12 + $idle1) / 5 - ($period2 * 1e12 + $idle2) / 8")
+echo "step_idle_ps = $step_idle"
+
 if [ "$mode" = sweep ]; then
     "$measure" tdc --vdd "$vdd" "$table" || fail "measure tdc failed on $table"
 else
-    # step from the tap edges of the lock-point row, where each stage decides at slow minus fast
-    taps=$dir/taps_n$ratio.txt
-    {
-        echo "stage slow fast"
-        awk '$1 == "tap" && $2 == 1 { print $3, $4, $5 }' "$dir/hold1.log"
-    } > "$taps"
-    "$measure" vernier "$taps" || fail "measure vernier failed on $taps"
-    echo "note: step_ps from the tap edges of the converter at the lock point; make tdc-sweep ramps dt across all codes"
+    # Step from the tap edges of the second row, which follows one conversion as every row in the loop
+    # does. Stage k decides at the slow tap time less the fast one.
+    for row in 0 1; do
+        {
+            echo "stage slow fast"
+            awk -v row="$row" '$1 == "tap" && $2 == row { print $3, $4, $5 }' "${logs[0]}"
+        } > "$dir/taps_n${ratio}_row$row.txt"
+    done
+    first_step=$("$measure" vernier "$dir/taps_n${ratio}_row0.txt" | awk '$1 == "step_ps" { print $3 }') \
+        || fail "measure vernier failed on $dir/taps_n${ratio}_row0.txt"
+    echo "note: step of the first row, on loops the converter had not fired on before, $first_step ps"
+    "$measure" vernier "$dir/taps_n${ratio}_row1.txt" > "$dir/vernier.txt" || fail "measure vernier failed on $dir/taps_n${ratio}_row1.txt"
+    cat "$dir/vernier.txt"
+    echo "step_pull_ps = $(calc "$(result "$dir/vernier.txt" step_ps) - $step_idle")"
+    awk '$1 == "tap" && $2 == 1 { t[$3] = ($4 - $5) * 1e12 }
+        END { printf "note: stage steps along the chain, tap edges of the second row:"
+              for (k = 2; k <= 12; k++) printf " %.2f", t[k] - t[k - 1]
+              printf " ps\n" }' "${logs[0]}"
 fi
+echo "note: CPU seconds of every ngspice run of this bench, $(cpu_seconds)"

@@ -1,7 +1,7 @@
 vernier converter with both dlls in their loops
 .include "params.spice"
 .include "loops.sp"
-.include "start.spice"
+.include "state.spice"
 .include "rows.spice"
 
 xtdc vdd 0 ref fb vbn1 vbp1 vbn2 vbp2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
@@ -23,31 +23,24 @@ xload11 0 vdd code11 load11 INVx1_ASAP7_75t_R
 
 * sources
 vsup vdd 0 {vdd}
-vdco dco_source 0 pulse(0 {vdd} 0.1n 20p 20p {tdco/2-20p} {tdco})
-rdco dco_source dco_in {100*res_scale}
-vrst rst_in 0 0
+vrst rst_source 0 0
 rref ref_source ref_in {100*res_scale}
 rfb fb_source fb_in {100*res_scale}
 
-.control
-* The short run gives the control voltage after the kick at the start, where the first clock edge
-* reaches the detector with no tap edge to pair with and the models settle their inner nodes.
-if probe > 0
-  tran $&step $&probe_stop 0 $&step uic
-  let stop_time = time[length(time) - 1]
-  echo stop_time = $&stop_time
-  meas tran first1 when v(xdll1.line)=$&half rise=1
-  meas tran first2 when v(xdll2.line)=$&half rise=1
-  let at1 = first1 + period1 / 2
-  let at2 = first2 + period2 / 2
-  meas tran kick1 find v(xdll1.vctrl) at=$&at1
-  meas tran kick2 find v(xdll2.vctrl) at=$&at2
-  echo kick1 = $&kick1
-  echo kick2 = $&kick2
-  quit 0
-end
+.save v(xdll1.line) v(xdll1.tap5) v(xdll2.line) v(xdll2.tap8) v(vbn1) v(vbp1) v(vbn2) v(vbp2)
+.save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
++ v(code10) v(code11)
+.save v(xtdc.slow1) v(xtdc.slow2) v(xtdc.slow3) v(xtdc.slow4) v(xtdc.slow5) v(xtdc.slow6)
++ v(xtdc.slow7) v(xtdc.slow8) v(xtdc.slow9) v(xtdc.slow10) v(xtdc.slow11) v(xtdc.slow12)
+.save v(xtdc.fast1) v(xtdc.fast2) v(xtdc.fast3) v(xtdc.fast4) v(xtdc.fast5) v(xtdc.fast6)
++ v(xtdc.fast7) v(xtdc.fast8) v(xtdc.fast9) v(xtdc.fast10) v(xtdc.fast11) v(xtdc.fast12)
 
-tran $&step $&limit 0 $&step uic
+.control
+* Every node of the settled loops starts at its value at the end of their run and the converter starts
+* at rest. The inner nodes of the models start at zero, because they take no initial condition, and an
+* operating point with the rest held ended in gmin stepping on the arbiter latches. That moves the lines
+* by up to 4 ps at tt, and the loops halve it every cycle.
+tran $&step $&stop 0 $&step uic
 let stop_time = time[length(time) - 1]
 echo stop_time = $&stop_time
 
@@ -83,19 +76,8 @@ while from + 1.6 * period2 < stop_time
   end
 end
 
-* mean control voltages over each whole reference cycle
+* captured word and tap edges of every row
 let index = 0
-while index < rows - 1
-  let from = first_edge + index * ref_period
-  let to = from + ref_period
-  meas tran mean1 avg v(xdll1.vctrl) from=$&from to=$&to
-  meas tran mean2 avg v(xdll2.vctrl) from=$&from to=$&to
-  echo window $&index $&mean1 $&mean2
-  let index = index + 1
-end
-
-* captured word and tap edges of the rows after the warm-up
-let index = warm_rows
 while index < rows
   let start = first_edge + index * ref_period
   let at = start + read_delay
@@ -151,6 +133,25 @@ while index < rows
   echo tap $&index 12 $&slow12 $&fast12
   let index = index + 1
 end
+
+* bias swing on the converter's side of the lines
+let from = first_edge
+meas tran vbn1_low min v(vbn1) from=$&from to=$&stop_time
+meas tran vbn1_high max v(vbn1) from=$&from to=$&stop_time
+meas tran vbp1_low min v(vbp1) from=$&from to=$&stop_time
+meas tran vbp1_high max v(vbp1) from=$&from to=$&stop_time
+meas tran vbn2_low min v(vbn2) from=$&from to=$&stop_time
+meas tran vbn2_high max v(vbn2) from=$&from to=$&stop_time
+meas tran vbp2_low min v(vbp2) from=$&from to=$&stop_time
+meas tran vbp2_high max v(vbp2) from=$&from to=$&stop_time
+let swing_vbn1_mv = (vbn1_high - vbn1_low) * 1e3
+let swing_vbp1_mv = (vbp1_high - vbp1_low) * 1e3
+let swing_vbn2_mv = (vbn2_high - vbn2_low) * 1e3
+let swing_vbp2_mv = (vbp2_high - vbp2_low) * 1e3
+echo swing_vbn1_mv = $&swing_vbn1_mv
+echo swing_vbp1_mv = $&swing_vbp1_mv
+echo swing_vbn2_mv = $&swing_vbn2_mv
+echo swing_vbp2_mv = $&swing_vbp2_mv
 quit 0
 .endc
 .end

@@ -1,4 +1,4 @@
-both dlls locked from reset on a clock at ratio x 250 MHz
+both dlls locked from reset, converter idle
 .include "params.spice"
 .include "loops.sp"
 
@@ -7,30 +7,103 @@ vsup vdd 0 pwl(0 0 1n {vdd})
 .ic v(xdll1.vctrl)={0.72*vdd} v(vbn1)={0.72*vdd} v(xdll2.vctrl)={0.72*vdd} v(vbn2)={0.72*vdd}
 
 * sources
-vdco dco_source 0 pulse(0 {vdd} 1n 20p 20p {tdco/2-20p} {tdco})
-rdco dco_source dco_in {100*res_scale}
 vrst rst_source 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
-rrst rst_source rst_in {100*res_scale}
 vref ref_in 0 0
 vfb fb_in 0 0
 
 .control
-* The run stops a fixed time after both lock flags are up, or at the limit if they never are.
+* The run stops at the limit if a lock flag never rises.
 let until = limit
 stop when v(lock1) > $&half when v(lock2) > $&half
 tran $&step $&limit 0 $&step uic
 let reached = time[length(time) - 1]
 if reached < limit * 0.999999
-  let until = reached + settle_after
+  let until = (floor(reached / window) + 1) * window
   delete all
-  stop when time > $&until
+  stop when time = $&until
   resume
-end
-let stop_time = time[length(time) - 1]
-echo stop_time = $&stop_time
-echo until = $&until
+  * Settling, checked at the end of every window. Each check takes the mean error of the last three
+  * dll1 cycles and the last two dll2 cycles, which repeat together every window. The drift still to
+  * come is bounded by the last change times r / (1 - r), r being the ratio of the last two changes
+  * and at most 0.9 (dll2 at ss takes out about 0.3 of its error a window, the slowest seen). The run
+  * stops once both bounds are under settle_bound, or after settle_windows checks.
+  let count = 0
+  let done = 0
+  let previous1 = 0
+  let previous2 = 0
+  let change1 = 0
+  let change2 = 0
+  let drift1 = 1000
+  let drift2 = 1000
+  while done < 1
+    let count = count + 1
+    let sum = 0
+    let j = 2
+    while j <= 4
+      let from = until - j * period1 - period1 / 4
+      meas tran edge when v(xdll1.line)=$&half rise=1 td=$&from
+      let after = edge + period1 / 2
+      meas tran last when v(xdll1.tap5)=$&half rise=1 td=$&after
+      let sum = sum + (last - edge - period1) * 1e12
+      let j = j + 1
+    end
+    let mean1 = sum / 3
+    let sum = 0
+    let j = 2
+    while j <= 3
+      let from = until - j * period2 - period2 / 4
+      meas tran edge when v(xdll2.line)=$&half rise=1 td=$&from
+      let after = edge + period2 / 2
+      meas tran last when v(xdll2.tap8)=$&half rise=1 td=$&after
+      let sum = sum + (last - edge - period2) * 1e12
+      let j = j + 1
+    end
+    let mean2 = sum / 2
+    if count >= 3
+      let ratio1 = abs(mean1 - previous1) / (abs(change1) + 1e-3)
+      let ratio2 = abs(mean2 - previous2) / (abs(change2) + 1e-3)
+      if ratio1 > 0.9
+        let ratio1 = 0.9
+      end
+      if ratio2 > 0.9
+        let ratio2 = 0.9
+      end
+      let drift1 = abs(mean1 - previous1) * ratio1 / (1 - ratio1)
+      let drift2 = abs(mean2 - previous2) * ratio2 / (1 - ratio2)
+    end
+    let change1 = mean1 - previous1
+    let change2 = mean2 - previous2
+    let previous1 = mean1
+    let previous2 = mean2
+    echo window $&count $&until $&mean1 $&mean2 $&drift1 $&drift2
+    if drift1 <= settle_bound and drift2 <= settle_bound
+      let done = 1
+    end
+    if count >= settle_windows
+      let done = 1
+    end
+    if done < 1
+      let until = until + window
+      delete all
+      stop when time = $&until
+      resume
+    end
+  end
+  let stop_time = time[length(time) - 1]
+  echo stop_time = $&stop_time
+  echo until = $&until
+  echo windows = $&count
+  echo idle1 = $&mean1
+  echo idle2 = $&mean2
+  echo drift1 = $&drift1
+  echo drift2 = $&drift2
 
-* lock times and the control voltages at the end
+else
+  echo stop_time = $&reached
+  echo until = $&until
+end
+
+* lock times
 let released = 0
 let locked1 = 0
 let locked2 = 0
@@ -40,7 +113,7 @@ meas tran locked2 when v(lock2)=$&half rise=1 td=$&release
 echo released = $&released
 echo locked1 = $&locked1
 echo locked2 = $&locked2
-let from = stop_time - 3 * period2
+let from = stop_time - window
 meas tran vctrl1 avg v(xdll1.vctrl) from=$&from to=$&stop_time
 meas tran vctrl2 avg v(xdll2.vctrl) from=$&from to=$&stop_time
 echo vctrl1 = $&vctrl1
@@ -77,6 +150,9 @@ while from + 1.6 * period2 < stop_time
     let from = stop_time
   end
 end
+
+* state for the converter run
+write state.raw
 quit 0
 .endc
 .end

@@ -1,10 +1,18 @@
-* oscillator clock through kit inverters into both dividers
-xdco1 0 vdd dco_in dco_mid INVx1_ASAP7_75t_R
-xdco2 0 vdd dco_mid dco INVx2_ASAP7_75t_R
-xdiv4 vdd 0 dco clk4 div4
-xdiv6 vdd 0 dco clk6 div6
+* dll clocks at 4 and 6 oscillator periods
+* Sources through kit inverters stand in for the oscillator and div4/div6, whose 4 GHz edges cost about
+* a sixth of the run. Both start a cycle at t = 0, so a run that starts from the state at the end of
+* another on a multiple of 12 oscillator periods continues them in phase.
+vclk1 clk1_source 0 pulse(0 {vdd} 0 20p 20p {period1/2-20p} {period1})
+rclk1 clk1_source clk1_in {100*res_scale}
+xclk1a 0 vdd clk1_in clk1_mid INVx1_ASAP7_75t_R
+xclk1b 0 vdd clk1_mid clk4 INVx2_ASAP7_75t_R
+vclk2 clk2_source 0 pulse(0 {vdd} 0 20p 20p {period2/2-20p} {period2})
+rclk2 clk2_source clk2_in {100*res_scale}
+xclk2a 0 vdd clk2_in clk2_mid INVx1_ASAP7_75t_R
+xclk2b 0 vdd clk2_mid clk6 INVx2_ASAP7_75t_R
 
 * reset driver
+rrst rst_source rst_in {100*res_scale}
 xrst1 0 vdd rst_in rst_mid INVx1_ASAP7_75t_R
 xrst2 0 vdd rst_mid rst INVx1_ASAP7_75t_R
 
@@ -22,7 +30,6 @@ xfb1 0 vdd fb_in fb_mid INVx1_ASAP7_75t_R
 xfb2 0 vdd fb_mid fb INVx2_ASAP7_75t_R
 
 * wire load
-Cw1 dco 0 {0.15f*cap_scale}
 Cw2 clk4 0 {0.15f*cap_scale*wire_scale}
 Cw3 clk6 0 {0.15f*cap_scale*wire_scale}
 Cw4 rst 0 {0.15f*cap_scale*wire_scale}

@@ -1,0 +1,152 @@
+both dlls in their loops from near lock, converter idle
+.include "params.spice"
+.include "loops.sp"
+.include "start.spice"
+
+* sources
+vsup vdd 0 {vdd}
+vrst rst_source 0 0
+vref ref_in 0 0
+vfb fb_in 0 0
+
+.control
+* The short run gives the control voltages just after the first clock edge, which finds no tap edge to
+* pair with and holds up until the detector's late-up filter clears it.
+if probe > 0
+  tran $&step $&probe_stop 0 $&step uic
+  let stop_time = time[length(time) - 1]
+  echo stop_time = $&stop_time
+  meas tran first1 when v(xdll1.line)=$&half rise=1
+  meas tran first2 when v(xdll2.line)=$&half rise=1
+  let at1 = first1 + period1 / 2
+  let at2 = first2 + period2 / 2
+  meas tran kick1 find v(xdll1.vctrl) at=$&at1
+  meas tran kick2 find v(xdll2.vctrl) at=$&at2
+  echo kick1 = $&kick1
+  echo kick2 = $&kick2
+  quit 0
+end
+
+* Settling, checked at the end of every window. Each check takes the mean error of the last three
+* dll1 cycles and the last two dll2 cycles, which repeat together every window. The drift still to
+* come is bounded by the last change times r / (1 - r), r being the ratio of the last two changes
+* and at most 0.9 (dll2 at ss takes out about 0.3 of its error a window, the slowest seen). The run
+* stops once both bounds are under settle_bound, or after settle_windows checks.
+let until = 2 * window
+stop when time = $&until
+tran $&step $&limit 0 $&step uic
+let count = 0
+let done = 0
+let previous1 = 0
+let previous2 = 0
+let change1 = 0
+let change2 = 0
+let drift1 = 1000
+let drift2 = 1000
+while done < 1
+  let count = count + 1
+  let sum = 0
+  let j = 2
+  while j <= 4
+    let from = until - j * period1 - period1 / 4
+    meas tran edge when v(xdll1.line)=$&half rise=1 td=$&from
+    let after = edge + period1 / 2
+    meas tran last when v(xdll1.tap5)=$&half rise=1 td=$&after
+    let sum = sum + (last - edge - period1) * 1e12
+    let j = j + 1
+  end
+  let mean1 = sum / 3
+  let sum = 0
+  let j = 2
+  while j <= 3
+    let from = until - j * period2 - period2 / 4
+    meas tran edge when v(xdll2.line)=$&half rise=1 td=$&from
+    let after = edge + period2 / 2
+    meas tran last when v(xdll2.tap8)=$&half rise=1 td=$&after
+    let sum = sum + (last - edge - period2) * 1e12
+    let j = j + 1
+  end
+  let mean2 = sum / 2
+  if count >= 3
+    let ratio1 = abs(mean1 - previous1) / (abs(change1) + 1e-3)
+    let ratio2 = abs(mean2 - previous2) / (abs(change2) + 1e-3)
+    if ratio1 > 0.9
+      let ratio1 = 0.9
+    end
+    if ratio2 > 0.9
+      let ratio2 = 0.9
+    end
+    let drift1 = abs(mean1 - previous1) * ratio1 / (1 - ratio1)
+    let drift2 = abs(mean2 - previous2) * ratio2 / (1 - ratio2)
+  end
+  let change1 = mean1 - previous1
+  let change2 = mean2 - previous2
+  let previous1 = mean1
+  let previous2 = mean2
+  echo window $&count $&until $&mean1 $&mean2 $&drift1 $&drift2
+  if drift1 <= settle_bound and drift2 <= settle_bound
+    let done = 1
+  end
+  if count >= settle_windows
+    let done = 1
+  end
+  if done < 1
+    let until = until + window
+    delete all
+    stop when time = $&until
+    resume
+  end
+end
+let stop_time = time[length(time) - 1]
+echo stop_time = $&stop_time
+echo until = $&until
+echo windows = $&count
+echo idle1 = $&mean1
+echo idle2 = $&mean2
+echo drift1 = $&drift1
+echo drift2 = $&drift2
+
+* static error of every cycle, line delay against one clock period
+let from = 0
+while from + 1.6 * period1 < stop_time
+  let edge = 0
+  let last = 0
+  meas tran edge when v(xdll1.line)=$&half rise=1 td=$&from
+  if edge > from
+    let after = edge + period1 / 2
+    meas tran last when v(xdll1.tap5)=$&half rise=1 td=$&after
+    let delta = (last - edge - period1) * 1e12
+    echo cycle 1 $&edge $&delta
+    let from = after
+  else
+    let from = stop_time
+  end
+end
+let from = 0
+while from + 1.6 * period2 < stop_time
+  let edge = 0
+  let last = 0
+  meas tran edge when v(xdll2.line)=$&half rise=1 td=$&from
+  if edge > from
+    let after = edge + period2 / 2
+    meas tran last when v(xdll2.tap8)=$&half rise=1 td=$&after
+    let delta = (last - edge - period2) * 1e12
+    echo cycle 2 $&edge $&delta
+    let from = after
+  else
+    let from = stop_time
+  end
+end
+
+* control voltages over the last window
+let from = stop_time - window
+meas tran vctrl1 avg v(xdll1.vctrl) from=$&from to=$&stop_time
+meas tran vctrl2 avg v(xdll2.vctrl) from=$&from to=$&stop_time
+echo vctrl1 = $&vctrl1
+echo vctrl2 = $&vctrl2
+
+* state for the converter run
+write state.raw
+quit 0
+.endc
+.end
