@@ -231,13 +231,17 @@ S2 above, found again with the first loop's figures.
      - The tdc bench took the step from lines held at an open-loop search, so the
        DLLs' static errors never reached it, and at ff the search failed.
      - high
-     - A tdc bench with both DLLs closed, locking from reset once a corner
-       (benches/tdc_closed.sh). The open-loop search now keeps a bracket and pairs
-       the second clock edge with the second tap edge, so ff gives a figure.
-     - make tdc-closed; tdc_step at every corner and ratio
-     - Open. The closed bench costs 14 to 33 CPU minutes a run and fails its own
-       settling check, and it showed the converter pulling the live DLL biases
-       (tdc_bias_pull in the pending list). Sign-off keeps the held lines.
+     - The tdc bench runs both DLLs in their own loops, clocked at 4 and 6 oscillator
+       periods through kit inverters. They start near lock from a replica estimate,
+       or from reset in the N = 16 run of each corner, which prints both lock times,
+       and act until a drift bound falls under 0.5 ps. The converter then fires twice
+       on the live biases, and the bench prints delta1, delta2, the bias swings and
+       the step.
+     - tdc_step and tdc_step_wire2x at every corner and ratio
+     - Built. Design runs gave steps of 11.9 to 12.9 ps at tt, 11.9 at ss and 12.5 at
+       ff (N = 16), idle static errors within 1.39 ps, and locks from reset in 22.7
+       and 26.9 ns at tt. The runs cost 7.5 to 25 CPU minutes against 4, and the
+       converter pulls the live biases (tdc_bias_pull in the pending list).
    * - V3
      - A tap edge about 150 ps after the clock edge raced the late-up clear, dn stayed
        set for a period and the line ran away.

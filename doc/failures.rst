@@ -203,6 +203,34 @@ Mismatch gain error
    the gain error 16 e_s - 15 e_f that no row holds. Only a loop-gain trim would remove
    it. Open, listed under tdc_mismatch_bandwidth.
 
+Converter pulls the live DLL biases
+   With both DLLs in their loops, DLL1's cycle error swings -3.6 to +9.0 ps at tt and
+   -14.8 to +16.5 ps at ff while the converter fires, against 0.3 to 2.1 ps idle, and
+   vbp1 and vbp2 swing 30 and 35 mV. The firing-cycle mean of delta2 reaches 9.9 ps
+   at ff and -3.8 ps at ss, and the step moves -0.8 to +0.6 ps from its idle-line
+   value. The 13 chain cells kick vbn, which sits behind 100 ohm, and vbp, which has
+   200 fF. One tt run with 2 pF on each vbn and 1 pF on each vbp at the chains cut the
+   swings to 1.7 and 5 mV and the pull to +0.1 ps. Open, because the DLL loops have
+   not been checked with that decoupling.
+
+Slow DLL settling at ss
+   At ss DLL2 takes out only about 12% of its error a cycle (50 to 60% at tt), and its
+   lock flag rises with the line still 12 to 15 ps off, so three windows after the
+   flag left it moving 2 ps a window. The tdc bench checks every window against a
+   drift bound instead, and ss needed eight windows after the flag.
+
+Start-up jump of a DLL
+   A DLL started at rest gets one 260 ps up pulse at its first clock edge from the
+   late-up filter, which moves each line about 130 ps at tt. The tdc bench measures
+   the jump in a 1 ns probe run and starts the loop lower by as much.
+
+tdc runs stopped short
+   With a 4 ps maximum step the converter runs at tt and ff and the DLL runs at ff
+   stopped on a time step too small at the clock-driver inputs or inside the kit
+   inverters, whatever the solver and tolerance. A 2 ps step with KLU at a charge
+   tolerance of 1e-16, or the sparse solver at 1e-17 for the ff converter, completes,
+   and the bench tries these in turn. The cause is not known.
+
 Loop
 ----
 
