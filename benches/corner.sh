@@ -409,7 +409,7 @@ gain_ratio() {
 
 lock() {
     local settling_table=$dir/settling/settling.txt transistor_table=$dir/transistor/transistor.txt
-    local phase_pp phase_mean freq_error power spur duty settle_lines ratio_line gain_ratio spread
+    local phase_pp phase_mean freq_error power spur duty settle_lines ratio_line gain_ratio spread agreement_lines
     local pid_settling pid_transistor check=0
     [ -x "$measure" ] || fail "no $measure, build it first"
 
@@ -441,6 +441,10 @@ lock() {
         phase_pp=$(measured phase_pp_ps phase --ref 'v(ref)' --fb 'v(fb)' --vdd "$vdd" --cycles $held_cycles "$settling_table")
         phase_mean=$(measured phase_mean_ps phase --ref 'v(ref)' --fb 'v(fb)' --vdd "$vdd" --cycles $held_cycles "$settling_table")
         freq_error=$(measured freq_error_ppm frequency --ref 'v(ref)' --out 'v(fb)' --vdd "$vdd" --cycles $held_cycles --ratio 1 "$settling_table")
+
+        # A failed comparison leaves agreement_pct unprinted, so that row fails alone.
+        agreement_lines=$("$root/benches/lock/agreement.sh" "$dir/settling" "$kp" "$ki" "$preset" $held_cycles) \
+            || agreement_lines="note: the model comparison of the settling run failed, so agreement_pct is not measured"
     fi
     power=$(measured power_mw power --supply 'i(vdd)' --ref 'v(ref)' --vdd "$vdd" --cycles $((check_cycles - 1)) "$transistor_table")
     spur=$(measured spur_dbc spur --ref 'v(ref)' --out 'v(clk_out)' --vdd "$vdd" --cycles $((check_cycles - 1)) --ratio $ratio "$transistor_table")
@@ -465,6 +469,7 @@ lock() {
         echo "freq_error_ppm = $freq_error"
         echo "$settle_lines"
         echo "lock_lag_ps = $phase_mean"
+        echo "$agreement_lines"
     else
         echo "note: no settling run at corner ${SIGNOFF_CORNER:-none}, so phase_pp_ps and freq_error_ppm are not measured here (LOCK_SETTLING_CORNERS='tt ss ff' makes it)"
     fi

@@ -325,7 +325,26 @@ Transistor run at ff stops short
    first REF edge, and again at 13.6 ns with the step cut to 2 ps. A standalone try
    at the first step with a charge tolerance of 1e-17 and xmu 0.4, as the line runs
    use, had not finished after 65 CPU minutes, too long for the bench, so it is not a
-   retry of the bench. Open.
+   retry of the bench. With the pumps started at rest it stops at 9.25 ns, where fast1
+   rises 0.3 V within one 2.5 ps step across arbiter 1 and the next Newton iterate
+   ends in NaN, a numerical failure rather than a circuit fault. The settling deck's
+   step control had not finished after 81 CPU minutes at ff. Open.
+
+Settling run under looser step control
+   With chgtol 1e-16 or trtol 10 at tt, or xmu 0.5 at ff, the settling run stopped on
+   a time step too small in its first cycle. A step of 5 to 9 ps across a regenerating
+   arbiter drives a Newton iterate to about 1e5 V, where the BSIM-CMG model, which has
+   no limiting, returns NaN, and ngspice retries every smaller step from that iterate.
+   About 100 of the 24128 rejected points of the CI run at tt were Newton failures and
+   the rest truncation-error rejections spread over the cycle. The run keeps chgtol
+   1e-17, trtol 7 and xmu 0.4. The safe options (vntol 1 mV) save about 13% of
+   iterations, not the third that the budget needs. Open, listed under ci_time.
+
+Lag precision of the settling run
+   REF-to-FB times moved 0.5 to 2 ps between solver settings with the same TDC counts,
+   because the behavioural FB edge has no breakpoint and is crossed in 4 to 6 ps steps.
+   phase_pp and freq_error_ppm carry about 2 ps and 16 ppm of numerical error, far
+   inside their limits. A rerun of the CI deck matched the CI run exactly.
 
 Model bench
 -----------
