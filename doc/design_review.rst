@@ -330,24 +330,33 @@ jitter.
        register for the subtraction on the rising edge.
      - dither bench sweeping the code change from 1 ns before to 300 ps after the
        rising edge
-     - Fixed in the logic: dither[1:0] now moves on the falling edge of clk_ref and
-       the level register takes it on the rising edge, and the logic bench and the
-       model tests pass with it. The dither bench sweep of the change instant has not
-       run, and the block is not yet wired (dither_delay in the pending list).
+     - Fixed. dither[1:0] moves on the falling edge of clk_ref and the level
+       register takes it on the rising edge. The window sweep at tt (make
+       dither-window) shows a clean level for a change at least 267 ps (0 to 3) or
+       167 ps (3 to 0) before the input edge, or 283 ps after it, so the logic's
+       2 ns lead is clean.
    * - D2
      - The level scale is 0.96 at ss and 1.08 at ff, so the detector gain moves by
        about 1/(2 - g) while the model takes the levels as exact.
      - medium
      - Hold the scale within 2%, and give the model the measured levels.
      - dither bench at every corner, then the model bench
-     - Open, listed under dither_delay.
+     - Fixed in the block. A doubled ramp cell with units of a series plate and
+       a tied plate and 2-fin series switches gave scales of 0.980 to 1.005 over the
+       locked range at tt, ss and ff (make dither-corners, design runs). With the
+       plates trimmed to 0.675 and 0.695 fF the ss run gave 0.985 to 1.005, and single
+       runs at tt and ff 1.002 to 1.011; the whole set has not been run again on the
+       trimmed plates. The model still takes the levels as exact.
    * - D3
      - A plate wire is a fifth of a unit, so at wire_scale 2 the scale is estimated at
        1.20 at tt and 1.28 at ff.
      - medium
      - Make the switch and wire a small share of the unit.
      - dither bench at wire_scale 2
-     - Open, not run.
+     - Fixed in the block. The plate wire adds to the series step and subtracts
+       from the tied step, so it cancels to first order. At wire_scale 2 the scale
+       was 0.985 to 0.997 at tt and 0.996 to 1.001 at ff (design runs before the trim,
+       0.990 at tt and 170 ps after it).
    * - D4
      - Levels spanning one nominal step make the gain near lock follow the step at the
        5/6 edge, which mismatch spreads by about 45% rms in the reviewer's model.
@@ -375,4 +384,6 @@ jitter.
      - low
      - Report the levels at the tap.
      - one run with the block ahead of vdl_tdc on the shared DLL1 bias
-     - Open.
+     - Measured. With the block ahead of four slow cells on one shared bias the
+       levels at the first slow tap are 0.994 to 0.997 of a quarter step at tt,
+       0.997 to 1.000 at ss and 0.993 at ff with the trimmed plates (design runs).

@@ -457,10 +457,27 @@ Ramp-only dither units
    unit on the fall node hold the step within 0.6% at tt.
 
 Dither step against corner
-   With the levels set at tt, the step is 4% low at ss and 9% high at ff. A third of
-   each unit is switch capacitance, which does not follow cap_scale, while the DLL
-   holds the cell delay. Open. A unit that mixes the series-switch form with a
-   tied-plate form, whose error at ff has the opposite sign, is the proposed fix.
+   With the levels set at tt, the step was 4% low at ss and 9% high at ff, because a
+   third of each unit was switch capacitance, which does not follow cap_scale while
+   the DLL holds the cell delay. The ramp is now a doubled cell, and each unit puts a
+   series plate and a tied plate on both nodes, so the plate wire cancels to first
+   order and the switch is a small share of the unit.
+
+Plate lag with 1-fin switches
+   With 1-fin series switches the scale fell 2.3% at ss and 1.8% at tt with doubled
+   wire loads, because the plate lags the ramp through the switch resistance. 2-fin
+   series switches leave ss at -1.2% and ff at +0.2% against tt.
+
+Level 1 at ss and 170 ps
+   With 0.671 and 0.691 fF plates, level 1 at ss and a 170 ps cell read 0.980 of a
+   quarter step, because at ss the step grows 1.7% faster than the cell across the
+   locked range. The plates are trimmed to 0.675 and 0.695 fF, which gives 0.985 there.
+
+Code change during the ramp
+   A code change while the edge is in the block moves it early by up to 2.2 quarter
+   steps, because the tied plate's far side is switched to ground and kicks the ramp.
+   The clean window at tt is a change at least 267 ps before or 283 ps after the
+   input edge, and the logic changes the code 2 ns before.
 
 Shared bias in the dither bench
    Four dither blocks and their loads on one replica bias shifted the load cell's

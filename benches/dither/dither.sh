@@ -1,14 +1,19 @@
 #!/usr/bin/env bash
-# usage: benches/dither/dither.sh, after eval "$(benches/env.sh CORNER build/work/dither/CORNER)"
+# usage: benches/dither/dither.sh [levels] [window] [tap], after eval "$(benches/env.sh CORNER DIR)"
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 deck=$root/benches/dither/dither.cir
 replica_deck=$root/benches/dither/replica.cir
+window_deck=$root/benches/dither/window.cir
+tap_deck=$root/benches/dither/tap.cir
 dir=${SIGNOFF_DIR:?dither.sh: SIGNOFF_DIR is not set}
 vdd=${SIGNOFF_VDD:?dither.sh: SIGNOFF_VDD is not set}
 targets="170 197.5 225"
+middle=197.5
 tolerance=0.5
+window_offsets="-1000 -500 -250 -150 -100 -50 0 50 100 150 200 300"
+clean=0.02
 step=0.5e-12
 
 fail() {
@@ -53,16 +58,20 @@ vbp_at() {
     } END { if (!found) exit 1 }' "$dir/replica/replica.txt" || fail "vctrl $1 outside the replica table"
 }
 
-# one bias point, in a folder of its own
+# one deck in a folder of its own, with its .param lines
 # A run that stops short is repeated once at half the step.
-run() {
-    local name=$1 vctrl=$2 try this_step=$step reached stop vbp
+simulate() {
+    local name=$1 deck=$2 vctrl=$3 try this_step=$step reached stop vbp
+    shift 3
     mkdir -p "$dir/$name"
     vbp=$(vbp_at "$vctrl")
     for try in 1 2; do
         {
             setup
             echo ".param vctrl=$vctrl vbp_start=$vbp step=$this_step"
+            for pair in "$@"; do
+                echo ".param $pair"
+            done
         } > "$dir/$name/setup.spice"
         (cd "$dir/$name" && /usr/bin/time -f "%U %S" -o time.txt ngspice -b "$deck" > run.log 2>&1) ||
             fail "$name: ngspice failed, see $dir/$name/run.log"
@@ -78,6 +87,12 @@ run() {
         this_step=$(calc "$this_step / 2")
     done
     ! grep -qE 'Error|meas.*failed' "$dir/$name/run.log" || fail "$name: a measurement failed, see $dir/$name/run.log"
+}
+
+# one bias point of the level search
+run() {
+    local name=$1 vctrl=$2
+    simulate "$name" "$deck" "$vctrl"
     echo "$name $vctrl $(calc "($(result "$name" cell0_2) + $(result "$name" cell1_2) + $(result "$name" cell2_2) + $(result "$name" cell3_2)) / 4 * 1e12")" >> "$dir/points.txt"
 }
 
@@ -142,30 +157,139 @@ figures() {
         }' "$dir/$1/run.log"
 }
 
+# code changed from one level to another at each offset from the rising edge, four blocks a run
+# A change is clean when the level lands within $clean of a quarter step of the new or the old one.
+window() {
+    local vctrl=$1 from=$2 to=$3 name offsets count=0 k first table=$dir/window$2$3.txt
+    local -a list=($window_offsets)
+    : > "$table"
+    for ((first = 0; first < ${#list[@]}; first += 4)); do
+        name="window${from}${to}_$((++count))"
+        offsets=()
+        for k in 0 1 2 3; do
+            offsets+=("shift$k=${list[first + k]:-${list[first]}}e-12")
+        done
+        simulate "$name" "$window_deck" "$vctrl" "${offsets[@]}" \
+            "code_from0=$((from % 2)) code_from1=$((from / 2)) code_to0=$((to % 2)) code_to1=$((to / 2))"
+        awk -v from=$from -v to=$to -v clean=$clean '
+            $2 == "=" { value[$1] = $3 * 1e12 }
+            END {
+                for (k = 0; k < 4; k++) {
+                    unit = value["cell" k] / 64
+                    seen = (value["after" k] - value["before" k]) / unit
+                    state = "mixed"
+                    if (seen - (to - from) <= clean && (to - from) - seen <= clean) state = "new"
+                    if (seen <= clean && -seen <= clean) state = "old"
+                    printf "change %d to %d offset_ps = %.1f level_change_units = %.4f state %s\n", from, to, value["offset" k], seen, state
+                }
+            }' "$dir/$name/run.log" >> "$table"
+    done
+    sort -t= -k2,2g "$table" | uniq
+}
+
+# window edges from the change table: latest offset up to which every change gives the new level,
+# and earliest from which every change gives the old one
+window_edges() {
+    awk '{ for (i = 1; i < NF; i++) if ($(i + 1) == "=") value[$i] = $(i + 2)
+           n++; offset[n] = value["offset_ps"]; state[n] = $NF }
+         END {
+             for (i = 1; i <= n && state[i] == "new"; i++) early = offset[i]
+             for (i = n; i >= 1 && state[i] == "old"; i--) late = offset[i]
+             if (early == "" || late == "") { print "dither.sh: window not bounded by the offsets run" > "/dev/stderr"; exit 1 }
+             printf "window_ps = %.1f to %.1f\n", early, late
+         }'
+}
+
+# levels at the first slow tap, the block and the chain on one bias, codes 3 0 1 2 3 0 on six edges
+tap() {
+    local vctrl=$1
+    simulate tap "$tap_deck" "$vctrl"
+    awk -v vctrl="$vctrl" '
+        $2 == "=" { value[$1] = $3 * 1e12 }
+        END {
+            for (edge = 2; edge <= 6; edge++)
+                if (value["tap" edge] <= 0 || value["block" edge] <= 0 || value["cell" edge] <= 0) {
+                    print "dither.sh: tap run has no figure for edge " edge > "/dev/stderr"
+                    exit 1
+                }
+            for (edge = 2; edge <= 6; edge++) cell += value["cell" edge] / 5
+            unit = cell / 64
+            tap0 = (value["tap2"] + value["tap6"]) / 2
+            block0 = (value["block2"] + value["block6"]) / 2
+            line = sprintf("vctrl = %s cell1_ps = %.2f latency_ps = %.2f tap_latency_ps = %.2f", vctrl, cell, block0, tap0)
+            for (k = 1; k < 4; k++)
+                line = line sprintf(" tap_level%d_units = %.4f block_level%d_units = %.4f", \
+                    k, (value["tap" (k + 2)] - tap0) / unit, k, (value["block" (k + 2)] - block0) / unit)
+            line = line sprintf(" code0_repeat_ps = %.4f", value["tap6"] - value["tap2"])
+            print line
+        }' "$dir/tap/run.log"
+}
+
+# vctrl of the middle target, or DITHER_VCTRL when set
+middle_vctrl() {
+    local name
+    [ -z "${vctrl_middle:-}" ] || return 0
+    if [ ${#chosen[@]} = 0 ]; then
+        [ -f "$dir/points.txt" ] || {
+            run "point$((++points))" "$(calc "0.48 * $vdd")"
+            run "point$((++points))" "$(calc "0.52 * $vdd")"
+        }
+        search "$middle"
+        name=${chosen[0]}
+    else
+        name=${chosen[1]}
+    fi
+    vctrl_middle=$(awk -v n="$name" '$1 == n { print $2 }' "$dir/points.txt")
+}
+
+parts=${*:-levels}
+for part in $parts; do
+    case $part in levels|window|tap) ;; *) fail "unknown part '$part'" ;; esac
+done
 mkdir -p "$dir"
-rm -rf "$dir"/point* "$dir/points.txt" "$dir/replica"
+rm -rf "$dir"/point* "$dir/points.txt" "$dir/replica" "$dir"/window* "$dir"/tap*
 cpu_total=0
 points=0
 chosen=()
+vctrl_middle=${DITHER_VCTRL:-}
 replica
 
-# two starting points, then each target
-run "point$((++points))" "$(calc "0.48 * $vdd")"
-run "point$((++points))" "$(calc "0.52 * $vdd")"
-for target in $targets; do
-    search "$target"
-done
+if [[ " $parts " == *" levels "* ]]; then
+    # two starting points, then each target
+    run "point$((++points))" "$(calc "0.48 * $vdd")"
+    run "point$((++points))" "$(calc "0.52 * $vdd")"
+    for target in $targets; do
+        search "$target"
+    done
 
-for name in "${chosen[@]}"; do
-    figures "$name" "$(awk -v n="$name" '$1 == n { print $2 }' "$dir/points.txt")"
-done > "$dir/figures.txt"
-cat "$dir/figures.txt"
-echo "note: $points runs at corner ${SIGNOFF_CORNER:-unnamed}, level and cell delays from the schematic, second edge after a code change"
-awk '{ for (i = 1; i < NF; i++) if ($(i + 1) == "=") value[$i] = $(i + 2)
-       for (k = 1; k < 4; k++) { e = value["level" k "_units"] / k - 1; if (e < 0) e = -e; if (e > units) units = e }
-       if (value["spacing_error_pct"] > spacing) spacing = value["spacing_error_pct"]
-       if (value["level_error_pct"] > level) level = value["level_error_pct"]
-       if (value["history_ps"] > history) history = value["history_ps"]
-       if (value["out_edge_ps"] > edge) edge = value["out_edge_ps"] }
-     END { printf "worst_units_error_pct = %.3f\nworst_level_error_pct = %.3f\nworst_spacing_error_pct = %.3f\nworst_history_ps = %.4f\nworst_out_edge_ps = %.2f\n", units * 100, level, spacing, history, edge }' "$dir/figures.txt"
+    for name in "${chosen[@]}"; do
+        figures "$name" "$(awk -v n="$name" '$1 == n { print $2 }' "$dir/points.txt")"
+    done > "$dir/figures.txt"
+    cat "$dir/figures.txt"
+    echo "note: $points runs at corner ${SIGNOFF_CORNER:-unnamed}, level and cell delays from the schematic, second edge after a code change"
+    awk '{ for (i = 1; i < NF; i++) if ($(i + 1) == "=") value[$i] = $(i + 2)
+           for (k = 1; k < 4; k++) { e = value["level" k "_units"] / k - 1; if (e < 0) e = -e; if (e > units) units = e }
+           if (value["spacing_error_pct"] > spacing) spacing = value["spacing_error_pct"]
+           if (value["level_error_pct"] > level) level = value["level_error_pct"]
+           if (value["history_ps"] > history) history = value["history_ps"]
+           if (value["out_edge_ps"] > edge) edge = value["out_edge_ps"] }
+         END { printf "worst_units_error_pct = %.3f\nworst_level_error_pct = %.3f\nworst_spacing_error_pct = %.3f\nworst_history_ps = %.4f\nworst_out_edge_ps = %.2f\n", units * 100, level, spacing, history, edge }' "$dir/figures.txt"
+fi
+
+if [[ " $parts " == *" window "* ]]; then
+    middle_vctrl
+    window "$vctrl_middle" 0 3 > "$dir/window.txt"
+    window "$vctrl_middle" 3 0 >> "$dir/window.txt"
+    cat "$dir/window.txt"
+    echo "note: window runs at corner ${SIGNOFF_CORNER:-unnamed}, vctrl $vctrl_middle, offset of the dither0 pin crossing from the block input crossing, both bits changing"
+    grep "change 0 to 3" "$dir/window.txt" | window_edges | sed 's/^window_ps/window_0_to_3_ps/'
+    grep "change 3 to 0" "$dir/window.txt" | window_edges | sed 's/^window_ps/window_3_to_0_ps/'
+fi
+
+if [[ " $parts " == *" tap "* ]]; then
+    middle_vctrl
+    tap "$vctrl_middle" > "$dir/tap.txt"
+    cat "$dir/tap.txt"
+    echo "note: tap run at corner ${SIGNOFF_CORNER:-unnamed}, block and four slow cells with arbiters on one bias, levels against code 0 on edges 2 and 6"
+fi
 echo "cpu_seconds = $cpu_total"
