@@ -97,28 +97,41 @@ regs-check: $(PEAKRDL)
 signoff: tools model
 	signoff run -j 32 signoff/txpll.toml
 
-# dt ramped 2 ps a cycle across all codes, about 90 CPU minutes
+# dt ramped 2 ps a cycle across all codes on both DLLs in their loops, in two converter runs side by
+# side of about 42 reference cycles each, about 280 CPU minutes (not run yet in this form)
 tdc-sweep: tools
 	eval "$$(benches/env.sh tt $(BUILD)/tdc-sweep/tt16 ratio=16)"; \
 	    benches/tdc.sh sweep > $(BUILD)/tdc-sweep/tt16/tdc.out; \
 	    cat $(BUILD)/tdc-sweep/tt16/tdc.out
 
-# tdc bench with both DLLs closed, not yet in sign-off: it misses its settling check and costs
-# 14 to 33 CPU minutes a run
+# the sign-off tdc run that locks both DLLs from reset (tt, N = 16), on its own
 .PHONY: tdc-closed
 tdc-closed: tools
-	eval "$$(benches/env.sh tt $(BUILD)/tdc-closed/tt15 ratio=15)"; \
-	    benches/tdc_closed.sh > $(BUILD)/tdc-closed/tt15/tdc.out; \
-	    cat $(BUILD)/tdc-closed/tt15/tdc.out
+	eval "$$(benches/env.sh tt $(BUILD)/tdc-closed/tt16 ratio=16)"; \
+	    benches/tdc.sh > $(BUILD)/tdc-closed/tt16/tdc.out; \
+	    cat $(BUILD)/tdc-closed/tt16/tdc.out
 
-# dither delay levels at each corner, about 7 to 15 CPU minutes a corner
-.PHONY: dither-corners
+# dither delay levels and their figures at the first slow tap at each corner, then the levels
+# with doubled wire loads, about 10 to 20 CPU minutes a corner
+DITHER_DIR ?= $(BUILD)/dither-corners
+.PHONY: dither-corners dither-window
 dither-corners:
 	set -e; for corner in tt ss ff; do \
-	    eval "$$(benches/env.sh $$corner $(BUILD)/dither-corners/$$corner)"; \
-	    benches/dither/dither.sh > $(BUILD)/dither-corners/$$corner/dither.out; \
-	    cat $(BUILD)/dither-corners/$$corner/dither.out; \
+	    eval "$$(benches/env.sh $$corner $(DITHER_DIR)/$$corner)"; \
+	    benches/dither/dither.sh levels tap > $(DITHER_DIR)/$$corner/dither.out; \
+	    cat $(DITHER_DIR)/$$corner/dither.out; \
+	done; \
+	for corner in tt ff; do \
+	    eval "$$(benches/env.sh $$corner $(DITHER_DIR)/$${corner}_wire2 wire_scale=2)"; \
+	    benches/dither/dither.sh levels > $(DITHER_DIR)/$${corner}_wire2/dither.out; \
+	    cat $(DITHER_DIR)/$${corner}_wire2/dither.out; \
 	done
+
+# level against the instant of the code change at tt, about 12 CPU minutes
+dither-window:
+	eval "$$(benches/env.sh tt $(DITHER_DIR)/tt_window)"; \
+	    benches/dither/dither.sh window > $(DITHER_DIR)/tt_window/dither.out; \
+	    cat $(DITHER_DIR)/tt_window/dither.out
 
 # loop model around the verilated logic
 VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
@@ -184,3 +197,15 @@ clean:
 	rm -rf $(BUILD)/bin $(BUILD)/obj $(BUILD)/test
 
 -include $(MEASURE_OBJECTS:.o=.d) $(MEASURE_TEST_OBJECTS:.o=.d)
+
+# TDC integral nonlinearity over 16 fixed mismatch seeds at tt, about 33 CPU minutes
+.PHONY: tdc-mismatch
+tdc-mismatch:
+	eval "$$(benches/env.sh tt $(BUILD)/tdc-mismatch/tt)"; \
+	    status=0; benches/tdc_mismatch.sh > $(BUILD)/tdc-mismatch/tt/tdc_mismatch.out || status=$$?; \
+	    cat $(BUILD)/tdc-mismatch/tt/tdc_mismatch.out; exit $$status
+
+# DLL start and DCO band windows at the crossings that sign-off does not run, about 80 CPU minutes
+.PHONY: crossings
+crossings: tools
+	CROSSINGS_DIR=$(BUILD)/crossings benches/crossings.sh

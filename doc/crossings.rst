@@ -1,0 +1,260 @@
+Crossings of the ranges
+=======================
+
+Sign-off runs the tt, ss and ff corners only. The DLLs and the DCO band table were
+also run at four crossings of the ranges that sign-off does not run, on the
+schematic netlists with the corner models of the kit. Every figure below comes from
+a transistor-level ngspice run, not from the loop model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 16 10
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - Passives
+   * - ss_cold
+     - ss
+     - 0.665 V
+     - -20 C
+     - 1.2
+   * - ff_hot
+     - ff
+     - 0.665 V
+     - 105 C
+     - 0.8
+   * - ss_c08
+     - ss
+     - 0.665 V
+     - 105 C
+     - 0.8
+   * - ff_c12
+     - ff
+     - 0.735 V
+     - -20 C
+     - 1.2
+
+Passives are cap_scale and res_scale together. The wire scale stays at 1.0.
+
+Runs
+----
+
+Every crossing is run by ``benches/crossings.sh``, which takes the crossing's corner
+from the locked limits through ``benches/env.sh`` and overrides the supply,
+temperature or passives. ``make crossings`` runs the whole set into
+``build/crossings/<crossing>`` and prints the table. A single run is given as
+stage and crossing, for example::
+
+   CROSSINGS_DIR=build/work/crossings benches/crossings.sh dll:ss_cold
+
+The DLL run is the power-up case of ``benches/dll/cases.sh`` (``start``). Both DLLs
+start from power-up at N = 16 with their control voltages preset to the ss or ff
+values of that bench, and the run lasts 64 ns at the ss crossings and 40 ns at the
+ff crossings. Lock time is taken from the start of the run to the lock flag. The
+static errors delta1 and delta2 are the line delay against one reference period,
+averaged over the last 8 cycles.
+
+The DCO run is the band sweep deck of the DCO bench over a window of bands, from
+the end of the range that the crossing moves towards up to or past the bands that
+give 3.75 to 4.25 GHz. The window's lowest and highest frequencies and the least
+overlap of adjacent bands inside it are found by ``build/bin/measure bands``. A
+window that reaches band 0 gives the true lowest frequency, and one that reaches
+band 63 the true highest.
+
+Results
+-------
+
+The runs below were made in ``build/work/crossings/<crossing>`` (DLL) and
+``build/work/crossings/<crossing>/dco`` (DCO). CPU time is user plus system time
+of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 26 18 16 8
+
+   * - Block
+     - Crossing
+     - Figure
+     - Value
+     - Limit
+     - Result
+   * - DLL
+     - ss_cold
+     - lock1, lock2
+     - 35.7 ns, 31.9 ns
+     -
+     - locked
+   * - DLL
+     - ss_cold
+     - delta1
+     - 0.72 ps
+     - within 2 ps
+     - pass
+   * - DLL
+     - ss_cold
+     - delta2
+     - 0.55 ps
+     - within 3 ps
+     - pass
+   * - DLL
+     - ff_hot
+     - lock1, lock2
+     - 15.0 ns, 15.8 ns
+     -
+     - locked
+   * - DLL
+     - ff_hot
+     - delta1
+     - 1.35 ps
+     - within 2 ps
+     - pass
+   * - DLL
+     - ff_hot
+     - delta2
+     - 1.23 ps
+     - within 3 ps
+     - pass
+   * - DLL
+     - ss_c08
+     - lock1, lock2
+     - 18.2 ns, 20.6 ns
+     -
+     - locked
+   * - DLL
+     - ss_c08
+     - delta1
+     - 1.11 ps
+     - within 2 ps
+     - pass
+   * - DLL
+     - ss_c08
+     - delta2
+     - 0.95 ps
+     - within 3 ps
+     - pass
+   * - DLL
+     - ff_c12
+     - lock1, lock2
+     - 28.1 ns, 23.7 ns
+     -
+     - locked
+   * - DLL
+     - ff_c12
+     - delta1
+     - 1.26 ps
+     - within 2 ps
+     - pass
+   * - DLL
+     - ff_c12
+     - delta2
+     - 1.19 ps
+     - within 3 ps
+     - pass
+   * - DCO
+     - ss_cold
+     - lowest in bands 50 to 63
+     - 3.618 GHz
+     - at most 3.75 GHz
+     - pass
+   * - DCO
+     - ss_cold
+     - highest (band 63)
+     - 5.129 GHz
+     - at least 4.25 GHz
+     - pass
+   * - DCO
+     - ss_cold
+     - least overlap, bands 50 to 63
+     - 0.398
+     - at least 0.3333
+     - pass
+   * - DCO
+     - ff_hot
+     - lowest (band 0)
+     - 2.643 GHz
+     - at most 3.75 GHz
+     - pass
+   * - DCO
+     - ff_hot
+     - highest in bands 0 to 40
+     - 5.032 GHz
+     - at least 4.25 GHz
+     - pass
+   * - DCO
+     - ff_hot
+     - least overlap, bands 0 to 40
+     - 0.398
+     - at least 0.3333
+     - pass
+   * - DCO
+     - ss_c08
+     - lowest in bands 44 to 63
+     - 3.618 GHz
+     - at most 3.75 GHz
+     - pass
+   * - DCO
+     - ss_c08
+     - highest (band 63)
+     - 5.965 GHz
+     - at least 4.25 GHz
+     - pass
+   * - DCO
+     - ss_c08
+     - least overlap, bands 44 to 63
+     - 0.414
+     - at least 0.3333
+     - pass
+
+Every DLL run reached its stop time with both lock flags high. The DCO covers
+3.75 to 4.25 GHz at each crossing it was run at (bands 52 to 57 at ss_cold, 24 to
+33 at ff_hot). Cold makes the ring faster here, so ss_cold lies above the ss corner
+in frequency. ff_hot, at the lower supply as well, lies below the ff corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12
+
+   * - Run
+     - Crossing
+     - CPU time
+   * - DLL
+     - ss_cold
+     - 1158 s
+   * - DLL
+     - ff_hot
+     - 760 s
+   * - DLL
+     - ss_c08
+     - 1090 s
+   * - DLL
+     - ff_c12
+     - 931 s
+   * - DCO, bands 50 to 63
+     - ss_cold
+     - 153 s
+   * - DCO, bands 0 to 40
+     - ff_hot
+     - 438 s
+   * - DCO, bands 44 to 63
+     - ss_c08
+     - 203 s
+
+Failures
+--------
+
+No block failed a limit at a crossing. A first DCO run at ff_hot over bands 0 to 30
+(341 CPU seconds) ended at 4.17 GHz in band 30, short of 4.25 GHz, because the
+window was too narrow for that crossing. The window was widened to bands 0 to 40,
+and the rerun is the one in the table.
+
+Not run
+-------
+
+The DCO was not run at ff_c12. The DLLs were not run from a full reset with the
+control voltages at zero (``benches/dll/dll.sh``), nor across the 16 to 17 step,
+at any crossing. The DCO windows leave out the bands outside them, so the overlap
+of those bands and the true highest frequency at ff_hot and lowest at ss_cold and
+ss_c08 are not measured. The dividers, the TDC and the model bench (loop
+bandwidth, peaking, jitter and cold start) were not run at the crossings.
