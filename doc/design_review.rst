@@ -224,9 +224,10 @@ S2 above, found again with the first loop's figures.
        About 75% of the CPU goes into loading 948 BSIM-CMG devices, of which the
        delay cells are 36%, the capture flip-flops 30% and the arbiters 19%.
      - the CI run's sign-off log; CPU table in the README
-     - Open. The settling run still costs 50 to 76 CPU minutes at each corner, above
-       the 0.8 CPU minutes a cycle that the 45-minute lock bench needs, so CI stays
-       above 60 minutes.
+     - Open. In the CI run of 67e8090 the tt settling run cost 73.7 CPU minutes
+       under load and the tdc bench 7.7 to 19.4 a run, so the whole run took about
+       106 minutes. Looser step control stops the settling run in its first cycle
+       (doc/failures.rst), and the safe options save about 13% of iterations.
    * - V2
      - The tdc bench took the step from lines held at an open-loop search, so the
        DLLs' static errors never reached it, and at ff the search failed.
@@ -267,7 +268,9 @@ S2 above, found again with the first loop's figures.
        to the run's 950 and break its CPU budget, so both pumps stay idle with their
        capacitors preset at the searched voltages, and the bench says so.
      - lock bench notes; README
-     - Stated, not fixed.
+     - Stated, not fixed. The lock bench's notes and the README say that both
+       pumps are idle in the settling run; the tdc bench now runs both DLLs in their
+       loops instead.
    * - V6
      - Near the 5/6 edge the TDC acts as a bang-bang detector, so the bandwidth in lock
        follows the jitter.
@@ -301,7 +304,8 @@ S2 above, found again with the first loop's figures.
      - The transistor run compares FB's movement in each cycle with what the fitted
        gain predicts for the fine codes applied.
      - lock bench, dco_gain_ratio
-     - Built. 1.038 at tt in a design run of the transistor run.
+     - Built. 1.039 at tt and 2.109 at ss in the CI run of 67e8090; the ss
+       figure is not yet explained, and the ff transistor run gives none.
 
 Review of the dither delay
 --------------------------

@@ -156,8 +156,8 @@ Converter cost
    and takes the step from the tap edges, and the sweep is a make target.
 
 Converter pull on the DLL biases
-   In the tdc bench with both DLLs closed (benches/tdc_closed.sh) and the converter
-   firing every reference cycle, the chains' edges pull vbn1, vbp1, vbn2 and vbp2,
+   In the first tdc bench with both DLLs closed, since folded into the tdc bench, and
+   the converter firing every reference cycle, the chains' edges pull vbn1, vbp1, vbn2 and vbp2,
    which reach the lines only through Rbn and Cbp. DLL1's line delay swings by 9 ps
    within a reference cycle at tt and by -20 to +13 ps at ff, and the step grows along
    the chain from 12.7 to 14.1 ps at tt and N = 16. Not fixed. The chains need their

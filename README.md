@@ -46,7 +46,7 @@ REF 250 MHz --+--------------------------------------> start +
 | bias | spice/bias.sp | pump reference currents |
 | dll1, dll2 | spice/dll1.sp, spice/dll2.sp | 5 and 8 cells with dummy arbiters, detector and pump |
 | vdl_tdc | spice/vdl_tdc.sp | two 12-cell chains, 12 arbiters, capture register of kit flip-flops |
-| dither | spice/dither.sp | delay cell with switched loads, four levels of a quarter step for the TDC start input (built, not yet wired) |
+| dither | spice/dither.sp | doubled delay cell with series and tied switched plates, four levels of a quarter step for the TDC start input (built, not yet wired) |
 | txpll | spice/txpll.sp | top level of the analog blocks |
 | txpll_ctrl | rtl/txpll_ctrl.sv | sequencer, DCO/4 counter with a Gray-code crossing, calibration, lock detector, band follower, dither LFSR |
 | loop_filter | rtl/loop_filter.sv | PI filter, kp with 6 and ki with 10 fractional bits, error in quarter steps, sigma-delta fine output |
@@ -63,54 +63,75 @@ the same sources.
 
 Every figure below comes from the schematic netlists, or from the C++ loop model fed
 by schematic runs at the same corner where the row says model. None comes from an
-extracted layout, because nothing analog is drawn on ASAP7. The last CI run on a clean
-clone, at revision ad5551a, did not pass (see below), so each figure names the run
-that made it: a sign-off run, or a design run of the named bench made with
-benches/env.sh, which writes the same header and netlist that sign-off gives a bench.
+extracted layout, because nothing analog is drawn on ASAP7. Unless a row names another
+run, each figure comes from the CI run of revision 67e8090 on a clean clone, whose
+sign-off ended SIGNOFF OPEN: every row that failed is on the list in signoff/pending.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| lowest output frequency (GHz) | 2.204 | 1.267 | 3.602 | at most 3.75 | sign-off run at f61b4ec, dco bench |
-| highest output frequency (GHz) | 7.085 | 4.572 | 10.58 | at least 4.25 | sign-off run at f61b4ec, dco bench |
-| least band overlap (band) | 0.403 | 0.420 | 0.392 | at least 0.333 | sign-off run at f61b4ec, dco bench |
-| TDC step, N = 15 (ps) | 13.48 | 13.65 | 13.12 | 10.6 to 14.4 | tt, ss: sign-off run at f61b4ec; ff: design run of the tdc bench with the current pump |
-| TDC step, N = 16 (ps) | 12.64 | 12.83 | | 10.6 to 14.4 | tt: design run with the current pump; ss: sign-off run at f61b4ec |
-| TDC step, N = 17 (ps) | 11.91 | 12.18 | 11.79 | 10.6 to 14.4 | tt, ss: sign-off run at f61b4ec; ff: design run with the current pump |
-| DLL static errors delta1 / delta2 (ps) | +1.28 / +1.17 | -0.14 / -0.70 | +1.34 / +1.41 | 2 / 3 (plan) | design runs of make dll-cases |
-| REF to FB peak to peak, last 32 cycles (ps) | 5.24 | 4.21 | 4.18 | at most 37.5 | tt, ss: CI run at ad5551a; ff: design run of the lock bench |
-| mean frequency error, last 32 cycles (ppm) | 35.7 | 26.0 | 18.2 | at most 300 | as above |
-| supply power of the analog blocks (mW) | 2.77 | 2.06 | | at most 15 at tt | CI run at ad5551a |
-| reference spur (dBc) | -53.5 | -46.3 | | at most -35 at ss | as above |
-| DCO gain in the loop against the fit | 1.062 | 1.372 | | | as above |
-| loop bandwidth, worst ratio (MHz) | 6.24 | 5.68 | 5.82 | 4.5 to 7.5 | model, design runs of the model bench |
-| loop peaking, worst ratio (dB) | 1.33 | 1.09 | 1.20 | at most 1.5 | model, as above |
-| integrated jitter, 10 kHz to 100 MHz (ps) | 1.35 | 1.43 | 1.36 | at most 5 | model estimate from the ISF and .noise, as above |
-| cold start, worst ratio (us) | 4.11 | 4.30 | 4.16 | at most 5 | model, as above |
-| bandwidth / peaking, wire loads doubled | 5.76 MHz / 1.28 dB | 5.60 / 1.06 | 5.55 / 1.11 | as above | model, as above |
-| logic bench failures / reset unknowns | 0 / 0 | | | 0 / 0 | CI run at ad5551a |
+| lowest output frequency (GHz) | 2.204 | 1.266 | 3.601 | at most 3.75 | dco bench |
+| highest output frequency (GHz) | 7.084 | 4.568 | 10.59 | at least 4.25 | dco bench |
+| least band overlap (band) | 0.406 | 0.414 | 0.383 | at least 0.333 | dco bench |
+| TDC step, N = 15 (ps) | 12.86 | 12.84 | 14.12 | 10.6 to 14.4 | tdc bench, both DLLs in their loops |
+| TDC step, N = 16 (ps) | 11.99 | 12.04 | 12.59 | 10.6 to 14.4 | as above |
+| TDC step, N = 17 (ps) | 12.49 | 12.47 | 12.96 | 10.6 to 14.4 | as above |
+| TDC step, wire loads doubled, worst (ps) | 11.96 | 12.05 | 14.17 | 10.6 to 14.4 | as above |
+| DLL static errors idle, delta1 / delta2 (ps), N = 16 | +1.12 / +0.97 | -0.23 / -1.33 | +1.35 / +1.23 | 2 / 3 (plan) | as above |
+| DLL static errors while the converter fires, N = 16 (ps) | +1.69 / +3.35 | -2.06 / -1.24 | +3.24 / +9.86 | 2 / 3 (plan) | as above |
+| DLL lock from reset, DLL1 / DLL2 (ns) | 22.7 / 26.9 | 46.1 / 52.9 | 12.7 / 14.9 | | as above, N = 16 |
+| TDC INL, worst of 16 seeds (LSB) | 0.971 | | | at most 2 | tdc_mismatch bench |
+| TDC INL, wire loads doubled (LSB) | 0.982 | | | at most 2 | as above |
+| TDC step over the seeds (ps) | 9.5 to 16.2 | | | | as above |
+| REF to FB peak to peak, last 32 cycles (ps) | 5.24 | 4.21 | 4.12 | at most 37.5 | tt: lock bench; ss, ff: settling runs of the CI run at ad5551a |
+| mean frequency error, last 32 cycles (ppm) | 35.7 | 26.0 | 17.9 | at most 300 | as above |
+| settling cycles after the 60 ps step | 12 | | | | lock bench |
+| model against the settling run (%) | 5.0 | 4.8 | 11.6 | at most 20 | tt: lock bench; ss, ff: the comparison run on the settling runs of the CI run at ad5551a |
+| supply power of the analog blocks (mW) | 2.77 | 2.06 | | at most 15 at tt | lock bench, transistor run |
+| reference spur (dBc) | -53.7 | -55.0 | | at most -35 at ss | as above |
+| duty cycle at the buffer output (%) | 48.9 | 47.6 | | 45 to 55 (stretch) | as above |
+| DCO gain in the loop against the fit | 1.039 | 2.109 | | | as above |
+| loop bandwidth, worst ratio (MHz) | 5.68 | 5.64 | 6.19 | 4.5 to 7.5 | model bench |
+| loop peaking, worst ratio (dB) | 1.19 | 1.38 | 1.11 | at most 1.5 | as above |
+| integrated jitter, 10 kHz to 100 MHz (ps) | 1.38 | 1.44 | 1.37 | at most 5 | model estimate from the ISF and .noise |
+| cold start, worst ratio (us) | 4.10 | 4.28 | 4.17 | at most 5 | model bench |
+| bandwidth / peaking, wire loads doubled | 5.65 MHz / 1.40 dB | 5.68 / 1.41 | 6.16 / 1.05 | as above | model bench |
+| jitter / cold start, wire loads doubled | 1.36 ps / 4.10 us | 1.44 / 4.29 | 1.38 / 4.17 | as above | model bench |
+| logic bench failures / reset unknowns | 0 / 0 | | | 0 / 0 | logic bench |
 
-The ss figures of the lock bench come from a run whose transistor check failed (see
-below), so sign-off discards them. The tt lock bench passed in that CI run.
+The ff transistor run stopped on a time step too small twice, so the ff lock bench
+gave no figures, and sign-off makes the settling run at tt alone. The ss DCO gain ratio
+of 2.1 against the fit is not yet explained (V9).
 
 The settling run has a behavioural oscillator and divider fitted to the DCO runs at the
 corner, with the TDC and the bias block on transistors and the loop filter cosimulated
 in Icarus. Both DLL pumps are idle in it, with their capacitors preset at the control
 voltages that the bench's open-loop search finds, because clocking the DLLs from the
-behavioural oscillator would add about 460 devices to the run's 950. The transistor
-run holds every analog block on transistors for ten reference cycles, started in lock,
-and checks that each captured code lies near the 5/6 edge and that the filter corrects
-against the error. It also compares FB's movement in each cycle with what the fitted
-DCO gain predicts for the fine codes applied (dco_gain_ratio).
+behavioural oscillator would add about 460 devices to the run's 950. The run costs about
+1.2 CPU minutes a reference cycle, and sign-off makes it at tt alone. Looser step
+control stops it in its first cycle, because a Newton iterate across a regenerating
+arbiter runs far outside the supply, where the BSIM-CMG model returns NaN. The bench
+then runs the loop model on the same 60 ps step (benches/lock/agreement.sh) and prints
+agreement_pct, the larger difference in 10 to 90% rise time and in peak phase move.
+The transistor run holds every analog block on transistors for ten reference cycles,
+started in lock, and checks that each captured code lies near the 5/6 edge and that the
+filter corrects against the error. It also compares FB's movement in each cycle with
+what the fitted DCO gain predicts for the fine codes applied (dco_gain_ratio).
 
-In sign-off the tdc bench reads the captured word at codes 5 and 11 and takes the step
-from the tap edges of the two chains at the lock point. It holds each DLL line at the
-control voltage where its delay is one clock period, found by an open-loop search. A
-tdc bench with both DLLs in their own loops (`make tdc-closed`) locked both from reset
-at tt and N = 15 in 21.9 and 26.1 ns, with static errors of +0.57 and +0.61 ps, but it
-costs 14 to 33 CPU minutes a run and its DLL1 voltage still moved 0.14 to 0.21 mV a
-cycle at its end, so it is not in sign-off. Its runs also showed that the converter,
-firing every cycle, pulls the live DLL biases and stretches the step along the chain.
-Both are listed in signoff/pending.
+The tdc bench runs both DLLs in their own loops, clocked at 4 and 6 oscillator periods
+through kit inverters. The loops start near lock from a replica estimate, or from reset
+in the N = 16 run of each corner, which prints both lock times, and act until a bound
+on their remaining drift falls under 0.5 ps. The converter then fires twice on the live
+biases, and the bench prints the static errors idle and while the converter fires, the
+bias swings, both captured words and the step from the tap edges. The converter pulls
+the live biases, which moves the step by up to 0.8 ps and the firing-cycle static error
+of DLL2 past its 3 ps budget at ss and ff (tdc_bias_pull in signoff/pending).
+
+The mismatch bench draws a threshold offset with sigma 15 mV/sqrt(nfin) on every
+transistor of the chains, arbiters and DLL lines from 16 fixed seeds. Each seed's
+transitions come from the tap edges of one run with every stop edge first, the
+arbiters' own offsets from a bank of sensitivity runs, and the DLL lines' errors from
+the cells' sensitivities, and the bench checks each seed's captured word against them.
+INL is taken against the end-point line in steps of T_dco/20.
 
 The DLL cases (`make dll-cases`, design runs at tt) start the dividers, clock buffers
 and both DLLs from all-zero nodes, and step the clock from 16 to 17 times 250 MHz with
@@ -119,41 +140,44 @@ same decks gave at most 1.41 ps at ss and ff.
 
 The loop model, with typed-in parameters, and the logic bench are described in
 model/README.md. The dither delay (spice/dither.sp, `make dither-corners`) is built and
-reviewed but not yet wired between REF and the TDC start input. Its levels are within
-0.6% of a quarter step at tt and 4% low at ss and 9% high at ff in design runs.
+reviewed but not yet wired between REF and the TDC start input. In design runs its
+levels lie within 2% of a quarter step over the locked range at tt, ss and ff and with
+doubled wire loads. The DLL start and the DCO range were also run at the crossings of
+the corners (`make crossings`, doc/crossings.rst).
 
 ### CPU time
 
-Taken from the logs of the CI run at ad5551a where a run finished there, and from
-design runs otherwise, with /usr/bin/time and ngspice's rusage, one thread a run.
+Taken from the sign-off logs of the CI run of 67e8090, one thread a run. Every run
+starts at once on 8 cores, and the CPU seconds of a run grow by about a quarter under
+that load (the settling run took 59.2 CPU minutes in the CI run at ad5551a and 73.7 in
+this one).
 
-| Bench | CPU minutes a run | Runs in sign-off | Source |
+| Bench | CPU minutes a run | Runs in sign-off | Runs in this CI run |
 |---|---|---|---|
-| lock, characterisation | 7 to 11 | 3 | CI run (tt 8.4, ss 6.9), design run (ff 10.8) |
-| lock, settling run | 50 to 76 | 3 | CI run (tt 59.2, ss 50.3), design run (ff 75.9) |
-| lock, transistor run | 21 to 23, more at ff with its retries | 3 | CI run (tt 22.4, ss 21.2) |
-| tdc, DLL line search | 5.2 to 9.1 | 18 | CI run |
-| tdc, whole run | about 10 | 18 | design run (tt, N = 16: 10.2) |
-| dco | 18 to 30 | 3 | earlier sign-off runs |
-| model | 4.0 to 7.7 | 6 | design runs |
-| logic | under 1 | 1 | CI run |
+| lock, characterisation | 8.6 to 10.4 | 3 | tt 10.4, ss 8.6 |
+| lock, settling run | 73.7 | 1 (tt) | tt 73.7 |
+| lock, transistor run | 28 to 29, more at ff with its retry | 3 | tt 29.1, ss 28.0, ff stopped short twice |
+| tdc | 7.7 to 19.4 | 18 | 231.5 in all, the three runs from reset 15.5 to 16.6 |
+| tdc_mismatch | 30.3 to 31.6 | 2 | tt 31.6, tt with wire loads doubled 30.3 |
+| dco | 10.4 to 13.3 | 3 | tt 11.6, ss 10.4, ff 13.3 |
+| model | 6.6 to 16.2 | 6 | 55.1 in all |
+| logic | under 1 | 1 | |
 
-CI is not within its 60 minutes. In the CI run at ad5551a every run started at once,
-with the settling run at every corner, and the lock bench's settling runs held the
-critical path: the ss lock bench finished after 61 minutes, tt after 71, and ff after
-about 80. The dco, tdc and model runs, at a lower priority, were stopped by their time
-limits, the ss transistor run failed its count check and the ff transistor run stopped
-short twice. Sign-off now makes the settling run at tt alone (LOCK_SETTLING_CORNERS
-selects the corners), the bench limits are 95 minutes, and the transistor run starts
-the pumps' matching loops at rest. These changes have not yet been through a whole
-CI run. The faults are described in doc/failures.rst.
+The whole CI run took about 106 minutes: about 4 for the tests, 90 for the sign-off
+rows, whose critical path is the tt lock bench (about 80 minutes wall), and about 13
+for the faults. This is above the 60 minutes that the plan allows, because the settling
+run alone costs about 60 CPU minutes unloaded and the tdc bench with both DLLs in their
+loops costs 7.7 to 19.4 CPU minutes a run against 4 (ci_time in signoff/pending). The
+faults are described in doc/failures.rst and signoff/txpll.toml.
+
 ## Commands
 
     make test       measurement and model tests, logic testbenches, lint, reset test, register check
     make signoff    the sign-off run of signoff/txpll.toml
 
 Longer runs are make targets: dll-cases (DLL start from all-zero nodes and a 16 to 17
-step), tdc-closed (the tdc bench with both DLLs closed), tdc-sweep, dither-corners,
+step), tdc-closed (the sign-off tdc run at tt and N = 16, which locks both DLLs from
+reset), tdc-sweep, tdc-mismatch, dither-corners, dither-window, crossings,
 model-figures (the model with typed-in parameters) and logic-bench.
 
 `make test` needs g++, make, ngspice, Icarus Verilog, Verilator, Yosys and Python 3 with
