@@ -226,7 +226,7 @@ S2 above, found again with the first loop's figures.
      - the CI run's sign-off log; CPU table in the README
      - Open. In the CI run of 67e8090 the tt settling run cost 73.7 CPU minutes
        under load and the tdc bench 7.7 to 19.4 a run, so the whole run took about
-       106 minutes. Looser step control stops the settling run in its first cycle
+       108 minutes. Looser step control stops the settling run in its first cycle
        (doc/failures.rst), and the safe options save about 13% of iterations.
    * - V2
      - The tdc bench took the step from lines held at an open-loop search, so the

@@ -163,8 +163,8 @@ this one).
 | model | 6.6 to 16.2 | 6 | 55.1 in all |
 | logic | under 1 | 1 | |
 
-The whole CI run took about 106 minutes: about 4 for the tests, 90 for the sign-off
-rows, whose critical path is the tt lock bench (about 80 minutes wall), and about 13
+The whole CI run took 108 minutes: about 2 for the tests, 90 for the sign-off
+rows, whose critical path is the tt lock bench (about 80 minutes wall), and 16.5
 for the faults. This is above the 60 minutes that the plan allows, because the settling
 run alone costs about 60 CPU minutes unloaded and the tdc bench with both DLLs in their
 loops costs 7.7 to 19.4 CPU minutes a run against 4 (ci_time in signoff/pending). The
