@@ -90,13 +90,13 @@ sign-off ended SIGNOFF OPEN: every row that failed is on the list in signoff/pen
 | reference spur (dBc) | -53.7 | -55.0 | | at most -35 at ss | as above |
 | duty cycle at the buffer output (%) | 48.9 | 47.6 | | 45 to 55 (stretch) | as above |
 | DCO gain in the loop against the fit | 1.039 | 2.109 | | | as above |
-| loop bandwidth, worst ratio (MHz) | 5.68 | 5.64 | 6.19 | 4.5 to 7.5 | model bench |
-| loop peaking, worst ratio (dB) | 1.19 | 1.38 | 1.11 | at most 1.5 | as above |
-| integrated jitter, 10 kHz to 100 MHz (ps) | 1.38 | 1.44 | 1.37 | at most 5 | model estimate from the ISF and .noise |
-| cold start, worst ratio (us) | 4.10 | 4.28 | 4.17 | at most 5 | model bench |
-| bandwidth / peaking, wire loads doubled | 5.65 MHz / 1.40 dB | 5.68 / 1.41 | 6.16 / 1.05 | as above | model bench |
-| jitter / cold start, wire loads doubled | 1.36 ps / 4.10 us | 1.44 / 4.29 | 1.38 / 4.17 | as above | model bench |
-| logic bench failures / reset unknowns | 0 / 0 | | | 0 / 0 | logic bench |
+| loop bandwidth, worst ratio (MHz) | 5.68 | 5.64 | 6.19 | 4.5 to 7.5 | model, model bench |
+| loop peaking, worst ratio (dB) | 1.19 | 1.38 | 1.11 | at most 1.5 | model, model bench |
+| integrated jitter, 10 kHz to 100 MHz (ps) | 1.38 | 1.44 | 1.37 | at most 5 | model estimate from the ISF and .noise, model bench |
+| cold start, worst ratio (us) | 4.10 | 4.28 | 4.17 | at most 5 | model, model bench |
+| bandwidth / peaking, wire loads doubled | 5.65 MHz / 1.40 dB | 5.68 / 1.41 | 6.16 / 1.05 | as above | model, model bench |
+| jitter / cold start, wire loads doubled | 1.36 ps / 4.10 us | 1.44 / 4.29 | 1.38 / 4.17 | as above | model, model bench |
+| logic bench failures / reset unknowns | 0 / 0 | | | 0 / 0 | logic bench, model and Icarus |
 
 The ff transistor run stopped on a time step too small twice, so the ff lock bench
 gave no figures, and sign-off makes the settling run at tt alone. The ss DCO gain ratio
