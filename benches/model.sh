@@ -145,37 +145,8 @@ guess() {
     }'
 }
 
-# frequency at a code from the model's law (period slope k T^p against the capacitance in fine units),
-# fitted as the model fits it, for the check points
-law_frequency() {
-    awk -v fmin="$1" -v fmax="$2" -v band_step="$3" -v fine_step="$4" -v band="$5" -v fine="$6" '
-        function mismatch(q) {
-            if ((1 - q) ^ 2 < 1e-18) span = log(t_bottom / t_top)
-            else span = (t_bottom ^ (1 - q) - t_top ^ (1 - q)) / (1 - q)
-            return span - slope * u_max / t_step ^ q
-        }
-        BEGIN {
-            r = band_step / fine_step; t_top = 1 / fmax; t_bottom = 1 / fmin
-            t_step = 1 / 4e9; slope = fine_step / 16e18; u_max = 63 * r + 127
-            low = -2; high = ""
-            for (q = -1.99; q <= 4; q += 0.01) {
-                if ((mismatch(low) < 0) != (mismatch(q) < 0)) { high = q; break }
-                low = q
-            }
-            if (high == "") exit 1
-            for (i = 0; i < 80; i++) {
-                mid = (low + high) / 2
-                if ((mismatch(low) < 0) == (mismatch(mid) < 0)) low = mid; else high = mid
-            }
-            p = (low + high) / 2; k = slope / t_step ^ p
-            u = (63 - band) * r + (127 - fine)
-            if ((1 - p) ^ 2 < 1e-18) printf "%.6g\n", 1 / (t_top * exp(k * u))
-            else printf "%.6g\n", 1 / (t_top ^ (1 - p) + (1 - p) * k * u) ^ (1 / (1 - p))
-        }'
-}
-
 dco_law() {
-    local band next low high middle count=0 check points=() b f predicted measured error
+    local band next low high middle count=0 check points=()
     dco_point b63f127 63 127 2.5e9
     f_max=$(frequency b63f127)
     dco_point b0f0 0 0 "$(calc "$f_max / 4.5")"
@@ -228,17 +199,6 @@ dco_law() {
     done
     parallel "${points[@]}"
     fine_step=$(calc "($(frequency b${band}f127) - $(frequency b${band}f0)) / 127")
-
-    law_error=0
-    for check in $checks; do
-        read -r b f <<< "${check/,/ }"
-        predicted=$(law_frequency "$f_min" "$f_max" "$band_step" "$fine_step" "$b" "$f") \
-            || fail "no monotonic DCO law meets the measured range and steps"
-        measured=$(frequency "check_${b}_$f")
-        error=$(calc "($predicted - $measured) / $measured * 100")
-        echo "note: law check at band $b fine $f, measured $(calc "$measured / 1e9") GHz, law $(calc "$predicted / 1e9") GHz ($error %)"
-        law_error=$(calc "(($error) * ($error) > ($law_error) * ($law_error)) ? $error : $law_error")
-    done
 }
 
 # dll biases
@@ -590,7 +550,7 @@ mkdir -p "$dir"
         echo "band_step = $band_step"
         echo "fine_step = $fine_step"
         echo "div_delay = $div_delay"
-        echo "law_error = $law_error"
+        echo "checks = $checks"
     } > "$dir/dco/figures.txt"
 ) > "$dir/dco_branch.log" 2>&1 &
 dco_branch=$!
@@ -645,6 +605,8 @@ held() {
     echo "dco_fmax_hz = $(dco_value f_max)"
     echo "dco_band_step_hz = $(dco_value band_step)"
     echo "dco_fine_step_hz = $(dco_value fine_step)"
+    echo "dco_band = $band_4ghz"
+    echo "dco_band_hz = $f_4ghz"
     echo "dco_white_dbc_1mhz = $white_dbc"
     echo "dco_flicker_corner_hz = $flicker_corner"
     echo "div_delay_s = $(dco_value div_delay)"
@@ -660,6 +622,20 @@ held() {
         echo "$name = $(held "$name")"
     done
 } > "$params"
+
+# the model's law at the codes held back from its fit
+checks=$(awk '$1 == "checks" && $2 == "=" { $1 = ""; $2 = ""; print }' "$dir/dco/figures.txt")
+[ -n "$checks" ] || fail "no check points in $dir/dco/figures.txt"
+"$model" law "$params" ${checks//,/ } > "$dir/law.txt" 2>&1 || fail "the model gave no DCO law for $params, see $dir/law.txt"
+law_error=0
+for check in $checks; do
+    read -r b f <<< "${check/,/ }"
+    predicted=$(calc "$(result "$dir/law.txt" "f_${b}_${f}_ghz") * 1e9")
+    measured=$(result "$dir/dco/check_${b}_$f/run.log" frequency)
+    error=$(calc "($predicted - $measured) / $measured * 100")
+    echo "note: law check at band $b fine $f, measured $(calc "$measured / 1e9") GHz, law $(calc "$predicted / 1e9") GHz ($error %)"
+    law_error=$(calc "(($error) * ($error) > ($law_error) * ($law_error)) ? $error : $law_error")
+done
 
 # loop figures, the worst ratio judged
 "$model" figures "$params" > "$dir/figures.txt" 2> "$dir/figures.err" || fail "the model failed on $params, see $dir/figures.err"
@@ -686,8 +662,8 @@ for ratio in 15 16 17; do
     echo "note: N = $ratio, TDC step $(result "$dir/chains$ratio/vernier.txt" step_ps) ps from the tap edges with the DLL biases held at the voltages where the detector of each DLL block sees its line delay equal to its clock period, so the static errors of the DLL loops are left out"
 done
 echo "note: DCO $(calc "$(dco_value f_min) / 1e9") to $(calc "$(dco_value f_max) / 1e9") GHz, band $band_4ghz at fine 64 gives $(calc "$f_4ghz / 1e9") GHz with steps of $(calc "$(dco_value band_step) / 1e6") MHz a band and $(calc "$(dco_value fine_step) / 1e6") MHz a code, divider delay $(calc "$(dco_value div_delay) * 1e12") ps"
-echo "law_error_pct = $(dco_value law_error)"
-echo "note: law_error_pct is the worst error of the model's DCO law at four codes held back from its fit"
+echo "law_error_pct = $law_error"
+echo "note: law_error_pct is the worst error of the model's DCO law at four codes held back from its fit, which passes through band $band_4ghz at fine 64 with exponents $(result "$dir/law.txt" exponent_above) above it and $(result "$dir/law.txt" exponent_below) below"
 echo "note: DLL lock times $(calc "$(tdc_value dll1_lock) * 1e9") and $(calc "$(tdc_value dll2_lock) * 1e9") ns are estimates, the measured pump current and line delay integrated from the reset level to a 6 % dn duty, plus the lock filter's charge time, with no run from reset"
 echo "note: jitter is an estimate, not a simulated random jitter. The DCO's white noise ($white_dbc dBc/Hz at 1 MHz, $(calc "$cycle_jitter * 1e15") fs a cycle) and flicker corner ($(calc "$flicker_corner / 1e6") MHz) come from the impulse sensitivity of $kicks kicks of 2 fC in one transient and .noise at the ring's bias at each kick. The TDC noise of $(calc "$(tdc_value tdc_noise) * 1e12") ps combines the chain cells ($(calc "$(tdc_value chain_noise) * 1e12") ps from .noise of both ramps over 6 stages at N = 16) and the DLL control voltages ($(calc "$(tdc_value dll_noise) * 1e12") ps from kT/C on the loop capacitors), and the model adds the TDC quantisation"
 echo "note: held from the typed-in corner file, not measured here: the arbiter offset, the stage transition errors and the DLL locked range"

@@ -292,6 +292,11 @@ transitions() {
     done
 }
 
+# CPU seconds of the loop model runs
+cpu_of_model() {
+    cat "$dir"/loop/seed*.time | awk '{ sum += $1 + $2 } END { printf "%.1f", sum }'
+}
+
 mkdir -p "$dir"
 cd "$dir"
 
@@ -345,7 +350,40 @@ awk -v lsb="$(calc "$lsb * 1e12")" -v seeds="$seeds" '
         printf "inl_lsb = %.3f\n", worst_inl
     }' "$table"
 
+# Loop bandwidth and peaking of every seed from the loop model, whose converter takes the seed's
+# transitions, at N = 16 where they were measured, with the typed-in oscillator and DLLs of the corner.
+# A seed that the model can't run stops the bench after the figures.
+model=$root/build/bin/txpll_model
+typed=$root/tests/cases/model/${SIGNOFF_CORNER:-tt}.params
+[ -x "$model" ] || fail "no $model, run make model first"
+[ -f "$typed" ] || fail "no $typed for the loop model"
+mkdir -p "$dir/loop"
+failed_seeds=""
+for ((seed = 0; seed <= seeds; seed++)); do
+    if ! /usr/bin/time -f "%U %S" -o "$dir/loop/seed$seed.time" "$model" transfer "$typed" 16 2 "$table" "$seed" \
+        > "$dir/loop/seed$seed.txt" 2> "$dir/loop/seed$seed.err" \
+        || ! awk -v seed="$seed" '$1 == "bw_mhz" { bw = $3 } $1 == "peaking_db" { peak = $3 }
+            END { if (bw == "" || peak == "") exit 1; print seed, bw, peak }' "$dir/loop/seed$seed.txt"; then
+        echo "note: seed $seed, no loop figures from the model: $(tail -n 1 "$dir/loop/seed$seed.err")" >&2
+        failed_seeds+=" $seed"
+    fi
+done > "$dir/loop/figures.txt"
+awk '
+    $1 == 0 { printf "note: seed 0 without mismatch, bandwidth %s MHz, peaking %s dB (model)\n", $2, $3; next }
+    {
+        printf "note: seed %d, bandwidth %s MHz, peaking %s dB (model)\n", $1, $2, $3
+        if (!n++ || ($2 - 6) ^ 2 > (bw - 6) ^ 2) { bw = $2; bw_peak = $3; bw_seed = $1 }
+        if (n == 1 || $3 > peak) { peak = $3; peak_bw = $2; peak_seed = $1 }
+    }
+    END {
+        if (!n) exit
+        printf "worst_seed_bw_mhz = %s\nworst_seed_peaking_db = %s\n", bw, peak
+        printf "note: worst_seed_bw_mhz is the bandwidth furthest from 6 MHz, at seed %d (peaking %s dB there), and worst_seed_peaking_db the largest peaking, at seed %d (bandwidth %s MHz there)\n", bw_seed, bw_peak, peak_seed, peak_bw
+    }' "$dir/loop/figures.txt"
+echo "note: the loop figures come from the loop model at N = 16 under 2 ps of phase modulation, with each seed's step, offset and transition errors from $table and the rest of $typed, in $(cpu_of_model) CPU seconds"
+
 echo "note: the arbiter offsets and the DLL bias moves come from one-sigma sensitivities at the nominal lock voltages, and each seed's tap edges from its own run; the transitions of every seed are in $table"
 echo "note: delvtrand of 15 mV moves the one-fin threshold by $shift_n mV (nmos) and $shift_p mV (pmos)"
 echo "note: DLL lines held at vctrl1 = $vctrl1 V and vctrl2 = $vctrl2 V, where their delay is one clock period (errors $dll_error1 and $dll_error2 ps)"
-echo "cpu_seconds = $(cpu threshold "${dll_runs[@]}" cells arbiters1 arbiters2 arbiters3 arbiters4 $(for ((seed = 0; seed <= seeds; seed++)); do printf 'seed%d ' "$seed"; done))"
+[ -z "$failed_seeds" ] || fail "the loop model failed with the converter of seed$failed_seeds, see $dir/loop"
+echo "cpu_seconds = $(calc "$(cpu_of_model) + $(cpu threshold "${dll_runs[@]}" cells arbiters1 arbiters2 arbiters3 arbiters4 $(for ((seed = 0; seed <= seeds; seed++)); do printf 'seed%d ' "$seed"; done))")"

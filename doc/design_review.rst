@@ -367,7 +367,9 @@ jitter.
      - medium
      - Spread the levels over two or three steps, or publish the spread.
      - model bandwidth with each tdc_mismatch seed's transitions
-     - Open. The mismatch bench is not built.
+     - Open. The mismatch bench runs the loop model on each seed's transitions
+       and gives 3.5 to 10.7 MHz over the 16 seeds at tt (design run), so the
+       finding holds. The levels are not yet spread over more steps.
    * - D5
      - The lock decks place FB without the block's latency of about one cell, so the
        start error would fall outside the TDC range once it is wired in.

@@ -376,7 +376,13 @@ DCO law near 4 GHz
    ff, because the law is fitted to the range ends and the fine step and puts 4 GHz
    about four bands above the measured band 39 at tt. Calibration absorbs the gain,
    so the loop figures hold, but the model's band search runs on the wrong bands.
-   The fix is a law fitted through the measured band nearest 4 GHz.
+   The law now passes through the measured band nearest 4 GHz at fine 64 with the
+   measured fine step as its slope there, and each side of that band has its own
+   exponent fitted to its own end of the range. On the model bench's own runs the
+   worst held-back error is -0.18% at tt, +0.08% at ff and +2.45% at ss, where the
+   worst point lies at band 29 (2.0 GHz), far below the locked bands. Within twelve
+   bands of the target band it is under 1% at every corner (design runs of the model
+   bench at tt, ss and ff).
 
 DLL blocks unseen by the model bench
    The model bench set the DLL biases from a copy of one loaded cell and never read

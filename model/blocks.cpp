@@ -16,43 +16,52 @@ double cycle_jitter(const Params& p)
     return std::sqrt(l * 1e12 / (f_step * f_step * f_step));
 }
 
+// period ratio x = T / T_band after v = (u - u_band) slope / T_band, from dx/dv = x^q and x(0) = 1
+double period_ratio(double q, double v)
+{
+    if (std::abs(1 - q) < 1e-9)
+        return std::exp(v);
+    return std::pow(1 + (1 - q) * v, 1 / (1 - q));
+}
+
+// v needed to reach x, which falls as q rises on either side of the band
+double distance(double q, double x)
+{
+    if (std::abs(1 - q) < 1e-9)
+        return std::log(x);
+    return (std::pow(x, 1 - q) - 1) / (1 - q);
+}
+
 }
 
 DcoLaw::DcoLaw(const Params& p, double fine_scale)
 {
     double fine_step = p.dco_fine_step * fine_scale;
     r = p.dco_band_step / fine_step;
-    t_top = 1 / p.dco_fmax;
-    double t_bottom = 1 / p.dco_fmin;
-    double t_step = 1 / f_step;
-    double slope = fine_step / (f_step * f_step);
-    double u_max = (bands - 1) * r + (fine_codes - 1);
     if (f_step <= p.dco_fmin || f_step >= p.dco_fmax)
-        throw std::runtime_error(p.corner + ": the DCO range does not hold 4 GHz, where its steps are given");
+        throw std::runtime_error(p.corner + ": the DCO range does not hold 4 GHz");
+    if (p.dco_band_f <= p.dco_fmin || p.dco_band_f >= p.dco_fmax)
+        throw std::runtime_error(p.corner + ": dco_band_hz lies outside the DCO range");
+    u_band = (bands - 1 - p.dco_band) * r + (fine_codes - 1 - 64);
+    t_band = 1 / p.dco_band_f;
+    slope = fine_step / (p.dco_band_f * p.dco_band_f);
+    double u_max = (bands - 1) * r + (fine_codes - 1);
 
-    // exponent by the first sign change above -2, then bisection
-    auto mismatch = [&](double q) {
-        double span = std::abs(1 - q) < 1e-9 ? std::log(t_bottom / t_top)
-                                              : (std::pow(t_bottom, 1 - q) - std::pow(t_top, 1 - q)) / (1 - q);
-        return span - slope * u_max / std::pow(t_step, q);
-    };
-    double low = -2;
-    double high = NAN;
-    for (double q = -2 + 0.01; q <= 4; q += 0.01) {
-        if ((mismatch(low) < 0) != (mismatch(q) < 0)) {
-            high = q;
-            break;
+    // each end by bisection over the exponent
+    const double ends[2][2] = {{p.dco_band_f / p.dco_fmax, -u_band}, {p.dco_band_f / p.dco_fmin, u_max - u_band}};
+    for (int side = 0; side < 2; ++side) {
+        double x = ends[side][0];
+        double v = ends[side][1] * slope / t_band;
+        double low = -40;
+        double high = 40;
+        if (!(distance(low, x) >= v && distance(high, x) <= v))
+            throw std::runtime_error(p.corner + ": no monotonic DCO law meets the range from the band nearest 4 GHz");
+        for (int iteration = 0; iteration < 100; ++iteration) {
+            double mid = (low + high) / 2;
+            (distance(mid, x) >= v ? low : high) = mid;
         }
-        low = q;
+        exponent[side] = (low + high) / 2;
     }
-    if (std::isnan(high))
-        throw std::runtime_error(p.corner + ": no monotonic DCO law meets the range and the steps near 4 GHz");
-    for (int iteration = 0; iteration < 80; ++iteration) {
-        double mid = (low + high) / 2;
-        ((mismatch(low) < 0) == (mismatch(mid) < 0) ? low : high) = mid;
-    }
-    exponent = (low + high) / 2;
-    k = slope / std::pow(t_step, exponent);
 }
 
 DcoLaw::DcoLaw(const Quadratic& fit) : fitted(true), fit(fit) {}
@@ -64,9 +73,8 @@ double DcoLaw::frequency(int band, int fine) const
         return fit.f_mid + fit.b * x + fit.a * x * x;
     }
     double u = (bands - 1 - band) * r + (fine_codes - 1 - fine);
-    if (std::abs(1 - exponent) < 1e-9)
-        return 1 / (t_top * std::exp(k * u));
-    return 1 / std::pow(std::pow(t_top, 1 - exponent) + (1 - exponent) * k * u, 1 / (1 - exponent));
+    double v = (u - u_band) * slope / t_band;
+    return 1 / (t_band * period_ratio(exponent[v < 0 ? 0 : 1], v));
 }
 
 // S_y = h / f from a sum of equal-variance processes with corners spaced by rho: each carries h ln(rho)

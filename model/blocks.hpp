@@ -17,8 +17,9 @@ struct Quadratic {
     double b;
 };
 
-// Period against switched capacitance u in fine units, with dT/du = k T^p. The exponent is fitted so that
-// the law meets both ends of the range and the fine step near 4 GHz, and any such law is monotonic.
+// Period against switched capacitance u in fine units, with dT/du = k T^p on either side of the measured band
+// nearest 4 GHz. The law passes through that band at fine 64 with the measured fine step there, and each
+// side has its own exponent, fitted so that it meets its end of the range. Any such law is monotonic.
 class DcoLaw {
 public:
     DcoLaw(const Params& p, double fine_scale);
@@ -26,12 +27,15 @@ public:
 
     double frequency(int band, int fine) const;
     double fine_per_band() const { return r; }
+    double exponent_above() const { return exponent[0]; }
+    double exponent_below() const { return exponent[1]; }
 
 private:
     double r = 0;
-    double t_top = 0;
-    double k = 0;
-    double exponent = 0;
+    double u_band = 0;
+    double t_band = 0;
+    double slope = 0;
+    std::array<double, 2> exponent{};
     bool fitted = false;
     Quadratic fit{};
 };

@@ -18,9 +18,11 @@ namespace {
 
 const char* usage =
     "usage: txpll_model COMMAND PARAMS...\n"
-    "  law PARAMS                 fitted DCO law\n"
+    "  law PARAMS [BAND FINE]...  fitted DCO law, and its frequency at each code given\n"
     "  coldstart PARAMS RATIO     one cold start\n"
-    "  transfer PARAMS RATIO PS   calibrated gains and the transfer under PS of phase modulation\n"
+    "  transfer PARAMS RATIO PS [TABLE SEED]\n"
+    "                             calibrated gains and the transfer under PS of phase modulation, with the\n"
+    "                             converter from one seed of a transition table measured at RATIO\n"
     "  figures PARAMS             cold start, bandwidth, peaking, jitter and spur at each ratio\n"
     "  bench PARAMS SWEEP...      logic bench at PARAMS, band sweep over every SWEEP file\n"
     "  step PARAMS STEP TABLE     settling run of the lock bench, REF to FB time each cycle into TABLE\n";
@@ -42,6 +44,19 @@ int ratio_argument(const std::string& text)
     if (text != "15" && text != "16" && text != "17")
         throw UsageError("ratio " + text + " is not 15, 16 or 17");
     return std::stoi(text);
+}
+
+int whole_argument(const std::string& what, const std::string& text, int most)
+{
+    std::size_t used = 0;
+    int code = -1;
+    try {
+        code = std::stoi(text, &used);
+    } catch (const std::exception&) {
+    }
+    if (used != text.size() || code < 0 || code > most)
+        throw UsageError(what + " " + text + " is not 0 to " + std::to_string(most));
+    return code;
 }
 
 int whole(const std::string& path, const std::string& name, double value)
@@ -99,20 +114,32 @@ int main(int argc, char** argv)
         Params p = read_params(argv[2]);
 
         if (command == "law") {
-            if (argc != 3)
-                throw UsageError("law takes one PARAMS file");
+            if (argc % 2 == 0)
+                throw UsageError("law takes PARAMS and pairs of BAND and FINE");
+            std::vector<std::pair<int, int>> codes;
+            for (int i = 3; i + 1 < argc; i += 2)
+                codes.emplace_back(whole_argument("band", argv[i], bands - 1),
+                                   whole_argument("fine", argv[i + 1], fine_codes - 1));
             DcoLaw law(p, 1);
             figure("fine_per_band", law.fine_per_band());
             figure("f_bottom_ghz", law.frequency(0, 0) / 1e9);
             figure("f_top_ghz", law.frequency(bands - 1, fine_codes - 1) / 1e9);
+            figure("exponent_above", law.exponent_above());
+            figure("exponent_below", law.exponent_below());
 
             // steps at the band whose middle lies nearest 4 GHz
             int band = 0;
             for (int b = 1; b < bands; ++b)
                 if (std::abs(law.frequency(b, 64) - 4e9) < std::abs(law.frequency(band, 64) - 4e9))
                     band = b;
+            figure("band", band);
+            figure("f_band_ghz", law.frequency(band, 64) / 1e9);
             figure("fine_step_mhz", (law.frequency(band, 65) - law.frequency(band, 63)) / 2e6);
             figure("band_step_mhz", (law.frequency(band + 1, 64) - law.frequency(band - 1, 64)) / 2e6);
+
+            for (const auto& [band_code, fine_code] : codes)
+                figure("f_" + std::to_string(band_code) + "_" + std::to_string(fine_code) + "_ghz",
+                       law.frequency(band_code, fine_code) / 1e9);
         } else if (command == "coldstart") {
             if (argc != 4)
                 throw UsageError("coldstart takes PARAMS and RATIO");
@@ -127,13 +154,15 @@ int main(int argc, char** argv)
             figure("band", result.band);
             figure("fine", result.fine);
         } else if (command == "transfer") {
-            if (argc != 5)
-                throw UsageError("transfer takes PARAMS, RATIO and PS");
+            if (argc != 5 && argc != 7)
+                throw UsageError("transfer takes PARAMS, RATIO and PS, and a TABLE and SEED if any");
             int ratio = ratio_argument(argv[3]);
             char* end = nullptr;
             double amplitude = std::strtod(argv[4], &end) * 1e-12;
             if (*end != '\0' || !(amplitude > 0) || amplitude > 100e-12)
                 throw UsageError(std::string("modulation ") + argv[4] + " is not a delay of up to 100 ps");
+            if (argc == 7)
+                p = with_transitions(p, argv[5], whole_argument("seed", argv[6], 9999), ratio, Setup{}.f_ref);
             Transfer transfer = pm_transfer(p, ratio, 200 + ratio, amplitude);
             figure("alpha", transfer.alpha);
             figure("beta", transfer.beta);

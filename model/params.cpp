@@ -6,6 +6,7 @@
 #include <fstream>
 #include <cstdio>
 #include <map>
+#include <sstream>
 #include <stdexcept>
 #include <vector>
 
@@ -46,11 +47,14 @@ Params read_params(const std::string& path)
     std::string file = slash == std::string::npos ? path : path.substr(slash + 1);
     p.corner = file.substr(0, file.find('.'));
 
+    double band = 0;
     std::vector<Field> fields = {
         {"dco_fmin_hz", &p.dco_fmin, 0.1e9, 20e9},
         {"dco_fmax_hz", &p.dco_fmax, 0.1e9, 20e9},
         {"dco_band_step_hz", &p.dco_band_step, 1e6, 1e9},
         {"dco_fine_step_hz", &p.dco_fine_step, 1e3, 1e8},
+        {"dco_band", &band, 1, 62},
+        {"dco_band_hz", &p.dco_band_f, 0.1e9, 20e9},
         {"dco_white_dbc_1mhz", &p.dco_white_dbc, -200, -40},
         {"dco_flicker_corner_hz", &p.dco_flicker_corner, 0, 1e9},
         {"div_delay_s", &p.div_delay, 0, 1e-9},
@@ -68,6 +72,9 @@ Params read_params(const std::string& path)
         fields.push_back({"tdc_inl_" + std::to_string(k), &p.tdc_inl[k], -3, 3});
     read_fields(path, fields);
 
+    if (band != std::floor(band))
+        throw std::runtime_error(path + ": dco_band is not a whole number");
+    p.dco_band = static_cast<int>(band);
     if (p.dco_fmin >= p.dco_fmax)
         throw std::runtime_error(path + ": dco_fmin_hz is not below dco_fmax_hz");
     if (p.dll_cell_min >= p.dll_cell_max)
@@ -123,4 +130,69 @@ void read_fields(const std::string& path, const std::vector<Field>& fields)
     }
     if (!values.empty())
         throw std::runtime_error(path + ": unknown parameter " + values.begin()->first);
+}
+
+Params with_transitions(const Params& corner, const std::string& table, int seed, int ratio, double f_ref)
+{
+    std::ifstream input(table);
+    if (!input)
+        throw std::runtime_error(table + ": cannot open");
+
+    // columns by name
+    std::string line;
+    std::getline(input, line);
+    std::istringstream header(line);
+    std::vector<std::string> names;
+    for (std::string name; header >> name;)
+        names.push_back(name);
+    auto column = [&](const std::string& name) {
+        for (std::size_t i = 0; i < names.size(); ++i)
+            if (names[i] == name)
+                return i;
+        throw std::runtime_error(table + ": no column " + name);
+    };
+    std::size_t seed_column = column("seed");
+    std::size_t code_column = column("code");
+    std::size_t dt_column = column("dt_ps");
+
+    std::vector<double> dt(tdc_stages + 1, NAN);
+    int number = 1;
+    while (std::getline(input, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::vector<double> values;
+        for (double value; words >> value;)
+            values.push_back(value);
+        if (!words.eof() || values.size() != names.size())
+            throw std::runtime_error(table + ": line " + std::to_string(number) + " does not match the header");
+        if (values[seed_column] != seed)
+            continue;
+        double code = values[code_column];
+        if (code < 1 || code > tdc_stages || code != std::floor(code) || !std::isnan(dt[static_cast<int>(code)]))
+            throw std::runtime_error(table + ": line " + std::to_string(number) + " repeats a code or has none");
+        dt[static_cast<int>(code)] = values[dt_column] * 1e-12;
+    }
+    for (int code = 1; code <= tdc_stages; ++code)
+        if (std::isnan(dt[code]))
+            throw std::runtime_error(table + ": seed " + std::to_string(seed) + " has no code " + std::to_string(code));
+
+    // step from the end transitions, the first one placing the offset and the rest the transition errors
+    Params p = corner;
+    double lsb = (dt[tdc_stages] - dt[1]) / (tdc_stages - 1);
+    if (!(lsb > 0))
+        throw std::runtime_error(table + ": seed " + std::to_string(seed) + " has no rising transitions");
+    p.tdc_gain[ratio - 15] = lsb * 20 * ratio * f_ref;
+    p.tdc_arbiter_offset = dt[1] - lsb;
+    for (int k = 0; k < tdc_stages; ++k)
+        p.tdc_inl[k] = (dt[k + 1] - dt[1] - k * lsb) / lsb;
+
+    std::string where = table + ": seed " + std::to_string(seed);
+    if (p.tdc_gain[ratio - 15] < 0.5 || p.tdc_gain[ratio - 15] > 2)
+        throw std::runtime_error(where + " gives a step of " + text(p.tdc_gain[ratio - 15]) + " times T_dco/20");
+    if (std::abs(p.tdc_arbiter_offset) > 50e-12)
+        throw std::runtime_error(where + " gives an offset of " + text(p.tdc_arbiter_offset * 1e12) + " ps");
+    for (double error : p.tdc_inl)
+        if (std::abs(error) > 3)
+            throw std::runtime_error(where + " gives a transition error of " + text(error) + " LSB");
+    return p;
 }

@@ -13,6 +13,8 @@ struct Params {
     double dco_fmax;
     double dco_band_step;
     double dco_fine_step;
+    int dco_band;
+    double dco_band_f;
     double dco_white_dbc;
     double dco_flicker_corner;
 
@@ -30,6 +32,10 @@ struct Params {
 };
 
 Params read_params(const std::string& path);
+
+// The converter's step, offset and transition errors from one seed of a transition table (seed, code and
+// dt_ps columns), which holds the lag at which each code sets, measured at the given ratio.
+Params with_transitions(const Params& p, const std::string& table, int seed, int ratio, double f_ref);
 
 // a name, its slot and the range that a sane figure lies in
 struct Field {

@@ -145,7 +145,7 @@ void expect_failure(const std::string& test, const std::vector<std::string>& arg
     report(test, "");
 }
 
-// the DCO law meets the figures typed into each corner's file
+// the DCO law meets the figures typed into each corner's file and passes through the measured band
 
 void test_law()
 {
@@ -155,15 +155,31 @@ void test_law()
         double f_max_ghz;
         double band_mhz;
         double fine_mhz;
+        int band;
+        double f_band_ghz;
     };
-    for (const Corner& c : {Corner{"tt", 2.204, 7.085, 75.5, 1.086}, Corner{"ss", 1.267, 4.572, 108.4, 1.528},
-                            Corner{"ff", 3.602, 10.58, 50.4, 0.707}})
+    for (const Corner& c : {Corner{"tt", 2.1985, 7.0889, 79.62, 1.1202, 39, 4.0375},
+                            Corner{"ss", 1.2607, 4.5721, 108.73, 1.5298, 59, 4.0017},
+                            Corner{"ff", 3.5992, 10.576, 50.17, 0.7108, 8, 3.9992}})
         expect_figures("law: " + c.name + " range and steps near 4 GHz", {"law", case_file(c.name + ".params")},
                        {{"fine_per_band", c.band_mhz / c.fine_mhz, 1e-3},
                         {"f_bottom_ghz", c.f_min_ghz, 1e-6},
                         {"f_top_ghz", c.f_max_ghz, 1e-6},
+                        {"band", static_cast<double>(c.band), 0},
+                        {"f_band_ghz", c.f_band_ghz, 1e-6},
                         {"fine_step_mhz", c.fine_mhz, 0.05 * c.fine_mhz},
                         {"band_step_mhz", c.band_mhz, 0.05 * c.band_mhz}});
+
+    // Below band 32 the period is linear in u, T = 250 ps + 0.0625 ps (u - 2233), and above it
+    // dT/du = k T^2, so f = 4 GHz (1 - 0.0625 ps (u - 2233) / 250 ps).
+    expect_figures("law: both exponents from a known law",
+                   {"law", case_file("law_two_sides.params"), "20", "0", "50", "127"},
+                   {{"exponent_above", 2, 1e-6},
+                    {"exponent_below", 0, 1e-6},
+                    {"band", 32, 0},
+                    {"f_20_0_ghz", 1 / 0.3065, 1e-5},
+                    {"f_50_127_ghz", 5.323, 1e-5}});
+    expect_failure("law: code out of range", {"law", case_file("tt.params"), "64", "0"}, "band 64 is not 0 to 63");
 }
 
 // The sequence is about 1100 REF cycles long, and the locked frequency is exact on average.
@@ -217,10 +233,32 @@ void compare_transfer(const std::string& picoseconds)
     report(test, problems.str());
 }
 
+// Seed 3 of the table has a step of 15.625 ps, an offset of 2.5 ps and codes 5 and 8 moved by 0.2 and
+// -0.3 LSB, which tt_seed3.params types in, so both runs must give the same loop.
+void transfer_from_table()
+{
+    std::string test = "transfer: converter from a transition table";
+    std::map<std::string, double> table, typed;
+    std::string problem;
+    if (!figures_of(run({"transfer", case_file("tt.params"), "16", "2", case_file("transitions.txt"), "3"}), table,
+                    problem)
+        || !figures_of(run({"transfer", case_file("tt_seed3.params"), "16", "2"}), typed, problem))
+        return report(test, problem);
+    std::ostringstream problems;
+    for (const char* name : {"alpha", "beta", "bw_mhz", "peaking_db"})
+        if (!table.count(name) || !typed.count(name) || std::abs(table[name] - typed[name]) > 1e-9 * std::abs(typed[name]))
+            problems << name << " " << table[name] << " from the table, " << typed[name] << " typed in; ";
+    report(test, problems.str());
+    expect_failure("transfer: seed missing from the table",
+                   {"transfer", case_file("tt.params"), "16", "2", case_file("transitions.txt"), "5"},
+                   "seed 5 has no code 1");
+}
+
 void test_transfer()
 {
     compare_transfer("10");
     compare_transfer("2");
+    transfer_from_table();
 }
 
 // The first cycle runs at the preset and the second at the code that the first count sets, so the second
@@ -299,7 +337,7 @@ void test_inputs()
         {"repeated_parameter.params", "dll1_lock_s is given twice"},
         {"unknown_parameter.params", "unknown parameter dco_gain_hz"},
         {"out_of_range.params", "dco_fine_step_hz = 1.086e+12 lies outside"},
-        {"no_equals.params", "line 39 is not 'name = value'"},
+        {"no_equals.params", "line 41 is not 'name = value'"},
         {"range_below_4ghz.params", "does not hold 4 GHz"},
     };
     for (const auto& [name, message] : garbled)

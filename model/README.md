@@ -11,7 +11,7 @@ fixed seeds.
 
 | Block | Model |
 |---|---|
-| dco | period against switched capacitance in fine units u = (63 - band) r + (127 - fine), with dT/du = k T^p fitted to the range and to the fine step near 4 GHz, where r is the band step over the fine step. White FM is drawn each cycle and flicker FM comes from ten first-order processes spaced a half decade apart. |
+| dco | period against switched capacitance in fine units u = (63 - band) r + (127 - fine), where r is the band step over the fine step. The law passes through the measured band nearest 4 GHz at fine 64 with the measured fine step there, and dT/du = k T^p on each side of it, with one exponent fitted to the top of the range and one to the bottom. White FM is drawn each cycle and flicker FM comes from ten first-order processes spaced a half decade apart. |
 | div4 | toggles clk_cnt on every second DCO edge |
 | div_n | FB rises on the Nth DCO edge after div_rst falls and every N edges after that, plus the divider delay |
 | dll1, dll2 | lock flag asserted a lock time after dll_rst is released, restarted while the cell delay needed (0.8 T_dco and 0.75 T_dco) lies outside the locked range. Cells sit at the minimum delay until lock. |
@@ -20,17 +20,26 @@ fixed seeds.
 A code measured at REF edge k moves fine at edge k+1, as in the logic. The DLLs and the TDC take the
 DCO period at the REF edge.
 
+The model bench measures the oscillator at four codes held back from the law's fit and prints the
+worst error as law_error_pct. In design runs of the model bench on the schematic, the law met every
+check point within 0.2% at tt and 0.1% at ff. At ss, where the measured band 59 lies near the top of
+the range, the point 12 bands below it was off by 0.94% and the point at band 29 (2.0 GHz) by 2.45%,
+because one exponent spans the whole range below the band.
+
 ## Parameters
 
 A corner is described by a file of `name = value` lines, in which `#` starts a comment. A missing,
 repeated, unknown, non-numeric or out-of-range parameter stops the model with a message. The files
-in tests/cases/model hold figures typed in from the block benches, and placeholders where no bench
-has measured the figure yet (the noise, the divider delay, the TDC transitions and the ff TDC gain).
+in tests/cases/model hold figures typed in from the block benches, the oscillator from design runs of
+the model bench, and placeholders where no bench has measured the figure yet (the noise, the divider
+delay, the TDC transitions and the ff TDC gain).
 
 | Name | Unit | Meaning |
 |---|---|---|
 | dco_fmin_hz, dco_fmax_hz | Hz | band 0 at fine 0, band 63 at fine 127 |
-| dco_band_step_hz, dco_fine_step_hz | Hz | steps near 4 GHz |
+| dco_band_step_hz, dco_fine_step_hz | Hz | steps at dco_band, fine 64 |
+| dco_band | | band whose frequency at fine 64 lies nearest 4 GHz |
+| dco_band_hz | Hz | frequency of dco_band at fine 64 |
 | dco_white_dbc_1mhz | dBc/Hz | white FM phase noise at 1 MHz from 4 GHz |
 | dco_flicker_corner_hz | Hz | offset where flicker FM equals white FM |
 | div_delay_s | s | div_n clock to FB |
@@ -47,9 +56,9 @@ has measured the figure yet (the noise, the divider delay, the TDC transitions a
 
 | Command | Figures |
 |---|---|
-| law PARAMS | fitted DCO range and the steps at the band nearest 4 GHz |
+| law PARAMS [BAND FINE]... | fitted DCO range, both exponents, the band nearest 4 GHz and its steps, and the frequency at each code given |
 | coldstart PARAMS RATIO | coldstart_us from the release of rst_n to locked, freq_error_ppm, band, fine |
-| transfer PARAMS RATIO PS | alpha and beta that the calibration set, bw_mhz and peaking_db under PS of modulation |
+| transfer PARAMS RATIO PS [TABLE SEED] | alpha and beta that the calibration set, bw_mhz and peaking_db under PS of modulation, with the converter of one seed of a transition table if one is given |
 | figures PARAMS | coldstart_us, bw_mhz, peaking_db (2 ps of modulation), jitter_ps and spur_dbc at 15, 16 and 17, and the speed |
 | bench PARAMS SWEEP... | the logic bench cases, each on one line |
 | step PARAMS STEP TABLE | the lock bench's settling run, its REF to FB time each cycle written to TABLE, and cycles, first_lag_ps and last_lag_ps |
@@ -60,10 +69,18 @@ locked loop, each tone settled for 512 cycles and fitted over 16384. Jitter is i
 (163840 cycles). The spur is fitted to the DCO edges of the last 256 cycles of that run. These
 measurements are in model/measure with their tests.
 
-`make test-model` checks the law against the typed-in figures, the cold start, the transfer under
-10 ps and under 2 ps of modulation at tt and N = 16 against the sampled-loop formula for the
-calibrated gains (bandwidth within 8%, peaking within 0.4 dB), the first two cycles of the tt settling
-run against the fitted law (within 0.01 ps), and every garbled parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
+A transition table holds, for each seed and code k from 1 to 12, the lag of FB behind the TDC start
+(dt_ps) at which bit k - 1 sets, measured at the ratio given to `transfer`. The seed's step is taken
+from codes 1 and 12, the arbiter offset places code 1, and every other code keeps its own distance
+from that line as its transition error, so the model's converter sets each code at exactly the lag
+in the table. The mismatch bench writes such a table.
+
+`make test-model` checks the law against the typed-in figures and against a known law with exponent 0
+below band 32 and 2 above it (within 10 kHz), the cold start, the transfer under 10 ps and under 2 ps of
+modulation at tt and N = 16 against the sampled-loop formula for the calibrated gains (bandwidth within
+8%, peaking within 0.4 dB), the transfer with a converter from a transition table against the same
+converter typed in, the first two cycles of the tt settling run against the fitted law (within
+0.01 ps), and every garbled parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
 is the logic bench.
 
 ## Settling run
@@ -137,16 +154,16 @@ parameters, so they are estimates of the method and not of the circuit.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| cold start, worst ratio (us) | 4.36 | 4.26 | 4.32 | at most 5 |
-| bandwidth at 15 / 16 / 17, 2 ps modulation (MHz) | 5.79 / 5.82 / 6.00 | 5.40 / 5.15 / 5.64 | 6.08 / 5.88 / 6.03 | 4.5 to 7.5 |
-| peaking at 15 / 16 / 17, 2 ps modulation (dB) | 1.04 / 0.89 / 0.82 | 1.04 / 0.93 / 1.10 | 0.80 / 1.21 / 0.84 | at most 1.5 |
-| jitter at 15 / 16 / 17, 10 kHz to 100 MHz (ps) | 1.37 / 1.29 / 1.25 | 1.39 / 1.33 / 1.29 | 1.33 / 1.26 / 1.22 | at most 5 |
-| reference spur, worst ratio (dBc) | -84.2 | -81.0 | -80.0 | |
+| cold start, worst ratio (us) | 4.14 | 4.30 | 4.26 | at most 5 |
+| bandwidth at 15 / 16 / 17, 2 ps modulation (MHz) | 5.77 / 5.98 / 6.21 | 5.79 / 5.53 / 5.23 | 5.76 / 5.51 / 6.26 | 4.5 to 7.5 |
+| peaking at 15 / 16 / 17, 2 ps modulation (dB) | 1.14 / 0.90 / 0.80 | 0.97 / 1.09 / 0.79 | 1.09 / 1.10 / 0.95 | at most 1.5 |
+| jitter at 15 / 16 / 17, 10 kHz to 100 MHz (ps) | 1.35 / 1.29 / 1.24 | 1.40 / 1.33 / 1.28 | 1.33 / 1.26 / 1.21 | at most 5 |
+| reference spur, worst ratio (dBc) | -84.6 | -84.1 | -80.9 | |
 
-Under 10 ps of modulation (`txpll_model transfer PARAMS RATIO 10`) the model gives 5.73 MHz and
-1.06 dB at tt and N = 16, 6.00 MHz and 1.07 dB at ss and N = 17, and 6.00 MHz and 1.04 dB at ff and
+Under 10 ps of modulation (`txpll_model transfer PARAMS RATIO 10`) the model gives 5.77 MHz and
+0.98 dB at tt and N = 16, 5.70 MHz and 1.02 dB at ss and N = 17, and 5.74 MHz and 0.99 dB at ff and
 N = 16, close to what the sampled-loop formula predicts for the calibrated gains. Under 2 ps the
 result rests on the fine modulator (modulator_enable). With fine rounded down to whole codes, a
 proportional step of 0.2 to 0.5 code for each quarter step of error was mostly lost, and the same
-runs read 4.24 to 7.67 MHz and 1.36 to 2.57 dB. The model runs 660 to 990 us of loop time in a CPU
-second on the design machine.
+runs read 4.24 to 7.67 MHz and 1.36 to 2.57 dB with the earlier DCO law. The model runs 1170 to
+1470 us of loop time in a CPU second on the design machine.
