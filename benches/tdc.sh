@@ -85,10 +85,19 @@ rows=${#dts[@]}
 # loops alone ran through at tt but stopped short after 2 ns at ff, and the converter runs stopped
 # short at tt and ff, each time at a clock driver input. With a 2 ps step the converter ran through at
 # tt in less time than at 4 ps (fewer rejected steps), and at ff only with Sparse 1.3 and 1e-17. Each
-# run tries the settings in turn (solver, step, charge tolerance).
+# run tries the settings in turn (solver, step, charge tolerance). At ff and N = 17, where KLU stopped
+# short, Sparse 1.3 also ran through at 1e-16, in about two thirds of the time at 1e-17, and the step
+# and the static errors came within 0.08 and 0.1 ps of the run at 1e-17.
 quick_attempts="klu,4e-12,1e-14 klu,4e-12,1e-17"
 loop_attempts="klu,4e-12,1e-16 klu,2e-12,1e-16 sparse,2e-12,1e-17"
-converter_attempts="klu,2e-12,1e-16 sparse,2e-12,1e-17"
+converter_attempts="klu,2e-12,1e-16 sparse,2e-12,1e-16 sparse,2e-12,1e-17"
+
+# At ff the 4 ps lock and settling runs stopped short at a clock driver input within their first 7 ns,
+# which cost up to 52 CPU seconds a run, so they start at 2 ps there. The probe keeps the whole list,
+# because it ran through at 4 ps in some of those runs and its kick sets where the settling run starts.
+fine_corners=${TDC_FINE_CORNERS:-ff}
+long_attempts=$loop_attempts
+[[ " $fine_corners " != *" ${SIGNOFF_CORNER:-none} "* ]] || long_attempts=${loop_attempts#* }
 
 # params.spice for one run folder: netlists, options and the values the deck reads
 params() {
@@ -112,15 +121,18 @@ params() {
 }
 
 # One ngspice run in its folder that reaches its stop time, tried at each setting in turn. The stop is a
-# number, or "until" for a run that prints its own.
+# number, or "until" for a run that prints its own. A caller can set attempts, and the label that names
+# the logs of the attempts that stopped short, for one run.
 simulate() {
-    local folder=$1 deck=$2 stop=$3 attempt solver step chgtol reached target cpu settings=$loop_attempts
+    local folder=$1 deck=$2 stop=$3 name=${label:-$2} attempt solver step chgtol reached target cpu
+    local settings=$long_attempts
     shift 3
     case $deck in
         stage) settings=$quick_attempts ;;
         replica | pumps) settings=${loop_attempts%% *} ;;
         converter) settings=$converter_attempts ;;
     esac
+    settings=${attempts:-$settings}
     for attempt in $settings; do
         IFS=, read -r solver step chgtol <<< "$attempt"
         params "$folder" "$solver" "$step" "$chgtol" "$@"
@@ -136,8 +148,8 @@ simulate() {
                 || fail "a measurement failed, see $folder/$deck.log"
             return 0
         fi
-        mv "$folder/$deck.log" "$folder/${deck}_${solver}_${step}_$chgtol.log"
-        echo "tdc.sh: $deck with $solver, step $step s and chgtol $chgtol stopped short, see $folder/${deck}_${solver}_${step}_$chgtol.log" >&2
+        mv "$folder/$deck.log" "$folder/${name}_${solver}_${step}_$chgtol.log"
+        echo "tdc.sh: $name with $solver, step $step s and chgtol $chgtol stopped short, see $folder/${name}_${solver}_${step}_$chgtol.log" >&2
     done
     fail "no run of $deck in $folder reached its stop time"
 }
@@ -268,8 +280,8 @@ settle_run() {
     stop=$(calc "($settle_windows + 2) * $window")
     probe_stop=$(calc "0.1e-9 + 0.6 * $period2")
     start_state "$start1" "$start2" "$folder/pumps" > "$folder/start.spice"
-    simulate "$folder" settle "$probe_stop" probe=1 probe_stop=$probe_stop limit=$stop settle_windows=$settle_windows \
-        settle_bound=$settle_bound
+    attempts=$loop_attempts label=probe simulate "$folder" settle "$probe_stop" probe=1 probe_stop=$probe_stop \
+        limit=$stop settle_windows=$settle_windows settle_bound=$settle_bound
     mv "$folder/settle.log" "$folder/probe.log"
     kick1=$(result "$folder/probe.log" kick1)
     kick2=$(result "$folder/probe.log" kick2)
