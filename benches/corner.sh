@@ -22,8 +22,12 @@ check_cycles=10
 # The settling run has no ring, and its step follows the converter edges up to 10 ps.
 step=2.5e-12
 settling_step=1e-12
-settling_max_step=10e-12
 line_step=4e-12
+
+# Settling run attempts (solver, vntol, maximum step), tried in turn while a run stops short.
+# A node tolerance of 1 mV saves about 6% of the Newton iterations. A larger charge tolerance,
+# trtol or maximum step stopped it on a converter edge within the first three cycles at tt.
+settling_attempts="klu,1e-3,10e-12 klu,1e-6,8e-12 sparse,1e-6,6e-12"
 
 fail() {
     echo "corner.sh: $*" >&2
@@ -293,7 +297,8 @@ filter_build() {
 # are biased as in lock. The behavioural phase starts so that the first FB edge lags REF
 # by the lock point plus the start error.
 settling_run() {
-    local cycles=$((settle_cycles + held_cycles + 2)) t_fb excess_start
+    local cycles=$((settle_cycles + held_cycles + 2)) t_fb excess_start attempt solver vntol max_step log
+    local -a stopped=()
     t_first=2e-9
     t_fb=$(calc "$t_first + 10e-12 + $start_lag")
     stop_settling=$(calc "$t_first + ($cycles + 0.5) / $f_ref")
@@ -301,11 +306,25 @@ settling_run() {
         m = int(fr * t) + 1
         printf "%.9g", n * (m - fr * t) + d * ft - (fp - ft) * t
     }')
-    setup settling "vdl_tdc" ratio=$ratio f_ref=$f_ref f_target="$f_target" f_mid="$f_mid" fit_a="$fit_a" fit_b="$fit_b" \
-        fb_delay="$fb_delay" excess_start="$excess_start" vctrl1="$vctrl1" vbn1="$vbn1" vbp1="$vbp1" \
-        vctrl2="$vctrl2" vbn2="$vbn2" vbp2="$vbp2" t_first=$t_first cycles=$((cycles + 1)) \
-        step=$settling_step max_step=$settling_max_step stop="$stop_settling"
-    simulate settling "$decks/settling.cir" "$stop_settling"
+    for attempt in $settling_attempts; do
+        IFS=, read -r solver vntol max_step <<< "$attempt"
+        setup settling "vdl_tdc" ratio=$ratio f_ref=$f_ref f_target="$f_target" f_mid="$f_mid" fit_a="$fit_a" \
+            fit_b="$fit_b" fb_delay="$fb_delay" excess_start="$excess_start" vctrl1="$vctrl1" vbn1="$vbn1" \
+            vbp1="$vbp1" vctrl2="$vctrl2" vbn2="$vbn2" vbp2="$vbp2" t_first=$t_first cycles=$((cycles + 1)) \
+            step=$settling_step max_step="$max_step" stop="$stop_settling"
+        echo ".options $solver vntol=$vntol" >> "$dir/settling/setup.spice"
+        if run_once settling "$decks/settling.cir" "$stop_settling"; then
+            for log in "${stopped[@]}"; do
+                awk '$1 == "cpu_seconds" { print }' "$log" >> "$dir/settling/run.log"
+            done
+            return 0
+        fi
+        log=$dir/settling/stopped_${solver}_${vntol}_$max_step.log
+        mv "$dir/settling/run.log" "$log"
+        stopped+=("$log")
+        echo "corner.sh: settling run with $solver, vntol $vntol and maximum step $max_step stopped short, see $log" >&2
+    done
+    fail "settling run stopped short at every setting, see ${stopped[*]}"
 }
 
 # every block on transistors from preset codes and voltages, FB placed at the lock point
@@ -410,14 +429,22 @@ gain_ratio() {
 lock() {
     local settling_table=$dir/settling/settling.txt transistor_table=$dir/transistor/transistor.txt
     local phase_pp phase_mean freq_error power spur duty settle_lines ratio_line gain_ratio spread agreement_lines
-    local pid_settling pid_transistor check=0
+    local pid_dll pid_settling pid_transistor check=0
     [ -x "$measure" ] || fail "no $measure, build it first"
 
     # characterisation
+    # The DLL search needs nothing from the oscillator runs and takes most of the time, so it
+    # runs beside them in a subshell, which hands its results back through dll_search.sh.
+    (
+        dll_search
+        declare -p vctrl1 vctrl2 vbn1 vbp1 vbn2 vbp2 dll_error1 dll_error2 dll_runs \
+            | sed 's/^declare /declare -g /' > "$dir/dll_search.sh"
+    ) & pid_dll=$!
     band_search
     dco_fit
     dco_check
-    dll_search
+    wait $pid_dll || fail "DLL search failed"
+    source "$dir/dll_search.sh"
     filter_build
     characterisation_cpu=$(cpu $(cd "$dir" && ls -d band[0-9]*) fit32 fit64 fit96 preset "${dll_runs[@]}")
 

@@ -4,7 +4,8 @@ txpll settling run, behavioural oscillator and divider, converter and bias on tr
 * small internal nodes of the cells, and trtol is restored to 7 (the bridges set it to 1). With a
 * fixed step of 2.4 to 4 ps a Newton failure on an edge stopped the run, at ff already in the first
 * reference cycle, because ngspice restarts from the failed iterate and the OSDI models do not recover.
-.options method=trap klu chgtol=1e-17 xmu=0.4
+* The solver and vntol come with setup.spice.
+.options method=trap chgtol=1e-17 xmu=0.4
 .csparam step={step}
 .csparam max_step={max_step}
 .csparam stop={stop}
