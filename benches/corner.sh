@@ -29,6 +29,12 @@ line_step=4e-12
 # trtol or maximum step stopped it on a converter edge within the first three cycles at tt.
 settling_attempts="klu,1e-3,10e-12 klu,1e-6,8e-12 sparse,1e-6,6e-12"
 
+# A transistor run that stops short is repeated at the same step with a charge tolerance of 1e-15,
+# which lets the step control shorten the step to about 1 ps where an arbiter regenerates. At ff the
+# default tolerance stopped the run on a time step too small at a converter stop edge, at 2.5 ps and
+# at 2 ps. The retry is kept out of the first run because it costs about 1.6 times as much.
+transistor_retry="chgtol=1e-15"
+
 fail() {
     echo "corner.sh: $*" >&2
     exit 1
@@ -57,18 +63,24 @@ setup() {
 }
 
 # deck run in its folder that must reach its stop time, with its CPU time appended to the log
-# usage: simulate NAME DECK STOP
+# usage: simulate NAME DECK STOP [OPTIONS]
 simulate() {
-    local name=$1 deck=$2 stop=$3
+    local name=$1 deck=$2 stop=$3 options=${4:-}
     run_once "$name" "$deck" "$stop" && return 0
 
     # A rejected Newton step is fatal with the OSDI models, and where it strikes depends on the
-    # step sequence, so a run that stops short is repeated with its steps cut to 0.8.
+    # step sequence, so a run that stops short is repeated with its steps cut to 0.8, or with
+    # the options given.
     mv "$dir/$name/run.log" "$dir/$name/first.log"
-    echo "corner.sh: $name stopped short, repeated with a finer step (first log $dir/$name/first.log)" >&2
     cp "$dir/$name/setup.spice" "$dir/$name/setup.first"
-    awk '$1 == ".param" && $2 ~ /^(max_)?step=/ { split($2, pair, "="); $2 = pair[1] "=" pair[2] * 0.8 } { print }' \
-        "$dir/$name/setup.first" > "$dir/$name/setup.spice"
+    if [ -n "$options" ]; then
+        echo "corner.sh: $name stopped short, repeated with $options (first log $dir/$name/first.log)" >&2
+        { cat "$dir/$name/setup.first"; echo ".options $options"; } > "$dir/$name/setup.spice"
+    else
+        echo "corner.sh: $name stopped short, repeated with a finer step (first log $dir/$name/first.log)" >&2
+        awk '$1 == ".param" && $2 ~ /^(max_)?step=/ { split($2, pair, "="); $2 = pair[1] "=" pair[2] * 0.8 } { print }' \
+            "$dir/$name/setup.first" > "$dir/$name/setup.spice"
+    fi
     if run_once "$name" "$deck" "$stop"; then
         awk '$1 == "cpu_seconds" { print }' "$dir/$name/first.log" >> "$dir/$name/run.log"
         return 0
@@ -356,7 +368,7 @@ transistor_run() {
         step=$step stop="$stop_transistor" pgate1="$(result pump pgate1)" pzero1="$(result pump pzero1)" \
         dummy1="$(result pump dummy1)" pgate2="$(result pump pgate2)" pzero2="$(result pump pzero2)" \
         dummy2="$(result pump dummy2)"
-    simulate transistor "$decks/transistor.cir" "$stop_transistor"
+    simulate transistor "$decks/transistor.cir" "$stop_transistor" "$transistor_retry"
 }
 
 # settling from the REF to FB time of each cycle, about the mean of the last cycles

@@ -307,8 +307,13 @@ S2 above, found again with the first loop's figures.
      - The transistor run compares FB's movement in each cycle with what the fitted
        gain predicts for the fine codes applied.
      - lock bench, dco_gain_ratio
-     - Built. 1.039 at tt and 2.109 at ss in the CI run of 67e8090; the ss
-       figure is not yet explained, and the ff transistor run gives none.
+     - Built. 1.039 at tt and 2.109 at ss in the CI run of 67e8090. The ss figure
+       comes from one cycle, where the fine code steps from 63 to 64 and the six low
+       fine capacitors, switched off and near 0 V since the run's start, are switched
+       back onto the ring. Without that cycle the ratio is 1.024, and with the off
+       capacitors started at half supply the cycle moved -4.56 ps against -7.31 ps
+       (design runs at ss). The charge shared by a capacitor switched back in is not yet
+       reviewed as a property of the fine bank. A design run at ff gave 1.053.
 
 Review of the dither delay
 --------------------------

@@ -209,9 +209,61 @@ Converter pulls the live DLL biases
    vbp1 and vbp2 swing 30 and 35 mV. The firing-cycle mean of delta2 reaches 9.9 ps
    at ff and -3.8 ps at ss, and the step moves -0.8 to +0.6 ps from its idle-line
    value. The 13 chain cells kick vbn, which sits behind 100 ohm, and vbp, which has
-   200 fF. One tt run with 2 pF on each vbn and 1 pF on each vbp at the chains cut the
-   swings to 1.7 and 5 mV and the pull to +0.1 ps. Open, because the DLL loops have
-   not been checked with that decoupling.
+   200 fF.
+
+   A first attempt gave each DLL 2 pF from vbn to vss and 1 pF from vbp to vss,
+   standing for MOS decoupling at the chains, placed in dll1 and dll2 because the loop
+   runs of the tdc bench and the DLL cases contain no chain. The table gives the tdc
+   bench at N = 16 with both DLLs locked from reset (design runs on the schematic),
+   without and with the decoupling. Lock times are counted from the end of reset.
+
+   ======  ===========  =============  ================  ===================  ==========
+   Corner  Decoupling   Lock (ns)      Idle error (ps)   Firing error (ps)    Step pull
+                        dll1, dll2     dll1, dll2        dll1, dll2           (ps)
+   ======  ===========  =============  ================  ===================  ==========
+   tt      none         22.7, 26.9     1.12, 0.97        1.69, 3.35           -0.61
+   tt      added        32.8, 37.8     1.31, 0.83        -0.32, 0.03          -0.05
+   ss      none         46.1, 52.9     -0.23, -1.33      -2.06, -1.24         -0.58
+   ss      added        71.1, 78.3     -0.27, -1.25      -1.10, -0.46         -0.05
+   ff      none         12.7, 14.9     1.35, 1.23        3.24, 9.86           -0.03
+   ff      added        17.6, 20.0     1.31, 1.29        2.27, 5.59           -0.02
+   ======  ===========  =============  ================  ===================  ==========
+
+   The swings of vbn1, vbp1, vbn2 and vbp2 fall from 9.3, 38.8, 3.2 and 44.9 mV to
+   2.1, 6.2, 1.4 and 7.5 mV at ff, and the stage steps along the chain at ff now lie
+   within 11.7 to 12.8 ps instead of 9.4 to 13.9 ps. The lock from reset takes about
+   1.5 times as long, and DLL2 at ss settles in 14 of the bench's 24 windows instead
+   of 8.
+
+   The vbp capacitor was first tied to vdd, the rail that the pmos gates refer to.
+   Case (a) of make dll-cases ramps the supply in 1 ns with no reset, and there it held
+   vbp near vdd for about 20 ns. The taps stopped falling, and neither DLL had locked
+   at the end of the 40 ns run at tt. Tied to vss, vbp starts low and the replica
+   diode charges it within a few nanoseconds. Case (a) at tt then ends locked with
+   static errors of 1.33 and 1.08 ps, the lock flags rising at 19.4 and 15.5 ns.
+   In case (b) at tt both flags stay up across the step from 16 to 17, the errors
+   end at 1.14 and 1.19 ps, and the cycle means of both control voltages rise to
+   their new values without overshoot, within 0.1 mV after 12 and 17 ns. The DLL
+   cases were not run at ss and ff. With the vdd tie the tdc bench gave the same
+   firing-cycle errors within 0.4 ps but locked from reset up to 31% later, and at ff
+   with N = 15 and doubled wire loads it gave 4.24 and 5.63 ps (not repeated with the
+   vss tie).
+
+   At ff the firing-cycle errors stay over budget, and the decoupling cannot close the
+   gap. The chain edges move charge onto the loop node itself. With the decoupling,
+   vctrl still sits about 0.5 mV high while the rising edges run down the chains and
+   as much low while the falling edges do, and at ff a millivolt on vbn moves the DLL1
+   line by about 25 ps, so single cycles still err by about 10 ps. That error falls
+   only as the whole loop capacitance grows, and the lock from reset at ss sets the
+   limit. The start of the converter run adds to it, because the inner nodes of the
+   models start at zero and kick vbp. Without the converter firing, the same first
+   reference cycle reads 2.82 and 1.86 ps at ff without the decoupling and 3.60 and
+   3.97 ps with it, since the slower loops take longer to recover (design runs of the
+   converter deck from the settled ff state). Open at ff. The chains need a bias of
+   their own or cells that cancel the charge, and the converter run needs a start
+   without the kick. The decoupling is not in the blocks yet, because with it the tdc
+   bench took about a fifth more CPU a run and its other 15 runs of sign-off were not
+   made with it.
 
 Slow DLL settling at ss
    At ss DLL2 takes out only about 12% of its error a cycle (50 to 60% at tt), and its
