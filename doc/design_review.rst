@@ -176,11 +176,10 @@ A second reading of the plan, with no simulation, found two further cases.
        levels and subtracted in the logic. Gains set for the bang-bang gain are no fix,
        because the jitter falls with the bandwidth.
      - loop_bw and loop_peaking from the model bench's noisy run
-     - Fixed in the logic, the model and the lock decks. The model bench gives 5.68
-       to 6.24 MHz and 1.09 to 1.33 dB at the worst ratio of each corner. The fine
-       code's sigma-delta modulator was needed as well (see V6). The dither delay sits
-       between REF and the TDC start input in txpll and in both lock runs, driven by
-       the same LFSR module as txpll_ctrl through the cosimulated filter.
+     - Fixed in the logic and the model, with the dither delay built but not yet wired
+       into the transistor decks. The model bench gives 5.68 to 6.24 MHz and 1.09 to
+       1.33 dB at the worst ratio of each corner. The fine code's sigma-delta modulator
+       was needed as well (see V6).
    * - S2
      - A band step measured with 128-cycle counts of DCO/4 (7.8 MHz a count) can read
        31 MHz for a 40 MHz step. When drift moves the band in lock, the integrator
@@ -282,10 +281,8 @@ S2 above, found again with the first loop's figures.
      - loop_bw and loop_peaking from the model bench's noisy run with 2 ps of phase
        modulation on REF
      - Met in the model at every corner (5.68 to 6.24 MHz, 1.09 to 1.33 dB at the
-       worst ratio). The dither delay is wired into the settling and transistor runs.
-       In a design run of the settling run at tt it reached all four levels from about
-       cycle 11 and held 10.4 ps peak to peak, against 5.2 ps without it. The model
-       still takes the levels as exact.
+       worst ratio). The dither delay is built but not yet wired into the transistor
+       decks.
    * - V7
      - A band step counted over 128 cycles misreads a 40 MHz step as 31 MHz and loses
        lock on a band change in lock.
@@ -384,10 +381,10 @@ jitter.
      - medium
      - Add the measured latency to the lock lag.
      - transistor run reads codes 5 and 6 from its first cycle
-     - Fixed. The lock bench measures the block's latency at level 0 on the DLL1
-       bias at lock (197.0 ps at tt) and adds it to the lock lag, because the level
-       added back in the filter holds FB 5.5 steps after the level-0 edge. A design
-       run of the tt transistor run read counts 6 6 6 5 6 6 6 6 6 6.
+     - Open. With the block wired in and its latency at level 0 added to the lock
+       lag, the tt transistor run read counts 5 and 6, but the ss run read count 8
+       in its first sample (CI run of a090e5c), so the block is not yet in the lock
+       decks.
    * - D6
      - Level k shifts the code window by k/4 of a step, so code 0 starts at -53 ps
        instead of -62.5 ps at 4 GHz.

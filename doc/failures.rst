@@ -541,3 +541,15 @@ Shared bias in the dither bench
    Four dither blocks and their loads on one replica bias shifted the load cell's
    delay by up to 1.3 ps with the code, because edges switching together kick vbn and
    vbp. Each block has its own replica in the bench.
+
+Dither delay latency at the start of the transistor run
+   With the dither delay wired between REF and the TDC start input, the lock bench
+   measured the block's latency at level 0 on a settled edge of a short deck (197.6 ps
+   at ss) and added it to the lock lag. In the ss transistor run the first REF edges
+   reached the start input after 187.9 and 192.5 ps, so the first sample read count 8
+   and the bench's check failed (CI run of a090e5c). The tt run read 190.7 ps in its
+   first cycle and passed with counts 5 and 6. The block's inner nodes and plates
+   start from the deck's rest state, and its first edges run faster than a settled
+   one. The wiring was taken out of the lock decks again. The fix is to start the
+   block from its settled state, or to give the transistor run a reference cycle
+   before its first sample.

@@ -46,9 +46,9 @@ REF 250 MHz --+--------------------------------------> start +
 | bias | spice/bias.sp | pump reference currents |
 | dll1, dll2 | spice/dll1.sp, spice/dll2.sp | 5 and 8 cells with dummy arbiters, detector and pump |
 | vdl_tdc | spice/vdl_tdc.sp | two 12-cell chains, 12 arbiters, capture register of kit flip-flops |
-| dither | spice/dither.sp | doubled delay cell with series and tied switched plates, four levels of a quarter step between REF and the TDC start input |
+| dither | spice/dither.sp | doubled delay cell with series and tied switched plates, four levels of a quarter step for the TDC start input (built, not yet wired) |
 | txpll | spice/txpll.sp | top level of the analog blocks |
-| txpll_ctrl | rtl/txpll_ctrl.sv | sequencer, DCO/4 counter with a Gray-code crossing, calibration, lock detector, band follower, dither LFSR (rtl/dither_generator.sv) |
+| txpll_ctrl | rtl/txpll_ctrl.sv | sequencer, DCO/4 counter with a Gray-code crossing, calibration, lock detector, band follower, dither LFSR |
 | loop_filter | rtl/loop_filter.sv | PI filter, kp with 6 and ki with 10 fractional bits, error in quarter steps, sigma-delta fine output |
 | registers | rtl/txpll_regs.rdl | register map, generated into the APB block, sw/txpll_regs.h and doc/registers.md |
 | loop model | model/ | event-driven C++ model around the Verilated txpll_ctrl, with its measurements in model/measure |
@@ -103,19 +103,15 @@ gave no figures, and sign-off makes the settling run at tt alone. The ss DCO gai
 of 2.1 against the fit is not yet explained (V9).
 
 The settling run has a behavioural oscillator and divider fitted to the DCO runs at the
-corner, with the dither delay, the TDC and the bias block on transistors and the loop
-filter with its dither LFSR cosimulated in Icarus. Both DLL pumps are idle in it, with their capacitors preset at the control
+corner, with the TDC and the bias block on transistors and the loop filter cosimulated
+in Icarus. Both DLL pumps are idle in it, with their capacitors preset at the control
 voltages that the bench's open-loop search finds, because clocking the DLLs from the
 behavioural oscillator would add about 460 devices to the run's 950. The run costs about
-1.1 to 1.2 CPU minutes a reference cycle, and sign-off makes it at tt alone. A larger
-charge tolerance, trtol or maximum step stops it within its first three cycles, because a
-Newton iterate across a regenerating arbiter runs far outside the supply, where the
-BSIM-CMG model returns NaN. A node tolerance of 1 mV saves about 6% of the iterations,
-and a run that stops short is repeated with a smaller maximum step, then with Sparse. The bench
+1.2 CPU minutes a reference cycle, and sign-off makes it at tt alone. Looser step
+control stops it in its first cycle, because a Newton iterate across a regenerating
+arbiter runs far outside the supply, where the BSIM-CMG model returns NaN. The bench
 then runs the loop model on the same 60 ps step (benches/lock/agreement.sh) and prints
 agreement_pct, the larger difference in 10 to 90% rise time and in peak phase move.
-Both runs place FB after the dither delay's latency at level 0, which a short deck
-measures on the DLL1 bias at lock, because the filter adds each sample's level back.
 The transistor run holds every analog block on transistors for ten reference cycles,
 started in lock, and checks that each captured code lies near the 5/6 edge and that the
 filter corrects against the error. It also compares FB's movement in each cycle with
@@ -143,8 +139,9 @@ the DLLs running. Both end locked, with static errors within 1.28 ps. Design run
 same decks gave at most 1.41 ps at ss and ff.
 
 The loop model, with typed-in parameters, and the logic bench are described in
-model/README.md. The dither delay (spice/dither.sp, `make dither-corners`) lies between
-REF and the TDC start input, driven by the LFSR of txpll_ctrl. In design runs its levels lie within 2% of a quarter step over the locked range at tt, ss and ff and with
+model/README.md. The dither delay (spice/dither.sp, `make dither-corners`) is built and
+reviewed but not yet wired between REF and the TDC start input. In design runs its
+levels lie within 2% of a quarter step over the locked range at tt, ss and ff and with
 doubled wire loads. The DLL start and the DCO range were also run at the crossings of
 the corners (`make crossings`, doc/crossings.rst).
 
