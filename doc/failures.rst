@@ -548,7 +548,9 @@ Dither delay latency at the start of the transistor run
    at ss) and added it to the lock lag. In the ss transistor run the first REF edges
    reached the start input after 187.9 and 192.5 ps, so the first sample read count 8
    and the bench's check failed (CI run of a090e5c). The tt run read 190.7 ps in its
-   first cycle and passed with counts 5 and 6. The block's inner nodes and plates
+   first cycle and passed with counts 5 and 6. Without the block the first ss sample
+   reads count 7, the top of the window that the check accepts, so the ss run has
+   little room for a start error. The block's inner nodes and plates
    start from the deck's rest state, and its first edges run faster than a settled
    one. The wiring was taken out of the lock decks again. The fix is to start the
    block from its settled state, or to give the transistor run a reference cycle
