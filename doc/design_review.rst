@@ -224,10 +224,12 @@ S2 above, found again with the first loop's figures.
        About 75% of the CPU goes into loading 948 BSIM-CMG devices, of which the
        delay cells are 36%, the capture flip-flops 30% and the arbiters 19%.
      - the CI run's sign-off log; CPU table in the README
-     - Open. In the CI run of 67e8090 the tt settling run cost 73.7 CPU minutes
-       under load and the tdc bench 7.7 to 19.4 a run, so the whole run took about
-       108 minutes. Looser step control stops the settling run in its first cycle
-       (doc/failures.rst), and the safe options save about 13% of iterations.
+     - Open. In the CI run of c01834c the tt settling run cost 50.6 CPU minutes
+       and the tdc bench 5.4 to 11.5 a run, and the whole run took 68 minutes
+       (108 at 67e8090, with the settling run at 73.7 under a heavier load). A larger
+       charge tolerance, trtol or maximum step stops the settling run within its first
+       three cycles (design failure notes). A node tolerance of 1 mV, now in the
+       settling run, saves about 6% of its iterations.
    * - V2
      - The tdc bench took the step from lines held at an open-loop search, so the
        DLLs' static errors never reached it, and at ff the search failed.

@@ -64,7 +64,7 @@ the same sources.
 Every figure below comes from the schematic netlists, or from the C++ loop model fed
 by schematic runs at the same corner where the row says model. None comes from an
 extracted layout, because nothing analog is drawn on ASAP7. Unless a row names another
-run, each figure comes from the CI run of revision 67e8090 on a clean clone, whose
+run, each figure comes from the CI run of revision c01834c on a clean clone, whose
 sign-off ended SIGNOFF OPEN: every row that failed is on the list in signoff/pending.
 
 | Figure | tt | ss | ff | Limit | Run |
@@ -78,29 +78,33 @@ sign-off ended SIGNOFF OPEN: every row that failed is on the list in signoff/pen
 | TDC step, wire loads doubled, worst (ps) | 11.96 | 12.05 | 14.17 | 10.6 to 14.4 | as above |
 | DLL static errors idle, delta1 / delta2 (ps), N = 16 | +1.12 / +0.97 | -0.23 / -1.33 | +1.35 / +1.23 | 2 / 3 (plan) | as above |
 | DLL static errors while the converter fires, N = 16 (ps) | +1.69 / +3.35 | -2.06 / -1.24 | +3.24 / +9.86 | 2 / 3 (plan) | as above |
+| DLL static errors while the converter fires, worst of all runs (ps) | +3.05 / +3.35 | -4.65 / -4.45 | +8.37 / +9.86 | 2 / 3 (plan) | as above, every ratio and wire scale |
 | DLL lock from reset, DLL1 / DLL2 (ns) | 22.7 / 26.9 | 46.1 / 52.9 | 12.7 / 14.9 | | as above, N = 16 |
 | TDC INL, worst of 16 seeds (LSB) | 0.971 | | | at most 2 | tdc_mismatch bench |
 | TDC INL, wire loads doubled (LSB) | 0.982 | | | at most 2 | as above |
 | TDC step over the seeds (ps) | 9.5 to 16.2 | | | | as above |
-| REF to FB peak to peak, last 32 cycles (ps) | 5.24 | 4.21 | 4.12 | at most 37.5 | tt: lock bench; ss, ff: settling runs of the CI run at ad5551a |
-| mean frequency error, last 32 cycles (ppm) | 35.7 | 26.0 | 17.9 | at most 300 | as above |
+| loop bandwidth over the seeds (MHz) | 3.5 to 10.7 | | | | model on each seed's transitions, tdc_mismatch bench |
+| REF to FB peak to peak, last 32 cycles (ps) | 5.29 | 4.21 | 4.12 | at most 37.5 | tt: lock bench; ss, ff: settling runs of the CI run at ad5551a |
+| mean frequency error, last 32 cycles (ppm) | 39.6 | 26.0 | 17.9 | at most 300 | as above |
 | settling cycles after the 60 ps step | 12 | | | | lock bench |
-| model against the settling run (%) | 5.0 | 4.8 | 11.6 | at most 20 | tt: lock bench; ss, ff: the comparison run on the settling runs of the CI run at ad5551a |
-| supply power of the analog blocks (mW) | 2.77 | 2.06 | | at most 15 at tt | lock bench, transistor run |
-| reference spur (dBc) | -53.7 | -55.0 | | at most -35 at ss | as above |
-| duty cycle at the buffer output (%) | 48.9 | 47.6 | | 45 to 55 (stretch) | as above |
-| DCO gain in the loop against the fit | 1.039 | 2.109 | | | as above |
-| loop bandwidth, worst ratio (MHz) | 5.68 | 5.64 | 6.19 | 4.5 to 7.5 | model, model bench |
-| loop peaking, worst ratio (dB) | 1.19 | 1.38 | 1.11 | at most 1.5 | model, model bench |
-| integrated jitter, 10 kHz to 100 MHz (ps) | 1.38 | 1.44 | 1.37 | at most 5 | model estimate from the ISF and .noise, model bench |
-| cold start, worst ratio (us) | 4.10 | 4.28 | 4.17 | at most 5 | model, model bench |
-| bandwidth / peaking, wire loads doubled | 5.65 MHz / 1.40 dB | 5.68 / 1.41 | 6.16 / 1.05 | as above | model, model bench |
-| jitter / cold start, wire loads doubled | 1.36 ps / 4.10 us | 1.44 / 4.29 | 1.38 / 4.17 | as above | model, model bench |
+| model against the settling run (%) | 5.1 | 4.8 | 11.6 | at most 20 | tt: lock bench; ss, ff: the comparison run on the settling runs of the CI run at ad5551a |
+| supply power of the analog blocks (mW) | 2.77 | 2.06 | 3.77 | at most 15 at tt | lock bench, transistor run |
+| reference spur (dBc) | -53.7 | -55.0 | -49.1 | at most -35 at ss | as above |
+| duty cycle at the buffer output (%) | 48.9 | 47.6 | 50.2 | 45 to 55 (stretch) | as above |
+| DCO gain in the loop against the fit | 1.039 | 2.109 | 1.053 | | as above |
+| loop bandwidth, worst ratio (MHz) | 5.47 | 5.71 | 5.60 | 4.5 to 7.5 | model, model bench |
+| loop peaking, worst ratio (dB) | 1.27 | 1.23 | 1.19 | at most 1.5 | model, model bench |
+| integrated jitter, 10 kHz to 100 MHz (ps) | 1.36 | 1.44 | 1.36 | at most 5 | model estimate from the ISF and .noise, model bench |
+| cold start, worst ratio (us) | 4.17 | 4.21 | 4.29 | at most 5 | model, model bench |
+| DCO law against held-back codes, worst (%) | -0.18 | +2.45 | +0.08 | | model bench |
+| bandwidth / peaking, wire loads doubled | 5.27 MHz / 1.37 dB | 5.82 / 1.34 | 5.59 / 1.08 | as above | model, model bench |
+| jitter / cold start, wire loads doubled | 1.36 ps / 4.17 us | 1.45 / 4.19 | 1.36 / 4.29 | as above | model, model bench |
 | logic bench failures / reset unknowns | 0 / 0 | | | 0 / 0 | logic bench, model and Icarus |
 
-The ff transistor run stopped on a time step too small twice, so the ff lock bench
-gave no figures, and sign-off makes the settling run at tt alone. The ss DCO gain ratio
-of 2.1 against the fit is not yet explained (V9).
+Sign-off makes the settling run at tt alone. The ff transistor run stops on a time step
+too small at its first setting and reaches its stop when repeated with a charge tolerance
+of 1e-15. The ss DCO gain ratio of 2.1 comes from one cycle, in which the six low fine
+capacitors, off since the run's start, are switched back onto the ring (V9).
 
 The settling run has a behavioural oscillator and divider fitted to the DCO runs at the
 corner, with the TDC and the bias block on transistors and the loop filter cosimulated
@@ -123,8 +127,8 @@ in the N = 16 run of each corner, which prints both lock times, and act until a 
 on their remaining drift falls under 0.5 ps. The converter then fires twice on the live
 biases, and the bench prints the static errors idle and while the converter fires, the
 bias swings, both captured words and the step from the tap edges. The converter pulls
-the live biases, which moves the step by up to 0.8 ps and the firing-cycle static error
-of DLL2 past its 3 ps budget at ss and ff (tdc_bias_pull in signoff/pending).
+the live biases, which moves the step by up to 0.8 ps and the firing-cycle static errors
+of both DLLs past their 2 and 3 ps budgets at ss and ff (tdc_bias_pull in signoff/pending).
 
 The mismatch bench draws a threshold offset with sigma 15 mV/sqrt(nfin) on every
 transistor of the chains, arbiters and DLL lines from 16 fixed seeds. Each seed's
@@ -147,28 +151,28 @@ the corners (`make crossings`, doc/crossings.rst).
 
 ### CPU time
 
-Taken from the sign-off logs of the CI run of 67e8090, one thread a run. Every run
-starts at once on 8 cores, and the CPU seconds of a run grow by about a quarter under
-that load (the settling run took 59.2 CPU minutes in the CI run at ad5551a and 73.7 in
-this one).
+Taken from the sign-off logs of the CI run of c01834c, one thread a run. Every run
+starts at once on 8 cores, so the CPU seconds of a run depend on the load beside it
+(the tt settling run took 59.2 CPU minutes in the CI run at ad5551a, 73.7 at 67e8090 and
+50.6 in this one).
 
 | Bench | CPU minutes a run | Runs in sign-off | Runs in this CI run |
 |---|---|---|---|
-| lock, characterisation | 8.6 to 10.4 | 3 | tt 10.4, ss 8.6 |
-| lock, settling run | 73.7 | 1 (tt) | tt 73.7 |
-| lock, transistor run | 28 to 29, more at ff with its retry | 3 | tt 29.1, ss 28.0, ff stopped short twice |
-| tdc | 7.7 to 19.4 | 18 | 231.5 in all, the three runs from reset 15.5 to 16.6 |
-| tdc_mismatch | 30.3 to 31.6 | 2 | tt 31.6, tt with wire loads doubled 30.3 |
-| dco | 10.4 to 13.3 | 3 | tt 11.6, ss 10.4, ff 13.3 |
-| model | 6.6 to 16.2 | 6 | 55.1 in all |
+| lock, characterisation | 5.7 to 8.3 | 3 | tt 6.3, ss 5.7, ff 8.3 |
+| lock, settling run | 50.6 | 1 (tt) | tt 50.6 |
+| lock, transistor run | 20 to 21, 43 at ff with its retry | 3 | tt 20.8, ss 20.2, ff 43.3 |
+| tdc | 5.4 to 11.5 | 18 | 145.8 in all, the three runs from reset 11.0 to 11.5 |
+| tdc_mismatch | 21.3 to 22.4 | 2 | tt 22.4, tt with wire loads doubled 21.3 |
+| dco | 6.7 to 8.8 | 3 | tt 7.6, ss 6.7, ff 8.8 |
+| model | 4.6 to 11.7 | 6 | 39.0 in all, ff 11.7 |
 | logic | under 1 | 1 | |
 
-The whole CI run took 108 minutes: about 2 for the tests, 90 for the sign-off
-rows, whose critical path is the tt lock bench (about 80 minutes wall), and 16.5
-for the faults. This is above the 60 minutes that the plan allows, because the settling
-run alone costs about 60 CPU minutes unloaded and the tdc bench with both DLLs in their
-loops costs 7.7 to 19.4 CPU minutes a run against 4 (ci_time in signoff/pending). The
-faults are described in doc/failures.rst and signoff/txpll.toml.
+The whole CI run took 68 minutes: about 1 for the tests, 59 for the sign-off
+rows, whose critical path is the tt lock bench, and 8 for the faults. The ff
+transistor run stops short once and is repeated with a tighter charge tolerance, and the
+tdc bench costs 5.4 to 11.5 CPU minutes a run against the 4 that the plan allows
+(ci_time in signoff/pending). The faults are described in doc/failures.rst and
+signoff/txpll.toml.
 
 ## Commands
 
