@@ -96,7 +96,7 @@ sign-off ended SIGNOFF OPEN: every row that failed is on the list in signoff/pen
 | loop peaking, worst ratio (dB) | 1.27 | 1.23 | 1.19 | at most 1.5 | model, model bench |
 | integrated jitter, 10 kHz to 100 MHz (ps) | 1.36 | 1.44 | 1.36 | at most 5 | model estimate from the ISF and .noise, model bench |
 | cold start, worst ratio (us) | 4.17 | 4.21 | 4.29 | at most 5 | model, model bench |
-| DCO law against held-back codes, worst (%) | -0.18 | +2.45 | +0.08 | | model bench |
+| DCO law against held-back codes, worst (%) | -0.18 | +2.45 | +0.08 | | model law against schematic runs, model bench |
 | bandwidth / peaking, wire loads doubled | 5.27 MHz / 1.37 dB | 5.82 / 1.34 | 5.59 / 1.08 | as above | model, model bench |
 | jitter / cold start, wire loads doubled | 1.36 ps / 4.17 us | 1.45 / 4.19 | 1.36 / 4.29 | as above | model, model bench |
 | logic bench failures / reset unknowns | 0 / 0 | | | 0 / 0 | logic bench, model and Icarus |

@@ -149,7 +149,7 @@ or the reset test prints no figure.
 
 ## Results
 
-From `make model-figures` with the typed-in parameter files. Jitter and spur use placeholder noise
+From `make model-figures` (model only) with the typed-in parameter files of revision b42153b. Jitter and spur use placeholder noise
 parameters, so they are estimates of the method and not of the circuit.
 
 | Figure | tt | ss | ff | Limit |
