@@ -323,7 +323,7 @@ settling_run() {
         setup settling "vdl_tdc" ratio=$ratio f_ref=$f_ref f_target="$f_target" f_mid="$f_mid" fit_a="$fit_a" \
             fit_b="$fit_b" fb_delay="$fb_delay" excess_start="$excess_start" vctrl1="$vctrl1" vbn1="$vbn1" \
             vbp1="$vbp1" vctrl2="$vctrl2" vbn2="$vbn2" vbp2="$vbp2" t_first=$t_first cycles=$((cycles + 1)) \
-            step=$settling_step max_step="$max_step" stop="$stop_settling"
+            latency="$latency" step=$settling_step max_step="$max_step" stop="$stop_settling"
         echo ".options $solver vntol=$vntol" >> "$dir/settling/setup.spice"
         if run_once settling "$decks/settling.cir" "$stop_settling"; then
             for log in "${stopped[@]}"; do
@@ -346,6 +346,17 @@ settling_run() {
 pump_rest() {
     setup pump "" vctrl1="$vctrl1" vctrl2="$vctrl2" stop=40e-9
     simulate pump "$decks/pump.cir" 40e-9
+}
+
+# Latency of the dither block at level 0 on the DLL1 bias at lock, added to the lock lag. The filter
+# adds each sample's level back to the error, so the loop holds FB 5.5 steps after the level-0 edge
+# whatever the level.
+dither_latency() {
+    local stop
+    stop=$(calc "1.2e-9 + 1 / $f_ref")
+    setup dither_latency "" f_ref=$f_ref vctrl_lock="$vctrl1" vbn_lock="$vbn1" vbp_lock="$vbp1" step=1e-12 stop="$stop"
+    simulate dither_latency "$decks/dither_latency.cir" "$stop"
+    latency=$(result dither_latency latency0)
 }
 
 transistor_run() {
@@ -457,10 +468,14 @@ lock() {
     dco_check
     wait $pid_dll || fail "DLL search failed"
     source "$dir/dll_search.sh"
+    dither_latency
+    lock_lag=$(calc "$lock_lag + $latency")
+    start_lag=$(calc "$lock_lag + $start_error")
     filter_build
-    characterisation_cpu=$(cpu $(cd "$dir" && ls -d band[0-9]*) fit32 fit64 fit96 preset "${dll_runs[@]}")
+    characterisation_cpu=$(cpu $(cd "$dir" && ls -d band[0-9]*) fit32 fit64 fit96 preset "${dll_runs[@]}" dither_latency)
 
-    # Both runs side by side, the transistor run placing FB at the design lock point of 5.5 steps.
+    # Both runs side by side, the transistor run placing FB at the design lock point of 5.5 steps
+    # after the dither block.
     # The settling run costs 50 to 76 CPU minutes, so sign-off makes it at the corners in
     # settling_corners only, to keep the CI run within its time.
     local settle_here=0
@@ -500,6 +515,7 @@ lock() {
     echo "vctrl2 = $vctrl2"
     echo "kp = $kp"
     echo "ki = $ki"
+    echo "note: the lock lag holds the dither block's latency of $(calc "$latency * 1e12") ps at level 0 on the DLL1 bias at lock"
 
     if (( settle_here )); then
         echo "note: phase_pp_ps, freq_error_ppm and settle_cycles come from the settling run, behavioural oscillator and divider with the TDC, bias and filter"

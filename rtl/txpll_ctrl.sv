@@ -105,7 +105,6 @@ module txpll_ctrl (
     logic rail;
     logic step_up;
     logic step_down;
-    logic [15:0] lfsr;
     logic [1:0] level;
     logic filter_load_n;
 
@@ -503,28 +502,13 @@ module txpll_ctrl (
     assign sel = ratio;
 
     // dither
-    // The LFSR is x^16 + x^14 + x^13 + x^11 + 1. Bit 0 and the sum of bits 0 and 8, which
-    // is the same sequence shifted far along, give four levels in equal shares that stay
-    // uncorrelated over hundreds of cycles. Bits 0 and 8 alone would repeat a bit 8 cycles on.
-    // The level moves on the falling edge, because the rising REF edge is still inside the
-    // dither delay for up to 230 ps after clk_ref rises. The level register keeps the value
-    // that delayed the edge for the subtraction.
-    always_ff @(negedge clk_ref or negedge reset_ref_n) begin
-        if (!reset_ref_n) begin
-            lfsr <= 16'd1;
-            dither <= '0;
-        end else begin
-            lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-            dither <= dither_enable ? {lfsr[8] ^ lfsr[0], lfsr[0]} : 2'd0;
-        end
-    end
-
-    always_ff @(posedge clk_ref or negedge reset_ref_n) begin
-        if (!reset_ref_n)
-            level <= '0;
-        else
-            level <= dither;
-    end
+    dither_generator dither_source (
+        .clk(clk_ref),
+        .reset_n(reset_ref_n),
+        .enable(dither_enable),
+        .dither,
+        .level
+    );
 
     // PI filter
     // The filter loads the sequencer's code in every open-loop state and in close, whose

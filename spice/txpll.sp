@@ -1,4 +1,4 @@
-.subckt txpll vdd vss ref sel0 sel1 div_rst dll_rst band0 band1 band2 band3 band4 band5
+.subckt txpll vdd vss ref sel0 sel1 div_rst dll_rst dither0 dither1 band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 code0 code1 code2 code3 code4 code5 code6 code7
 + code8 code9 code10 code11 lock1 lock2 clk_cnt clk_out
 
@@ -17,8 +17,11 @@ xbias vdd vss ib1 ib2 bias
 xdll1 vdd vss clk_cnt dll_rst ib1 vbn1 vbp1 lock1 dll1
 xdll2 vdd vss clk6 dll_rst ib2 vbn2 vbp2 lock2 dll2
 
+* dither delay on the start edge, biased as the slow chain
+xdither vdd vss ref dither0 dither1 vbn1 vbp1 start dither
+
 * vernier tdc
-xtdc vdd vss ref fb vbn1 vbp1 vbn2 vbp2 code0 code1 code2 code3 code4 code5 code6 code7
+xtdc vdd vss start fb vbn1 vbp1 vbn2 vbp2 code0 code1 code2 code3 code4 code5 code6 code7
 + code8 code9 code10 code11 vdl_tdc
 
 * wire load

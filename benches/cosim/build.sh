@@ -15,7 +15,13 @@ for value in "$kp" "$ki" "$preset"; do
 done
 (( kp <= 255 && ki <= 255 && preset <= 127 )) || { echo "build.sh: kp $kp, ki $ki or preset $preset out of range" >&2; exit 1; }
 
+# Only the lock decks place the dither block ahead of the converter, so the levels are
+# enabled for the filter on its own and stay off under another top.
+dither=()
+[ "$top" = loop_filter_cosim ] && dither=(-P "$top.DITHER=1")
+
 # the timescale of the first file carries into the filter
 iverilog -g2012 -Wall -Wno-timescale -s "$top" \
-    -P "$top.KP=$kp" -P "$top.KI=$ki" -P "$top.PRESET=$preset" \
-    -o "$output" "$@" "$root/benches/cosim/loop_filter_cosim.sv" "$root/rtl/loop_filter.sv"
+    -P "$top.KP=$kp" -P "$top.KI=$ki" -P "$top.PRESET=$preset" "${dither[@]}" \
+    -o "$output" "$@" "$root/benches/cosim/loop_filter_cosim.sv" "$root/rtl/loop_filter.sv" \
+    "$root/rtl/dither_generator.sv" "$root/rtl/reset_synchronizer.sv"

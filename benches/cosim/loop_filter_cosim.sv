@@ -3,25 +3,43 @@
 module loop_filter_cosim #(
     parameter int KP = 84,
     parameter int KI = 24,
-    parameter int PRESET = 64
+    parameter int PRESET = 64,
+    parameter bit DITHER = 1'b0
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [11:0] code,
-    output logic [6:0]  fine
+    output logic [6:0]  fine,
+    output logic [1:0]  dither
 );
 
     logic [6:0] filtered;
+    logic [1:0] selected;
+    logic [1:0] level;
+    logic dither_reset_n;
 
     // The filter resets synchronously, so its output is unknown until the
     // first clock. The preset is driven until then to keep the DCO defined.
     assign fine = $isunknown(filtered) ? 7'(PRESET) : filtered;
+    assign dither = $isunknown(selected) ? 2'd0 : selected;
+
+    // The generator resets as in txpll_ctrl, through the synchroniser, because rst_n starts
+    // low without an edge and would leave the LFSR unknown.
+    reset_synchronizer dither_reset (.clk, .rst_n, .reset_n(dither_reset_n));
+
+    dither_generator dither_source (
+        .clk,
+        .reset_n(dither_reset_n),
+        .enable(DITHER),
+        .dither(selected),
+        .level
+    );
 
     loop_filter filter (
         .clk,
         .rst_n,
         .code,
-        .level(2'd0),
+        .level,
         .kp(8'(KP)),
         .ki(8'(KI)),
         .preset(7'(PRESET)),
@@ -33,11 +51,12 @@ module loop_filter_cosim #(
         .rail()
     );
 
-    // one line a sample for the bench: time, ones in the code, error in quarter steps, integrator before
-    // the sample and the unrounded sum after it, both with twelve fractional bits, and the new fine code
+    // one line a sample for the bench: time, ones in the code, error in quarter steps with the level
+    // added back, integrator before the sample and the unrounded sum after it, both with twelve
+    // fractional bits, the new fine code and the dither level of the sample
     always @(posedge clk)
         if (rst_n === 1'b1)
-            $display("filter %0t %0d %0d %0d %0d %0d", $time, filter.count, filter.error, filter.integrator,
-                     filter.integral + filter.proportional, filter.fine_next);
+            $display("filter %0t %0d %0d %0d %0d %0d %0d", $time, filter.count, filter.error, filter.integrator,
+                     filter.integral + filter.proportional, filter.fine_next, level);
 
 endmodule

@@ -51,7 +51,10 @@ cycles=$(awk '$1 == "cycle" { if ($2 != n++) bad = 1 } END { if (bad) exit 1; pr
 start_lag=$(awk '$1 == "cycle" && $2 == 0 { print $4 }' "$folder/run.log")
 [[ $start_lag =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "no lag in the first cycle line of $folder/run.log"
 
-# the model started at the first lag that the settling run measured
+# The model has no dither block, so it starts at the first lag that the settling run measured less
+# the block's latency, which the lock lag of the settling run holds.
+latency=$(param latency)
+model_start=$(awk -v lag="$start_lag" -v latency="$latency" 'BEGIN { printf "%.6e", lag - latency }')
 mkdir -p "$out"
 {
     echo "ratio = $(param ratio)"
@@ -63,7 +66,7 @@ mkdir -p "$out"
     echo "kp = $kp"
     echo "ki = $ki"
     echo "preset = $preset"
-    echo "start_lag_s = $start_lag"
+    echo "start_lag_s = $model_start"
     echo "cycles = $cycles"
 } > "$out/step.params"
 "$model" step "$params" "$out/step.params" "$out/model.txt" > "$out/model.log" 2>&1 \
@@ -72,5 +75,5 @@ mkdir -p "$out"
     "$folder/settling.txt" > "$out/agreement.log" 2>&1 || fail "the comparison failed, see $out/agreement.log"
 grep -q '^agreement_pct = ' "$out/agreement.log" || fail "no agreement_pct in $out/agreement.log"
 
-echo "note: agreement_pct is the larger of the differences in 10-90% rise time and in peak phase move between the settling run and the model (txpll_model step) of the same loop, started at the same first lag ($(awk -v t="$start_lag" 'BEGIN { printf "%.2f", t * 1e12 }') ps) with the fitted DCO and the TDC of tests/cases/model/$corner.params, each lag series through a three-cycle median"
+echo "note: agreement_pct is the larger of the differences in 10-90% rise time and in peak phase move between the settling run and the model (txpll_model step) of the same loop, started at the same first lag ($(awk -v t="$start_lag" 'BEGIN { printf "%.2f", t * 1e12 }') ps, less the dither block's latency of $(awk -v t="$latency" 'BEGIN { printf "%.2f", t * 1e12 }') ps) with the fitted DCO and the TDC of tests/cases/model/$corner.params, each lag series through a three-cycle median"
 cat "$out/agreement.log"

@@ -53,10 +53,12 @@ Cwvbp2 vbp2 0 {0.15f*cap_scale*wire_scale}
 .ic v(vctrl1)={vctrl1} v(vbn1)={vbn1} v(vbp1)={vbp1} v(xcp1.rstb)={vdd} v(xcp1.upb)={vdd}
 .ic v(vctrl2)={vctrl2} v(vbn2)={vbn2} v(vbp2)={vbp2} v(xcp2.rstb)={vdd} v(xcp2.upb)={vdd}
 
-* converter, delay cells and arbiters at rest
+* dither block and converter, delay cells and arbiters at rest
 * From all nodes at zero a false edge runs down each chain, and the OSDI models can fail
 * to converge on it.
-xtdc vdd 0 ref fb vbn1 vbp1 vbn2 vbp2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 vdl_tdc
+xdither vdd 0 ref dither0 dither1 vbn1 vbp1 start dither
+xtdc vdd 0 start fb vbn1 vbp1 vbn2 vbp2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 vdl_tdc
+.ic v(xdither.rise)={vdd} v(xdither.fall)={vdd} v(xdither.head)={vdd}
 .ic v(xtdc.xs1.rise)={vdd} v(xtdc.xs1.fall)={vdd} v(xtdc.xs1.head)={vdd}
 .ic v(xtdc.xs2.rise)={vdd} v(xtdc.xs2.fall)={vdd} v(xtdc.xs2.head)={vdd}
 .ic v(xtdc.xs3.rise)={vdd} v(xtdc.xs3.fall)={vdd} v(xtdc.xs3.head)={vdd}
@@ -96,7 +98,7 @@ xtdc vdd 0 ref fb vbn1 vbp1 vbn2 vbp2 code0 code1 code2 code3 code4 code5 code6 
 .ic v(xtdc.xa11.set)={vdd} v(xtdc.xa11.reset)={vdd} v(xtdc.xa11.qb)={vdd}
 .ic v(xtdc.xa12.set)={vdd} v(xtdc.xa12.reset)={vdd} v(xtdc.xa12.qb)={vdd}
 
-* loop filter through d_cosim, kit inverters on both sides of the bridges
+* loop filter and dither levels through d_cosim, kit inverters on both sides of the bridges
 xiref 0 vio ref ref_b INVx1_ASAP7_75t_R
 xicode11 0 vio code11 code_b11 INVx1_ASAP7_75t_R
 xicode10 0 vio code10 code_b10 INVx1_ASAP7_75t_R
@@ -112,8 +114,8 @@ xicode1 0 vio code1 code_b1 INVx1_ASAP7_75t_R
 xicode0 0 vio code0 code_b0 INVx1_ASAP7_75t_R
 vrstn rstn 0 pwl(0 0 {t_first+1n} 0 {t_first+1.02n} {vdd})
 ain [ref_b rstn code_b11 code_b10 code_b9 code_b8 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0] [ref_d rstn_d code_d11 code_d10 code_d9 code_d8 code_d7 code_d6 code_d5 code_d4 code_d3 code_d2 code_d1 code_d0] bridge_in
-afilter [~ref_d rstn_d ~code_d11 ~code_d10 ~code_d9 ~code_d8 ~code_d7 ~code_d6 ~code_d5 ~code_d4 ~code_d3 ~code_d2 ~code_d1 ~code_d0] [~fine_d6 ~fine_d5 ~fine_d4 ~fine_d3 ~fine_d2 ~fine_d1 ~fine_d0] filter
-aout [fine_d6 fine_d5 fine_d4 fine_d3 fine_d2 fine_d1 fine_d0] [fine_b6 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0] bridge_out
+afilter [~ref_d rstn_d ~code_d11 ~code_d10 ~code_d9 ~code_d8 ~code_d7 ~code_d6 ~code_d5 ~code_d4 ~code_d3 ~code_d2 ~code_d1 ~code_d0] [~fine_d6 ~fine_d5 ~fine_d4 ~fine_d3 ~fine_d2 ~fine_d1 ~fine_d0 ~dither_d1 ~dither_d0] filter
+aout [fine_d6 fine_d5 fine_d4 fine_d3 fine_d2 fine_d1 fine_d0 dither_d1 dither_d0] [fine_b6 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0 dither_b1 dither_b0] bridge_out
 xifine0 0 vio fine_b0 fine0 INVx1_ASAP7_75t_R
 xifine1 0 vio fine_b1 fine1 INVx1_ASAP7_75t_R
 xifine2 0 vio fine_b2 fine2 INVx1_ASAP7_75t_R
@@ -121,12 +123,15 @@ xifine3 0 vio fine_b3 fine3 INVx1_ASAP7_75t_R
 xifine4 0 vio fine_b4 fine4 INVx1_ASAP7_75t_R
 xifine5 0 vio fine_b5 fine5 INVx1_ASAP7_75t_R
 xifine6 0 vio fine_b6 fine6 INVx1_ASAP7_75t_R
+xidither0 0 vio dither_b0 dither0 INVx1_ASAP7_75t_R
+xidither1 0 vio dither_b1 dither1 INVx1_ASAP7_75t_R
 .model filter d_cosim simulation="ivlng" sim_args=["loop_filter.vvp"] delay=5p
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
 
 .control
-save v(ref) v(fb) v(excess) v(vctrl1) v(vctrl2) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6)
+save v(ref) v(start) v(fb) v(excess) v(vctrl1) v(vctrl2) v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6)
++ v(dither0) v(dither1)
 set xtrtol=7
 tran $&step $&stop 0 $&max_step uic
 rusage all
@@ -137,8 +142,9 @@ meas tran vctrl1_end find v(vctrl1) at=$&read_at
 meas tran vctrl2_end find v(vctrl2) at=$&read_at
 echo vctrl1_end = $&vctrl1_end
 echo vctrl2_end = $&vctrl2_end
-* REF to FB time and the fine code, each reference cycle
+* REF to FB time, fine code, REF to converter start time and dither level, each reference cycle
 let fine = (v(fine0) + 2 * v(fine1) + 4 * v(fine2) + 8 * v(fine3) + 16 * v(fine4) + 32 * v(fine5) + 64 * v(fine6)) / supply
+let level = (v(dither0) + 2 * v(dither1)) / supply
 let cycle = 0
 while cycle < cycles
   let from = t_first - 1n + cycle / f_ref
@@ -148,11 +154,16 @@ while cycle < cycles
   let early = ref_edge - 2n
   meas tran fb_edge when v(fb)=$&half rise=1 td=$&early
   let lag = fb_edge - ref_edge
+  let start_edge = 0
+  meas tran start_edge when v(start)=$&half rise=1 td=$&ref_edge
+  let latency_now = start_edge - ref_edge
+  let level_now = -1
+  meas tran level_now find level at=$&ref_edge
   let from = ref_edge + 0.5n
   let later = ref_edge + 1.5n
   let fine_now = -1
   meas tran fine_now avg fine from=$&from to=$&later
-  echo cycle $&cycle $&ref_edge $&lag $&fine_now
+  echo cycle $&cycle $&ref_edge $&lag $&fine_now $&latency_now $&level_now
   let cycle = cycle + 1
 end
 let stop_time = time[length(time) - 1]

@@ -31,7 +31,7 @@ vband3 band3 0 {vdd*bit(band, 3)}
 vband4 band4 0 {vdd*bit(band, 4)}
 vband5 band5 0 {vdd*bit(band, 5)}
 
-xtop vdd 0 ref vio 0 div_rst 0 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6
+xtop vdd 0 ref vio 0 div_rst 0 dither0 dither1 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 lock1 lock2 clk_cnt clk_out txpll
 
 * loads
@@ -40,7 +40,7 @@ xlcnt 0 vio clk_cnt clk_cnt_b INVx1_ASAP7_75t_R
 xlock1 0 vio lock1 lock1_b INVx1_ASAP7_75t_R
 xlock2 0 vio lock2 lock2_b INVx1_ASAP7_75t_R
 
-* loop filter through d_cosim, kit inverters on both sides of the bridges
+* loop filter and dither levels through d_cosim, kit inverters on both sides of the bridges
 xiref 0 vio ref ref_b INVx1_ASAP7_75t_R
 xicode11 0 vio code11 code_b11 INVx1_ASAP7_75t_R
 xicode10 0 vio code10 code_b10 INVx1_ASAP7_75t_R
@@ -56,8 +56,8 @@ xicode1 0 vio code1 code_b1 INVx1_ASAP7_75t_R
 xicode0 0 vio code0 code_b0 INVx1_ASAP7_75t_R
 vrstn rstn 0 pwl(0 0 {t_first+1n} 0 {t_first+1.02n} {vdd})
 ain [ref_b rstn code_b11 code_b10 code_b9 code_b8 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0] [ref_d rstn_d code_d11 code_d10 code_d9 code_d8 code_d7 code_d6 code_d5 code_d4 code_d3 code_d2 code_d1 code_d0] bridge_in
-afilter [~ref_d rstn_d ~code_d11 ~code_d10 ~code_d9 ~code_d8 ~code_d7 ~code_d6 ~code_d5 ~code_d4 ~code_d3 ~code_d2 ~code_d1 ~code_d0] [~fine_d6 ~fine_d5 ~fine_d4 ~fine_d3 ~fine_d2 ~fine_d1 ~fine_d0] filter
-aout [fine_d6 fine_d5 fine_d4 fine_d3 fine_d2 fine_d1 fine_d0] [fine_b6 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0] bridge_out
+afilter [~ref_d rstn_d ~code_d11 ~code_d10 ~code_d9 ~code_d8 ~code_d7 ~code_d6 ~code_d5 ~code_d4 ~code_d3 ~code_d2 ~code_d1 ~code_d0] [~fine_d6 ~fine_d5 ~fine_d4 ~fine_d3 ~fine_d2 ~fine_d1 ~fine_d0 ~dither_d1 ~dither_d0] filter
+aout [fine_d6 fine_d5 fine_d4 fine_d3 fine_d2 fine_d1 fine_d0 dither_d1 dither_d0] [fine_b6 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0 dither_b1 dither_b0] bridge_out
 xifine0 0 vio fine_b0 fine0 INVx1_ASAP7_75t_R
 xifine1 0 vio fine_b1 fine1 INVx1_ASAP7_75t_R
 xifine2 0 vio fine_b2 fine2 INVx1_ASAP7_75t_R
@@ -65,6 +65,8 @@ xifine3 0 vio fine_b3 fine3 INVx1_ASAP7_75t_R
 xifine4 0 vio fine_b4 fine4 INVx1_ASAP7_75t_R
 xifine5 0 vio fine_b5 fine5 INVx1_ASAP7_75t_R
 xifine6 0 vio fine_b6 fine6 INVx1_ASAP7_75t_R
+xidither0 0 vio dither_b0 dither0 INVx1_ASAP7_75t_R
+xidither1 0 vio dither_b1 dither1 INVx1_ASAP7_75t_R
 .model filter d_cosim simulation="ivlng" sim_args=["loop_filter.vvp"] delay=5p
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
@@ -79,9 +81,10 @@ xifine6 0 vio fine_b6 fine6 INVx1_ASAP7_75t_R
 .ic v(xtop.xdll1.xcp.pgate)={pgate1} v(xtop.xdll1.xcp.pzero)={pzero1} v(xtop.xdll1.xcp.dummy)={dummy1}
 .ic v(xtop.xdll2.xcp.pgate)={pgate2} v(xtop.xdll2.xcp.pzero)={pzero2} v(xtop.xdll2.xcp.dummy)={dummy2}
 
-* converter and DLL lines at rest
+* converter, dither block and DLL lines at rest
 * From all nodes at zero a false edge runs down each chain, and the OSDI models can fail
 * to converge on it.
+.ic v(xtop.xdither.rise)={vdd} v(xtop.xdither.fall)={vdd} v(xtop.xdither.head)={vdd}
 .ic v(xtop.xtdc.xs1.rise)={vdd} v(xtop.xtdc.xs1.fall)={vdd} v(xtop.xtdc.xs1.head)={vdd}
 .ic v(xtop.xtdc.xs2.rise)={vdd} v(xtop.xtdc.xs2.fall)={vdd} v(xtop.xtdc.xs2.head)={vdd}
 .ic v(xtop.xtdc.xs3.rise)={vdd} v(xtop.xtdc.xs3.fall)={vdd} v(xtop.xtdc.xs3.head)={vdd}
@@ -158,8 +161,8 @@ xifine6 0 vio fine_b6 fine6 INVx1_ASAP7_75t_R
 .ic v(xtop.xdll1.clkb)={vdd} v(xtop.xdll2.clkb)={vdd}
 
 .control
-save v(ref) v(xtop.fb) v(clk_out) i(vdd) v(xtop.xdll1.vctrl) v(xtop.xdll2.vctrl)
-+ v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6)
+save v(ref) v(xtop.start) v(xtop.fb) v(clk_out) i(vdd) v(xtop.xdll1.vctrl) v(xtop.xdll2.vctrl)
++ v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(dither0) v(dither1)
 tran $&step $&stop 0 $&step uic
 rusage all
 set wr_singlescale
@@ -170,9 +173,10 @@ meas tran vctrl1_end find v(xtop.xdll1.vctrl) at=$&read_at
 meas tran vctrl2_end find v(xtop.xdll2.vctrl) at=$&read_at
 echo vctrl1_end = $&vctrl1_end
 echo vctrl2_end = $&vctrl2_end
-* REF to FB time and the fine code at the oscillator, each reference cycle
+* REF to FB time, fine code at the oscillator, REF to converter start time and dither level, each reference cycle
 * The fine code is averaged over 1 ns, because ripple of some tens of mV couples onto the fine lines.
 let fine = (v(fine0) + 2 * v(fine1) + 4 * v(fine2) + 8 * v(fine3) + 16 * v(fine4) + 32 * v(fine5) + 64 * v(fine6)) / supply
+let level = (v(dither0) + 2 * v(dither1)) / supply
 let cycle = 0
 while cycle < cycles
   let from = t_first - 1n + cycle / f_ref
@@ -182,11 +186,16 @@ while cycle < cycles
   let early = ref_edge - 2n
   meas tran fb_edge when v(xtop.fb)=$&half rise=1 td=$&early
   let lag = fb_edge - ref_edge
+  let start_edge = 0
+  meas tran start_edge when v(xtop.start)=$&half rise=1 td=$&ref_edge
+  let latency_now = start_edge - ref_edge
+  let level_now = -1
+  meas tran level_now find level at=$&ref_edge
   let from = ref_edge + 0.5n
   let later = ref_edge + 1.5n
   let fine_now = -1
   meas tran fine_now avg fine from=$&from to=$&later
-  echo cycle $&cycle $&ref_edge $&lag $&fine_now
+  echo cycle $&cycle $&ref_edge $&lag $&fine_now $&latency_now $&level_now
   let cycle = cycle + 1
 end
 let stop_time = time[length(time) - 1]
