@@ -1,5 +1,8 @@
-module loop_filter (
+module loop_filter #(
+    parameter logic [6:0] RESET_FINE = 7'd64
+) (
     input  logic        clk,
+    input  logic        reset_n,
     input  logic        rst_n,
     input  logic [11:0] code,
     input  logic [1:0]  level,
@@ -89,8 +92,14 @@ module loop_filter (
 
     assign rail = integrator == '0 || integrator == (FRACTION+7)'(TOP);
 
-    always_ff @(posedge clk) begin
-        if (!rst_n) begin
+    // reset_n clears the filter at once, so fine is defined before the first clock edge.
+    // rst_n loads the preset on a clock edge, in every open-loop state of the sequencer.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            integrator <= {RESET_FINE, {FRACTION{1'b0}}};
+            fine <= RESET_FINE;
+            residue <= '0;
+        end else if (!rst_n) begin
             integrator <= {preset, {FRACTION{1'b0}}};
             fine <= preset;
             residue <= '0;

@@ -515,8 +515,9 @@ module txpll_ctrl (
     // sample was taken while div_n was still held.
     assign filter_load_n = state == ACQUIRE || state == LOCKED;
 
-    loop_filter filter (
+    loop_filter #(.RESET_FINE(FINE_MIDDLE)) filter (
         .clk(clk_ref),
+        .reset_n(reset_ref_n),
         .rst_n(filter_load_n),
         .code,
         .level,

@@ -3,6 +3,7 @@
 module loop_filter_tb;
 
     logic clk = 1'b0;
+    logic reset_n;
     logic rst_n = 1'b0;
     logic [11:0] code = '0;
     logic [7:0] kp = '0;
@@ -18,7 +19,7 @@ module loop_filter_tb;
     int failures = 0;
     int sum;
 
-    loop_filter filter (.clk, .rst_n, .code, .level, .kp, .ki, .preset, .step_up, .step_down, .band_step,
+    loop_filter #(.RESET_FINE(7'd64)) filter (.clk, .reset_n, .rst_n, .code, .level, .kp, .ki, .preset, .step_up, .step_down, .band_step,
                         .modulate, .fine, .rail);
 
     always #2000 clk = ~clk;
@@ -52,7 +53,16 @@ module loop_filter_tb;
     endtask
 
     initial begin
-        // reset to preset
+        // asynchronous reset, before the first clock edge
+        #100 reset_n = 1'b0;
+        #100 expect_fine(64, "asynchronous reset");
+        preset = 7'd80;
+        #100 reset_n = 1'b1;
+
+        // load of the preset on a clock edge
+        @(posedge clk);
+        #1 expect_fine(80, "load");
+        preset = 7'd64;
         @(posedge clk);
         #1 expect_fine(64, "reset");
         preset = 7'd99;

@@ -4,7 +4,7 @@ module txpll_ctrl_reset_tb;
 
     logic clk_ref = 1'b0;
     logic clk_cnt = 1'b0;
-    logic rst_n = 1'b0;
+    logic rst_n;
     logic [11:0] code = 12'h03f;
     logic [1:0] dll_lock = '0;
     logic psel = 1'b0;
@@ -84,7 +84,16 @@ module txpll_ctrl_reset_tb;
         end
     endtask
 
+    // Reset is undefined until 100 ps, as during the supply ramp, and falls before the first
+    // edge of either clock, so the first check sees the asynchronous resets alone.
     initial begin
+        #100 rst_n = 1'b0;
+        #300;
+        check_outputs("before the first clock edge:");
+        expect_value("fine", fine, 64);
+        expect_value("dither", dither, 0);
+        expect_value("locked", locked, 0);
+
         // held in reset with both clocks running
         repeat (8) @(posedge clk_ref);
         @(negedge clk_ref);

@@ -23,7 +23,7 @@ Don't override. Generated from: txpll_regs
 <li>Locked holds until loss of lock or a new sequence.</li>
 </ol>
 <p>With D = count_high - count_low, the calibration sets kp = a_p/D, ki = a_i/D and a fine preset of 16 + 96 (64 N - count_low)/D, each rounded to the nearest integer. A preset in 24..104 is placed as it is. Above 104 the band is raised by one and the preset lowered by band_step, below 24 the band is lowered and the preset raised, and the moved preset must then lie in 24..104. At band 63 or band 0, where the band can't move that way, a preset in 0..127 is placed as it is.</p>
-<p>The loop filter takes the error e = 4 ones(code) - 22 + k in quarter steps, where k is the dither level under which the code was measured. The integrator advances by ki e/4096 and is clamped to 0..127, and the filter output is the integrator plus kp e/256. With modulator_enable set, the fraction of that output left over from each cycle is added to the next, and fine is the whole part of the sum, so the mean of fine equals the output. Otherwise fine is the output rounded down. A code measured at one reference edge is sampled at the next, which also moves fine. The dither output changes just after each reference edge and applies to the following one.</p>
+<p>The loop filter takes the error e = 4 ones(code) - 22 + k in quarter steps, where k is the dither level under which the code was measured. The integrator advances by ki e/4096 and is clamped to 0..127, and the filter output is the integrator plus kp e/256. With modulator_enable set, the fraction of that output left over from each cycle is added to the next, and fine is the whole part of the sum, so the mean of fine equals the output. Otherwise fine is the output rounded down. A code measured at one reference edge is sampled at the next, which also moves fine. The dither output changes on each falling edge of the reference clock, so the delay has settled before the next rising edge passes through it.</p>
 <p>In lock the band follows drift. When fine is above 112 the band goes up by one and the integrator down by band_step on the same edge, and below 16 the reverse. Loss of lock is a code with 0 or 12 ones for 4 consecutive samples, or the integrator at 0 or 127. It sets lol, then either restarts the sequence or returns to acquire with the loop still closed. Acquire has no time-out after a loss of lock, so locked is asserted again once the code has settled.</p>
 <p>A failure stops the sequence in the failed state with the loop open and the codes held, until enable is cleared and set again or a different ratio is written.</p>
 
