@@ -58,10 +58,21 @@ setup() {
     } > "$folder/params.spice"
 }
 
+# step cut to 0.7 and a charge tolerance of 1e-17, which lets the step control see the small nodes of
+# the kit cells
+finer() {
+    local folder=$1
+    {
+        awk '$1 == ".param" || $1 == ".csparam" { if ($2 ~ /^step=/) $2 = "step=" substr($2, 6) * 0.7 } { print }' \
+            "$folder/params.spice"
+        echo ".options chgtol=1e-17"
+    } > "$folder/params.retry"
+    mv "$folder/params.retry" "$folder/params.spice"
+}
+
 # One deck in its folder, which must reach its stop time. A rejected Newton step is fatal with the
 # OSDI models and where it strikes depends on the step sequence, so a run that stops short is
-# repeated once with its step cut to 0.7 and a charge tolerance of 1e-17, which lets the step
-# control see the small nodes of the kit cells.
+# repeated once at the finer step.
 simulate() {
     local folder=$1 deck=$2 stop=$3 reached cpu try
     for try in 1 2; do
@@ -75,12 +86,7 @@ simulate() {
         (( try == 2 )) && break
         mv "$folder/run.log" "$folder/short.log"
         echo "model.sh: $deck in $folder stopped short, repeated with a finer step" >&2
-        {
-            awk '$1 == ".param" || $1 == ".csparam" { if ($2 ~ /^step=/) $2 = "step=" substr($2, 6) * 0.7 } { print }' \
-                "$folder/params.spice"
-            echo ".options chgtol=1e-17"
-        } > "$folder/params.retry"
-        mv "$folder/params.retry" "$folder/params.spice"
+        finer "$folder"
     done
     fail "$deck in $folder stopped short twice, see $folder/run.log"
 }
@@ -245,6 +251,11 @@ lines_run() {
     local stop
     stop=$(calc "0.4e-9 + 1.4 * 6 / (15 * 250e6)")
     setup "$dir/lines" "dll1 dll2" $(bias_pairs "$1" "$2") step=3e-12 stop="$stop"
+
+    # at ff the first try always stops at 1.11 ns
+    if [ "$corner" = ff ]; then
+        finer "$dir/lines"
+    fi
     simulate "$dir/lines" lines "$stop"
 }
 
@@ -319,6 +330,11 @@ chains_run() {
     done
     stop=$(calc "0.3e-9 + 13 * 0.8 * $t_dco")
     setup "$folder" "vdl_tdc" "${pairs[@]}" lag="$(calc "5.5 * $t_dco / 20")" edge=0.2e-9 step=4e-12 stop="$stop"
+
+    # at ff the first try stops near 0.5 ns at every ratio
+    if [ "$corner" = ff ]; then
+        finer "$folder"
+    fi
     simulate "$folder" chains "$stop"
     {
         echo "stage slow fast"
@@ -637,8 +653,16 @@ for check in $checks; do
     law_error=$(calc "(($error) * ($error) > ($law_error) * ($law_error)) ? $error : $law_error")
 done
 
+# model runs, each timed into its own log
+model_run() {
+    local log=$1
+    shift
+    /usr/bin/time -f "%U %S" -o "$log.time" "$model" "$@" > "$log" 2> "$log.err" || return 1
+    awk 'END { printf "cpu_seconds = %.1f\n", $1 + $2 }' "$log.time" > "$log.cpu"
+}
+
 # loop figures, the worst ratio judged
-"$model" figures "$params" > "$dir/figures.txt" 2> "$dir/figures.err" || fail "the model failed on $params, see $dir/figures.err"
+model_run "$dir/figures.txt" figures "$params" || fail "the model failed on $params, see $dir/figures.txt.err"
 awk -v corner="$corner" '
     $2 != "=" { next }
     $1 == "coldstart_us" { cold[++nc] = $3 }
@@ -656,6 +680,48 @@ awk -v corner="$corner" '
         }
         printf "bw_mhz = %s\npeaking_db = %s\njitter_ps = %s\ncoldstart_us = %s\n", worst_bw, worst_peak, worst_jitter, worst_cold
     }' "$dir/figures.txt" || fail "the model printed no figures at every ratio, see $dir/figures.txt"
+
+# Spread of the loop figures at the ratios of the judged bandwidth and peaking: the transfer at noise
+# seeds 1 to 8, and at the judged figures' own seed with every TDC gain 0.94 and 1.06 times the
+# corner's, the spread of the step about T_dco/20 with both DLLs in their loops.
+worst_ratios=$(awk '
+    $2 != "=" { next }
+    $1 == "bw_mhz" { n++; if (n == 1 || ($3 - 6) ^ 2 > (bw - 6) ^ 2) { bw = $3; bw_ratio = 14 + n } }
+    $1 == "peaking_db" { m++; if (m == 1 || $3 > peak) { peak = $3; peak_ratio = 14 + m } }
+    END { print bw_ratio; if (peak_ratio != bw_ratio) print peak_ratio }' "$dir/figures.txt")
+for scale in 0.94 1.06; do
+    awk -v scale="$scale" '$1 ~ /^tdc_gain_1[5-7]$/ && $2 == "=" { $3 = $3 * scale } { print }' "$params" \
+        > "$dir/gain_$scale.params"
+done
+spread_jobs=()
+for ratio in $worst_ratios; do
+    spread_jobs+=("$(printf '%q ' model_run "$dir/seeds_$ratio.txt" seeds "$params" "$ratio" 2 8)")
+done
+for ratio in $worst_ratios; do
+    for scale in 0.94 1.06; do
+        spread_jobs+=("$(printf '%q ' model_run "$dir/gain_${scale}_$ratio.txt" transfer "$dir/gain_$scale.params" "$ratio" 2)")
+    done
+done
+parallel "${spread_jobs[@]}" || fail "a spread run of the model failed, see the .err files in $dir"
+for ratio in $worst_ratios; do
+    seeds=$dir/seeds_$ratio.txt
+    for name in bw_mhz_sigma peaking_db_sigma bw_mhz_mean peaking_db_mean alpha_min alpha_max; do
+        value=$(result "$seeds" "$name")
+        printf -v "$name" %s "$value"
+    done
+    echo "bw_sigma_mhz_$ratio = $bw_mhz_sigma"
+    echo "peaking_sigma_db_$ratio = $peaking_db_sigma"
+    echo "note: N = $ratio, noise seeds 1 to 8 give bandwidth $bw_mhz_mean MHz and peaking $peaking_db_mean dB on average, with the standard deviations above, and the calibration sets alpha from $alpha_min to $alpha_max (model)"
+    for side in low high; do
+        scale=$([ "$side" = low ] && echo 0.94 || echo 1.06)
+        bw=$(result "$dir/gain_${scale}_$ratio.txt" bw_mhz)
+        peak=$(result "$dir/gain_${scale}_$ratio.txt" peaking_db)
+        echo "bw_${side}_step_mhz_$ratio = $bw"
+        echo "peaking_${side}_step_db_$ratio = $peak"
+    done
+done
+echo "note: bandwidth and peaking come from the sampled PI loop fitted to all 19 tones of one noise seed, each tone recorded over 65536 reference cycles; bw_sigma_mhz and peaking_sigma_db are their standard deviations over seeds 1 to 8, and the low_step and high_step figures the judged seed's with the TDC gain 0.94 and 1.06 times the corner's (model)"
+echo "note: CPU seconds of the loop model, $(cpu_of "$dir"/*.txt.cpu)"
 
 # block figures, from the schematic at this corner
 for ratio in 15 16 17; do

@@ -78,11 +78,11 @@ int Loop::state() const { return top->rootp->txpll_ctrl__DOT__state; }
 int Loop::kp() const { return top->rootp->txpll_ctrl__DOT__kp; }
 int Loop::ki() const { return top->rootp->txpll_ctrl__DOT__ki; }
 
-void Loop::sample_every(double period, std::function<void(double)> callback)
+void Loop::sample_every(double period, std::function<void(double)> callback, double phase)
 {
     sample_period = period;
     sampler = std::move(callback);
-    t_sample_next = sampler ? std::ceil(t_now / period + 1e-9) * period : INFINITY;
+    t_sample_next = sampler ? phase + std::ceil((t_now - phase) / period + 1e-9) * period : INFINITY;
 }
 
 void Loop::reset(int count)

@@ -109,7 +109,7 @@ public:
     std::function<double(double)> dco_drift;
 
     // observation: a uniform sampler, DCO edges and TDC intervals
-    void sample_every(double period, std::function<void(double)> sampler);
+    void sample_every(double period, std::function<void(double)> sampler, double phase = 0);
     std::vector<double>* edge_record = nullptr;
     std::vector<double>* fb_record = nullptr;
     std::vector<Interval>* interval_record = nullptr;

@@ -4,6 +4,7 @@
 
 #include "verilated.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -23,6 +24,9 @@ const char* usage =
     "  transfer PARAMS RATIO PS [TABLE SEED]\n"
     "                             calibrated gains and the transfer under PS of phase modulation, with the\n"
     "                             converter from one seed of a transition table measured at RATIO\n"
+    "  seeds PARAMS RATIO PS COUNT\n"
+    "                             the transfer at noise seeds 1 to COUNT, the mean and standard deviation\n"
+    "                             of bandwidth and peaking, and the range of the calibrated alpha\n"
     "  figures PARAMS             cold start, bandwidth, peaking, jitter and spur at each ratio\n"
     "  bench PARAMS SWEEP...      logic bench at PARAMS, band sweep over every SWEEP file\n"
     "  step PARAMS STEP TABLE     settling run of the lock bench, REF to FB time each cycle into TABLE\n";
@@ -57,6 +61,33 @@ int whole_argument(const std::string& what, const std::string& text, int most)
     if (used != text.size() || code < 0 || code > most)
         throw UsageError(what + " " + text + " is not 0 to " + std::to_string(most));
     return code;
+}
+
+double modulation(const std::string& text)
+{
+    char* end = nullptr;
+    double amplitude = std::strtod(text.c_str(), &end) * 1e-12;
+    if (end == text.c_str() || *end != '\0' || !(amplitude > 0) || amplitude > 100e-12)
+        throw UsageError("modulation " + text + " is not a delay of up to 100 ps");
+    return amplitude;
+}
+
+double mean(const std::vector<double>& values)
+{
+    double sum = 0;
+    for (double value : values)
+        sum += value;
+    return sum / values.size();
+}
+
+// sample standard deviation
+double sigma(const std::vector<double>& values)
+{
+    double m = mean(values);
+    double square = 0;
+    for (double value : values)
+        square += (value - m) * (value - m);
+    return std::sqrt(square / (values.size() - 1));
 }
 
 int whole(const std::string& path, const std::string& name, double value)
@@ -157,17 +188,45 @@ int main(int argc, char** argv)
             if (argc != 5 && argc != 7)
                 throw UsageError("transfer takes PARAMS, RATIO and PS, and a TABLE and SEED if any");
             int ratio = ratio_argument(argv[3]);
-            char* end = nullptr;
-            double amplitude = std::strtod(argv[4], &end) * 1e-12;
-            if (*end != '\0' || !(amplitude > 0) || amplitude > 100e-12)
-                throw UsageError(std::string("modulation ") + argv[4] + " is not a delay of up to 100 ps");
+            double amplitude = modulation(argv[4]);
             if (argc == 7)
                 p = with_transitions(p, argv[5], whole_argument("seed", argv[6], 9999), ratio, Setup{}.f_ref);
             Transfer transfer = pm_transfer(p, ratio, 200 + ratio, amplitude);
             figure("alpha", transfer.alpha);
             figure("beta", transfer.beta);
-            figure("bw_mhz", transfer.bandwidth / 1e6);
-            figure("peaking_db", transfer.peaking_db);
+            figure("bw_mhz", transfer.fit.bandwidth / 1e6);
+            figure("peaking_db", transfer.fit.peaking_db);
+            figure("alpha_fit", transfer.fit.loop.alpha);
+            figure("beta_fit", transfer.fit.loop.beta);
+            figure("fit_error", transfer.fit.fit_error);
+            figure("tone_peaking_db", transfer.fit.tone_peaking_db);
+        } else if (command == "seeds") {
+            if (argc != 6)
+                throw UsageError("seeds takes PARAMS, RATIO, PS and COUNT");
+            int ratio = ratio_argument(argv[3]);
+            double amplitude = modulation(argv[4]);
+            int count = whole_argument("count", argv[5], 64);
+            if (count < 2)
+                throw UsageError("count " + std::string(argv[5]) + " is not 2 to 64");
+
+            std::vector<double> bandwidth, peaking;
+            double alpha_min = INFINITY;
+            double alpha_max = -INFINITY;
+            for (int seed = 1; seed <= count; ++seed) {
+                Transfer transfer = pm_transfer(p, ratio, seed, amplitude);
+                alpha_min = std::min(alpha_min, transfer.alpha);
+                alpha_max = std::max(alpha_max, transfer.alpha);
+                bandwidth.push_back(transfer.fit.bandwidth / 1e6);
+                peaking.push_back(transfer.fit.peaking_db);
+                figure("bw_mhz_" + std::to_string(seed), bandwidth.back());
+                figure("peaking_db_" + std::to_string(seed), peaking.back());
+            }
+            figure("bw_mhz_mean", mean(bandwidth));
+            figure("bw_mhz_sigma", sigma(bandwidth));
+            figure("peaking_db_mean", mean(peaking));
+            figure("peaking_db_sigma", sigma(peaking));
+            figure("alpha_min", alpha_min);
+            figure("alpha_max", alpha_max);
         } else if (command == "figures") {
             if (argc != 3)
                 throw UsageError("figures takes one PARAMS file");
@@ -180,8 +239,8 @@ int main(int argc, char** argv)
             }
             for (int ratio : {15, 16, 17}) {
                 Transfer transfer = pm_transfer(p, ratio, 200 + ratio, 2e-12);
-                figure("bw_mhz", transfer.bandwidth / 1e6);
-                figure("peaking_db", transfer.peaking_db);
+                figure("bw_mhz", transfer.fit.bandwidth / 1e6);
+                figure("peaking_db", transfer.fit.peaking_db);
             }
             for (int ratio : {15, 16, 17}) {
                 Jitter jitter = locked_jitter(p, ratio, 300 + ratio);

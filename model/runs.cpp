@@ -100,12 +100,12 @@ Start cold_start(Loop& loop, int ratio, int max_cycles)
     return start;
 }
 
-// Sinusoidal delay on REF, one tone at a time, each settled before it is recorded. The gains are those
-// that the calibration set, at the fine gain of the law where the loop locked.
+// Sinusoidal delay on REF, one tone at a time, each settled before it is recorded on the nominal REF edges.
+// The gains are those that the calibration set, at the fine gain of the law where the loop locked.
 Transfer pm_transfer(const Params& p, int ratio, std::uint64_t seed, double amplitude)
 {
     const int settle = 512;
-    const int record = 16384;
+    const int record = 65536;
     const std::vector<double> tones = {0.5e6, 1e6, 1.5e6, 2e6, 2.5e6, 3e6, 3.5e6, 4e6, 5e6, 6e6,
                                        7e6,   8e6, 10e6,  12e6, 15e6, 20e6, 25e6, 32e6, 40e6};
 
@@ -133,7 +133,7 @@ Transfer pm_transfer(const Params& p, int ratio, std::uint64_t seed, double ampl
         f_column.push_back(f_mod);
         x_ref.push_back(loop.ref_delay(t));
         x_out.push_back(phase.x(t));
-    });
+    }, loop.t_ref() / 2);
 
     for (double f : tones) {
         f_mod = f;
@@ -145,8 +145,7 @@ Transfer pm_transfer(const Params& p, int ratio, std::uint64_t seed, double ampl
     }
     if (!loop.locked() || loop.read(reg::flags) != 0)
         throw std::runtime_error("lock was lost under phase modulation");
-    LoopTransfer transfer = loop_transfer(time, f_column, x_ref, x_out);
-    return {alpha, beta, transfer.bandwidth, transfer.peaking_db};
+    return {alpha, beta, loop_transfer(time, f_column, x_ref, x_out)};
 }
 
 Jitter locked_jitter(const Params& p, int ratio, std::uint64_t seed)

@@ -3,6 +3,8 @@
 #include "loop.hpp"
 #include "params.hpp"
 
+#include "measure/measurements.hpp"
+
 #include <cstdint>
 #include <string>
 #include <vector>
@@ -20,11 +22,11 @@ struct Start {
 Start cold_start(Loop& loop, int ratio, int max_cycles = 2000);
 double frequency_error_ppm(Loop& loop, int ratio, int cycles);
 
+// gains that the calibration set, and the loop fitted to the tones
 struct Transfer {
     double alpha;
     double beta;
-    double bandwidth;
-    double peaking_db;
+    LoopTransfer fit;
 };
 
 Transfer pm_transfer(const Params& p, int ratio, std::uint64_t seed, double amplitude);

@@ -27,7 +27,7 @@ const char* usage =
     "  bands\n"
     "  tdc       --vdd V\n"
     "  vernier   (table of stage, slow and fast tap times)\n"
-    "  transfer  (table of time, f_mod, x_ref and x_out in seconds)\n"
+    "  transfer  (table of time, f_mod, x_ref and x_out in seconds, one row a REF cycle at the REF edges)\n"
     "  jitter    --from HZ --to HZ (table of time and x in seconds)\n"
     "  edgespur  --ratio N (table of output edge times)\n"
     "  agreement --ref COL --fb COL --vdd V --held K --model TABLE (settling run against the model's\n"
@@ -164,6 +164,10 @@ Figures measure(const std::string& command, const Options& options, const std::s
                                               table.column("x_out"));
         figures.emplace_back("bw_mhz", transfer.bandwidth / 1e6);
         figures.emplace_back("peaking_db", transfer.peaking_db);
+        figures.emplace_back("alpha", transfer.loop.alpha);
+        figures.emplace_back("beta", transfer.loop.beta);
+        figures.emplace_back("fit_error", transfer.fit_error);
+        figures.emplace_back("tone_peaking_db", transfer.tone_peaking_db);
         figures.emplace_back("tones", transfer.tones);
         return figures;
     }

@@ -460,17 +460,62 @@ void fft(std::vector<std::complex<double>>& a)
 
 }
 
-// Each run of rows with one f_mod is a tone. The gain of the lowest tone must be near one and in phase,
-// so an output record of the wrong sign or scale fails rather than giving a bandwidth.
+std::complex<double> SampledLoop::response(double f) const
+{
+    std::complex<double> z = std::polar(1.0, 2 * pi * f * t_ref);
+    std::complex<double> open = (alpha + beta * z / (z - 1.0)) / (z * (z - 1.0));
+    return open / (1.0 + open);
+}
+
+namespace {
+
+struct TonePoint {
+    double f;
+    std::complex<double> h;
+};
+
+// The open loop y = L z (z - 1) = alpha + beta z / (z - 1) is linear in both gains, so each pass is a weighted
+// linear least squares. A tone's weight |dH/dy| = |(1 - H)^2 / (z (z - 1))| turns the error in y into the error
+// in H, and every pass after the first takes H from the fit before it, so the fit converges on the least
+// squares of H itself.
+SampledLoop fit_sampled_loop(const std::vector<TonePoint>& points, double t_ref)
+{
+    SampledLoop loop{0, 0, t_ref};
+    for (int pass = 0; pass < 4; ++pass) {
+        std::array<double, 5> sum{};
+        for (const TonePoint& point : points) {
+            std::complex<double> z = std::polar(1.0, 2 * pi * point.f * t_ref);
+            std::complex<double> y = point.h / (1.0 - point.h) * z * (z - 1.0);
+            std::complex<double> c = z / (z - 1.0);
+            std::complex<double> h = pass == 0 ? point.h : loop.response(point.f);
+            double w = std::norm((1.0 - h) * (1.0 - h) / (z * (z - 1.0)));
+            sum[0] += w;
+            sum[1] += w * c.real();
+            sum[2] += w * std::norm(c);
+            sum[3] += w * y.real();
+            sum[4] += w * (y * std::conj(c)).real();
+        }
+        double det = sum[0] * sum[2] - sum[1] * sum[1];
+        loop.alpha = (sum[3] * sum[2] - sum[4] * sum[1]) / det;
+        loop.beta = (sum[0] * sum[4] - sum[1] * sum[3]) / det;
+        if (!std::isfinite(loop.alpha) || !std::isfinite(loop.beta))
+            throw std::runtime_error("the tones give no sampled-loop fit");
+    }
+    return loop;
+}
+
+}
+
+// Each run of rows with one f_mod is a tone, sampled once a REF cycle at the REF edges. The gain of the lowest
+// tone must be near one and in phase, so an output record of the wrong sign or scale fails rather than giving a
+// bandwidth. Bandwidth and peaking come from the sampled loop fitted to every tone, because a single tone's
+// gain carries the loop's noise.
 LoopTransfer loop_transfer(const std::vector<double>& time, const std::vector<double>& f_mod,
                            const std::vector<double>& x_ref, const std::vector<double>& x_out)
 {
-    struct Point {
-        double f;
-        std::complex<double> h;
-    };
-    std::vector<Point> points;
+    std::vector<TonePoint> points;
     std::set<double> seen;
+    double t_ref = NAN;
 
     // tones
     std::size_t begin = 0;
@@ -485,6 +530,12 @@ LoopTransfer loop_transfer(const std::vector<double>& time, const std::vector<do
             throw std::runtime_error("tone " + number(f) + " Hz appears in two separate runs of rows");
         if (end - begin < 16 || (time[end - 1] - time[begin]) * f < 2)
             throw std::runtime_error("tone " + number(f) + " Hz spans fewer than two periods or 16 rows");
+        if (std::isnan(t_ref))
+            t_ref = (time[end - 1] - time[begin]) / (end - begin - 1);
+        for (std::size_t i = begin + 1; i < end; ++i)
+            if (std::abs(time[i] - time[i - 1] - t_ref) > 1e-6 * t_ref)
+                throw std::runtime_error("the rows of tone " + number(f) + " Hz are not one REF period of "
+                                         + number(t_ref) + " s apart");
 
         double omega = 2 * pi * f;
         Tone ref = fit_tone(time, x_ref, begin, end, omega);
@@ -496,30 +547,50 @@ LoopTransfer loop_transfer(const std::vector<double>& time, const std::vector<do
     }
     if (points.size() < 3)
         throw std::runtime_error("fewer than three tones");
-    std::sort(points.begin(), points.end(), [](const Point& a, const Point& b) { return a.f < b.f; });
+    std::sort(points.begin(), points.end(), [](const TonePoint& a, const TonePoint& b) { return a.f < b.f; });
+    if (points.back().f >= 0.5 / t_ref)
+        throw std::runtime_error("tone " + number(points.back().f) + " Hz lies above half the sampling rate");
 
     // lowest tone in phase
-    const Point& lowest = points.front();
+    const TonePoint& lowest = points.front();
     double gain = std::abs(lowest.h);
     double phase_deg = std::arg(lowest.h) * 180 / pi;
     if (gain < 0.8 || gain > 1.25 || std::abs(phase_deg) > 45)
         throw std::runtime_error("the output does not follow the reference at " + number(lowest.f) + " Hz (gain "
                                  + number(gain) + ", phase " + number(phase_deg) + " deg)");
 
-    // -3 dB point, interpolated in log frequency
-    auto db = [](const Point& p) { return 20 * std::log10(std::abs(p.h)); };
-    const double corner = -10 * std::log10(2.0);
-    LoopTransfer transfer{NAN, -INFINITY, static_cast<int>(points.size())};
-    for (std::size_t i = 1; i < points.size() && std::isnan(transfer.bandwidth); ++i) {
-        if (db(points[i]) >= corner)
-            continue;
-        double share = (db(points[i - 1]) - corner) / (db(points[i - 1]) - db(points[i]));
-        transfer.bandwidth = std::exp(std::log(points[i - 1].f) + share * std::log(points[i].f / points[i - 1].f));
+    LoopTransfer transfer{NAN, -INFINITY, fit_sampled_loop(points, t_ref), 0, -INFINITY,
+                          static_cast<int>(points.size())};
+    const SampledLoop& loop = transfer.loop;
+
+    // Jury's test on z^3 - 2 z^2 + (1 + alpha + beta) z - alpha
+    if (!(loop.beta > 0 && loop.beta < loop.alpha * (1 - loop.alpha)))
+        throw std::runtime_error("the fitted loop (alpha " + number(loop.alpha) + ", beta " + number(loop.beta)
+                                 + ") is not stable");
+    for (const TonePoint& point : points) {
+        transfer.fit_error += std::norm(point.h - loop.response(point.f)) / points.size();
+        transfer.tone_peaking_db = std::max(transfer.tone_peaking_db, 20 * std::log10(std::abs(point.h)));
     }
-    if (std::isnan(transfer.bandwidth))
+    transfer.fit_error = std::sqrt(transfer.fit_error);
+    if (transfer.fit_error > 0.05)
+        throw std::runtime_error("the tones lie " + number(transfer.fit_error)
+                                 + " rms from the fitted sampled loop, more than 0.05");
+
+    // -3 dB point and peak of the fitted response, on a grid of 0.1% steps refined by bisection
+    auto db = [&](double f) { return 20 * std::log10(std::abs(loop.response(f))); };
+    const double corner = -10 * std::log10(2.0);
+    double f = lowest.f / 10;
+    for (; f < 0.5 / t_ref && db(f) >= corner; f *= 1.001)
+        transfer.peaking_db = std::max(transfer.peaking_db, db(f));
+    if (!(f <= points.back().f))
         throw std::runtime_error("the transfer stays above -3 dB up to " + number(points.back().f) + " Hz");
-    for (const Point& p : points)
-        transfer.peaking_db = std::max(transfer.peaking_db, db(p));
+    double low = f / 1.001;
+    double high = f;
+    for (int i = 0; i < 40; ++i) {
+        double middle = std::sqrt(low * high);
+        (db(middle) >= corner ? low : high) = middle;
+    }
+    transfer.bandwidth = low;
     return transfer;
 }
 

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <array>
+#include <complex>
 #include <vector>
 
 struct Window {
@@ -71,9 +72,21 @@ struct VernierStep {
 VernierStep vernier_step(const std::vector<double>& stage, const std::vector<double>& slow,
                          const std::vector<double>& fast);
 
+// sampled PI loop, one REF cycle of latency: H = L / (1 + L), L(z) = (alpha + beta z / (z - 1)) / (z (z - 1))
+struct SampledLoop {
+    double alpha;
+    double beta;
+    double t_ref;
+
+    std::complex<double> response(double f) const;
+};
+
 struct LoopTransfer {
     double bandwidth;
     double peaking_db;
+    SampledLoop loop;
+    double fit_error;
+    double tone_peaking_db;
     int tones;
 };
 

@@ -254,11 +254,33 @@ void transfer_from_table()
                    "seed 5 has no code 1");
 }
 
+// The bench's bandwidth and peaking come from one noise seed, so their spread over seeds is the figure's own.
+// A spread of exactly zero would mean that the seed is not used.
+void seed_spread()
+{
+    std::string test = "transfer: peaking over 8 noise seeds at tt and N = 15 within 0.05 dB sigma";
+    std::map<std::string, double> figures;
+    std::string problem;
+    if (!figures_of(run({"seeds", case_file("tt.params"), "15", "2", "8"}), figures, problem))
+        return report(test, problem);
+    std::ostringstream problems;
+    for (int seed = 1; seed <= 8; ++seed)
+        for (const std::string name : {"bw_mhz_", "peaking_db_"})
+            if (!figures.count(name + std::to_string(seed)))
+                problems << name << seed << " missing; ";
+    if (!figures.count("peaking_db_sigma") || !(figures["peaking_db_sigma"] > 0 && figures["peaking_db_sigma"] < 0.05))
+        problems << "peaking_db_sigma " << figures["peaking_db_sigma"] << ", expected above 0 and under 0.05; ";
+    report(test, problems.str());
+    expect_failure("transfer: one seed gives no spread", {"seeds", case_file("tt.params"), "15", "2", "1"},
+                   "is not 2 to 64");
+}
+
 void test_transfer()
 {
     compare_transfer("10");
     compare_transfer("2");
     transfer_from_table();
+    seed_spread();
 }
 
 // The first cycle runs at the preset and the second at the code that the first count sets, so the second

@@ -799,32 +799,36 @@ struct Tones {
     std::vector<double> x_out;
 };
 
-// type II second-order loop, the form of a PI loop well below the reference
-std::complex<double> second_order(double f, double f_n, double zeta)
+// sampled PI loop with one REF cycle of latency, written out independently of the tool
+std::complex<double> sampled_loop(double f, double alpha, double beta)
 {
-    std::complex<double> s(0, 2 * pi * f);
-    double w = 2 * pi * f_n;
-    return (2 * zeta * w * s + w * w) / (s * s + 2 * zeta * w * s + w * w);
+    std::complex<double> z = std::polar(1.0, 2 * pi * f * t_ref);
+    std::complex<double> open = (alpha + beta / (1.0 - 1.0 / z)) / z / (z - 1.0);
+    return open / (1.0 + open);
 }
 
-std::string transfer_table(const std::string& name, const std::vector<double>& frequencies, double gain_scale,
-                           double f_n, double zeta)
+using Response = std::function<std::complex<double>(double)>;
+
+// Each tone is 2048 REF cycles sampled at the REF edges, with an offset, a slow drift and noise of 1% of
+// the modulation on the output, and 64 unrecorded cycles between tones.
+std::string transfer_table(const std::string& name, const std::vector<double>& frequencies, const Response& h)
 {
     const double amplitude = 2e-12;
     Random random(21);
-    double t = 0;
     Tones tones;
+    long long cycle = 0;
     for (double f : frequencies) {
-        std::complex<double> h = gain_scale * second_order(f, f_n, zeta);
-        double step = 3 / f / 64;
-        for (int i = 0; i < 64; ++i, t += step) {
+        std::complex<double> gain = h(f);
+        for (int i = 0; i < 2048; ++i, ++cycle) {
+            double t = cycle * t_ref;
             double noise = 0.01 * amplitude * (random.uniform(-1, 1) + random.uniform(-1, 1));
             tones.time.push_back(t);
             tones.f_mod.push_back(f);
             tones.x_ref.push_back(amplitude * std::sin(2 * pi * f * t));
-            tones.x_out.push_back(amplitude * std::abs(h) * std::sin(2 * pi * f * t + std::arg(h)) + 3e-12
+            tones.x_out.push_back(amplitude * std::abs(gain) * std::sin(2 * pi * f * t + std::arg(gain)) + 3e-12
                                   + 1e-6 * t + noise);
         }
+        cycle += 64;
     }
 
     fs::path path = scratch / name;
@@ -836,54 +840,75 @@ std::string transfer_table(const std::string& name, const std::vector<double>& f
     return path.string();
 }
 
+// -3 dB point and peak on a grid of 0.05% steps
+std::pair<double, double> bandwidth_and_peak(const Response& h)
+{
+    double peak_db = -INFINITY;
+    double f = 1e4;
+    for (; 20 * std::log10(std::abs(h(f))) >= -10 * std::log10(2.0); f *= 1.0005)
+        peak_db = std::max(peak_db, 20 * std::log10(std::abs(h(f))));
+    return {f, peak_db};
+}
+
+// The gains of the model's loop at tt and N = 16, and the same loop with alpha doubled, which reads far wider
+// and flatter, so a factor of two in either gain or in the sampling period shows.
 void test_transfer()
 {
-    const double f_n = 2.5e6;
-    const double zeta = 0.7;
-
-    // reference answer on a fine grid
-    double peak_db = -INFINITY;
-    for (double f = 1e4; f < 5e7; f *= 1.0005)
-        peak_db = std::max(peak_db, 20 * std::log10(std::abs(second_order(f, f_n, zeta))));
-    double low = 1e6;
-    double high = 1e8;
-    for (int iteration = 0; iteration < 100; ++iteration) {
-        double mid = std::sqrt(low * high);
-        (std::abs(second_order(mid, f_n, zeta)) > std::sqrt(0.5) ? low : high) = mid;
-    }
-    double bandwidth_mhz = low / 1e6;
-
-    std::vector<double> rising;
-    for (double f = 0.25e6; f <= 25e6; f += 0.25e6)
-        rising.push_back(f);
-    std::vector<double> falling(rising.rbegin(), rising.rend());
+    const std::vector<double> tones = {0.5e6, 1e6, 1.5e6, 2e6, 2.5e6, 3e6, 3.5e6, 4e6, 5e6, 6e6,
+                                       7e6,   8e6, 10e6,  12e6, 15e6, 20e6, 25e6, 32e6, 40e6};
+    std::vector<double> falling(tones.rbegin(), tones.rend());
     auto arguments = [](const std::string& path) { return std::vector<std::string>{"transfer", path}; };
 
-    std::vector<Expect> expected = {
-        {"bw_mhz", bandwidth_mhz, 0.01 * bandwidth_mhz}, {"peaking_db", peak_db, 0.05}, {"tones", 100, 0}};
-    expect_figures("transfer: second-order loop, tones rising",
-                   arguments(transfer_table("transfer_up.txt", rising, 1, f_n, zeta)), expected);
-    expect_figures("transfer: second-order loop, tones falling",
-                   arguments(transfer_table("transfer_down.txt", falling, 1, f_n, zeta)), expected);
+    for (const auto& [gains, alpha, beta] : {std::tuple{std::string("alpha 0.105, beta 1.9e-3"), 0.105, 1.9e-3},
+                                             std::tuple{std::string("alpha 0.21, beta 1.9e-3"), 0.21, 1.9e-3}}) {
+        Response h = [alpha = alpha, beta = beta](double f) { return sampled_loop(f, alpha, beta); };
+        auto [bandwidth, peak_db] = bandwidth_and_peak(h);
+        double tone_db = -INFINITY;
+        for (double f : tones)
+            tone_db = std::max(tone_db, 20 * std::log10(std::abs(h(f))));
+        std::vector<Expect> expected = {{"bw_mhz", bandwidth / 1e6, 0.005 * bandwidth / 1e6},
+                                        {"peaking_db", peak_db, 0.02},
+                                        {"alpha", alpha, 0.01 * alpha},
+                                        {"beta", beta, 0.02 * beta},
+                                        {"fit_error", 0, 0.01},
+                                        {"tone_peaking_db", tone_db, 0.02},
+                                        {"tones", 19, 0}};
+        expect_figures("transfer: sampled loop, " + gains + ", tones rising",
+                       arguments(transfer_table("transfer_up.txt", tones, h)), expected);
+        expect_figures("transfer: sampled loop, " + gains + ", tones falling",
+                       arguments(transfer_table("transfer_down.txt", falling, h)), expected);
+    }
 
-    // a wider loop reads wider
-    expect_figures("transfer: natural frequency doubled",
-                   arguments(transfer_table("transfer_wide.txt", rising, 1, 2 * f_n, zeta)),
-                   {{"bw_mhz", 2 * bandwidth_mhz, 0.02 * bandwidth_mhz}, {"peaking_db", peak_db, 0.05},
-                    {"tones", 100, 0}});
-
+    Response nominal = [](double f) { return sampled_loop(f, 0.105, 1.9e-3); };
     const std::string off = "does not follow the reference";
     expect_failure("transfer: output of the wrong sign",
-                   arguments(transfer_table("transfer_sign.txt", rising, -1, f_n, zeta)), off);
+                   arguments(transfer_table("transfer_sign.txt", tones, [&](double f) { return -nominal(f); })), off);
     expect_failure("transfer: output twice the reference",
-                   arguments(transfer_table("transfer_double.txt", rising, 2, f_n, zeta)), off);
+                   arguments(transfer_table("transfer_double.txt", tones, [&](double f) { return 2.0 * nominal(f); })),
+                   off);
     expect_failure("transfer: tones end above -3 dB",
-                   arguments(transfer_table("transfer_short.txt", {0.25e6, 0.5e6, 1e6, 2e6}, 1, f_n, zeta)),
+                   arguments(transfer_table("transfer_short.txt", {0.25e6, 0.5e6, 1e6, 2e6}, nominal)),
                    "stays above -3 dB");
+    expect_failure("transfer: first-order low pass",
+                   arguments(transfer_table("transfer_pole.txt", tones,
+                                            [](double f) { return 1.0 / std::complex<double>(1, f / 3e6); })),
+                   "is not stable");
+    auto late = [](double f) {
+        std::complex<double> z = std::polar(1.0, 2 * pi * f * t_ref);
+        std::complex<double> open = (0.105 + 1.9e-3 * z / (z - 1.0)) / (z * z * (z - 1.0));
+        return open / (1.0 + open);
+    };
+    expect_failure("transfer: loop with two cycles of latency",
+                   arguments(transfer_table("transfer_late.txt", tones, late)), "from the fitted sampled loop");
+    std::vector<double> beyond = tones;
+    beyond.push_back(150e6);
+    expect_failure("transfer: tone above half the REF rate",
+                   arguments(transfer_table("transfer_beyond.txt", beyond, nominal)), "lies above half");
     expect_failure("transfer: missing x_out column", arguments(case_file("transfer_missing_column.txt")),
                    "no column x_out");
     expect_failure("transfer: reference without modulation", arguments(case_file("transfer_no_modulation.txt")),
                    "no clean tone");
+    expect_failure("transfer: uneven rows", arguments(case_file("transfer_uneven.txt")), "are not one REF period");
 }
 
 // jitter

@@ -58,16 +58,36 @@ delay, the TDC transitions and the ff TDC gain).
 |---|---|
 | law PARAMS [BAND FINE]... | fitted DCO range, both exponents, the band nearest 4 GHz and its steps, and the frequency at each code given |
 | coldstart PARAMS RATIO | coldstart_us from the release of rst_n to locked, freq_error_ppm, band, fine |
-| transfer PARAMS RATIO PS [TABLE SEED] | alpha and beta that the calibration set, bw_mhz and peaking_db under PS of modulation, with the converter of one seed of a transition table if one is given |
+| transfer PARAMS RATIO PS [TABLE SEED] | alpha and beta that the calibration set, bw_mhz and peaking_db under PS of modulation, the fitted alpha_fit and beta_fit, fit_error and tone_peaking_db, with the converter of one seed of a transition table if one is given |
+| seeds PARAMS RATIO PS COUNT | bw_mhz and peaking_db at noise seeds 1 to COUNT, their mean and standard deviation, and the range of the calibrated alpha |
 | figures PARAMS | coldstart_us, bw_mhz, peaking_db (2 ps of modulation), jitter_ps and spur_dbc at 15, 16 and 17, and the speed |
 | bench PARAMS SWEEP... | the logic bench cases, each on one line |
 | step PARAMS STEP TABLE | the lock bench's settling run, its REF to FB time each cycle written to TABLE, and cycles, first_lag_ps and last_lag_ps |
 
 Bandwidth and peaking come from sinusoidal delay on REF at 19 tones from 0.5 to 40 MHz in the noisy
-locked loop, each tone settled for 512 cycles and fitted over 16384. Jitter is integrated from
-10 kHz to 100 MHz over a Welch spectrum of the output time error sampled on the REF grid
-(163840 cycles). The spur is fitted to the DCO edges of the last 256 cycles of that run. These
-measurements are in model/measure with their tests.
+locked loop. Each tone is settled for 512 cycles and recorded over 65536 at the nominal REF edges, and
+its gain H is fitted with an offset and a slope. The sampled PI loop with one cycle of latency,
+
+    H(z) = L / (1 + L),  L(z) = (alpha + beta z / (z - 1)) / (z (z - 1)),  z = exp(j 2 pi f T_ref),
+
+is fitted to every tone, and bw_mhz (-3 dB) and peaking_db are read from the fitted H on a fine
+grid. The fit is linear in alpha and beta once each gain is written as L z (z - 1), and it is
+repeated with each tone weighted by |(1 - H)^2 / (z (z - 1))|, so that it minimises the error in H.
+The measurement fails when the lowest tone is not near unity gain and in phase, when the fitted loop
+is unstable, when the tones lie more than 0.05 rms from the fit (a loop with one more cycle of latency
+reads 0.096) or when the -3 dB point lies beyond the highest tone. tone_peaking_db is the largest
+single tone gain, the figure that the bench used before the fit.
+
+A single tone's gain carries the loop's noise, so the largest one varies from seed to seed. At tt and
+N = 15 with the typed-in parameters, the largest tone over 16384 cycles read 0.74 to 1.35 dB over 16
+seeds (standard deviation 0.16 dB), and the fit to 65536 cycles a tone gives a standard deviation of
+0.015 to 0.031 dB at every corner and ratio (design runs of `seeds` with 8 seeds). The bandwidth
+spreads by 0.02 to 0.03 MHz, except at tt and N = 16, where the calibration sets kp and ki one code
+apart on different seeds (alpha 0.103 or 0.107), which moves the bandwidth by about 0.3 MHz.
+
+Jitter is integrated from 10 kHz to 100 MHz over a Welch spectrum of the output time error sampled on
+the REF grid (163840 cycles). The spur is fitted to the DCO edges of the last 256 cycles of that run.
+These measurements are in model/measure with their tests.
 
 A transition table holds, for each seed and code k from 1 to 12, the lag of FB behind the TDC start
 (dt_ps) at which bit k - 1 sets, measured at the ratio given to `transfer`. The seed's step is taken
@@ -79,7 +99,8 @@ in the table. The mismatch bench writes such a table.
 below band 32 and 2 above it (within 10 kHz), the cold start, the transfer under 10 ps and under 2 ps of
 modulation at tt and N = 16 against the sampled-loop formula for the calibrated gains (bandwidth within
 8%, peaking within 0.4 dB), the transfer with a converter from a transition table against the same
-converter typed in, the first two cycles of the tt settling run against the fitted law (within
+converter typed in, a standard deviation of peaking under 0.05 dB over noise seeds 1 to 8 at tt and
+N = 15, the first two cycles of the tt settling run against the fitted law (within
 0.01 ps), and every garbled parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
 is the logic bench.
 
@@ -149,21 +170,24 @@ or the reset test prints no figure.
 
 ## Results
 
-From `make model-figures` (model only) with the typed-in parameter files of revision b42153b. Jitter and spur use placeholder noise
+From `make model-figures` (model only) with the typed-in parameter files, on the working tree after
+revision 6228504, with bandwidth and peaking fitted to every tone. Jitter and spur use placeholder noise
 parameters, so they are estimates of the method and not of the circuit.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | cold start, worst ratio (us) | 4.14 | 4.30 | 4.26 | at most 5 |
-| bandwidth at 15 / 16 / 17, 2 ps modulation (MHz) | 5.77 / 5.98 / 6.21 | 5.79 / 5.53 / 5.23 | 5.76 / 5.51 / 6.26 | 4.5 to 7.5 |
-| peaking at 15 / 16 / 17, 2 ps modulation (dB) | 1.14 / 0.90 / 0.80 | 0.97 / 1.09 / 0.79 | 1.09 / 1.10 / 0.95 | at most 1.5 |
+| bandwidth at 15 / 16 / 17, 2 ps modulation (MHz) | 5.77 / 5.69 / 5.89 | 5.99 / 5.68 / 5.52 | 6.01 / 5.76 / 6.00 | 4.5 to 7.5 |
+| peaking at 15 / 16 / 17, 2 ps modulation (dB) | 0.95 / 1.02 / 0.99 | 0.97 / 1.03 / 1.05 | 0.95 / 0.99 / 0.95 | at most 1.5 |
 | jitter at 15 / 16 / 17, 10 kHz to 100 MHz (ps) | 1.35 / 1.29 / 1.24 | 1.40 / 1.33 / 1.28 | 1.33 / 1.26 / 1.21 | at most 5 |
 | reference spur, worst ratio (dBc) | -84.6 | -84.1 | -80.9 | |
 
-Under 10 ps of modulation (`txpll_model transfer PARAMS RATIO 10`) the model gives 5.77 MHz and
-0.98 dB at tt and N = 16, 5.70 MHz and 1.02 dB at ss and N = 17, and 5.74 MHz and 0.99 dB at ff and
-N = 16, close to what the sampled-loop formula predicts for the calibrated gains. Under 2 ps the
-result rests on the fine modulator (modulator_enable). With fine rounded down to whole codes, a
-proportional step of 0.2 to 0.5 code for each quarter step of error was mostly lost, and the same
-runs read 4.24 to 7.67 MHz and 1.36 to 2.57 dB with the earlier DCO law. The model runs 1170 to
-1470 us of loop time in a CPU second on the design machine.
+Under 10 ps of modulation (`txpll_model transfer PARAMS RATIO 10`) the model gives 5.80 MHz and
+1.03 dB at tt and N = 16, 5.75 MHz and 1.03 dB at ss and N = 17, and 5.75 MHz and 1.03 dB at ff and
+N = 16, and the fitted alpha and beta lie within 0.3% of the gains that the calibration set. Under
+2 ps the fitted beta reads 3 to 10% low and alpha within 4% (tt at 15 and 16, ss at 17, ff at 16),
+and the result rests on the fine modulator (modulator_enable). With fine rounded down to whole codes,
+a proportional step of 0.2 to 0.5 code for each quarter step of error was mostly lost, and the same
+runs read 4.24 to 7.67 MHz and 1.36 to 2.57 dB with the earlier DCO law and the largest single tone.
+The model runs 1600 to 1700 us of loop time in a CPU second on the design machine, so one transfer
+takes about 3 CPU seconds.
