@@ -45,7 +45,9 @@ if awk -v n="$ratio" -v w="$wire_scale" 'BEGIN { exit !(n == 16 && w == 1) }'; t
 fi
 from_reset=${TDC_FROM_RESET:-$from_reset}
 
-t_dco=$(calc "1 / ($ratio * 250e6)")
+# Every period comes from one t_dco rounded to 1 fs. Periods computed apart left a clk1 fall and a
+# clk2 rise 2e-18 s apart at 1.41176 ns for N = 17, where KLU stopped on a time step too small.
+t_dco=$(awk -v n="$ratio" 'BEGIN { printf "%.9g", int(1e15 / (n * 250e6) + 0.5) * 1e-15 }')
 period1=$(calc "4 * $t_dco")
 period2=$(calc "6 * $t_dco")
 cell1=$(calc "$period1 / 5")
@@ -142,7 +144,9 @@ simulate() {
         target=$stop
         [ "$stop" != until ] || target=$(awk '$1 == "until" && $2 == "=" { print $3 }' "$folder/$deck.log")
         reached=$(awk '$1 == "stop_time" && $2 == "=" { print $3 }' "$folder/$deck.log")
-        if [ -n "$reached" ] && [ -n "$target" ] && awk -v reached="$reached" -v stop="$target" 'BEGIN { exit !(reached >= stop * (1 - 1e-6)) }'; then
+        # within one step, because tran takes its stop from a six-digit substitution
+        if [ -n "$reached" ] && [ -n "$target" ] && awk -v reached="$reached" -v stop="$target" -v step="$step" \
+            'BEGIN { exit !(reached >= stop - step) }'; then
             # the stage table's lowest voltages leave the cell unswitched, and the table skips them
             [ "$deck" = stage ] || ! grep -q "Error: measure\|failed!" "$folder/$deck.log" \
                 || fail "a measurement failed, see $folder/$deck.log"

@@ -20,6 +20,7 @@ fail() {
 # Mismatch is a threshold offset (delvtrand) on each transistor with sigma 15 mV/sqrt(nfin), drawn
 # from fixed seeds. ASAP7 has no mismatch models here, so the bench draws its own samples.
 seeds=16
+parallel_seeds=4
 t_dco=$(calc "1 / $f_target")
 lsb=$(calc "$t_dco / 20")
 launch=0.2e-9
@@ -292,6 +293,22 @@ transitions() {
     done
 }
 
+# wait while four seeds are running
+throttle() {
+    while (( $(jobs -rp | wc -l) >= parallel_seeds )); do
+        wait -n || true
+    done
+}
+
+# loop figures of one seed as "seed bandwidth peaking"
+loop_seed() {
+    local seed=$1
+    /usr/bin/time -f "%U %S" -o "$dir/loop/seed$seed.time" "$model" transfer "$typed" 16 2 "$table" "$seed" \
+        > "$dir/loop/seed$seed.txt" 2> "$dir/loop/seed$seed.err" || return 1
+    awk -v seed="$seed" '$1 == "bw_mhz" { bw = $3 } $1 == "peaking_db" { peak = $3 }
+        END { if (bw == "" || peak == "") exit 1; print seed, bw, peak }' "$dir/loop/seed$seed.txt" > "$dir/loop/seed$seed.figures"
+}
+
 # CPU seconds of the loop model runs
 cpu_of_model() {
     cat "$dir"/loop/seed*.time | awk '{ sum += $1 + $2 } END { printf "%.1f", sum }'
@@ -310,12 +327,20 @@ dll_search
 cell_bank
 arbiter_bank
 
-# one run a seed, seed 0 without mismatch, with fb 3 steps ahead of ref so that every stop edge
-# comes first, as in the arbiter thresholds
+# One run a seed, seed 0 without mismatch, with fb 3 steps ahead of ref so that every stop edge
+# comes first, as in the arbiter thresholds. The runs go four at a time, each in its own folder.
 lag=$(calc "-3 * $lsb * 1e12")
+declare -A seed_pid=()
 for ((seed = 0; seed <= seeds; seed++)); do
-    taps "$seed" "$(calc "$lag * 1e-12")"
+    throttle
+    taps "$seed" "$(calc "$lag * 1e-12")" &
+    seed_pid[$seed]=$!
 done
+failed_taps=""
+for ((seed = 0; seed <= seeds; seed++)); do
+    wait "${seed_pid[$seed]}" || failed_taps+=" $seed"
+done
+[ -z "$failed_taps" ] || fail "tap runs failed for seed$failed_taps, see $dir"
 table=$dir/transitions.txt
 {
     echo "seed code dt_ps slow_ps fast_ps arbiter_ps dll1_error dll2_error"
@@ -358,12 +383,17 @@ typed=$root/tests/cases/model/${SIGNOFF_CORNER:-tt}.params
 [ -x "$model" ] || fail "no $model, run make model first"
 [ -f "$typed" ] || fail "no $typed for the loop model"
 mkdir -p "$dir/loop"
+declare -A loop_pid=()
+for ((seed = 0; seed <= seeds; seed++)); do
+    throttle
+    loop_seed "$seed" &
+    loop_pid[$seed]=$!
+done
 failed_seeds=""
 for ((seed = 0; seed <= seeds; seed++)); do
-    if ! /usr/bin/time -f "%U %S" -o "$dir/loop/seed$seed.time" "$model" transfer "$typed" 16 2 "$table" "$seed" \
-        > "$dir/loop/seed$seed.txt" 2> "$dir/loop/seed$seed.err" \
-        || ! awk -v seed="$seed" '$1 == "bw_mhz" { bw = $3 } $1 == "peaking_db" { peak = $3 }
-            END { if (bw == "" || peak == "") exit 1; print seed, bw, peak }' "$dir/loop/seed$seed.txt"; then
+    if wait "${loop_pid[$seed]}"; then
+        cat "$dir/loop/seed$seed.figures"
+    else
         echo "note: seed $seed, no loop figures from the model: $(tail -n 1 "$dir/loop/seed$seed.err")" >&2
         failed_seeds+=" $seed"
     fi

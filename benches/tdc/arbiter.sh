@@ -39,9 +39,10 @@ xload 0 vdd 0 q qn DFFHQNx1_ASAP7_75t_R
 
 .tran 1p 9n 0 1p uic
 .control
+set numdgt=12
 run
 let stop_time = time[length(time) - 1]
-echo stop_time = \$&stop_time
+print stop_time
 meas tran first find v(q) at=4n
 meas tran edge when v(stop)=$half rise=2
 meas tran held find v(q) at=8.9n
@@ -58,7 +59,8 @@ quit 0
 .end
 DECK
     ngspice -b "$dir/$name.cir" > "$dir/$name.log" 2>&1 || fail "ngspice failed, see $dir/$name.log"
-    grep -q '^stop_time = 9' "$dir/$name.log" || fail "$name stopped short, see $dir/$name.log"
+    awk '$1 == "stop_time" && $2 == "=" { reached = $3 } END { exit !(reached >= 9e-9 - 1e-12) }' "$dir/$name.log" \
+        || fail "$name stopped short, see $dir/$name.log"
     ! grep -q "Error: measure" "$dir/$name.log" || fail "a measurement failed, see $dir/$name.log"
 }
 

@@ -36,13 +36,14 @@ rfb fb_source fb_in {100*res_scale}
 + v(xtdc.fast7) v(xtdc.fast8) v(xtdc.fast9) v(xtdc.fast10) v(xtdc.fast11) v(xtdc.fast12)
 
 .control
+set numdgt=12
 * Every node of the settled loops starts at its value at the end of their run and the converter starts
 * at rest. The inner nodes of the models start at zero, because they take no initial condition, and an
 * operating point with the rest held ended in gmin stepping on the arbiter latches. That moves the lines
 * by up to 4 ps at tt, and the loops halve it every cycle.
 tran $&step $&stop 0 $&step uic
 let stop_time = time[length(time) - 1]
-echo stop_time = $&stop_time
+print stop_time
 
 * static error of every cycle
 let from = 0

@@ -12,12 +12,13 @@ vref ref_in 0 0
 vfb fb_in 0 0
 
 .control
+set numdgt=12
 * The run stops at the limit if a lock flag never rises.
 let until = limit
 stop when v(lock1) > $&half when v(lock2) > $&half
 tran $&step $&limit 0 $&step uic
 let reached = time[length(time) - 1]
-if reached < limit * 0.999999
+if reached < limit - step
   let until = (floor(reached / window) + 1) * window
   delete all
   stop when time = $&until
@@ -90,8 +91,8 @@ if reached < limit * 0.999999
     end
   end
   let stop_time = time[length(time) - 1]
-  echo stop_time = $&stop_time
-  echo until = $&until
+  print stop_time
+  print until
   echo windows = $&count
   echo idle1 = $&mean1
   echo idle2 = $&mean2
@@ -99,8 +100,9 @@ if reached < limit * 0.999999
   echo drift2 = $&drift2
 
 else
-  echo stop_time = $&reached
-  echo until = $&until
+  let stop_time = reached
+  print stop_time
+  print until
 end
 
 * lock times

@@ -10,12 +10,13 @@ vref ref_in 0 0
 vfb fb_in 0 0
 
 .control
+set numdgt=12
 * The short run gives the control voltages just after the first clock edge, which finds no tap edge to
 * pair with and holds up until the detector's late-up filter clears it.
 if probe > 0
   tran $&step $&probe_stop 0 $&step uic
   let stop_time = time[length(time) - 1]
-  echo stop_time = $&stop_time
+  print stop_time
   meas tran first1 when v(xdll1.line)=$&half rise=1
   meas tran first2 when v(xdll2.line)=$&half rise=1
   let at1 = first1 + period1 / 2
@@ -98,8 +99,8 @@ while done < 1
   end
 end
 let stop_time = time[length(time) - 1]
-echo stop_time = $&stop_time
-echo until = $&until
+print stop_time
+print until
 echo windows = $&count
 echo idle1 = $&mean1
 echo idle2 = $&mean2

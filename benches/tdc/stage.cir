@@ -8,9 +8,10 @@ vin in 0 pwl(0 0 50p 0 70p {vdd})
 .ic v(vdd)={vdd}
 
 .control
+set numdgt=12
 tran $&step $&stop 0 $&step uic
 let stop_time = time[length(time) - 1]
-echo stop_time = $&stop_time
+print stop_time
 source stage.ngs
 .endc
 .end
