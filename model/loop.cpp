@@ -74,6 +74,7 @@ void Loop::eval()
 bool Loop::locked() const { return top->locked; }
 int Loop::band() const { return top->band; }
 int Loop::fine() const { return top->fine; }
+int Loop::dither() const { return top->dither; }
 int Loop::state() const { return top->rootp->txpll_ctrl__DOT__state; }
 int Loop::kp() const { return top->rootp->txpll_ctrl__DOT__kp; }
 int Loop::ki() const { return top->rootp->txpll_ctrl__DOT__ki; }
@@ -269,9 +270,10 @@ void Loop::write(std::uint32_t address, std::uint32_t data)
 // only after a clock edge, so they are loaded too, and the run checks the gains on every cycle.
 void Loop::close_at(const Closed& closed)
 {
-    write(reg::ctrl, reg::ratio_field(closed.ratio) | reg::enable | reg::modulator_enable);
+    std::uint32_t dither = closed.lfsr != 0 ? reg::dither_enable : 0;
+    write(reg::ctrl, reg::ratio_field(closed.ratio) | reg::enable | reg::modulator_enable | dither);
     cycles(2);
-    if (top->dither != 0)
+    if (!dither && top->dither != 0)
         throw std::runtime_error("dither still set after it was disabled");
 
     Vtxpll_ctrl___024root& root = *top->rootp;
@@ -284,6 +286,8 @@ void Loop::close_at(const Closed& closed)
     root.txpll_ctrl__DOT__filter_load_n = 0;
     root.txpll_ctrl__DOT__filter__DOT__integrator = static_cast<std::uint32_t>(closed.preset) << 12;
     root.txpll_ctrl__DOT__filter__DOT__residue = 0;
+    if (dither)
+        root.txpll_ctrl__DOT__dither_source__DOT__lfsr = closed.lfsr;
     root.fine = closed.preset;
     root.div_rst = 0;
     root.dll_rst = 0;

@@ -25,13 +25,15 @@ struct Setup {
     std::optional<Quadratic> quadratic;
 };
 
-// the loop closed from a fine preset with fixed gains and no dither, FB a lag after the next REF edge
+// the loop closed from a fine preset with fixed gains, FB a lag after the next REF edge, and the dither
+// off or its LFSR loaded with a state
 struct Closed {
     int ratio;
     int kp;
     int ki;
     int preset;
     double lag;
+    std::uint16_t lfsr = 0;
 };
 
 namespace reg {
@@ -89,6 +91,7 @@ public:
     std::uint32_t read(std::uint32_t address);
     void write(std::uint32_t address, std::uint32_t data);
     void close_at(const Closed& closed);
+    int dither() const;
 
     // loop time simulated by every loop of the process, for the speed figure
     static double simulated;

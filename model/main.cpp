@@ -29,7 +29,9 @@ const char* usage =
     "                             of bandwidth and peaking, and the range of the calibrated alpha\n"
     "  figures PARAMS             cold start, bandwidth, peaking, jitter and spur at each ratio\n"
     "  bench PARAMS SWEEP...      logic bench at PARAMS, band sweep over every SWEEP file\n"
-    "  step PARAMS STEP TABLE     settling run of the lock bench, REF to FB time each cycle into TABLE\n";
+    "  step PARAMS STEP TABLE [LEVELS]\n"
+    "                            settling run of the lock bench, REF to FB time each cycle into TABLE, dithered\n"
+    "                            through the levels of LEVELS when given\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -122,6 +124,24 @@ StepSetup read_step(const std::string& path)
     if (std::abs(step.start_lag) >= 0.5 / step.f_ref)
         throw std::runtime_error(path + ": start_lag_s is not within half a REF period");
     return step;
+}
+
+// dither levels of the settling run, one a REF cycle, each 0 to 3
+std::vector<int> read_levels(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot read");
+    std::vector<int> levels;
+    std::string word;
+    while (file >> word) {
+        if (word.size() != 1 || word[0] < '0' || word[0] > '3')
+            throw std::runtime_error(path + ": '" + word + "' is not a dither level 0 to 3");
+        levels.push_back(word[0] - '0');
+    }
+    if (levels.empty())
+        throw std::runtime_error(path + ": no dither levels");
+    return levels;
 }
 
 void speed(std::clock_t start)
@@ -264,15 +284,18 @@ int main(int argc, char** argv)
             figure("failures", failures);
             speed(start);
         } else if (command == "step") {
-            if (argc != 5)
-                throw UsageError("step takes PARAMS, STEP and TABLE");
-            StepRecord record = phase_step(p, read_step(argv[3]));
+            if (argc != 5 && argc != 6)
+                throw UsageError("step takes PARAMS, STEP, TABLE and optionally LEVELS");
+            StepSetup setup = read_step(argv[3]);
+            if (argc == 6)
+                setup.levels = read_levels(argv[5]);
+            StepRecord record = phase_step(p, setup);
             std::ofstream table(argv[4]);
-            table << "cycle ref_edge lag fine\n";
+            table << "cycle ref_edge lag fine level\n";
             char line[128];
             for (std::size_t k = 0; k < record.lag.size(); ++k) {
-                std::snprintf(line, sizeof line, "%zu %.12e %.6e %d\n", k, record.t_ref[k], record.lag[k],
-                              record.fine[k]);
+                std::snprintf(line, sizeof line, "%zu %.12e %.6e %d %d\n", k, record.t_ref[k], record.lag[k],
+                              record.fine[k], record.level[k]);
                 table << line;
             }
             table.close();

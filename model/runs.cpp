@@ -225,8 +225,39 @@ Drift band_drift(const Params& p, std::uint64_t seed)
     return drift;
 }
 
+// LFSR of the dither generator, x^16 + x^14 + x^13 + x^11 + 1, and the level it gives
+std::uint16_t lfsr_next(std::uint16_t state)
+{
+    int feedback = ((state >> 15) ^ (state >> 13) ^ (state >> 12) ^ (state >> 10)) & 1;
+    return static_cast<std::uint16_t>((state << 1) | feedback);
+}
+
+int lfsr_level(std::uint16_t state)
+{
+    return (((state >> 8) ^ state) & 1) << 1 | (state & 1);
+}
+
+// State from which the LFSR gives the levels in order, searched along the sequence from the reset state
+std::uint16_t lfsr_state(const std::vector<int>& levels)
+{
+    std::uint16_t start = 1;
+    for (int position = 0; position < 65535; ++position) {
+        std::uint16_t state = start;
+        std::size_t k = 0;
+        while (k < levels.size() && lfsr_level(state) == levels[k]) {
+            state = lfsr_next(state);
+            ++k;
+        }
+        if (k == levels.size())
+            return start;
+        start = lfsr_next(start);
+    }
+    throw std::runtime_error("the dither levels are no window of the LFSR sequence");
+}
+
 // The DLLs start locked, as the settling run holds both pumps at their lock voltages from the start, and
-// nothing is noisy, as in the settling run.
+// nothing is noisy, as in the settling run. With levels given, the dither runs through the same levels
+// as the settling run's cosimulated LFSR, one a REF edge from the first.
 StepRecord phase_step(const Params& corner, const StepSetup& step)
 {
     Params p = corner;
@@ -240,7 +271,11 @@ StepRecord phase_step(const Params& corner, const StepSetup& step)
 
     Loop loop(p, setup);
     loop.reset(8);
-    loop.close_at({step.ratio, step.kp, step.ki, step.preset, step.start_lag});
+    if (!step.levels.empty() && static_cast<int>(step.levels.size()) != step.cycles)
+        throw std::runtime_error("the step has " + std::to_string(step.cycles) + " cycles and "
+                                 + std::to_string(step.levels.size()) + " dither levels");
+    std::uint16_t lfsr = step.levels.empty() ? 0 : lfsr_state(step.levels);
+    loop.close_at({step.ratio, step.kp, step.ki, step.preset, step.start_lag, lfsr});
 
     StepRecord record;
     std::vector<double> t_fb;
@@ -249,6 +284,10 @@ StepRecord phase_step(const Params& corner, const StepSetup& step)
         loop.cycle();
         record.t_ref.push_back(loop.time());
         record.fine.push_back(loop.fine());
+        record.level.push_back(loop.dither());
+        if (!step.levels.empty() && loop.dither() != step.levels[cycle])
+            throw std::runtime_error("dither level " + std::to_string(loop.dither()) + " at cycle "
+                                     + std::to_string(cycle) + ", not " + std::to_string(step.levels[cycle]));
         if (loop.state() != reg::state_acquire && loop.state() != reg::state_locked)
             throw std::runtime_error("the sequencer left acquire and locked at cycle " + std::to_string(cycle));
         if (loop.kp() != step.kp || loop.ki() != step.ki)

@@ -66,10 +66,12 @@ struct StepSetup {
     int preset;
     double start_lag;
     int cycles;
+    std::vector<int> levels;
 };
 
 struct StepRecord {
     std::vector<double> t_ref;
+    std::vector<int> level;
     std::vector<double> lag;
     std::vector<int> fine;
 };

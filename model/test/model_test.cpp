@@ -310,12 +310,12 @@ void test_step()
     std::ifstream file(table);
     std::string header;
     std::getline(file, header);
-    if (header != "cycle ref_edge lag fine")
+    if (header != "cycle ref_edge lag fine level")
         return report(test, "table header '" + header + "'");
     int cycle;
     double t, value;
-    int code;
-    while (file >> cycle >> t >> value >> code) {
+    int code, level;
+    while (file >> cycle >> t >> value >> code >> level) {
         lag.push_back(value);
         fine.push_back(code);
     }
@@ -348,7 +348,80 @@ void test_step()
                    {"step", case_file("tt.params"), case_file("step_tt.params"), (scratch / "no" / "t.txt").string()},
                    "cannot write");
     expect_failure("step: no table", {"step", case_file("tt.params"), case_file("step_tt.params")},
-                   "step takes PARAMS, STEP and TABLE");
+                   "step takes PARAMS, STEP, TABLE and optionally LEVELS");
+}
+
+// Levels of the dither generator's LFSR (x^16 + x^14 + x^13 + x^11 + 1, level bits 0 xor 8 and 0), from the
+// reset state moved on by some steps, as the settling run's cosimulation gives them.
+std::vector<int> lfsr_levels(int skip, int count)
+{
+    unsigned state = 1;
+    std::vector<int> levels;
+    for (int k = 0; k < skip + count; ++k) {
+        if (k >= skip)
+            levels.push_back(static_cast<int>((((state >> 8) ^ state) & 1) << 1 | (state & 1)));
+        state = ((state << 1) | (((state >> 15) ^ (state >> 13) ^ (state >> 12) ^ (state >> 10)) & 1)) & 0xffff;
+    }
+    return levels;
+}
+
+fs::path write_levels(const std::string& name, const std::vector<int>& levels)
+{
+    fs::path path = scratch / name;
+    std::ofstream file(path);
+    for (int level : levels)
+        file << level << "\n";
+    return path;
+}
+
+void test_dithered_step()
+{
+    std::string test = "step: dithered through the settling run's levels";
+    fs::path table = scratch / "step_dithered.txt";
+    fs::remove(table);
+    std::vector<int> levels = lfsr_levels(300, 51);
+    std::map<std::string, double> figures;
+    std::string problem;
+    if (!figures_of(run({"step", case_file("tt.params"), case_file("step_tt.params"), table.string(),
+                         write_levels("levels.txt", levels).string()}),
+                    figures, problem))
+        return report(test, problem);
+
+    std::ifstream file(table);
+    std::string header;
+    std::getline(file, header);
+    int cycle, code, level;
+    double t, lag;
+    std::vector<int> seen;
+    std::vector<double> lags;
+    while (file >> cycle >> t >> lag >> code >> level) {
+        seen.push_back(level);
+        lags.push_back(lag);
+    }
+    std::ostringstream problems;
+    if (seen != levels)
+        problems << "the table's levels differ from the given ones; ";
+    if (lags.size() == 51 && !(lags.back() > 4 * 12.675e-12 && lags.back() < 7 * 12.675e-12))
+        problems << "last lag " << lags.back() << " is not near the 5/6 edge; ";
+    report(test, problems.str());
+
+    std::vector<int> constant(51, 0);
+    std::vector<int> shorter(levels.begin(), levels.end() - 1);
+    expect_failure("step: levels no window of the LFSR",
+                   {"step", case_file("tt.params"), case_file("step_tt.params"), table.string(),
+                    write_levels("constant.txt", constant).string()},
+                   "no window of the LFSR sequence");
+    expect_failure("step: a level short",
+                   {"step", case_file("tt.params"), case_file("step_tt.params"), table.string(),
+                    write_levels("shorter.txt", shorter).string()},
+                   "51 cycles and 50 dither levels");
+    std::ofstream garbled(scratch / "garbled_levels.txt");
+    garbled << "0 1 4 2\n";
+    garbled.close();
+    expect_failure("step: level 4",
+                   {"step", case_file("tt.params"), case_file("step_tt.params"), table.string(),
+                    (scratch / "garbled_levels.txt").string()},
+                   "'4' is not a dither level 0 to 3");
 }
 
 void test_inputs()
@@ -389,8 +462,8 @@ int main(int argc, char** argv)
     fs::create_directories(scratch);
 
     const std::vector<std::pair<std::string, std::function<void()>>> groups = {
-        {"law", test_law}, {"cold start", test_cold_start}, {"transfer", test_transfer}, {"step", test_step},
-        {"inputs", test_inputs},
+        {"law", test_law},   {"cold start", test_cold_start}, {"transfer", test_transfer},
+        {"step", test_step}, {"dithered step", test_dithered_step}, {"inputs", test_inputs},
     };
     for (const auto& [name, group] : groups) {
         try {
