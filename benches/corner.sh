@@ -15,7 +15,7 @@ beta=1.9e-3
 start_error=60e-12
 settle_cycles=16
 held_cycles=32
-settling_corners=${LOCK_SETTLING_CORNERS:-tt}
+settling_corners=${LOCK_SETTLING_CORNERS:-tt ss ff}
 check_cycles=10
 
 # The ring fails to converge at 5 ps steps, so every run with it takes 2.5 ps, 100 a DCO cycle.
@@ -30,10 +30,15 @@ line_step=4e-12
 settling_attempts="klu,1e-3,10e-12 klu,1e-6,8e-12 sparse,1e-6,6e-12"
 
 # A transistor run that stops short is repeated at the same step with a charge tolerance of 1e-15,
-# which lets the step control shorten the step to about 1 ps where an arbiter regenerates. At ff the
-# default tolerance stopped the run on a time step too small at a converter stop edge, at 2.5 ps and
-# at 2 ps. The retry is kept out of the first run because it costs about 1.6 times as much.
+# which lets the step control shorten the step to about 1 ps where an arbiter regenerates. The retry
+# is kept out of the first run because it costs about 1.6 times as much. At ff the default tolerance
+# stopped every run on a time step too small at a converter stop edge (at 9.25 ns with the pumps
+# started at rest), so the corners listed here start at 1e-15 and retry with the step cut to 0.8.
 transistor_retry="chgtol=1e-15"
+transistor_tight_corners=${LOCK_TIGHT_CORNERS:-ff}
+
+# LOCK_RUNS=transistor leaves the settling run out of a design run
+lock_runs=${LOCK_RUNS:-settling transistor}
 
 fail() {
     echo "corner.sh: $*" >&2
@@ -300,17 +305,26 @@ filter_build() {
     ki=$(awk -v b=$beta -v k="$k_dco" -v f=$f_ref 'BEGIN { printf "%d", b / (20 * k / f) * 1024 + 0.5 }')
     (( kp >= 1 && kp <= 255 && ki >= 1 && ki <= 255 )) || fail "gains kp $kp, ki $ki out of range for K_D $k_dco"
     mkdir -p "$dir/settling" "$dir/transistor"
-    "$root/benches/cosim/build.sh" "$dir/settling/loop_filter.vvp" "$kp" "$ki" "$preset"
-    cp "$dir/settling/loop_filter.vvp" "$dir/transistor/loop_filter.vvp"
+    "$root/benches/cosim/build.sh" "$dir/transistor/loop_filter.vvp" "$kp" "$ki" "$preset"
+    "$root/benches/cosim/build.sh" "$dir/settling/loop_filter.vvp" "$kp" "$ki" "$preset" \
+        capture_filter_cosim "$root/benches/cosim/capture_filter_cosim.sv"
 }
 
 # The DLLs are not simulated in the settling run. Each pump is idle (up, dn and rst low)
 # and its capacitor starts at the control voltage found for lock, so the converter chains
 # are biased as in lock. The behavioural phase starts so that the first FB edge lags REF
 # by the lock point plus the start error.
+# The converter is copied from spice/vdl_tdc.sp without its capture register, which the
+# filter's cosimulation holds instead. Its flip-flops were about 70% of the run's equations.
 settling_run() {
     local cycles=$((settle_cycles + held_cycles + 2)) t_fb excess_start attempt solver vntol max_step log
+    local converter=$dir/settling/vdl_decisions.sp
     local -a stopped=()
+    mkdir -p "$dir/settling"
+    awk -f "$decks/capture_cut.awk" "$root/spice/vdl_tdc.sp" > "$converter"
+    head -n 1 "$converter" | grep -qx '.subckt vdl_decisions vdd vss start stop vbn1 vbp1 vbn2 vbp2 capture q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12' \
+        || fail "the converter copy in $converter does not have the ports of the settling deck"
+    ! grep -q DFF "$converter" || fail "a flip-flop is left in $converter"
     t_first=2e-9
     t_fb=$(calc "$t_first + 10e-12 + $start_lag")
     stop_settling=$(calc "$t_first + ($cycles + 0.5) / $f_ref")
@@ -320,11 +334,14 @@ settling_run() {
     }')
     for attempt in $settling_attempts; do
         IFS=, read -r solver vntol max_step <<< "$attempt"
-        setup settling "vdl_tdc" ratio=$ratio f_ref=$f_ref f_target="$f_target" f_mid="$f_mid" fit_a="$fit_a" \
+        setup settling "" ratio=$ratio f_ref=$f_ref f_target="$f_target" f_mid="$f_mid" fit_a="$fit_a" \
             fit_b="$fit_b" fb_delay="$fb_delay" excess_start="$excess_start" vctrl1="$vctrl1" vbn1="$vbn1" \
             vbp1="$vbp1" vctrl2="$vctrl2" vbn2="$vbn2" vbp2="$vbp2" t_first=$t_first cycles=$((cycles + 1)) \
             latency="$latency" step=$settling_step max_step="$max_step" stop="$stop_settling"
-        echo ".options $solver vntol=$vntol" >> "$dir/settling/setup.spice"
+        {
+            echo ".include \"$converter\""
+            echo ".options $solver vntol=$vntol"
+        } >> "$dir/settling/setup.spice"
         if run_once settling "$decks/settling.cir" "$stop_settling"; then
             for log in "${stopped[@]}"; do
                 awk '$1 == "cpu_seconds" { print }' "$log" >> "$dir/settling/run.log"
@@ -359,19 +376,53 @@ dither_latency() {
     latency=$(result dither_latency latency0)
 }
 
+# transistor deck in its folder with the parameters that both of its runs share
+# usage: transistor_setup NAME OPTIONS NAME=VALUE...
+transistor_setup() {
+    local name=$1 options=$2
+    shift 2
+    setup "$name" "dll1 dll2 vdl_tdc txpll" band="$band" f_ref=$f_ref t_first="$t_first" \
+        cycles=$((check_cycles + 1)) period1="$(calc "4 / $f_target")" period2="$(calc "6 / $f_target")" \
+        step=$step pgate1="$(result pump pgate1)" pzero1="$(result pump pzero1)" dummy1="$(result pump dummy1)" \
+        pgate2="$(result pump pgate2)" pzero2="$(result pump pzero2)" dummy2="$(result pump dummy2)" "$@"
+    [ -z "$options" ] || echo ".options $options" >> "$dir/$name/setup.spice"
+}
+
+# The first clock edge of each DLL finds its line at rest with no tap edge to pair with, and up
+# holds until the late-up clear ends it, which lifts vctrl by 3 to 26 mV and moves the dither
+# block and the converter for several reference cycles. As in the tdc bench, a short run of the
+# deck measures the kick, and the run starts each control voltage lower by as much.
 transistor_run() {
+    local options="" retry=$transistor_retry probe_stop kick1 kick2 begin1 begin2
     pump_rest
+    if [[ " $transistor_tight_corners " == *" ${SIGNOFF_CORNER:-none} "* ]]; then
+        options=$transistor_retry
+        retry=""
+    fi
     t_first=$(calc "$fb_first - $lock_lag - 10e-12")
     stop_transistor=$(calc "$t_first + ($check_cycles + 0.5) / $f_ref")
-    setup transistor "dll1 dll2 vdl_tdc txpll" band="$band" f_ref=$f_ref vctrl1="$vctrl1" vbn1="$vbn1" vbp1="$vbp1" \
-        vctrl2="$vctrl2" vbn2="$vbn2" vbp2="$vbp2" t_first="$t_first" cycles=$((check_cycles + 1)) \
-        step=$step stop="$stop_transistor" pgate1="$(result pump pgate1)" pzero1="$(result pump pzero1)" \
-        dummy1="$(result pump dummy1)" pgate2="$(result pump pgate2)" pzero2="$(result pump pzero2)" \
-        dummy2="$(result pump dummy2)"
-    simulate transistor "$decks/transistor.cir" "$stop_transistor" "$transistor_retry"
+
+    # kick
+    probe_stop=$(calc "0.5e-9 + 9 / $f_target")
+    transistor_setup transistor_probe "$options" vctrl1="$vctrl1" vbn1="$vbn1" vbp1="$vbp1" vctrl2="$vctrl2" \
+        vbn2="$vbn2" vbp2="$vbp2" probe=1 stop="$probe_stop"
+    cp "$dir/transistor/loop_filter.vvp" "$dir/transistor_probe/loop_filter.vvp"
+    simulate transistor_probe "$decks/transistor.cir" "$probe_stop" "$retry"
+    kick1=$(result transistor_probe kick1)
+    kick2=$(result transistor_probe kick2)
+    begin1=$(calc "2 * $vctrl1 - $kick1")
+    begin2=$(calc "2 * $vctrl2 - $kick2")
+
+    transistor_setup transistor "$options" vctrl1="$begin1" vbn1="$(calc "$vbn1 + $begin1 - $vctrl1")" \
+        vbp1="$(calc "$vbp1 + $(replica "$begin1" 1) - $(replica "$vctrl1" 1)")" vctrl2="$begin2" \
+        vbn2="$(calc "$vbn2 + $begin2 - $vctrl2")" vbp2="$(calc "$vbp2 + $(replica "$begin2" 2) - $(replica "$vctrl2" 2)")" \
+        probe=0 stop="$stop_transistor"
+    simulate transistor "$decks/transistor.cir" "$stop_transistor" "$retry"
 }
 
 # settling from the REF to FB time of each cycle, about the mean of the last cycles
+# The held cycles are also counted by dither level and count from the filter's samples. Each
+# conversion is sampled on the next REF edge, so the last held cycle's falls after the stop.
 settling() {
     awk -v held=$held_cycles -v period="$(calc "1 / $f_ref")" -v band="$(calc "1 / (20 * $f_target)")" '
         $1 == "cycle" {
@@ -381,6 +432,7 @@ settling() {
             if (n > 1 && (edge[n] - edge[n - 1] < 0.9 * period || edge[n] - edge[n - 1] > 1.1 * period)) bad = 1
             if (delay[n] < -period / 2 || delay[n] > period / 2) bad = 1
         }
+        $1 == "filter" { samples++; sample_time[samples] = $2 * 1e-12; sample_count[samples] = $3; sample_level[samples] = $8 }
         END {
             if (bad || n < held + 1) { print "corner.sh: REF or FB edges missing in the settling run" > "/dev/stderr"; exit 1 }
             for (i = n - held + 1; i <= n; i++) centre += delay[i] / held
@@ -389,6 +441,20 @@ settling() {
                 if (delay[i] - centre > band || centre - delay[i] > band) { settled = i + 1; break }
             printf "initial_phase_error_ps = %.2f\n", (delay[1] - centre) * 1e12
             printf "settle_cycles = %d\n", settled - 1
+
+            # held cycles by level and count
+            for (i = 1; i <= samples; i++) {
+                if (sample_time[i] < edge[n - held + 1] + period / 2) continue
+                sampled++
+                level_cycles[sample_level[i]]++
+                count_cycles[sample_count[i]]++
+            }
+            if (sampled != held - 1) { print "corner.sh: " sampled + 0 " filter samples of the held cycles in the settling run, " held - 1 " expected" > "/dev/stderr"; exit 1 }
+            printf "held_sampled_cycles = %d\n", sampled
+            for (level = 0; level < 4; level++)
+                printf "held_cycles_level%d = %d\n", level, level_cycles[level]
+            for (count = 0; count <= 12; count++)
+                if (count in count_cycles) printf "held_cycles_count%d = %d\n", count, count_cycles[count]
             if (n - settled + 1 < held) { print "corner.sh: not settled " held " cycles before the end" > "/dev/stderr"; exit 1 }
         }' "$dir/settling/run.log"
 }
@@ -408,14 +474,14 @@ measured() {
 transistor_check() {
     awk -v lsb="$(calc "1e12 / (20 * $f_target)")" -v k="$k_dco" -v tref="$(calc "1 / $f_ref")" \
         -v ft="$f_target" -v want="$((check_cycles - 1))" '
-        FNR == NR { if ($1 == "cycle") fine_at[++cycles] = $5; next }
+        FNR == NR { if ($1 == "cycle") { fine_at[++cycles] = $5; start_at[cycles] = $6 * 1e12 } next }
         $1 == "filter" {
             n++
             count = $3; error = $4 * lsb / 4
             correction = -($6 - $5) / 4096 * k * tref / ft * 1e12
             seen = fine_at[n + 1]
-            printf "note: transistor run, sample %d: count %d, error %+.2f ps, correction %+.3f ps, fine %d, at the DCO %.2f\n", \
-                n, count, error, correction, $7, seen
+            printf "note: transistor run, sample %d: count %d, error %+.2f ps, correction %+.3f ps, fine %d, at the DCO %.2f, converter start %.1f ps after REF at level %d\n", \
+                n, count, error, correction, $7, seen, start_at[n], $8
             if (count < 4 || count > 7) { print "corner.sh: count " count " at sample " n " is not near the 5/6 edge" > "/dev/stderr"; bad = 1 }
             if (correction * error >= 0) { print "corner.sh: correction " correction " ps at sample " n " has the sign of the error" > "/dev/stderr"; bad = 1 }
             if (seen == "" || seen - $7 > 0.25 || $7 - seen > 0.25) { print "corner.sh: DCO fine code " seen " at sample " n " differs from the filter " $7 > "/dev/stderr"; bad = 1 }
@@ -476,10 +542,10 @@ lock() {
 
     # Both runs side by side, the transistor run placing FB at the design lock point of 5.5 steps
     # after the dither block.
-    # The settling run costs 50 to 76 CPU minutes, so sign-off makes it at the corners in
-    # settling_corners only, to keep the CI run within its time.
+    # The settling run is made at the corners in settling_corners.
     local settle_here=0
     [[ " $settling_corners " == *" ${SIGNOFF_CORNER:-none} "* ]] && settle_here=1
+    [[ " $lock_runs " == *" settling "* ]] || settle_here=0
     if (( settle_here )); then
         settling_run & pid_settling=$!
     fi
@@ -518,15 +584,17 @@ lock() {
     echo "note: the lock lag holds the dither block's latency of $(calc "$latency * 1e12") ps at level 0 on the DLL1 bias at lock"
 
     if (( settle_here )); then
-        echo "note: phase_pp_ps, freq_error_ppm and settle_cycles come from the settling run, behavioural oscillator and divider with the TDC, bias and filter"
+        echo "note: phase_pp_ps, freq_error_ppm and settle_cycles come from the settling run, a behavioural oscillator and divider with the dither delay, the converter's chains and arbiters and the bias block on transistors, and the capture register, dither LFSR and loop filter cosimulated in Icarus"
+        echo "note: the settling run cosimulates the capture register because its twelve kit flip-flops held about 70% of the run's equations while they only sample decisions that the arbiters already hold. Each arbiter output carries a kit inverter as the flip-flop's D-pin load, and the register takes the decisions on the capture node through two kit inverters, as in vdl_tdc. The tdc bench and the transistor run keep the register on transistors and check its timing"
         echo "note: in the settling run both DLL pumps are idle with their capacitors preset at the searched lock voltages, so the DLLs do not act. Clocking them from a behavioural DCO/4 and DCO/6 would add about 460 devices to the 950 of the run and take the bench past its CPU budget"
         echo "phase_pp_ps = $phase_pp"
         echo "freq_error_ppm = $freq_error"
+        echo "note: held_cycles_level0 to held_cycles_level3 and held_cycles_countN count the held cycles by the dither level that delayed REF and by the converter's count, from the filter's samples, in which the last held cycle's conversion falls after the stop"
         echo "$settle_lines"
         echo "lock_lag_ps = $phase_mean"
         echo "$agreement_lines"
     else
-        echo "note: no settling run at corner ${SIGNOFF_CORNER:-none}, so phase_pp_ps and freq_error_ppm are not measured here (LOCK_SETTLING_CORNERS='tt ss ff' makes it)"
+        echo "note: no settling run at corner ${SIGNOFF_CORNER:-none} in this design run, so phase_pp_ps and freq_error_ppm are not measured here"
     fi
 
     echo "note: power_mw, spur_dbc and duty_pct come from the transistor run, $check_cycles reference cycles with every block on transistors"
@@ -538,11 +606,12 @@ lock() {
         echo "dco_gain_ratio = $gain_ratio"
     fi
 
+    echo "note: the transistor run starts vctrl1 and vctrl2 $(calc "($(result transistor_probe kick1) - $vctrl1) * 1e3") and $(calc "($(result transistor_probe kick2) - $vctrl2) * 1e3") mV below their lock voltages, the kick of the first clock edge in a $(calc "$(result transistor_probe stop_time) * 1e9") ns run from the lock voltages"
     echo "note: DLL control voltages at the end of the transistor run, $(result transistor vctrl1_end) V and $(result transistor vctrl2_end) V"
     if (( settle_here )); then
-        echo "note: CPU seconds, characterisation $characterisation_cpu, settling run $(cpu settling), transistor run $(cpu transistor)"
+        echo "note: CPU seconds, characterisation $characterisation_cpu, settling run $(cpu settling), transistor run $(cpu transistor), its pump and kick runs $(cpu pump transistor_probe)"
     else
-        echo "note: CPU seconds, characterisation $characterisation_cpu, transistor run $(cpu transistor)"
+        echo "note: CPU seconds, characterisation $characterisation_cpu, transistor run $(cpu transistor), its pump and kick runs $(cpu pump transistor_probe)"
     fi
     (( check == 0 )) || fail "transistor run does not show the right count and correction"
 }

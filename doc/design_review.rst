@@ -403,3 +403,80 @@ jitter.
      - Measured. With the block ahead of four slow cells on one shared bias the
        levels at the first slow tap are 0.994 to 0.997 of a quarter step at tt,
        0.997 to 1.000 at ss and 0.993 at ff with the trimmed plates (design runs).
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop (revision 2404b88) was read as a design review: netlists, txpll_ctrl,
+the loop model, the benches, and the logs and lock runs of a clean CI run. K4 and K6 to
+K8 are taken up with the wire-load re-report, and K10 once the specification stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - K1
+     - lock_corners, lock_frequency and model_agreement gave no figure at ss and ff,
+       because the settling run cost about 50 CPU minutes at tt on this machine, 77% of
+       it in loading devices, and the capture register's twelve kit flip-flops held
+       about 70% of its equations.
+     - high
+     - In the settling run alone the capture register is cosimulated with the filter:
+       a kit inverter loads each arbiter output as the D pin did, and the register
+       takes the decisions on the capture node. The converter copy is written from
+       spice/vdl_tdc.sp at run time. The tdc bench derives every clock period from one
+       rounded t_dco and reads stop times to twelve digits, the ff transistor run starts
+       at a charge tolerance of 1e-15, the model bench's ff line and chains runs start
+       at the finer step, and the mismatch seeds run four at a time.
+     - settling runs at tt, ss and ff in sign-off; both tt settling decks compared once
+     - SETTLING_STATUS
+   * - K2
+     - The model takes its TDC gain from chains held at the open-loop search (1.015,
+       1.010, 1.011 of T/20 at tt), while tdc_step with both DLLs in their loops and the
+       converter firing reads 0.965, 0.959 and 1.063, and the bandwidth goes about as
+       the gain to the power -2.1.
+     - medium
+     - The model bench prints bandwidth and peaking at 0.94 and 1.06 times its TDC
+       gain, and the README sets the model's gain beside tdc_step. Closing the gap in
+       the converter goes with K4.
+     - model bench at every corner
+     - GAIN_STATUS
+   * - K3
+     - Bandwidth and peaking came from one noise seed, with peaking the largest raw
+       tone gain: over 16 seeds the peaking spread by 0.15 to 0.19 dB, and one seed
+       read 1.53 dB at ss and N = 17.
+     - medium
+     - The sampled PI loop is fitted to all 19 tones, each recorded over 65536 REF
+       cycles at the REF edges, and bandwidth and peaking are read from the fit. The
+       bench prints their standard deviation over noise seeds 1 to 8.
+     - model test of the peaking's spread over 8 seeds (under 0.05 dB); model bench
+     - FIT_STATUS
+   * - K5
+     - With the dither delay wired, the ss transistor run read count 8 first, because
+       the first clock edge of each DLL line at rest lifted vctrl by 3 to 26 mV and the
+       dither block ran ahead of its measured latency for several cycles.
+     - high
+     - A 2.75 ns run of the transistor deck measures each DLL's first-edge kick, and
+       the run starts each control voltage lower by as much. The dither delay is wired
+       between REF and the TDC start input in txpll and in both lock runs, its level
+       from the cosimulated LFSR and its level-0 latency in the lock lag. The model's
+       step runs through the settling run's own dither levels.
+     - transistor run at every corner, count and sign checks from the first sample
+     - DITHER_STATUS
+   * - K9
+     - fine, the integrator and the residue reset only on a clk_ref edge, so fine was
+       unknown until the first edge, and the register map said that the dither moves
+       just after each reference edge.
+     - low
+     - The loop filter resets them asynchronously with the logic's reset (fine 64),
+       and loads the preset on a clock edge as before. The register description says
+       that the dither moves on the falling edge.
+     - reset test, which now checks every output before the first clock edge
+     - Fixed. The reset test reads no unknown output before the first clock edge or
+       after release, and fails on the earlier filter with seven unknown bits of fine.

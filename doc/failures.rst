@@ -283,6 +283,24 @@ tdc runs stopped short
    tolerance of 1e-16, or the sparse solver at 1e-17 for the ff converter, completes,
    and the bench tries these in turn. The cause is not known.
 
+Clock edges attoseconds apart
+   Every converter run at N = 17 stopped on KLU with a time step too small at 1.41176
+   ns, at the clk1 driver input, where a clk1 fall and a clk2 rise that coincide in
+   theory fell 2e-18 s apart because each clock period came from its own division. In a
+   design run at tt the 4 ps settling run stopped at the same point. Each run was then
+   repeated at its next setting, the converter on Sparse in 180 CPU seconds. Every
+   period of the tdc bench now comes from one t_dco rounded to 1 fs, and the converter
+   run at tt and N = 17 runs through on KLU in 142 CPU seconds.
+
+Stop time read at six digits
+   The tdc bench compared the stop time, which the decks echoed to six digits, with the
+   requested stop within 1e-6 of it. tran takes its stop through the same six-digit
+   substitution, so a complete sweep run at ff and N = 15, asked to stop at
+   1.79323333e-07 s, ended at 1.79323e-07 s and was discarded after 7683 CPU seconds.
+   The decks now print the stop time to twelve digits, and a run counts as complete when
+   it ends within one maximum step of its stop. The arbiter script matched the text of
+   the stop time, which any value beginning with 9 passed, and now compares the number.
+
 Loop
 ----
 
@@ -398,6 +416,53 @@ Lag precision of the settling run
    phase_pp and freq_error_ppm carry about 2 ps and 16 ppm of numerical error, far
    inside their limits. A rerun of the CI deck matched the CI run exactly.
 
+Settling run over budget at three corners
+   The tt settling run cost about 50 CPU minutes, 77% of it in loading devices, and
+   the twelve kit flip-flops of the capture register held about 70% of its
+   equations, so sign-off could not make it at ss and ff within the CI run's time.
+   The flip-flops only sample decisions that the arbiters already hold. The settling
+   run now takes a copy of vdl_tdc without the register, which the bench writes from
+   spice/vdl_tdc.sp at run time, and the register is cosimulated with the filter.
+   Each arbiter output carries a kit inverter as the D-pin load, and the register is
+   clocked from the capture node through two kit inverters, as in vdl_tdc. Both
+   decks, with the dither delay wired, were run at tt in design runs from one
+   characterisation:
+
+   ==================  =======================  ======================
+   Figure              register on transistors  register cosimulated
+   ==================  =======================  ======================
+   equations           8736                     2846
+   CPU seconds         2447.1                   1080.4
+   phase_pp_ps         9.57                     10.61
+   freq_error_ppm      77.2                     85.9
+   lock_lag_ps         262.69                   263.20
+   settle_cycles       14                       15
+   agreement_pct       18.31                    18.46
+   ==================  =======================  ======================
+
+   Two of the 50 filter samples read counts one apart, each where the lag lay within
+   0.6 ps of a transition, and the lags of the following cycles differ by up to
+   2.3 ps. The figures agree within the 2 ps and 16 ppm of numerical error given under
+   Lag precision of the settling run. With the register cosimulated the run cost
+   890.4 CPU seconds at ss and 1251.0 at ff.
+
+Agreement at tt with the dither delay
+   With the dither delay wired, the tt settling run read agreement_pct 20.69 with the
+   register on transistors and 20.75 with it cosimulated, over the limit of 20. The
+   model started at the run's first lag less the latency that the lock bench measures
+   on its own deck (197.0 ps at tt), while in the run's first cycle the converter's
+   start followed REF by 193.7 to 193.9 ps, so the model began about 3 ps further
+   from lock (4.8 ps at ff). The model now starts at the first lag less the latency
+   measured in that cycle, which gives 18.3% and 18.5% at tt, 12.8% at ss and 10.3%
+   at ff. What remained at tt was the rise time (67 to 71 ns in the run, 55 to 58 ns in
+   the model), because the model's step ran without the dither. Near lock its
+   undithered count held the lag at the 5/6 edge with a high gain, while the run's
+   dithered count stays linear and closes the last picoseconds more slowly. The model's
+   step now runs its own LFSR from the state that gives the settling run's levels, and
+   checks every cycle's level against the run's. On the same settling runs the
+   model's rise time came to 63.6 ns at tt, and agreement_pct to 11.0% at tt, 9.6% at
+   ss and 11.5% at ff.
+
 Model bench
 -----------
 
@@ -443,6 +508,13 @@ DLL blocks unseen by the model bench
    the unbuffered clock (the fault dll1_detector_reference) the bandwidth at tt reads
    9.9 MHz. Dummy arbiters left off dll1's taps move its line by only 0.03%, so no model
    row can catch that slip.
+
+Line and chains runs at ff stop short
+   At ff the first try of the line run stopped at 1.11 ns in sign-off, and in a
+   design run of the model bench each chains run stopped near 0.5 ns, so every one
+   was repeated at the finer step (step cut to 0.7 and chgtol 1e-17), which ran
+   through. At ff these runs now start at the finer step, and the bench took 397
+   CPU seconds against 434 with the same figures.
 
 Control logic
 -------------
@@ -505,6 +577,18 @@ Single-cycle FB jumps in the settling run
    time-step effect on the FB edge. The agreement measurement passes both lag series
    through a three-cycle median.
 
+Loop bandwidth and peaking from one noisy draw
+   The model bench read bandwidth and peaking from one noise seed a ratio, with the
+   peaking taken as the largest gain of 19 single tones, each fitted over 16384 REF
+   cycles. Every tone's gain carries the loop's noise, so at tt and N = 15 with the
+   typed-in parameters the peaking read 0.74 to 1.35 dB over 16 seeds (standard
+   deviation 0.16 dB), against a limit of 1.5 dB. The tones are now recorded over
+   65536 cycles at the REF edges, the sampled PI loop is fitted to all of them, and
+   bandwidth and peaking are read from the fitted response. Over 8 seeds the peaking
+   then spreads by 0.015 to 0.031 dB at every corner and ratio with the typed-in
+   parameters, and by 0.024 to 0.037 dB in design runs of the model bench at tt and
+   ff.
+
 Dither delay
 ------------
 
@@ -555,3 +639,25 @@ Dither delay latency at the start of the transistor run
    one. The wiring was taken out of the lock decks again. The fix is to start the
    block from its settled state, or to give the transistor run a reference cycle
    before its first sample.
+
+Start kick of the DLLs in the transistor run
+   In a design run of the lock bench at ss with the dither delay wired, the transistor
+   run read count 8 again in its first sample. The run started both DLL lines at rest
+   at the searched lock voltages. The first clock edge of each line found no tap edge,
+   and up held until the late-up clear ended it, which lifted vctrl1 by 10.0 mV and
+   vctrl2 by 6.5 mV at ss. The dither block runs on the DLL1 bias, so the first REF
+   edge reached the converter start after 187.9 ps against 196.6 ps in the later
+   cycles. The block's own rest state was not the cause. As in the tdc bench, a 2.75 ns
+   run of the transistor deck from the lock voltages now measures each control voltage
+   half a clock period after its line's first edge, and the transistor run starts each
+   one lower by that kick (10.0 and 6.5 mV at ss, 12.2 and 8.2 mV at tt, 13.7 and 9.6
+   mV at ff), with vbn and vbp moved alike. In design runs of the lock bench at tt, ss
+   and ff (LOCK_RUNS=transistor, the ff run at a charge tolerance of 1e-15 from its
+   start) the first start edge then came within 2.2 ps of the later ones, and every
+   sample passed the count and sign checks. The first ss sample reads count 7, as it
+   did without the block, while the second reads 6 with the start-to-FB time 0.4 ps
+   shorter. A run of the same deck that saved the chain taps gave a step of 11.9 ps in
+   the first conversion and 12.4 ps in the second, with vbp1 and vbp2 about 1.4 mV
+   higher in the first than one cycle later, before the converter's pull had moved them
+   (see Converter pulls the live DLL biases). Stage 7 then decided on a stop edge 2.0
+   ps ahead of the start edge and read as start first.

@@ -16,9 +16,11 @@ done
 (( kp <= 255 && ki <= 255 && preset <= 127 )) || { echo "build.sh: kp $kp, ki $ki or preset $preset out of range" >&2; exit 1; }
 
 # Only the lock decks place the dither block ahead of the converter, so the levels are
-# enabled for the filter on its own and stay off under another top.
+# enabled under their two tops and stay off under another.
 dither=()
-[ "$top" = loop_filter_cosim ] && dither=(-P "$top.DITHER=1")
+case $top in
+    loop_filter_cosim|capture_filter_cosim) dither=(-P "$top.DITHER=1") ;;
+esac
 
 # the timescale of the first file carries into the filter
 iverilog -g2012 -Wall -Wno-timescale -s "$top" \

@@ -35,8 +35,10 @@ module loop_filter_cosim #(
         .level
     );
 
+    // no asynchronous reset, so fine comes from the preset above until the first clock
     loop_filter filter (
         .clk,
+        .reset_n(1'b1),
         .rst_n,
         .code,
         .level,

@@ -1,4 +1,4 @@
-txpll settling run, behavioural oscillator and divider, converter and bias on transistors
+txpll settling run, behavioural oscillator and divider, converter and bias on transistors, capture register cosimulated
 .include setup.spice
 * The step follows the converter edges. A charge tolerance of 1e-17 lets the step control see the
 * small internal nodes of the cells, and trtol is restored to 7 (the bridges set it to 1). With a
@@ -55,9 +55,10 @@ Cwvbp2 vbp2 0 {0.15f*cap_scale*wire_scale}
 
 * dither block and converter, delay cells and arbiters at rest
 * From all nodes at zero a false edge runs down each chain, and the OSDI models can fail
-* to converge on it.
+* to converge on it. vdl_decisions is vdl_tdc without its capture register, written by the
+* bench from spice/vdl_tdc.sp.
 xdither vdd 0 ref dither0 dither1 vbn1 vbp1 start dither
-xtdc vdd 0 start fb vbn1 vbp1 vbn2 vbp2 code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 vdl_tdc
+xtdc vdd 0 start fb vbn1 vbp1 vbn2 vbp2 capture q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 vdl_decisions
 .ic v(xdither.rise)={vdd} v(xdither.fall)={vdd} v(xdither.head)={vdd}
 .ic v(xtdc.xs1.rise)={vdd} v(xtdc.xs1.fall)={vdd} v(xtdc.xs1.head)={vdd}
 .ic v(xtdc.xs2.rise)={vdd} v(xtdc.xs2.fall)={vdd} v(xtdc.xs2.head)={vdd}
@@ -98,23 +99,34 @@ xtdc vdd 0 start fb vbn1 vbp1 vbn2 vbp2 code0 code1 code2 code3 code4 code5 code
 .ic v(xtdc.xa11.set)={vdd} v(xtdc.xa11.reset)={vdd} v(xtdc.xa11.qb)={vdd}
 .ic v(xtdc.xa12.set)={vdd} v(xtdc.xa12.reset)={vdd} v(xtdc.xa12.qb)={vdd}
 
-* loop filter and dither levels through d_cosim, kit inverters on both sides of the bridges
+* capture register inputs
+* Each arbiter output carries a kit inverter in place of the flip-flop's D pin, and the capture
+* node drives two kit inverters as it does in vdl_tdc, so the cosimulated register takes the
+* decisions on the rising edge of its clock, one slow cell after the last comparison.
+xdq1 0 vdd q1 decision_b1 INVx1_ASAP7_75t_R
+xdq2 0 vdd q2 decision_b2 INVx1_ASAP7_75t_R
+xdq3 0 vdd q3 decision_b3 INVx1_ASAP7_75t_R
+xdq4 0 vdd q4 decision_b4 INVx1_ASAP7_75t_R
+xdq5 0 vdd q5 decision_b5 INVx1_ASAP7_75t_R
+xdq6 0 vdd q6 decision_b6 INVx1_ASAP7_75t_R
+xdq7 0 vdd q7 decision_b7 INVx1_ASAP7_75t_R
+xdq8 0 vdd q8 decision_b8 INVx1_ASAP7_75t_R
+xdq9 0 vdd q9 decision_b9 INVx1_ASAP7_75t_R
+xdq10 0 vdd q10 decision_b10 INVx1_ASAP7_75t_R
+xdq11 0 vdd q11 decision_b11 INVx1_ASAP7_75t_R
+xdq12 0 vdd q12 decision_b12 INVx1_ASAP7_75t_R
+xclock1 0 vdd capture capture_b INVx1_ASAP7_75t_R
+xclock2 0 vdd capture_b capture_clock INVx2_ASAP7_75t_R
+Cclock1 capture_b 0 {0.15f*cap_scale*wire_scale}
+Cclock2 capture_clock 0 {0.15f*cap_scale*wire_scale}
+
+* capture register, loop filter and dither levels through d_cosim, kit inverters on both sides of the bridges
 xiref 0 vio ref ref_b INVx1_ASAP7_75t_R
-xicode11 0 vio code11 code_b11 INVx1_ASAP7_75t_R
-xicode10 0 vio code10 code_b10 INVx1_ASAP7_75t_R
-xicode9 0 vio code9 code_b9 INVx1_ASAP7_75t_R
-xicode8 0 vio code8 code_b8 INVx1_ASAP7_75t_R
-xicode7 0 vio code7 code_b7 INVx1_ASAP7_75t_R
-xicode6 0 vio code6 code_b6 INVx1_ASAP7_75t_R
-xicode5 0 vio code5 code_b5 INVx1_ASAP7_75t_R
-xicode4 0 vio code4 code_b4 INVx1_ASAP7_75t_R
-xicode3 0 vio code3 code_b3 INVx1_ASAP7_75t_R
-xicode2 0 vio code2 code_b2 INVx1_ASAP7_75t_R
-xicode1 0 vio code1 code_b1 INVx1_ASAP7_75t_R
-xicode0 0 vio code0 code_b0 INVx1_ASAP7_75t_R
 vrstn rstn 0 pwl(0 0 {t_first+1n} 0 {t_first+1.02n} {vdd})
-ain [ref_b rstn code_b11 code_b10 code_b9 code_b8 code_b7 code_b6 code_b5 code_b4 code_b3 code_b2 code_b1 code_b0] [ref_d rstn_d code_d11 code_d10 code_d9 code_d8 code_d7 code_d6 code_d5 code_d4 code_d3 code_d2 code_d1 code_d0] bridge_in
-afilter [~ref_d rstn_d ~code_d11 ~code_d10 ~code_d9 ~code_d8 ~code_d7 ~code_d6 ~code_d5 ~code_d4 ~code_d3 ~code_d2 ~code_d1 ~code_d0] [~fine_d6 ~fine_d5 ~fine_d4 ~fine_d3 ~fine_d2 ~fine_d1 ~fine_d0 ~dither_d1 ~dither_d0] filter
+ain [ref_b rstn capture_clock decision_b12 decision_b11 decision_b10 decision_b9 decision_b8 decision_b7 decision_b6 decision_b5 decision_b4 decision_b3 decision_b2 decision_b1]
++ [ref_d rstn_d capture_d decision_d12 decision_d11 decision_d10 decision_d9 decision_d8 decision_d7 decision_d6 decision_d5 decision_d4 decision_d3 decision_d2 decision_d1] bridge_in
+afilter [~ref_d rstn_d capture_d ~decision_d12 ~decision_d11 ~decision_d10 ~decision_d9 ~decision_d8 ~decision_d7 ~decision_d6 ~decision_d5 ~decision_d4 ~decision_d3 ~decision_d2 ~decision_d1]
++ [~fine_d6 ~fine_d5 ~fine_d4 ~fine_d3 ~fine_d2 ~fine_d1 ~fine_d0 ~dither_d1 ~dither_d0] filter
 aout [fine_d6 fine_d5 fine_d4 fine_d3 fine_d2 fine_d1 fine_d0 dither_d1 dither_d0] [fine_b6 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0 dither_b1 dither_b0] bridge_out
 xifine0 0 vio fine_b0 fine0 INVx1_ASAP7_75t_R
 xifine1 0 vio fine_b1 fine1 INVx1_ASAP7_75t_R

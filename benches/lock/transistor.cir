@@ -10,6 +10,9 @@ txpll closed loop on transistors, started in lock
 .csparam t_first={t_first}
 .csparam f_ref={f_ref}
 .csparam cycles={cycles}
+.csparam probe={probe}
+.csparam period1={period1}
+.csparam period2={period2}
 
 * supplies, the IP apart from the bench interface
 vdd vdd 0 {vdd}
@@ -72,6 +75,9 @@ xidither1 0 vio dither_b1 dither1 INVx1_ASAP7_75t_R
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
 
 * start with locked DLLs and a running ring
+* Each control voltage starts below its lock value by the kick of its line's first clock edge,
+* which a short run of this deck measures, so that it sits at lock once the kick is over. The
+* pump nodes start where an idle pump at the lock voltage leaves them.
 .ic v(xtop.xdco.ring1)=0 v(xtop.xdco.ring2)={vdd}
 .ic v(vdd)={vdd} v(vio)={vdd}
 .ic v(xtop.xdll1.vctrl)={vctrl1} v(xtop.vbn1)={vbn1} v(xtop.vbp1)={vbp1}
@@ -163,6 +169,27 @@ xidither1 0 vio dither_b1 dither1 INVx1_ASAP7_75t_R
 .control
 save v(ref) v(xtop.start) v(xtop.fb) v(clk_out) i(vdd) v(xtop.xdll1.vctrl) v(xtop.xdll2.vctrl)
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(dither0) v(dither1)
++ v(xtop.xdll1.line) v(xtop.xdll2.line)
+
+* The short run gives the control voltages half a clock period after the first edge of each
+* line, which finds no tap edge to pair with and holds up until the late-up clear ends it.
+if probe > 0
+  tran $&step $&stop 0 $&step uic
+  let stop_time = time[length(time) - 1]
+  echo stop_time = $&stop_time
+  meas tran first1 when v(xtop.xdll1.line)=$&half rise=1
+  meas tran first2 when v(xtop.xdll2.line)=$&half rise=1
+  let at1 = first1 + period1 / 2
+  let at2 = first2 + period2 / 2
+  meas tran kick1 find v(xtop.xdll1.vctrl) at=$&at1
+  meas tran kick2 find v(xtop.xdll2.vctrl) at=$&at2
+  echo first1 = $&first1
+  echo first2 = $&first2
+  echo kick1 = $&kick1
+  echo kick2 = $&kick2
+  quit 0
+end
+
 tran $&step $&stop 0 $&step uic
 rusage all
 set wr_singlescale
