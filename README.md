@@ -46,9 +46,9 @@ REF 250 MHz --+--------------------------------------> start +
 | bias | spice/bias.sp | pump reference currents |
 | dll1, dll2 | spice/dll1.sp, spice/dll2.sp | 5 and 8 cells with dummy arbiters, detector and pump |
 | vdl_tdc | spice/vdl_tdc.sp | two 12-cell chains, 12 arbiters, capture register of kit flip-flops |
-| dither | spice/dither.sp | doubled delay cell with series and tied switched plates, four levels of a quarter step for the TDC start input (built, not yet wired) |
+| dither | spice/dither.sp | doubled delay cell with series and tied switched plates, four levels of a quarter step between REF and the TDC start input |
 | txpll | spice/txpll.sp | top level of the analog blocks |
-| txpll_ctrl | rtl/txpll_ctrl.sv | sequencer, DCO/4 counter with a Gray-code crossing, calibration, lock detector, band follower, dither LFSR |
+| txpll_ctrl | rtl/txpll_ctrl.sv | sequencer, DCO/4 counter with a Gray-code crossing, calibration, lock detector, band follower, dither LFSR (rtl/dither_generator.sv) |
 | loop_filter | rtl/loop_filter.sv | PI filter, kp with 6 and ki with 10 fractional bits, error in quarter steps, sigma-delta fine output |
 | registers | rtl/txpll_regs.rdl | register map, generated into the APB block, sw/txpll_regs.h and doc/registers.md |
 | loop model | model/ | event-driven C++ model around the Verilated txpll_ctrl, with its measurements in model/measure |
@@ -63,63 +63,81 @@ the same sources.
 
 Every figure below comes from the schematic netlists, or from the C++ loop model fed
 by schematic runs at the same corner where the row says model. None comes from an
-extracted layout, because nothing analog is drawn on ASAP7. Unless a row names another
-run, each figure comes from the CI run of revision c01834c on a clean clone, whose
-sign-off ended SIGNOFF OPEN: every row that failed is on the list in signoff/pending.
+extracted layout, because nothing analog is drawn on ASAP7. Each figure comes from the CI
+run of revision cf68639 on a clean clone, whose sign-off ended SIGNOFF OPEN: every row
+that failed is on the list in signoff/pending.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | lowest output frequency (GHz) | 2.204 | 1.266 | 3.601 | at most 3.75 | dco bench |
 | highest output frequency (GHz) | 7.084 | 4.568 | 10.59 | at least 4.25 | dco bench |
 | least band overlap (band) | 0.406 | 0.414 | 0.383 | at least 0.333 | dco bench |
-| TDC step, N = 15 (ps) | 12.86 | 12.84 | 14.12 | 10.6 to 14.4 | tdc bench, both DLLs in their loops |
+| TDC step, N = 15 (ps) | 12.85 | 12.84 | 14.12 | 10.6 to 14.4 | tdc bench, both DLLs in their loops |
 | TDC step, N = 16 (ps) | 11.99 | 12.04 | 12.59 | 10.6 to 14.4 | as above |
-| TDC step, N = 17 (ps) | 12.49 | 12.47 | 12.96 | 10.6 to 14.4 | as above |
-| TDC step, wire loads doubled, worst (ps) | 11.96 | 12.05 | 14.17 | 10.6 to 14.4 | as above |
+| TDC step, N = 17 (ps) | 12.47 | 12.39 | 12.94 | 10.6 to 14.4 | as above |
+| TDC step against T/20, N = 15 / 16 / 17 | 0.964 / 0.959 / 1.060 | 0.963 / 0.963 / 1.053 | 1.059 / 1.007 / 1.100 | | as above |
+| model's TDC gain against T/20, N = 15 / 16 / 17 | 1.015 / 1.010 / 1.011 | 1.014 / 1.015 / 1.019 | 1.007 / 1.008 / 1.010 | | model bench, chains held at the open-loop search |
+| TDC step, wire loads doubled, nearest a limit (ps) | 11.96 | 12.05 | 14.13 | 10.6 to 14.4 | tdc bench |
 | DLL static errors idle, delta1 / delta2 (ps), N = 16 | +1.12 / +0.97 | -0.23 / -1.33 | +1.35 / +1.23 | 2 / 3 (plan) | as above |
 | DLL static errors while the converter fires, N = 16 (ps) | +1.69 / +3.35 | -2.06 / -1.24 | +3.24 / +9.86 | 2 / 3 (plan) | as above |
-| DLL static errors while the converter fires, worst of all runs (ps) | +3.05 / +3.35 | -4.65 / -4.45 | +8.37 / +9.86 | 2 / 3 (plan) | as above, every ratio and wire scale |
-| DLL lock from reset, DLL1 / DLL2 (ns) | 22.7 / 26.9 | 46.1 / 52.9 | 12.7 / 14.9 | | as above, N = 16 |
+| DLL static errors while the converter fires, worst of all runs (ps) | +3.12 / +3.35 | -3.19 / -1.96 | +8.42 / +9.86 | 2 / 3 (plan) | as above, every ratio and wire scale |
+| DLL lock from reset, DLL1 / DLL2 (ns) | 22.7 / 26.9 | 46.1 / 52.9 | 12.7 / 15.0 | | as above, N = 16 |
 | TDC INL, worst of 16 seeds (LSB) | 0.971 | | | at most 2 | tdc_mismatch bench |
 | TDC INL, wire loads doubled (LSB) | 0.982 | | | at most 2 | as above |
 | TDC step over the seeds (ps) | 9.5 to 16.2 | | | | as above |
-| loop bandwidth over the seeds (MHz) | 3.5 to 10.7 | | | | model on each seed's transitions, tdc_mismatch bench |
-| REF to FB peak to peak, last 32 cycles (ps) | 5.29 | 4.21 | 4.12 | at most 37.5 | tt: lock bench; ss, ff: settling runs of the CI run at ad5551a |
-| mean frequency error, last 32 cycles (ppm) | 39.6 | 26.0 | 17.9 | at most 300 | as above |
-| settling cycles after the 60 ps step | 12 | | | | lock bench |
-| model against the settling run (%) | 5.1 | 4.8 | 11.6 | at most 20 | tt: lock bench; ss, ff: the comparison run on the settling runs of the CI run at ad5551a |
-| supply power of the analog blocks (mW) | 2.77 | 2.06 | 3.77 | at most 15 at tt | lock bench, transistor run |
-| reference spur (dBc) | -53.7 | -55.0 | -49.1 | at most -35 at ss | as above |
+| loop bandwidth over the seeds (MHz) | 4.0 to 11.4 | | | | model on each seed's transitions, tdc_mismatch bench |
+| REF to FB peak to peak, last 32 cycles (ps) | 10.61 | 7.35 | 7.23 | at most 37.5 | lock bench, settling run |
+| mean frequency error, last 32 cycles (ppm) | 85.9 | 48.7 | 51.4 | at most 300 | as above |
+| settling cycles after the 60 ps step | 15 | 14 | 14 | | as above |
+| held cycles at dither levels 0 / 1 / 2 / 3 | 10 / 7 / 6 / 8 | 10 / 7 / 6 / 8 | 10 / 7 / 6 / 8 | | as above, from the 31 filter samples |
+| model against the settling run (%) | 11.0 | 9.6 | 11.5 | at most 20 | lock bench, settling run and model |
+| supply power of the analog blocks (mW) | 2.79 | 2.08 | 3.78 | at most 15 at tt | lock bench, transistor run |
+| reference spur (dBc) | -56.1 | -46.2 | -72.8 | at most -35 at ss | as above |
 | duty cycle at the buffer output (%) | 48.9 | 47.6 | 50.2 | 45 to 55 (stretch) | as above |
-| DCO gain in the loop against the fit | 1.039 | 2.109 | 1.053 | | as above |
-| loop bandwidth, worst ratio (MHz) | 5.47 | 5.71 | 5.60 | 4.5 to 7.5 | model, model bench |
-| loop peaking, worst ratio (dB) | 1.27 | 1.23 | 1.19 | at most 1.5 | model, model bench |
+| DCO gain in the loop against the fit | 1.037 | 1.196 | 0.967 | | as above |
+| first captured count of the transistor run | 6 | 7 | 5 | 4 to 7 | as above |
+| loop bandwidth, worst ratio (MHz) | 5.78 | 5.75 | 5.71 | 4.5 to 7.5 | model, model bench, sampled loop fitted to 19 tones |
+| loop peaking, worst ratio (dB) | 1.04 | 1.03 | 1.04 | at most 1.5 | as above |
+| spread of bandwidth / peaking over noise seeds 1 to 8, worst ratio | 0.047 MHz / 0.037 dB | 0.042 / 0.036 | 0.036 / 0.025 | | as above |
+| highest bandwidth with the TDC gain at 0.94, and its peaking | 6.68 MHz / 0.97 dB | 6.68 / 0.95 | 6.32 / 0.96 | | as above, at the ratios of the worst bandwidth and peaking |
+| lowest bandwidth with the TDC gain at 1.06, and its peaking | 5.16 MHz / 1.08 dB | 5.16 / 1.10 | 5.16 / 1.08 | | as above |
 | integrated jitter, 10 kHz to 100 MHz (ps) | 1.36 | 1.44 | 1.36 | at most 5 | model estimate from the ISF and .noise, model bench |
 | cold start, worst ratio (us) | 4.17 | 4.21 | 4.29 | at most 5 | model, model bench |
 | DCO law against held-back codes, worst (%) | -0.18 | +2.45 | +0.08 | | model law against schematic runs, model bench |
-| bandwidth / peaking, wire loads doubled | 5.27 MHz / 1.37 dB | 5.82 / 1.34 | 5.59 / 1.08 | as above | model, model bench |
+| bandwidth / peaking, wire loads doubled | 5.78 MHz / 1.05 dB | 5.78 / 1.02 | 5.72 / 1.05 | as above | model, model bench |
 | jitter / cold start, wire loads doubled | 1.36 ps / 4.17 us | 1.45 / 4.19 | 1.36 / 4.29 | as above | model, model bench |
 | logic bench failures / reset unknowns | 0 / 0 | | | 0 / 0 | logic bench, model and Icarus |
 
-Sign-off makes the settling run at tt alone. The ff transistor run stops on a time step
-too small at its first setting and reaches its stop when repeated with a charge tolerance
-of 1e-15. The ss DCO gain ratio of 2.1 comes from one cycle, in which the six low fine
-capacitors, off since the run's start, are switched back onto the ring (V9).
-
 The settling run has a behavioural oscillator and divider fitted to the DCO runs at the
-corner, with the TDC and the bias block on transistors and the loop filter cosimulated
-in Icarus. Both DLL pumps are idle in it, with their capacitors preset at the control
-voltages that the bench's open-loop search finds, because clocking the DLLs from the
-behavioural oscillator would add about 460 devices to the run's 950. The run costs about
-1.2 CPU minutes a reference cycle, and sign-off makes it at tt alone. Looser step
-control stops it in its first cycle, because a Newton iterate across a regenerating
-arbiter runs far outside the supply, where the BSIM-CMG model returns NaN. The bench
-then runs the loop model on the same 60 ps step (benches/lock/agreement.sh) and prints
-agreement_pct, the larger difference in 10 to 90% rise time and in peak phase move.
+corner, with the dither delay, the converter's chains and arbiters and the bias block on
+transistors, and the capture register, the dither LFSR and the loop filter cosimulated in
+Icarus from the same sources as txpll_ctrl. The register's twelve kit flip-flops held
+about 70% of the run's equations and only sample decisions that the arbiters already
+hold, so the bench writes a copy of vdl_tdc without them from spice/vdl_tdc.sp at run
+time (benches/lock/capture_cut.awk). Each arbiter output carries a kit inverter as the
+D-pin load, and the register takes the decisions on the capture node through two kit
+inverters, as in vdl_tdc. The tdc bench and the transistor run keep the register on
+transistors, where its timing is checked. Both DLL pumps are idle in the settling run,
+with their capacitors preset at the control voltages that the bench's open-loop search
+finds, because clocking the DLLs from the behavioural oscillator would add about 460
+devices to the run. The run has 2846 equations (8736 with the register on transistors)
+and sign-off makes it at tt, ss and ff. It prints the held cycles at each dither level
+and count. Looser step control stops it in its first cycle, because a Newton iterate
+across a regenerating arbiter runs far outside the supply, where the BSIM-CMG model
+returns NaN. The bench then runs the loop model on the same 60 ps step, dithered through
+the same levels and started at the first lag less the dither block's latency measured in
+that cycle (benches/lock/agreement.sh), and prints agreement_pct, the larger difference
+in 10 to 90% rise time and in peak phase move.
+
 The transistor run holds every analog block on transistors for ten reference cycles,
-started in lock, and checks that each captured code lies near the 5/6 edge and that the
-filter corrects against the error. It also compares FB's movement in each cycle with
-what the fitted DCO gain predicts for the fine codes applied (dco_gain_ratio).
+started in lock, with the dither delay between REF and the converter's start input and
+its level-0 latency in the lock lag. Its DLLs start with each control voltage below lock
+by the kick that the first clock edge gives a line at rest, which a 2.75 ns run of the
+same deck measures, as the tdc bench does. The run checks that each captured code lies
+near the 5/6 edge and that the filter corrects against the error, and compares FB's
+movement in each cycle with what the fitted DCO gain predicts for the fine codes applied
+(dco_gain_ratio). The ff run starts at a charge tolerance of 1e-15, because at the
+default it stopped at 9.25 ns in every run.
 
 The tdc bench runs both DLLs in their own loops, clocked at 4 and 6 oscillator periods
 through kit inverters. The loops start near lock from a replica estimate, or from reset
@@ -129,13 +147,16 @@ biases, and the bench prints the static errors idle and while the converter fire
 bias swings, both captured words and the step from the tap edges. The converter pulls
 the live biases, which moves the step by up to 0.8 ps and the firing-cycle static errors
 of both DLLs past their 2 and 3 ps budgets at ss and ff (tdc_bias_pull in signoff/pending).
+Every clock period of the bench comes from one oscillator period rounded to 1 fs, so that
+clock edges that coincide in theory also coincide in the run.
 
 The mismatch bench draws a threshold offset with sigma 15 mV/sqrt(nfin) on every
 transistor of the chains, arbiters and DLL lines from 16 fixed seeds. Each seed's
 transitions come from the tap edges of one run with every stop edge first, the
 arbiters' own offsets from a bank of sensitivity runs, and the DLL lines' errors from
 the cells' sensitivities, and the bench checks each seed's captured word against them.
-INL is taken against the end-point line in steps of T_dco/20.
+INL is taken against the end-point line in steps of T_dco/20. The seeds' runs go four at
+a time, each in its own folder with one thread.
 
 The DLL cases (`make dll-cases`, design runs at tt) start the dividers, clock buffers
 and both DLLs from all-zero nodes, and step the clock from 16 to 17 times 250 MHz with
@@ -143,36 +164,36 @@ the DLLs running. Both end locked, with static errors within 1.28 ps. Design run
 same decks gave at most 1.41 ps at ss and ff.
 
 The loop model, with typed-in parameters, and the logic bench are described in
-model/README.md. The dither delay (spice/dither.sp, `make dither-corners`) is built and
-reviewed but not yet wired between REF and the TDC start input. In design runs its
-levels lie within 2% of a quarter step over the locked range at tt, ss and ff and with
-doubled wire loads. The DLL start and the DCO range were also run at the crossings of
+model/README.md. The model bench takes bandwidth and peaking from the sampled PI loop
+fitted to all 19 tones of its noisy locked run, and prints their spread over noise seeds
+1 to 8 and their values at 0.94 and 1.06 of its TDC gain. The dither delay
+(spice/dither.sp, `make dither-corners`) holds its levels within 2% of a quarter step over
+the locked range at tt, ss and ff and with doubled wire loads, in design runs. The DLL start and the DCO range were also run at the crossings of
 the corners (`make crossings`, doc/crossings.rst).
 
 ### CPU time
 
-Taken from the sign-off logs of the CI run of c01834c, one thread a run. Every run
-starts at once on 8 cores, so the CPU seconds of a run depend on the load beside it
-(the tt settling run took 59.2 CPU minutes in the CI run at ad5551a, 73.7 at 67e8090 and
-50.6 in this one).
+Taken from the sign-off logs of the CI run of cf68639 on 8 cores (nproc 8, AMD EPYC),
+one thread a run. As a reference for other machines, the tt dco bench took 332 CPU
+seconds there. Every run starts at once, and every bench but lock runs at a lower
+priority, so the CPU seconds of a run depend on the load beside it (the tt settling run
+took 1080 CPU seconds in a design run alone and 1320 in this CI run).
 
 | Bench | CPU minutes a run | Runs in sign-off | Runs in this CI run |
 |---|---|---|---|
-| lock, characterisation | 5.7 to 8.3 | 3 | tt 6.3, ss 5.7, ff 8.3 |
-| lock, settling run | 50.6 | 1 (tt) | tt 50.6 |
-| lock, transistor run | 20 to 21, 43 at ff with its retry | 3 | tt 20.8, ss 20.2, ff 43.3 |
-| tdc | 5.4 to 11.5 | 18 | 145.8 in all, the three runs from reset 11.0 to 11.5 |
-| tdc_mismatch | 21.3 to 22.4 | 2 | tt 22.4, tt with wire loads doubled 21.3 |
-| dco | 6.7 to 8.8 | 3 | tt 7.6, ss 6.7, ff 8.8 |
-| model | 4.6 to 11.7 | 6 | 39.0 in all, ff 11.7 |
+| lock, characterisation | 4.6 to 7.5 | 3 | tt 6.1, ss 4.6, ff 7.5 |
+| lock, settling run | 18 to 25 | 3 | tt 22.0, ss 18.2, ff 25.3 |
+| lock, transistor run with its pump and kick runs | 18 to 33 | 3 | tt 18.8, ss 18.3, ff 33.3 |
+| tdc | 4.3 to 10.4 | 18 | 114.6 in all, the three runs from reset 8.4 to 8.7 |
+| tdc_mismatch | 18.6 to 19.4 | 2 | tt 19.4, tt with wire loads doubled 18.6 |
+| dco | 5.0 to 6.6 | 3 | tt 5.5, ss 5.0, ff 6.6 |
+| model | 5.0 to 8.0 | 6 | 39.0 in all, ff 8.0 |
 | logic | under 1 | 1 | |
 
-The whole CI run took 68 minutes: about 1 for the tests, 59 for the sign-off
-rows, whose critical path is the tt lock bench, and 8 for the faults. The ff
-transistor run stops short once and is repeated with a tighter charge tolerance, and the
-tdc bench costs 5.4 to 11.5 CPU minutes a run against the 4 that the plan allows
-(ci_time in signoff/pending). The faults are described in doc/failures.rst and
-signoff/txpll.toml.
+The whole CI run took 55 minutes: about 2 for the build and the tests, 46 for the
+sign-off rows, whose critical path is the ff lock bench, and 7 for the faults. The tdc
+bench costs 4.3 to 10.4 CPU minutes a run against the 4 that the plan allows. The faults
+are described in doc/failures.rst and signoff/txpll.toml.
 
 ## Commands
 
@@ -197,3 +218,6 @@ benches/env.sh writes, for example:
 
     eval "$(benches/env.sh tt build/work/dco/tt)"
     benches/dco.sh
+
+In such a design run of the lock bench, LOCK_RUNS=transistor or LOCK_RUNS=settling makes
+one of its two runs alone. Sign-off makes both.

@@ -62,7 +62,7 @@ delay, the TDC transitions and the ff TDC gain).
 | seeds PARAMS RATIO PS COUNT | bw_mhz and peaking_db at noise seeds 1 to COUNT, their mean and standard deviation, and the range of the calibrated alpha |
 | figures PARAMS | coldstart_us, bw_mhz, peaking_db (2 ps of modulation), jitter_ps and spur_dbc at 15, 16 and 17, and the speed |
 | bench PARAMS SWEEP... | the logic bench cases, each on one line |
-| step PARAMS STEP TABLE | the lock bench's settling run, its REF to FB time each cycle written to TABLE, and cycles, first_lag_ps and last_lag_ps |
+| step PARAMS STEP TABLE [LEVELS] | the lock bench's settling run, its REF to FB time, fine code and dither level each cycle written to TABLE, and cycles, first_lag_ps and last_lag_ps |
 
 Bandwidth and peaking come from sinusoidal delay on REF at 19 tones from 0.5 to 40 MHz in the noisy
 locked loop. Each tone is settled for 512 cycles and recorded over 65536 at the nominal REF edges, and
@@ -109,10 +109,14 @@ is the logic bench.
 `step` runs the experiment of the lock bench's settling run. The DCO follows the quadratic fitted in that
 run (f_mid + fit_b x + fit_a x^2 with x = fine - 64), FB follows its DCO edge by the measured divider
 delay, both DLLs are locked from the start as the held pumps keep them, and nothing is noisy. The
-sequencer and filter registers of txpll_ctrl are loaded with the run's kp, ki and preset, with the dither
-off and the fine modulator on, as in the cosimulated filter. FB is placed at the run's first REF to FB
-time, and each later code moves fine one REF edge after it is measured. The TDC takes its step, offset
-and transition errors from PARAMS. The STEP file has the same form as a parameter file.
+sequencer and filter registers of txpll_ctrl are loaded with the run's kp, ki and preset, with the fine
+modulator on, as in the cosimulated filter. With a LEVELS file (one dither level 0 to 3 a REF cycle, as
+the settling run read them) the dither is on, and the LFSR of txpll_ctrl is loaded with the state from
+which it gives those levels in order. The run stops with a message when no window of the LFSR sequence
+matches, when the count of levels differs from cycles, or when a cycle's level differs from the file.
+Without it the dither is off. FB is placed at the run's first REF to FB time, and each later code moves
+fine one REF edge after it is measured. The TDC takes its step, offset and transition errors from
+PARAMS. The STEP file has the same form as a parameter file.
 
 | Name | Unit | Meaning |
 |---|---|---|
@@ -124,8 +128,8 @@ and transition errors from PARAMS. The STEP file has the same form as a paramete
 | start_lag_s | s | REF to FB time of the first cycle |
 | cycles | | REF cycles recorded |
 
-`benches/lock/agreement.sh FOLDER KP KI PRESET HELD` takes these from the settling run's folder, runs
-`step` with tests/cases/model/CORNER.params, and compares the two lag series with `measure agreement`.
+`benches/lock/agreement.sh FOLDER KP KI PRESET HELD` takes these and the dither levels from the settling
+run's folder, runs `step` with tests/cases/model/CORNER.params, and compares the two lag series with `measure agreement`.
 Each series passes through a three-cycle median. The final value is the mean of the last HELD cycles, the
 rise time runs from 10% to 90% of the move from the first lag to the final value, interpolated between
 cycles, and the peak is the largest move of the lag from its first value. agreement_pct is the larger
