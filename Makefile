@@ -205,7 +205,8 @@ tdc-mismatch:
 	    status=0; benches/tdc_mismatch.sh > $(BUILD)/tdc-mismatch/tt/tdc_mismatch.out || status=$$?; \
 	    cat $(BUILD)/tdc-mismatch/tt/tdc_mismatch.out; exit $$status
 
-# DLL start and DCO band windows at the crossings that sign-off does not run, about 80 CPU minutes
+# DLL start, DCO band windows, tdc, dither and model benches at the crossings that sign-off does not
+# run, about 180 CPU minutes
 .PHONY: crossings
 crossings: tools
 	CROSSINGS_DIR=$(BUILD)/crossings benches/crossings.sh

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# usage: benches/crossings.sh [--table] [stage:crossing ...], for example dll:ss_cold dco:ff_hot
+# usage: benches/crossings.sh [--table] [stage:crossing ...], for example dll:ss_cold dco:ff_hot tdc:ff_c12
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -11,7 +11,11 @@ if [ "${1:-}" = --table ]; then
     table_only=1
     shift
 fi
-runs=${*:-"dll:ss_cold dll:ff_hot dll:ss_c08 dll:ff_c12 dco:ss_cold dco:ff_hot dco:ss_c08"}
+all="dll:ss_cold dll:ff_hot dll:ss_c08 dll:ff_c12 dco:ss_cold dco:ff_hot dco:ss_c08 dco:ff_c12"
+for crossing in ss_cold ff_hot ss_c08 ff_c12; do
+    all+=" tdc:$crossing dither:$crossing model:$crossing"
+done
+runs=${*:-$all}
 mkdir -p "$out"
 
 # corner and overrides of each crossing
@@ -31,7 +35,7 @@ window() {
     case $1 in
         ss_cold) echo "50 63" ;;
         ss_c08) echo "44 63" ;;
-        ff_hot) echo "0 40" ;;
+        ff_hot | ff_c12) echo "0 40" ;;
         *) echo "crossings.sh: no DCO window for $1" >&2; return 1 ;;
     esac
 }
@@ -42,8 +46,10 @@ figure() {
         END { print count == 1 ? value : "missing" }' "$2" 2> /dev/null || echo missing
 }
 
+# user and system seconds, on the last line when time also noted a failed exit
 cpu() {
-    awk '{ printf "%.0f", $1 + $2 } END { if (NR != 1) print "missing" }' "$1" 2> /dev/null || echo missing
+    awk 'NF == 2 && $1 ~ /^[0-9.]+$/ { value = $1 + $2; count++ }
+        END { if (count == 1) printf "%.0f\n", value; else print "missing" }' "$1" 2> /dev/null || echo missing
 }
 
 # both DLLs from power-up with preset control voltages, N = 16
@@ -130,13 +136,86 @@ figures_dco() {
     echo "dco $crossing cpu_s $(cpu "$dir/sweep.time") - -"
 }
 
+# TDC ratio of each crossing, the end of the locked range that it moves towards
+ratio() {
+    case $1 in
+        ss_*) echo 15 ;;
+        ff_*) echo 17 ;;
+    esac
+}
+
+# a bench script at the crossing in its own folder, with its exit status kept
+# usage: run_bench STAGE CROSSING "ENV.SH OVERRIDES" SCRIPT [ARGS...]
+run_bench() {
+    local stage=$1 crossing=$2 extra=$3 script=$4 dir=$out/$2/$1
+    shift 4
+    local -a args
+    read -r -a args <<< "$(settings "$crossing") $extra"
+    eval "$("$root/benches/env.sh" "${args[0]}" "$dir" "${args[@]:1}")"
+    local status=0
+    /usr/bin/time -f "%U %S" -o "$dir/$stage.time" "$root/$script" "$@" > "$dir/$stage.out" 2> "$dir/$stage.err" ||
+        status=$?
+    echo $status > "$dir/$stage.rc"
+}
+
+# pass when the bench script ended well
+bench_line() {
+    local stage=$1 crossing=$2 verdict=fail
+    [ "$(cat "$out/$crossing/$stage/$stage.rc" 2> /dev/null)" = 0 ] && verdict=pass
+    echo "$stage $crossing bench $verdict - $verdict"
+    echo "$stage $crossing cpu_s $(cpu "$out/$crossing/$stage/$stage.time") - -"
+}
+
+# the tdc bench at one ratio, both DLLs in their loops
+run_tdc() {
+    run_bench tdc "$1" "ratio=$(ratio "$1")" benches/tdc.sh
+}
+
+figures_tdc() {
+    local crossing=$1 log=$out/$1/tdc/tdc.out key
+    echo "tdc $crossing ratio $(ratio "$crossing") - -"
+    echo "tdc $crossing step_ps $(figure step_ps "$log") 10.6-14.4 $(verdict "$(figure step_ps "$log")" 10.6 14.4)"
+    for key in dll1_idle_error_ps dll2_idle_error_ps dll1_error_ps dll2_error_ps; do
+        echo "tdc $crossing $key $(figure "$key" "$log") - -"
+    done
+    bench_line tdc "$crossing"
+}
+
+# the dither delay's four levels at the first slow tap
+run_dither() {
+    run_bench dither "$1" "" benches/dither/dither.sh levels tap
+}
+
+figures_dither() {
+    local crossing=$1 log=$out/$1/dither/dither.out key
+    echo "dither $crossing worst_level_error_pct $(figure worst_level_error_pct "$log") 2 $(verdict "$(figure worst_level_error_pct "$log")" -2 2)"
+    for key in worst_units_error_pct worst_spacing_error_pct; do
+        echo "dither $crossing $key $(figure "$key" "$log") - -"
+    done
+    bench_line dither "$crossing"
+}
+
+# the model bench, characterisation at the crossing and the loop model
+run_model() {
+    run_bench model "$1" "" benches/model.sh
+}
+
+figures_model() {
+    local crossing=$1 log=$out/$1/model/model.out
+    echo "model $crossing bw_mhz $(figure bw_mhz "$log") 4.5-7.5 $(verdict "$(figure bw_mhz "$log")" 4.5 7.5)"
+    echo "model $crossing peaking_db $(figure peaking_db "$log") 1.5 $(verdict "$(figure peaking_db "$log")" -1e9 1.5)"
+    echo "model $crossing jitter_ps $(figure jitter_ps "$log") 5 $(verdict "$(figure jitter_ps "$log")" 0 5)"
+    echo "model $crossing coldstart_us $(figure coldstart_us "$log") 5 $(verdict "$(figure coldstart_us "$log")" 0 5)"
+    bench_line model "$crossing"
+}
+
 # at most $slots runs at once, one ngspice each
 for run in $runs; do
     [ $table_only = 0 ] || break
     stage=${run%%:*}
     crossing=${run#*:}
     settings "$crossing" > /dev/null
-    case $stage in dll | dco) ;; *) echo "crossings.sh: unknown stage $stage" >&2; exit 1 ;; esac
+    case $stage in dll | dco | tdc | dither | model) ;; *) echo "crossings.sh: unknown stage $stage" >&2; exit 1 ;; esac
     while [ "$(jobs -rp | wc -l)" -ge "$slots" ]; do
         wait -n || true
     done

@@ -241,20 +241,108 @@ in frequency. ff_hot, at the lower supply as well, lies below the ff corner.
      - ss_c08
      - 203 s
 
+Converter, dither delay and loop model
+--------------------------------------
+
+A later set of runs (``benches/crossings.sh`` stages tdc, dither, model and dco,
+into ``build/crossings-k/<crossing>`` at revision cf68639) took each remaining
+block's shortest bench to the crossings. The tdc stage is the tdc bench at one
+ratio, N = 15 at the slow crossings and N = 17 at the fast ones, the end of the
+locked range that each moves towards, with both DLLs in their loops and the
+converter firing twice. The dither stage is the dither bench's levels at the first
+slow tap. The model stage is the whole model bench, its blocks characterised at the
+crossing and the loop model run at every ratio. The DCO at ff_c12 is the band sweep
+over bands 0 to 40. Figures come from the schematic, and the model stage's loop
+figures from the loop model fed by those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ss_c08
+     - ff_c12
+   * - TDC step (ps), limit 10.6 to 14.4
+     - 12.79 (N = 15)
+     - 12.25 (N = 17)
+     - 12.99 (N = 15)
+     - 12.45 (N = 17)
+   * - DLL static errors idle, delta1 / delta2 (ps)
+     - +0.31 / -0.50
+     - +1.29 / +1.11
+     - +1.21 / +0.65
+     - +1.31 / +1.13
+   * - DLL static errors while the converter fires (ps)
+     - +0.56 / -0.09
+     - +2.79 / +4.01
+     - +1.77 / +1.18
+     - +1.67 / +2.52
+   * - dither levels, worst error against a quarter step (%), within 2
+     - no figure
+     - 0.89
+     - 1.09
+     - 1.57
+   * - loop bandwidth, worst ratio (MHz), limit 4.5 to 7.5
+     - no figure
+     - 5.81
+     - 5.87
+     - 5.70
+   * - loop peaking, worst ratio (dB), at most 1.5
+     - no figure
+     - 1.06
+     - 1.03
+     - 1.05
+   * - integrated jitter (ps), at most 5
+     - no figure
+     - 1.46
+     - 1.54
+     - 1.30
+   * - cold start, worst ratio (us), at most 5
+     - no figure
+     - 4.17
+     - 4.32
+     - 4.31
+   * - DCO lowest / highest frequency (GHz), least overlap
+     -
+     -
+     -
+     - 2.624 / 4.946, 0.384
+   * - CPU seconds, tdc / dither / model
+     - 231 / 50 / 248
+     - 256 / 530 / 366
+     - 215 / 544 / 292
+     - 302 / 506 / 530
+
+Every figure that was measured lies within its limit. The firing-cycle static errors
+at ff_hot (+2.79 and +4.01 ps) miss the plan's budgets of 2 and 3 ps, as they do at
+ff (tdc_bias_pull in signoff/pending), and still leave the step within its limits.
+
 Failures
 --------
 
-No block failed a limit at a crossing. A first DCO run at ff_hot over bands 0 to 30
-(341 CPU seconds) ended at 4.17 GHz in band 30, short of 4.25 GHz, because the
-window was too narrow for that crossing. The window was widened to bands 0 to 40,
-and the rerun is the one in the table.
+A first DCO run at ff_hot over bands 0 to 30 (341 CPU seconds) ended at 4.17 GHz in
+band 30, short of 4.25 GHz, because the window was too narrow for that crossing. The
+window was widened to bands 0 to 40, and the rerun is the one in the table.
+
+Two benches gave no figure at ss_cold. Neither failure comes from a block missing a
+limit, and neither is mended yet:
+
+- The dither bench starts its search for the locked bias at vctrl of 0.48 and 0.52
+  of the supply. At ss_cold the first point gives cells of 484 ps, and the second
+  edges of its chain fall after the deck's 3.2 ns stop, so the measurement fails.
+  The start points or the stop must follow the corner's cell delay.
+- The model bench's noise run of the oscillator, with the ring nodes held at points
+  of the cycle, found no operating point at ss_cold (gmin and source stepping both
+  failed), so the bench stopped before the loop model.
 
 Not run
 -------
 
-The DCO was not run at ff_c12. The DLLs were not run from a full reset with the
-control voltages at zero (``benches/dll/dll.sh``), nor across the 16 to 17 step,
-at any crossing. The DCO windows leave out the bands outside them, so the overlap
-of those bands and the true highest frequency at ff_hot and lowest at ss_cold and
-ss_c08 are not measured. The dividers, the TDC and the model bench (loop
-bandwidth, peaking, jitter and cold start) were not run at the crossings.
+The DLLs were not run from a full reset with the control voltages at zero
+(``benches/dll/dll.sh``), nor across the 16 to 17 step, at any crossing. The DCO
+windows leave out the bands outside them, so the overlap of those bands and the true
+highest frequency at ff_hot and ff_c12 and lowest at ss_cold and ss_c08 are not
+measured. The dividers alone and the lock bench were not run at the crossings, and
+the tdc bench ran at one ratio a crossing.
