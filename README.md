@@ -168,8 +168,8 @@ model/README.md. The model bench takes bandwidth and peaking from the sampled PI
 fitted to all 19 tones of its noisy locked run, and prints their spread over noise seeds
 1 to 8 and their values at 0.94 and 1.06 of its TDC gain. The dither delay
 (spice/dither.sp, `make dither-corners`) holds its levels within 2% of a quarter step over
-the locked range at tt, ss and ff and with doubled wire loads, in design runs. The DLL start and the DCO range were also run at the crossings of
-the corners (`make crossings`, doc/crossings.rst).
+the locked range at tt, ss and ff and with doubled wire loads, in design runs. The DLL start, the DCO range, the tdc, dither and model benches were also run at
+the crossings of the corners (`make crossings`, doc/crossings.rst).
 
 ### CPU time
 
@@ -219,5 +219,5 @@ benches/env.sh writes, for example:
     eval "$(benches/env.sh tt build/work/dco/tt)"
     benches/dco.sh
 
-In such a design run of the lock bench, LOCK_RUNS=transistor or LOCK_RUNS=settling makes
-one of its two runs alone. Sign-off makes both.
+In such a design run of the lock bench, LOCK_RUNS=transistor leaves the settling run out.
+Sign-off makes both runs.
