@@ -98,11 +98,14 @@ signoff: tools model
 	signoff run -j 32 signoff/txpll.toml
 
 # dt ramped 2 ps a cycle across all codes on both DLLs in their loops, in two converter runs side by
-# side of about 42 reference cycles each, about 280 CPU minutes (not run yet in this form)
+# side of about 42 reference cycles each, about 280 CPU minutes
+SWEEP_CORNER ?= tt
+SWEEP_RATIO ?= 16
+SWEEP_DIR := $(BUILD)/tdc-sweep/$(SWEEP_CORNER)$(SWEEP_RATIO)
 tdc-sweep: tools
-	eval "$$(benches/env.sh tt $(BUILD)/tdc-sweep/tt16 ratio=16)"; \
-	    benches/tdc.sh sweep > $(BUILD)/tdc-sweep/tt16/tdc.out; \
-	    cat $(BUILD)/tdc-sweep/tt16/tdc.out
+	eval "$$(benches/env.sh $(SWEEP_CORNER) $(SWEEP_DIR) ratio=$(SWEEP_RATIO))"; \
+	    status=0; benches/tdc.sh sweep > $(SWEEP_DIR)/tdc.out || status=$$?; \
+	    cat $(SWEEP_DIR)/tdc.out; exit $$status
 
 # the sign-off tdc run that locks both DLLs from reset (tt, N = 16), on its own
 .PHONY: tdc-closed
@@ -127,11 +130,44 @@ dither-corners:
 	    cat $(DITHER_DIR)/$${corner}_wire2/dither.out; \
 	done
 
+# lock bench with the wire loads doubled, the three corners side by side in their own folders, about
+# an hour of CPU a corner. Every corner runs to its end, and the target fails if any corner failed.
+LOCK_WIRE2X_DIR ?= $(BUILD)/lock-wire2x
+LOCK_WIRE2X_CORNERS := tt ss ff
+.PHONY: lock-wire2x
+lock-wire2x: tools model
+	status=0; pids=""; \
+	for corner in $(LOCK_WIRE2X_CORNERS); do \
+	    mkdir -p $(LOCK_WIRE2X_DIR)/$$corner; \
+	    ( setup=$$(benches/env.sh $$corner $(LOCK_WIRE2X_DIR)/$$corner wire_scale=2) && eval "$$setup" && \
+	        benches/corner.sh lock ) > $(LOCK_WIRE2X_DIR)/$$corner/lock.out 2> $(LOCK_WIRE2X_DIR)/$$corner/lock.err & \
+	    pids="$$pids $$!"; \
+	done; \
+	set -- $$pids; \
+	for corner in $(LOCK_WIRE2X_CORNERS); do \
+	    if wait $$1; then result=passed; else result=failed; status=1; fi; \
+	    shift; \
+	    echo "lock bench at $$corner with wire_scale 2: $$result"; \
+	    cat $(LOCK_WIRE2X_DIR)/$$corner/lock.out $(LOCK_WIRE2X_DIR)/$$corner/lock.err; \
+	done; \
+	exit $$status
+
 # level against the instant of the code change at tt, about 12 CPU minutes
 dither-window:
 	eval "$$(benches/env.sh tt $(DITHER_DIR)/tt_window)"; \
 	    benches/dither/dither.sh window > $(DITHER_DIR)/tt_window/dither.out; \
 	    cat $(DITHER_DIR)/tt_window/dither.out
+
+# a fine bit switched off for 40 ns and on again at a ring1 plateau, against a dco that holds it,
+# at tt and ss, about 10 CPU minutes a corner
+PLATE_KICK_DIR ?= $(BUILD)/plate-kick
+.PHONY: plate-kick
+plate-kick:
+	set -e; for corner in tt ss; do \
+	    eval "$$(benches/env.sh $$corner $(PLATE_KICK_DIR)/$$corner)"; \
+	    benches/dco/plate_kick.sh > $(PLATE_KICK_DIR)/$$corner/plate_kick.out; \
+	    cat $(PLATE_KICK_DIR)/$$corner/plate_kick.out; \
+	done
 
 # loop model around the verilated logic
 VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
@@ -204,6 +240,21 @@ tdc-mismatch:
 	eval "$$(benches/env.sh tt $(BUILD)/tdc-mismatch/tt)"; \
 	    status=0; benches/tdc_mismatch.sh > $(BUILD)/tdc-mismatch/tt/tdc_mismatch.out || status=$$?; \
 	    cat $(BUILD)/tdc-mismatch/tt/tdc_mismatch.out; exit $$status
+
+# the same 16 seeds at ff, where cell mismatch is about twice tt's, about 30 CPU minutes
+.PHONY: tdc-mismatch-ff
+tdc-mismatch-ff:
+	eval "$$(benches/env.sh ff $(BUILD)/tdc-mismatch/ff)"; \
+	    status=0; benches/tdc_mismatch.sh > $(BUILD)/tdc-mismatch/ff/tdc_mismatch.out || status=$$?; \
+	    cat $(BUILD)/tdc-mismatch/ff/tdc_mismatch.out; exit $$status
+
+# loaded ring in one transient with seeded white noise currents sized from .noise, against the
+# estimate's white FM, at tt, about 80 CPU minutes
+.PHONY: ring-noise
+ring-noise:
+	eval "$$(benches/env.sh tt $(BUILD)/ring-noise/tt)"; \
+	    status=0; benches/model.sh ring > $(BUILD)/ring-noise/tt/ring.out || status=$$?; \
+	    cat $(BUILD)/ring-noise/tt/ring.out; exit $$status
 
 # DLL start, DCO band windows, tdc, dither and model benches at the crossings that sign-off does not
 # run, about 180 CPU minutes

@@ -18,6 +18,10 @@ held_cycles=32
 settling_corners=${LOCK_SETTLING_CORNERS:-tt ss ff}
 check_cycles=10
 
+# An off fine or band plate settles some 60 mV under the ring's high level through its switch's
+# leakage, at 0.76, 0.77 and 0.78 to 0.80 of vdd at ss, tt and ff, and the oscillator decks start it there.
+plate_fraction=0.78
+
 # The ring fails to converge at 5 ps steps, so every run with it takes 2.5 ps, 100 a DCO cycle.
 # The settling run has no ring, and its step follows the converter edges up to 10 ps.
 step=2.5e-12
@@ -121,12 +125,12 @@ result() {
 
 # bare oscillator for the band search, loaded one for the fit and the preset
 dco_bare() {
-    setup "$1" "" band="$2" fine="$3" step=$step stop=8e-9
+    setup "$1" "" band="$2" fine="$3" plate_start="$(calc "$plate_fraction * $vdd")" step=$step stop=8e-9
     simulate "$1" "$decks/dco.cir" 8e-9
 }
 
 dco_loaded() {
-    setup "$1" "" band="$2" fine="$3" step=$step stop=6.5e-9
+    setup "$1" "" band="$2" fine="$3" plate_start="$(calc "$plate_fraction * $vdd")" step=$step stop=6.5e-9
     simulate "$1" "$decks/dco_loaded.cir" 6.5e-9
 }
 
@@ -381,19 +385,20 @@ dither_latency() {
 transistor_setup() {
     local name=$1 options=$2
     shift 2
-    setup "$name" "dll1 dll2 vdl_tdc txpll" band="$band" f_ref=$f_ref t_first="$t_first" \
+    setup "$name" "dll1 dll2 vdl_tdc txpll" band="$band" fine="$preset" plate_start="$(calc "$plate_fraction * $vdd")" \
+        f_ref=$f_ref t_first="$t_first" \
         cycles=$((check_cycles + 1)) period1="$(calc "4 / $f_target")" period2="$(calc "6 / $f_target")" \
         step=$step pgate1="$(result pump pgate1)" pzero1="$(result pump pzero1)" dummy1="$(result pump dummy1)" \
         pgate2="$(result pump pgate2)" pzero2="$(result pump pzero2)" dummy2="$(result pump dummy2)" "$@"
     [ -z "$options" ] || echo ".options $options" >> "$dir/$name/setup.spice"
 }
 
-# The first clock edge of each DLL finds its line at rest with no tap edge to pair with, and up
-# holds until the late-up clear ends it, which lifts vctrl by 3 to 26 mV and moves the dither
-# block and the converter for several reference cycles. As in the tdc bench, a short run of the
-# deck measures the kick, and the run starts each control voltage lower by as much.
+# The replica-fed pump turns the first edge of each DLL, which finds its line at rest with no tap
+# edge to pair with, into a 20 to 46 mV kick, and a start lower by as much leaves the first cycle
+# slower than the late-up clear, so the lines run away to the slow end (tdc bench design runs).
+# The transistor run therefore starts at the searched control voltages.
 transistor_run() {
-    local options="" retry=$transistor_retry probe_stop kick1 kick2 begin1 begin2
+    local options="" retry=$transistor_retry
     pump_rest
     if [[ " $transistor_tight_corners " == *" ${SIGNOFF_CORNER:-none} "* ]]; then
         options=$transistor_retry
@@ -401,22 +406,8 @@ transistor_run() {
     fi
     t_first=$(calc "$fb_first - $lock_lag - 10e-12")
     stop_transistor=$(calc "$t_first + ($check_cycles + 0.5) / $f_ref")
-
-    # kick
-    probe_stop=$(calc "0.5e-9 + 9 / $f_target")
-    transistor_setup transistor_probe "$options" vctrl1="$vctrl1" vbn1="$vbn1" vbp1="$vbp1" vctrl2="$vctrl2" \
-        vbn2="$vbn2" vbp2="$vbp2" probe=1 stop="$probe_stop"
-    cp "$dir/transistor/loop_filter.vvp" "$dir/transistor_probe/loop_filter.vvp"
-    simulate transistor_probe "$decks/transistor.cir" "$probe_stop" "$retry"
-    kick1=$(result transistor_probe kick1)
-    kick2=$(result transistor_probe kick2)
-    begin1=$(calc "2 * $vctrl1 - $kick1")
-    begin2=$(calc "2 * $vctrl2 - $kick2")
-
-    transistor_setup transistor "$options" vctrl1="$begin1" vbn1="$(calc "$vbn1 + $begin1 - $vctrl1")" \
-        vbp1="$(calc "$vbp1 + $(replica "$begin1" 1) - $(replica "$vctrl1" 1)")" vctrl2="$begin2" \
-        vbn2="$(calc "$vbn2 + $begin2 - $vctrl2")" vbp2="$(calc "$vbp2 + $(replica "$begin2" 2) - $(replica "$vctrl2" 2)")" \
-        probe=0 stop="$stop_transistor"
+    transistor_setup transistor "$options" vctrl1="$vctrl1" vbn1="$vbn1" vbp1="$vbp1" \
+        vctrl2="$vctrl2" vbn2="$vbn2" vbp2="$vbp2" stop="$stop_transistor"
     simulate transistor "$decks/transistor.cir" "$stop_transistor" "$retry"
 }
 
@@ -606,12 +597,11 @@ lock() {
         echo "dco_gain_ratio = $gain_ratio"
     fi
 
-    echo "note: the transistor run starts vctrl1 and vctrl2 $(calc "($(result transistor_probe kick1) - $vctrl1) * 1e3") and $(calc "($(result transistor_probe kick2) - $vctrl2) * 1e3") mV below their lock voltages, the kick of the first clock edge in a $(calc "$(result transistor_probe stop_time) * 1e9") ns run from the lock voltages"
     echo "note: DLL control voltages at the end of the transistor run, $(result transistor vctrl1_end) V and $(result transistor vctrl2_end) V"
     if (( settle_here )); then
-        echo "note: CPU seconds, characterisation $characterisation_cpu, settling run $(cpu settling), transistor run $(cpu transistor), its pump and kick runs $(cpu pump transistor_probe)"
+        echo "note: CPU seconds, characterisation $characterisation_cpu, settling run $(cpu settling), transistor run $(cpu transistor), its pump run $(cpu pump)"
     else
-        echo "note: CPU seconds, characterisation $characterisation_cpu, transistor run $(cpu transistor), its pump and kick runs $(cpu pump transistor_probe)"
+        echo "note: CPU seconds, characterisation $characterisation_cpu, transistor run $(cpu transistor), its pump run $(cpu pump)"
     fi
     (( check == 0 )) || fail "transistor run does not show the right count and correction"
 }

@@ -362,6 +362,13 @@ element() {
         END { if (!found) exit 1 }' "$SIGNOFF_NETLIST" || fail "no element $2 of $1 in $SIGNOFF_NETLIST"
 }
 
+# capacitance that the pump charges, the loop capacitor and the vbn decoupling behind its 100 ohm
+loop_capacitance() {
+    local decoupling
+    decoupling=$(element dll_cp Cbn 2> /dev/null) || decoupling=0
+    calc "$(element dll_cp Cloop) + $decoupling"
+}
+
 # Lock time of one line from reset at N = 16. The control voltage leaves the reset level at the
 # pump's measured current (less the ramp's own charge of the loop capacitor) times the dn duty
 # (1 - line delay / clock period) over the loop capacitor, until the mean pulse falls under the 6 %
@@ -371,7 +378,7 @@ dll_lock_time() {
     cells=$((which == 1 ? 5 : 8))
     period=$(calc "($which == 1 ? 4 : 6) / 4e9")
     column=$((which + 2))
-    loop=$(element dll_cp Cloop)
+    loop=$(loop_capacitance)
     {
         awk -v c="$column" -v loop="$loop" 'NR > 2 && $1 > 2.5e-9 { print "pump", $2, $c - loop * ($2 - v) / ($1 - t) } NR > 1 { t = $1; v = $2 }' \
             "$dir/pump/pump.txt"
@@ -482,25 +489,41 @@ noise_points() {
         END { print "echo stop_time = 1" }' "$dir/isf.txt"
 }
 
+# kicks that no log given holds a density for
+no_density() {
+    awk -v kicks="$kicks" '$1 == "noise" && NF == 8 { found[$2] = 1 }
+        END { for (j = 0; j < kicks; j++) if (!(j in found)) printf "%d ", j }' "$@"
+}
+
 # Device noise at the bias of every kick, then the white and flicker figures. The operating point
-# can fail where ring node 1 sits at the switching point of the output buffer, so a point that gives
-# no density is repeated once with that node 20 mV higher.
+# search can end in NaN on the nodes between two devices that are both off, at ss and -20 C for
+# instance, so a point that gives no density is repeated with gmin at 1e-9, which moved the densities
+# of points that also solve without it by under 0.01 %. A point still missing is repeated with ring
+# node 1 20 mV higher, off the switching point of the output buffer.
 dco_noise() {
     local folder=$dir/noise_dco missing logs
     mkdir -p "$folder"
     setup "$folder" "" band="$band_4ghz" fine=64
     noise_points 0 "" > "$folder/points.ngs"
     simulate "$folder" noise_dco 1
-    missing=$(awk -v kicks="$kicks" '$1 == "noise" && NF == 8 { found[$2] = 1 }
-        END { for (j = 0; j < kicks; j++) if (!(j in found)) printf "%d ", j }' "$folder/run.log")
+    logs=("$folder/run.log")
+    missing=$(no_density "${logs[@]}")
+    if [ -n "$missing" ]; then
+        echo "note: no noise density at kicks ${missing% }, repeated with gmin at 1e-9"
+        setup "$folder/gmin" "" band="$band_4ghz" fine=64
+        echo ".options gmin=1e-9" >> "$folder/gmin/params.spice"
+        noise_points 0 "$missing" > "$folder/gmin/points.ngs"
+        simulate "$folder/gmin" noise_dco 1
+        logs+=("$folder/gmin/run.log")
+        missing=$(no_density "${logs[@]}")
+    fi
     if [ -n "$missing" ]; then
         echo "note: no noise density at kicks ${missing% }, repeated with ring node 1 raised by 20 mV"
         setup "$folder/retry" "" band="$band_4ghz" fine=64
         noise_points 0.02 "$missing" > "$folder/retry/points.ngs"
         simulate "$folder/retry" noise_dco 1
+        logs+=("$folder/retry/run.log")
     fi
-    logs=("$folder/run.log")
-    [ -z "$missing" ] || logs+=("$folder/retry/run.log")
     awk '$1 == "noise" && NF == 8' "${logs[@]}" > "$folder/density.txt"
     [ "$(awk '{ print $2 }' "$folder/density.txt" | sort -u | wc -l)" -eq "$kicks" ] \
         || fail "a noise point is missing in $folder/run.log"
@@ -524,15 +547,26 @@ dco_noise() {
     number "$white_dbc" && number "$flicker_corner" || fail "no noise figures from $dir/isf.txt and $folder/run.log"
 }
 
-# chain and dll noise on the measured interval at mid code (6 stages), at N = 16
+# pump current of one dll at a control voltage, less the loop capacitor's share of the ramp
+pump_current() {
+    awk -v column="$(($1 + 2))" -v want="$2" -v loop="$(loop_capacitance)" '
+        NR > 2 && $1 > 2.5e-9 && $2 >= want { print $column - loop * ($2 - v) / ($1 - t); found = 1; exit }
+        NR > 1 { t = $1; v = $2 }
+        END { if (!found) exit 1 }' "$dir/pump/pump.txt" || fail "control voltage $2 outside the pump table"
+}
+
+# Chain and dll noise on the measured interval at mid code (6 stages), at N = 16. Each DLL's control
+# voltage carries kT/C of its loop capacitance, which moves every cell of its line by the cell's slope.
+# A line error e leaves (1 - I_pump |dT_line/dV| / C) e one clock cycle later, and that settling ratio
+# sets the DLL's own bandwidth, over which the model spreads the noise.
 tdc_noise() {
-    local folder=$dir/noise_cell
+    local folder=$dir/noise_cell which cells clock ratio
     setup "$folder" "" vbn1="$(lock_value vbn1_16)" vbp1="$(lock_value vbp1_16)" \
         vbn2="$(lock_value vbn2_16)" vbp2="$(lock_value vbp2_16)"
     simulate "$folder" noise_cell 1
-    read -r chain_noise dll_noise < <(awk -v vdd="$vdd" -v cap="$cap_scale" -v wire="$wire_scale" \
-            -v crise="$(element delay_cell Crise)" -v cfall="$(element delay_cell Cfall)" \
-            -v kelvin="$(calc "$temp + 273.15")" -v loop="$(element dll_cp Cloop)" -v slope1="$(lock_value slope1_16)" -v slope2="$(lock_value slope2_16)" '
+    read -r chain_noise dll_noise dll1_cell_noise dll2_cell_noise < <(awk -v vdd="$vdd" -v cap="$cap_scale" \
+            -v wire="$wire_scale" -v crise="$(element delay_cell Crise)" -v cfall="$(element delay_cell Cfall)" \
+            -v kelvin="$(calc "$temp + 273.15")" -v loop="$(loop_capacitance)" -v slope1="$(lock_value slope1_16)" -v slope2="$(lock_value slope2_16)" '
         $1 == "current" { current[$2] = $3 }
         $1 == "noise" && NF == 8 { white[$2] = $8 ^ 2; flicker[$2] = ($3 ^ 2 - $8 ^ 2) * 1e4; if (flicker[$2] < 0) flicker[$2] = 0 }
         END {
@@ -544,10 +578,143 @@ tdc_noise() {
                 cell += white[ramp] / 2 * t / current[ramp] ^ 2 + (t / current[ramp]) ^ 2 * flicker[ramp] * log(1e4)
             }
             sigma_v = sqrt(1.380649e-23 * kelvin / loop)
-            printf "%.4g %.4g\n", sqrt(6 * cell), 6 * sigma_v * sqrt(slope1 ^ 2 + slope2 ^ 2)
+            printf "%.4g %.4g %.4g %.4g\n", sqrt(6 * cell), 6 * sigma_v * sqrt(slope1 ^ 2 + slope2 ^ 2),
+                sigma_v * (slope1 < 0 ? -slope1 : slope1), sigma_v * (slope2 < 0 ? -slope2 : slope2)
         }' "$folder/run.log") || fail "no cell noise in $folder/run.log"
     tdc_noise=$(calc "sqrt($chain_noise ^ 2 + $dll_noise ^ 2)")
+
+    # A ratio of magnitude 1 or more means that the loop rings, and its noise is then drawn white.
+    for which in 1 2; do
+        cells=$((which == 1 ? 5 : 8))
+        clock=$(calc "($which == 1 ? 4 : 6) / 4e9")
+        ratio=$(calc "1 - $(pump_current "$which" "$(lock_value vbn${which}_16)") * $cells * sqrt(($(lock_value slope${which}_16)) ^ 2) / $(loop_capacitance)")
+        eval "dll${which}_settling=$ratio"
+        eval "dll${which}_bandwidth=$(awk -v r="$ratio" -v clock="$clock" 'BEGIN {
+            r = r < 0 ? -r : r
+            if (r >= 1) { print 1e12; exit }
+            if (r < 1e-6) r = 1e-6
+            b = -log(r) / (2 * 3.14159265358979 * clock)
+            printf "%.6g\n", (b > 1e12) ? 1e12 : b }')"
+    done
 }
+
+# Count, mean and standard deviation of the periods between rising edges of v(out) after a time, with
+# and without the pattern that the dividers' load repeats every 48 cycles (LCM of 16, 4 and 6). The
+# pattern is the mean period at each place in it, which takes 48 degrees of freedom.
+periods() {
+    awk -v half="$half" -v from="$2" 'NR > 1 {
+        if (NR > 2 && last < half && $2 >= half) {
+            edge = t + (half - last) / ($2 - last) * ($1 - t)
+            if (edge > from) {
+                if (previous) period[++n] = edge - previous
+                previous = edge
+            }
+        }
+        t = $1; last = $2
+    }
+    END {
+        if (n < 96) exit 1
+        for (i = 1; i <= n; i++) { sum += period[i]; place[i % 48] += period[i]; count[i % 48]++ }
+        mean = sum / n
+        for (i = 1; i <= n; i++) {
+            square += (period[i] - mean) ^ 2
+            residual += (period[i] - place[i % 48] / count[i % 48]) ^ 2
+        }
+        printf "%d %.9g %.6g %.6g\n", n, mean, sqrt(residual / (n - 48)), sqrt(square / (n - 1))
+    }' "$1"
+}
+
+# Density into ring node 1 against the position along the cycle, as the ring deck reads it, from the
+# white part of every kick's density. The kicks must go once round in order, either way.
+modulation() {
+    awk '
+        function abs(v) { return v < 0 ? -v : v }
+        function turn(x, y) { return x >= 0 ? y / (abs(x) + abs(y)) + 4 * (y < 0) : 2 - y / (abs(x) + abs(y)) }
+        $1 == "kick" { where[$2] = turn(2 * $5 - $6 - $7, 1.7320508 * ($6 - $7)); n++ }
+        $1 == "noise" { white[$2] = $8 ^ 2 }
+        END {
+            for (j = 0; j < n; j++) { if (!(j in white)) exit 1; order[j] = j }
+            for (i = 0; i < n; i++) for (j = i + 1; j < n; j++) if (where[order[j]] < where[order[i]]) {
+                k = order[i]; order[i] = order[j]; order[j] = k
+            }
+            turning = (order[1] - order[0] + n) % n
+            if (turning != 1 && turning != n - 1) exit 1
+            for (i = 0; i < n; i++) if ((order[(i + 1) % n] - order[i] + n) % n != turning) exit 1
+            first = order[0]; last = order[n - 1]
+            printf ".func density(x) {pwl(x, %.6g, %.6g", where[last] - 4, white[last]
+            for (i = 0; i < n; i++) printf ",\n+ %.6g, %.6g", where[order[i]], white[order[i]]
+            printf ",\n+ %.6g, %.6g)}\n", where[first] + 4, white[first]
+        }' "$dir/isf.txt" "$dir/noise_dco/density.txt"
+}
+
+# one loaded ring run, with the node sources, the starving pair's sources or neither
+ring_run() {
+    local name=$1 node_on=$2 supply_on=$3 cycles=$4 folder=$dir/ring/$1 period step stop
+    period=$(calc "1 / $f_4ghz")
+    step=$(calc "$period / 200")
+    stop=$(calc "$ring_settle + ($cycles + 2) * $period")
+    setup "$folder" "" band="$band_4ghz" fine=64 step="$step" stop="$stop" settle="$ring_settle" \
+        sample="$(calc "4 * $step")" release=0.5e-9 node_on="$node_on" supply_on="$supply_on" \
+        head="$head_density" foot="$foot_density"
+    cp "$dir/ring/modulation.spice" "$folder/modulation.spice"
+    simulate "$folder" ring_noise "$stop"
+    periods "$folder/waves.txt" "$ring_settle" > "$folder/periods.txt" || fail "too few periods in $folder/waves.txt"
+    gzip -f "$folder/waves.txt"
+}
+
+# The loaded ring of the divider deck at the band nearest 4 GHz and fine 64, with white noise currents
+# sized from the .noise densities of dco_noise on every ring node and from a .noise of the starving
+# pair with vhigh and vlow held at their mean. Each source takes a new sample every 4 steps (T/50),
+# which keeps the density within 1.2 % of flat up to the third harmonic. A quiet run gives the numerical floor
+# and the rails' mean, and the noisy runs last 2100 cycles from one fixed seed.
+ring_check() {
+    local vhigh vlow all all_raw supply quiet quiet_raw count r1 r2 r3
+    mkdir -p "$dir/ring"
+    ring_settle=2e-9
+    modulation > "$dir/ring/modulation.spice" || fail "the kicks of $dir/isf.txt do not go once round the ring in order"
+    head_density=0
+    foot_density=0
+    ring_run quiet 0 0 200
+    vhigh=$(result "$dir/ring/quiet/run.log" vhigh)
+    vlow=$(result "$dir/ring/quiet/run.log" vlow)
+
+    read -r _ _ _ _ r1 r2 r3 < <(awk '$1 == "kick" && $2 == 0' "$dir/isf.txt")
+    setup "$dir/ring/supply" "" band="$band_4ghz" fine=64 ring1="$r1" ring2="$r2" ring3="$r3" vhigh="$vhigh" vlow="$vlow"
+    simulate "$dir/ring/supply" noise_supply 1
+    head_density=$(awk '$1 == "noise" && $2 == "head" && NF == 8 { printf "%.6g", $8 ^ 2 }' "$dir/ring/supply/run.log")
+    foot_density=$(awk '$1 == "noise" && $2 == "foot" && NF == 8 { printf "%.6g", $8 ^ 2 }' "$dir/ring/supply/run.log")
+    number "$head_density" && number "$foot_density" || fail "no starving pair density in $dir/ring/supply/run.log"
+
+    parallel "ring_run all 1 1 2100" "ring_run pair 0 1 2100" || fail "a noisy ring run failed"
+    read -r count _ all all_raw < "$dir/ring/all/periods.txt"
+    read -r _ _ supply _ < "$dir/ring/pair/periods.txt"
+    read -r _ _ quiet quiet_raw < "$dir/ring/quiet/periods.txt"
+    (( count >= 2000 )) || fail "only $count periods in $dir/ring/all"
+    echo "ring_cycles = $count"
+    echo "ring_floor_fs = $(calc "$quiet * 1e15")"
+    echo "ring_pattern_fs = $(calc "sqrt(($quiet_raw ^ 2 > $quiet ^ 2) ? $quiet_raw ^ 2 - $quiet ^ 2 : 0) * 1e15")"
+    echo "ring_raw_jitter_fs = $(calc "$all_raw * 1e15")"
+    echo "ring_jitter_fs = $(calc "sqrt($all ^ 2 - $quiet ^ 2) * 1e15")"
+    echo "ring_pair_jitter_fs = $(calc "sqrt(($supply ^ 2 > $quiet ^ 2) ? $supply ^ 2 - $quiet ^ 2 : 0) * 1e15")"
+    echo "estimate_jitter_fs = $(calc "$cycle_jitter * 1e15")"
+    echo "ring_jitter_ratio = $(calc "sqrt($all ^ 2 - $quiet ^ 2) / $cycle_jitter")"
+    echo "note: ring_jitter_fs is the period jitter of $count cycles of the loaded ring (band $band_4ghz, fine 64, dividers and buffer) with white noise currents on each ring node from the held-node .noise at 1 GHz and on the head and foot pairs (head $head_density, foot $foot_density A^2/Hz at vhigh $vhigh V and vlow $vlow V), with the dividers' 48-cycle pattern taken out of the periods and the quiet run's $(calc "$quiet * 1e15") fs left over from it taken off in quadrature; ring_pair_jitter_fs is the same with the head and foot sources alone. Flicker is left out. estimate_jitter_fs is the white FM a cycle of the estimate from the ISF and the same densities, with no head and foot correlation"
+    echo "note: CPU seconds of every ngspice run together, $(cpu_of $(find "$dir" -name run.log -o -name short.log))"
+}
+
+mode=${1:-model}
+case $mode in
+    model) ;;
+    ring)
+        mkdir -p "$dir"
+        dco_law
+        isf
+        dco_noise
+        ring_check
+        exit 0
+        ;;
+    *) fail "unknown mode $mode" ;;
+esac
 
 [ -x "$model" ] || fail "no $model, run make model first"
 [ -x "$measure" ] || fail "no $measure, run make tools first"
@@ -566,6 +733,7 @@ mkdir -p "$dir"
         echo "band_step = $band_step"
         echo "fine_step = $fine_step"
         echo "div_delay = $div_delay"
+        echo "ring_current = $(result "$dir/dco/b${band_4ghz}f64/run.log" supply_current)"
         echo "checks = $checks"
     } > "$dir/dco/figures.txt"
 ) > "$dir/dco_branch.log" 2>&1 &
@@ -585,6 +753,12 @@ dco_branch=$!
         echo "chain_noise = $chain_noise"
         echo "dll_noise = $dll_noise"
         echo "tdc_noise = $tdc_noise"
+        echo "dll1_cell_noise = $dll1_cell_noise"
+        echo "dll2_cell_noise = $dll2_cell_noise"
+        echo "dll1_settling = $dll1_settling"
+        echo "dll2_settling = $dll2_settling"
+        echo "dll1_bandwidth = $dll1_bandwidth"
+        echo "dll2_bandwidth = $dll2_bandwidth"
     } > "$dir/tdc_figures.txt"
 ) > "$dir/tdc_branch.log" 2>&1 &
 tdc_branch=$!
@@ -630,7 +804,11 @@ held() {
         step=$(result "$dir/chains$ratio/vernier.txt" step_ps)
         echo "tdc_gain_$ratio = $(calc "$step * 1e-12 / (1 / ($ratio * 250e6) / 20)")"
     done
-    echo "tdc_noise_s = $(tdc_value tdc_noise)"
+    echo "tdc_noise_s = $(tdc_value chain_noise)"
+    echo "dll1_noise_s = $(tdc_value dll1_cell_noise)"
+    echo "dll2_noise_s = $(tdc_value dll2_cell_noise)"
+    echo "dll1_bandwidth_hz = $(tdc_value dll1_bandwidth)"
+    echo "dll2_bandwidth_hz = $(tdc_value dll2_bandwidth)"
     echo "dll1_lock_s = $(tdc_value dll1_lock)"
     echo "dll2_lock_s = $(tdc_value dll2_lock)"
     echo "# held from tests/cases/model/$corner.params"
@@ -731,6 +909,15 @@ echo "note: DCO $(calc "$(dco_value f_min) / 1e9") to $(calc "$(dco_value f_max)
 echo "law_error_pct = $law_error"
 echo "note: law_error_pct is the worst error of the model's DCO law at four codes held back from its fit, which passes through band $band_4ghz at fine 64 with exponents $(result "$dir/law.txt" exponent_above) above it and $(result "$dir/law.txt" exponent_below) below"
 echo "note: DLL lock times $(calc "$(tdc_value dll1_lock) * 1e9") and $(calc "$(tdc_value dll2_lock) * 1e9") ns are estimates, the measured pump current and line delay integrated from the reset level to a 6 % dn duty, plus the lock filter's charge time, with no run from reset"
-echo "note: jitter is an estimate, not a simulated random jitter. The DCO's white noise ($white_dbc dBc/Hz at 1 MHz, $(calc "$cycle_jitter * 1e15") fs a cycle) and flicker corner ($(calc "$flicker_corner / 1e6") MHz) come from the impulse sensitivity of $kicks kicks of 2 fC in one transient and .noise at the ring's bias at each kick. The TDC noise of $(calc "$(tdc_value tdc_noise) * 1e12") ps combines the chain cells ($(calc "$(tdc_value chain_noise) * 1e12") ps from .noise of both ramps over 6 stages at N = 16) and the DLL control voltages ($(calc "$(tdc_value dll_noise) * 1e12") ps from kT/C on the loop capacitors), and the model adds the TDC quantisation"
+ring_power=$(calc "$(dco_value ring_current) * $vdd * 1e3")
+echo "ring_power_mw = $ring_power"
+echo "ring_fom_db = $(calc "$white_dbc - 20 * log(4e9 / 1e6) / log(10) + 10 * log($ring_power) / log(10)")"
+echo "note: ring_power_mw is the supply of the dco block (ring, starving pair and sense buffer, not outbuf) at band $band_4ghz and fine 64, and ring_fom_db the figure of merit of its white FM noise at 1 MHz from 4 GHz, L - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW)"
+for which in 1 2; do
+    echo "dll${which}_settling_ratio = $(tdc_value dll${which}_settling)"
+    echo "dll${which}_bandwidth_mhz = $(calc "$(tdc_value dll${which}_bandwidth) / 1e6")"
+done
+echo "note: dll1_settling_ratio and dll2_settling_ratio are the share of a line error left one DLL clock cycle later at N = 16, 1 - I_pump N_cells |dT_cell/dV| / C_loop, from the pump current and the cell slope at the lock voltage; a magnitude of 1 or more means that the DLL rings, and the model then draws its noise white (bandwidth 1e6 MHz)"
+echo "note: jitter is an estimate, not a simulated random jitter. The DCO's white noise ($white_dbc dBc/Hz at 1 MHz, $(calc "$cycle_jitter * 1e15") fs a cycle) and flicker corner ($(calc "$flicker_corner / 1e6") MHz) come from the impulse sensitivity of $kicks kicks of 2 fC in one transient and .noise at the ring's bias at each kick, with the three ring nodes taken as independent and alike; make ring-noise checks the white part against a transient with seeded noise sources. The chain cells' noise ($(calc "$(tdc_value chain_noise) * 1e12") ps from .noise of both ramps over 6 stages at N = 16) is drawn white at each capture. Each DLL's control voltage noise (kT/C on its loop capacitance, Cloop and Cbn, $(calc "$(tdc_value dll1_cell_noise) * 1e15") and $(calc "$(tdc_value dll2_cell_noise) * 1e15") fs a cell, $(calc "$(tdc_value dll_noise) * 1e12") ps over 6 stages together) is a first-order process with the DLL's own bandwidth that moves every cell of its line. The model adds the TDC quantisation"
 echo "note: held from the typed-in corner file, not measured here: the arbiter offset, the stage transition errors and the DLL locked range"
 echo "note: CPU seconds of every ngspice run together, $(cpu_of $(find "$dir" -name run.log -o -name short.log))"

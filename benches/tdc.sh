@@ -66,12 +66,16 @@ settle_bound=0.5
 release=4e-9
 reset_limit=150e-9
 
-# Converter run. The first reference cycle fires the converter on the settled loops and reads the
+# Converter run. The loops first run alone for two reference cycles, and the second gives the baseline
+# of their cycle errors. The converter then fires once a reference cycle, on the first reading the
 # first row, and every later cycle reads one more, so each row after the first sees the pull of the
 # conversion before it, as in the loop. Sign-off reads two captured words (dt of 5.5 and 11.5 steps)
 # and takes the step from the tap edges of the second. The sweep ramps dt 2 ps a cycle across all codes.
-first_edge=0.2e-9
+# The run starts under uic with the inner nodes of the models at zero, which moves both lines by up to
+# 5 ps, so the first idle cycle lets that settle.
+first_edge=8.2e-9
 ref_period=4e-9
+idle_from=$(calc "$first_edge - $ref_period")
 read_delay=$(calc "10.4 * $t_dco + 0.3e-9")
 if [ "$mode" = sweep ]; then
     dt_list=$(awk -v lsb="$lsb" 'BEGIN { for (dt = 0.3 * lsb; dt <= 12.5 * lsb * 1.06 + 2e-12; dt += 2e-12) printf "%.6e ", dt }')
@@ -95,8 +99,7 @@ loop_attempts="klu,4e-12,1e-16 klu,2e-12,1e-16 sparse,2e-12,1e-17"
 converter_attempts="klu,2e-12,1e-16 sparse,2e-12,1e-16 sparse,2e-12,1e-17"
 
 # At ff the 4 ps lock and settling runs stopped short at a clock driver input within their first 7 ns,
-# which cost up to 52 CPU seconds a run, so they start at 2 ps there. The probe keeps the whole list,
-# because it ran through at 4 ps in some of those runs and its kick sets where the settling run starts.
+# which cost up to 52 CPU seconds a run, so they start at 2 ps there.
 fine_corners=${TDC_FINE_CORNERS:-ff}
 long_attempts=$loop_attempts
 [[ " $fine_corners " != *" ${SIGNOFF_CORNER:-none} "* ]] || long_attempts=${loop_attempts#* }
@@ -275,25 +278,16 @@ start_state() {
     done
 }
 
-# Both DLLs from the near-lock estimate until they settle, converter idle. The first clock
-# edge finds no tap edge and the late-up filter ends its up pulse, which moves each line by about 130 ps
-# at tt. A short run measures that step, and the settling run starts lower by as much.
+# Both DLLs from the near-lock estimate until they settle, converter idle. The first clock edge finds
+# no tap edge and the late-up filter ends its up pulse, which leaves each line 20 to 40 mV fast. The run
+# starts at the estimate and lets the loops take that out. Started lower by the kick, the first cycles
+# ran slower than the late-up clear at ff, and both lines ran away to the slow end.
 settle_run() {
-    local folder=$dir/settle stop probe_stop kick1 kick2
+    local folder=$dir/settle stop
     mkdir -p "$folder"
     stop=$(calc "($settle_windows + 2) * $window")
-    probe_stop=$(calc "0.1e-9 + 0.6 * $period2")
     start_state "$start1" "$start2" "$folder/pumps" > "$folder/start.spice"
-    attempts=$loop_attempts label=probe simulate "$folder" settle "$probe_stop" probe=1 probe_stop=$probe_stop \
-        limit=$stop settle_windows=$settle_windows settle_bound=$settle_bound
-    mv "$folder/settle.log" "$folder/probe.log"
-    kick1=$(result "$folder/probe.log" kick1)
-    kick2=$(result "$folder/probe.log" kick2)
-    begin1=$(calc "2 * $start1 - $kick1")
-    begin2=$(calc "2 * $start2 - $kick2")
-    start_state "$begin1" "$begin2" "$folder/pumps" > "$folder/start.spice"
-    simulate "$folder" settle until probe=0 probe_stop=$probe_stop limit=$stop settle_windows=$settle_windows \
-        settle_bound=$settle_bound
+    simulate "$folder" settle until limit=$stop settle_windows=$settle_windows settle_bound=$settle_bound
 }
 
 # both DLLs from power-up and reset until both lock flags are up and they settle
@@ -365,7 +359,7 @@ else
     near_lock
     settle_run
     base=$dir/settle
-    how="started at $begin1 V and $begin2 V, below $start1 V and $start2 V (where one delay cell loaded as in the line meets its share of the period) by the step of the first clock edge, and settled at $(calc "$(result "$base/settle.log" until) * 1e9") ns"
+    how="started at $start1 V and $start2 V (where one delay cell loaded as in the line meets its share of the period) and settled at $(calc "$(result "$base/settle.log" until) * 1e9") ns"
 fi
 log=$base/$(basename "$base").log
 for which in 1 2; do
@@ -376,6 +370,35 @@ for which in 1 2; do
     awk -v d="$drift" -v b="$settle_bound" 'BEGIN { exit !(d <= b) }' \
         || fail "dll$which not settled after $settle_windows windows: drift still to come up to $drift ps, see $log"
     declare "idle$which=$idle"
+done
+
+# Ratio of successive cycle errors, both taken from the settled error, while the loops settle. It is the
+# least-squares fit over the pairs whose first error lies between 2 and 40 ps, where the detector and
+# pump are linear and the error stands above the cycle-to-cycle spread. The settling run skips its first
+# cycle, which the start kick sets. The run from reset counts from the end of reset, because by its
+# lock flag the error is under 2 ps at ss.
+for which in 1 2; do
+    if (( from_reset )); then
+        from=$released
+        skip=0
+    else
+        from=0
+        skip=1
+    fi
+    ratio_fit=$(awk -v w="$which" -v from="$from" -v skip="$skip" -v settled="$(eval echo "\$idle$which")" '
+        $1 == "cycle" && $2 == w && $3 >= from { n++; if (n > skip) error[++k] = $4 - settled }
+        END {
+            for (i = 1; i < k; i++) if (abs(error[i]) >= 2 && abs(error[i]) <= 40) {
+                cross += error[i + 1] * error[i]; square += error[i] ^ 2; pairs++
+            }
+            if (pairs < 1) exit 1
+            printf "%.3f %d\n", cross / square, pairs
+        }
+        function abs(x) { return x < 0 ? -x : x }' "$log") \
+        || fail "no dll$which cycle error between 2 and 40 ps while settling in $log"
+    read -r fit pairs <<< "$ratio_fit"
+    echo "dll${which}_error_ratio = $fit"
+    echo "note: dll$which error ratio from $pairs pairs of cycles"
 done
 echo "note: both DLLs in their own loops, $how (N = $ratio, wire scale $wire_scale), clocked at 4 and 6 oscillator periods by sources through kit inverters"
 
@@ -399,19 +422,29 @@ else
     skip=0
 fi
 
-# Static errors over the first reference cycle of the converter run, in which it fires once, so the
-# pull of a conversion is in the mean. The swing is the range of the single cycles.
-for which in 1 2; do
-    read -r mean low high < <(awk -v w="$which" -v from="$first_edge" -v to="$(calc "$first_edge + $ref_period")" \
-        '$1 == "cycle" && $2 == w && $3 >= from && $3 < to {
+# Static errors. The baseline is the mean over the idle cycles that end before the first firing, and
+# the pull is the mean over the first firing cycle less that baseline, so the start transient of the
+# run drops out. The error while firing is the settled idle error plus the pull.
+cycles() {
+    awk -v w="$1" -v from="$2" -v to="$3" -v period="$4" '$1 == "cycle" && $2 == w && $3 >= from && $3 + period <= to {
             sum += $4; n++
             if (n == 1 || $4 < low) low = $4
             if (n == 1 || $4 > high) high = $4
         }
-        END { if (n < 2) exit 1; printf "%.3f %.3f %.3f\n", sum / n, low, high }' "${logs[0]}") \
-        || fail "too few dll$which cycles in ${logs[0]}"
-    echo "dll${which}_error_ps = $mean"
-    echo "note: dll$which cycles while the converter fires range from $low to $high ps"
+        END { if (n < 2) exit 1; printf "%.3f %.3f %.3f %d\n", sum / n, low, high, n }' "$5"
+}
+for which in 1 2; do
+    period=$(eval echo "\$period$which")
+    read -r baseline low high count < <(cycles "$which" "$idle_from" "$first_edge" "$period" "${logs[0]}") \
+        || fail "fewer than two idle dll$which cycles before the first firing in ${logs[0]}"
+    echo "dll${which}_baseline_ps = $baseline"
+    echo "note: $count idle dll$which cycles before the first firing range from $low to $high ps"
+    read -r mean low high count < <(cycles "$which" "$first_edge" "$(calc "$first_edge + $ref_period")" 0 "${logs[0]}") \
+        || fail "too few dll$which cycles in the first firing cycle in ${logs[0]}"
+    pull=$(calc "$mean - $baseline")
+    echo "dll${which}_pull_ps = $pull"
+    echo "dll${which}_error_ps = $(calc "$(eval echo "\$idle$which") + $pull")"
+    echo "note: $count dll$which cycles while the converter fires range from $low to $high ps, $(calc "$low - $baseline") to $(calc "$high - $baseline") ps from the baseline"
 done
 for name in swing_vbn1_mv swing_vbp1_mv swing_vbn2_mv swing_vbp2_mv; do
     echo "$name = $(result "${logs[0]}" "$name")"
@@ -470,6 +503,7 @@ else
     "$measure" vernier "$dir/taps_n${ratio}_row1.txt" > "$dir/vernier.txt" || fail "measure vernier failed on $dir/taps_n${ratio}_row1.txt"
     cat "$dir/vernier.txt"
     echo "step_pull_ps = $(calc "$(result "$dir/vernier.txt" step_ps) - $step_idle")"
+    echo "step_error_pct = $(calc "($(result "$dir/vernier.txt" step_ps) / ($lsb * 1e12) - 1) * 100")"
     awk '$1 == "tap" && $2 == 1 { t[$3] = ($4 - $5) * 1e12 }
         END { printf "note: stage steps along the chain, tap edges of the second row:"
               for (k = 2; k <= 12; k++) printf " %.2f", t[k] - t[k - 1]

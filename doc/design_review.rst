@@ -407,7 +407,7 @@ Review of the calibrated loop
 
 The calibrated loop (revision 2404b88) was read as a design review: netlists, txpll_ctrl,
 the loop model, the benches, and the logs and lock runs of a clean CI run. K4 and K6 to
-K8 are taken up with the wire-load re-report, and K10 once the specification stands.
+K8 go with the wire-load re-report, and K10 is taken up once the specification stands.
 
 .. list-table::
    :header-rows: 1
@@ -465,6 +465,30 @@ K8 are taken up with the wire-load re-report, and K10 once the specification sta
      - Fixed. The model test reads 0.020 dB, and the CI run of cf68639 gave a
        spread of 0.025 to 0.037 dB in peaking and 0.028 to 0.047 MHz in bandwidth
        over seeds 1 to 8 at the worst ratios.
+   * - K4
+     - The TDC step lay up to 6% off T/20 (14.12 ps at ff and N = 15 against the 14.4 ps
+       limit, -3.5%, -4.1% and +6.3% at tt), because each chain cell puts about 1 fC on
+       vbn through its overlap as its edge passes, and the firing-cycle errors of the
+       DLLs reached 8.42 and 9.86 ps at ff. The converter deck started under uic, so its
+       firing-cycle mean held a start transient.
+     - high
+     - The tdc bench runs two idle reference cycles before the converter first fires
+       and gives the firing errors against their baseline. Each pump holds 4 pF on vbn
+       (dll2 a further 3.6 pF) and 0.5 pF from vbp to each rail, with its current from
+       a replica (K8). The step's pattern over the ratios is explained in a failure
+       note. The vbp capacitance is split between the rails instead of a pull-down held
+       during dll_rst, because a capacitor to vdd alone held vbp near vdd after a
+       power-up without reset, and the split starts vbp within 20 mV of its working
+       level.
+     - tdc bench at every corner and ratio, with the step's error from T/20, the
+       baseline, the pull and the firing errors printed; make dll-cases
+     - Partly fixed. In design runs at N = 15 the step reads +1.2%, +1.8% and +3.6% off
+       T/20 at tt, ss and ff, and the firing errors 0.96/2.79, -0.53/-1.82 and
+       1.47/4.75 ps, so delta2 at ff still misses its 3 ps budget after five recorded
+       attempts (tdc_bias_pull in the pending list). Both DLLs lock from reset at ss in
+       52.1 and 31.7 ns (46.1 and 52.9 ns before), and cases (a) and (b) of make
+       dll-cases pass at tt. The README's results table gives every corner and ratio
+       from its CI run.
    * - K5
      - With the dither delay wired, the ss transistor run read count 8 first, because
        the first clock edge of each DLL line at rest lifted vctrl by 3 to 26 mV and the
@@ -482,6 +506,53 @@ K8 are taken up with the wire-load re-report, and K10 once the specification sta
        (18.5% at tt before the model's step carried the dither, failure note
        "Agreement at tt with the dither delay"). The ss first count of 7 comes from
        the converter's first conversion on biases that it has not yet pulled.
+   * - K6
+     - dco_gain_ratio read 2.109 at ss from one reference cycle in which fine stepped
+       from 63 to 64 and six off plates, held at 0 V since the start, shared about
+       13.7 fC with the ring.
+     - high
+     - The oscillator decks of the lock bench start every off plate at 0.78 vdd, where
+       its switch's leakage settles it, and every on plate with its ring node. A check
+       bench switches one bit back after 40 ns off with ring1 high and low and prints
+       the phase kick (make plate-kick).
+     - transistor run's dco_gain_ratio at every corner; make plate-kick at tt and ss
+     - Partly fixed. Design runs of the lock bench read dco_gain_ratio 1.050, 1.065
+       and 1.074 at tt, ss and ff. The check gives kicks of up to 4.5 ps for the MSB
+       and 0.23 ps for bit 2 at ss, far over a tenth of a fine step's phase in a cycle
+       (7 to 10 fs), so a retimed switch and the kick in the loop model are needed
+       (plate_kick in the pending list, Fine and band plates).
+   * - K7
+     - The model's ring noise, -95.88 dBc/Hz at 1 MHz from 4 GHz at tt, sat at the
+       figure of merit of an ideal ring (-165.4 dB), the estimate left out the noise of
+       the shared head and foot devices, and the DLL's kT/C noise was drawn white in
+       every reference cycle.
+     - medium
+     - The model bench prints the ring's power and figure of merit. make ring-noise
+       runs the loaded ring at tt in one transient with seeded noise currents sized
+       from the same .noise, on each node and on the shared head and foot, and
+       compares its period jitter with the estimate's white FM. The DLL noise enters
+       the model as a first-order slow process at each DLL's bandwidth.
+     - make ring-noise (Ring noise cross-check); model bench at every corner
+     - Checked. The transient gives 64.72 fs a cycle against the estimate's 63.54 fs
+       (ratio 1.019), and the head and foot sources alone 20.08 fs, so the estimate's
+       white FM stands. The model bench gives a figure of merit of -165.3 dB at tt
+       for a ring power of 1.82 mW. The jitter rows rest on that white FM, the .noise
+       flicker corner, the DLL kT/C noise as a slow process, the pump noise and the
+       TDC quantisation.
+   * - K8
+     - At ff the DLL control voltage locks at 0.315 V, near weak inversion, and with
+       the pump current from a resistor the loop gain a cycle was estimated at 1 to 3,
+       against about 0.55 at tt.
+     - high
+     - The tdc bench prints the ratio of successive cycle errors of each DLL. The pump
+       current is now nine times the replica diode's current, with a floor of about
+       5 uA from the bias block, so that it follows the cell current over the corners.
+       make tdc-mismatch-ff runs the mismatch bench once at ff.
+     - tdc bench at every corner; make tdc-mismatch-ff
+     - Fixed in design runs. The ratios read 0.43/-0.38 at tt, 0.50/0.57 at ss and
+       0.21/-0.26 at ff for dll1/dll2 at N = 15, where the resistor-fed pump ran from
+       about 0.8 at ss to -0.3 at ff. make tdc-mismatch-ff has not yet run
+       (tdc_mismatch_ff in the pending list).
    * - K9
      - fine, the integrator and the residue reset only on a clk_ref edge, so fine was
        unknown until the first edge, and the register map said that the dither moves

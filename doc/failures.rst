@@ -301,6 +301,126 @@ Stop time read at six digits
    it ends within one maximum step of its stop. The arbiter script matched the text of
    the stop time, which any value beginning with 9 passed, and now compares the number.
 
+Start transient in the converter's firing cycles
+   The converter run starts under uic with the inner nodes of the models at zero, and
+   the firing-cycle mean of the DLL errors included the recovery from that start. In a
+   design run at ss and N = 15 that first fired 5 ns into the run, the dll1 cycles
+   before the first firing read 1.5 to 5.4 ps against a settled error of 0.3 ps, and at
+   ff -0.3 to 8.3 ps. The converter now first fires after two reference cycles with the
+   loops alone, and the cycles that end within the second of them give the baseline.
+   The bench prints the baseline, the pull (the firing-cycle mean less the baseline)
+   and the error while firing, which is the settled idle error plus the pull. In the
+   final design runs below, the baseline cycles of each line lie within 0.8 ps of each
+   other.
+
+Decoupled DLL biases and a replica pump current
+   The chain cells' kicks on the live DLL biases (see Converter pulls the live DLL
+   biases) are now taken by 4 pF on vbn in the pump, to which dll2 adds 3.6 pF, and by
+   0.5 pF from vbp to each rail. The loop capacitance of dll1 grew from 2 to 6 pF, so
+   the pump current had to grow with it. It now comes mostly from a copy of the
+   replica current (nine times the current of the replica diode), with a floor of
+   about 5 uA from the bias block, so that it follows the cell current over the
+   corners. With the resistor, the ratio of successive cycle errors ran from about 0.8
+   at ss to -0.3 at ff, a loop gain a cycle six times higher at ff. The pump devices,
+   switches and drivers were scaled to the new current.
+
+   The table lists the attempts. All are design runs of the tdc bench at N = 15 with
+   single wire loads, on the schematic. Errors are the firing-cycle errors (idle error
+   plus pull), and the ratio is that of successive dll1 and dll2 cycle errors while
+   settling.
+
+   =======  ================================================  =======  ==============  ==============  ============
+   Attempt  Change                                            Corner   Ratio           Error (ps)      Step (ps)
+                                                                       dll1, dll2      dll1, dll2
+   =======  ================================================  =======  ==============  ==============  ============
+   1        4 pF on vbn, 3.6 pF Cextra, vbp split, pump       ss       ran away        4.1, 4.3 idle   not reached
+            14.4 times the replica, switches five times
+   2        pump nine times the replica, switches 2.5 times,  ss       0.74, 0.76      -3.23, -4.42    13.56
+            first firing at 5 ns                              ff       0.46, 0.38      0.09, 2.88      13.82
+   3        1 pF loop and 3 pF vbn capacitors, 2.4 pF         ss       0.51, 0.57      1.01, 2.59      13.42
+            Cextra, pump 12 times the replica                 ff       ran away        none            none
+   4        pump 14.4 times the replica, settling run         ss       -0.22, -0.19    1.62, 3.32      13.48
+            started at the estimate                           ff       limit cycle     none            none
+   5        sizes of attempt 2, bench of attempt 4            tt       0.43, -0.38     0.96, 2.79      13.49
+                                                              ss       0.50, 0.57      -0.53, -1.82    13.57
+                                                              ff       0.21, -0.26     1.47, 4.75      13.81
+   5, N=16  as attempt 5, from reset                          ff       -0.12, -0.48    1.94, 1.58      12.65
+   5, N=17  as attempt 5                                      tt       -0.16, 0.01     1.66, 0.98      11.78
+   =======  ================================================  =======  ==============  ==============  ============
+
+   In attempt 1 the first clock edge's up pulse, at five times the old current,
+   lifted vbn by 46 mV at ss. The settling run started lower by that kick, so its
+   first cycle ran 389 ps slow, past the late-up clear, and the line ran to the slow
+   end for 40 ns. Its idle errors of about 4 ps fell to 0.2 and -0.7 ps once the
+   switches and drivers were scaled together in attempt 2. In attempt 2 the start transient still sat in the
+   baseline, which is why ss read -3.2 and -4.4 ps while its firing cycles lay
+   within -1.9 and 1.5 ps. In attempt 3 the ff run started below the kick again and
+   ran away. In attempt 4 both ff lines settled into a limit cycle of several hundred
+   picoseconds. Design runs at ff with 55 fins on the copy were in a limit cycle after
+   three windows, 45 fins settled with a ratio of -0.57 and -0.66, and a 25 ohm Rbn
+   with 60 fins was still running away after four windows, so the loop gain at ff cannot be raised to bring ss under a ratio of 0.5.
+   The settling run now starts at the estimate and lets the loops take out the kick,
+   because a line that starts fast is read correctly at any error.
+
+   Attempt 5 is the design. The bias swings at ff while the converter fires fall from
+   9.3, 38.8, 3.2 and 44.9 mV (vbn1, vbp1, vbn2, vbp2) to 1.3, 1.5, 0.8 and 1.7 mV.
+   Both DLLs lock from reset at ss and N = 16 in 52.1 and 31.7 ns (46.1 and 52.9 ns
+   before), so the later of the two comes 0.8 ns sooner, and settle there with ratios
+   of 0.41 and 0.56 (read from that run's log, whose bench stopped on the ratio before
+   the fix that counts it from the end of reset). At ff they lock in 14.6 and 13.5 ns
+   (12.7 and 14.9 ns before). Cases (a) and (b) of make dll-cases pass at tt, case (a)
+   locking at 20.1 and 15.7 ns with static errors of 1.56 and 1.42 ps, case (b) ending
+   at 1.42 and 1.39 ps with both flags up across the step. dll2 at ff still misses
+   its 3 ps budget, with a pull of 3.1 ps on a settled error of 1.65 ps. At ff a
+   millivolt on vbn2 moves the eight-cell line by about 29 ps, so the 0.8 mV left on
+   vbn2 is enough. The remaining options are more capacitance on vbn2 with the pump
+   current of dll2 raised to match, or chain cells that put no net charge on the bias.
+
+Step against T/20 over the ratios
+   With the converter firing on the live biases, the step at tt read -3.5%, -4.1% and
+   +6.0% of T/20 at N = 15, 16 and 17 (CI run of cf68639), while the step of the idle
+   lines lay within +0.5% and +0.8% of it. The difference is the pull of the first
+   conversion on the second. The kick of one conversion is taken out by the DLLs over
+   the following cycles, and the part still left when the second conversion runs
+   depends on where the DLL clock edges fall against the reference edge. At N = 15 and
+   16 the second conversion started within 0.2 ns of a dll1 clock edge, as the first
+   did, and at N = 17 about half a dll1 cycle after one, and the pull at tt read -0.58,
+   -0.61 and +0.65 ps. With the decoupled biases the
+   pull is 0.06 to 0.35 ps at N = 15, and the step reads +1.2% at tt, +1.8% at ss and
+   +3.6% at ff at N = 15, +1.2% at ff and N = 16 and +0.1% at tt and N = 17. The idle
+   step sits -0.1% to +1.0% off T/20 at N = 15, as the settled static errors divided
+   over five and eight cells give. At ff the
+   stage steps grow along the chain from 12.5 to 15.0 ps, while at tt and ss they stay
+   within 13.2 to 13.9 ps, because each chain's own kicks move its bias during its
+   flight and vbn2 carries 1.9 times the capacitance of vbn1. The step of the line
+   cells and that of the chain cells otherwise match, since every tap of both lines
+   carries a dummy arbiter input and the last tap the detector's input, sized as a
+   delay cell.
+
+Tap runs timed from a start-up pulse
+   The mismatch bench's tap runs took their input edges from a start-up pulse. Both
+   input drivers start from 0 V under uic, and ref and fb passed half supply within
+   the first picosecond, so the edge measurements read about 0.2 ps, the tap times were
+   taken from t = 0, and every transition was offset by the input lag of 3 steps (about
+   37 ps). The wire load on fb hid its pulse but not ref's, which gave a lag of 194.9 ps
+   in a design run at tt. The input edges are now measured after half the launch time,
+   and the lag reads -34.9 ps. Step and INL do not depend on the offset, but the loop
+   figures of each seed's model run do, so mismatch results before this fix carry it.
+
+Sweep at ff and N = 15
+   make tdc-sweep runs the converter across all codes in 2 ps steps of the FB lag with
+   both DLLs in their loops, as two converter runs of about 42 reference cycles. At
+   revision 2404b88 it gave no figure at ff and N = 15: KLU stopped at 16.7 and 68.7 ns
+   and Sparse at 88.5 ns, each on a time step too small at a clock input or a clock
+   inverter, and with the periods derived from a t_dco rounded to 1 fs the stops came
+   at 8.5, 64.7 and 0.5 ns. Only Sparse at a charge tolerance of 1e-17 reached the end,
+   after 7683 CPU seconds, and the stop check then discarded the run because it read
+   the stop time at six digits (see Stop time read at six digits). At revision ebb606c
+   the KLU run and the Sparse run at 1e-16 again stopped short in one of their two
+   converter runs, and the Sparse run at 1e-17 had not finished when its machine
+   stopped, so the sweep has still given no figure. It has not been run on the
+   decoupled DLL biases.
+
 Loop
 ----
 
@@ -516,6 +636,16 @@ Line and chains runs at ff stop short
    through. At ff these runs now start at the finer step, and the bench took 397
    CPU seconds against 434 with the same figures.
 
+Ring noise at ss and -20 C
+   At the ss_cold crossing (ss, 0.665 V, -20 C) the held-node .noise run of the
+   oscillator found no operating point at kicks 0 and 15, nor 20 mV higher, and the
+   bench stopped before the loop model. Gmin and source stepping ended in NaN at every
+   node, and the transient operating point stopped on a time step too small at the
+   sense buffer. At -20 C the nodes between two devices that are both off leak so
+   little that they almost float. A point that gives no density is now repeated with
+   gmin at 1e-9, which solved both points. At points that also solve without it, gmin
+   at 1e-9 moved the densities by under 0.01%.
+
 Control logic
 -------------
 
@@ -661,3 +791,46 @@ Start kick of the DLLs in the transistor run
    higher in the first than one cycle later, before the converter's pull had moved them
    (see Converter pulls the live DLL biases). Stage 7 then decided on a stop edge 2.0
    ps ahead of the start edge and read as start first.
+
+Wire loads
+----------
+
+Straight DLL lines
+   The first floorplan ran each DLL line straight along its row, with the clock buffer
+   at one end and the detector beside the last cell at the other, so the buffered clock
+   carried 18.8 um (DLL1, 3.7 fF) and 29.5 um (DLL2, 5.8 fF) of M2 to the detector. In
+   design runs of the tdc bench at tt and N = 16 from reset on the same netlists, the
+   idle static errors were +1.54 and +2.02 ps against +1.39 and +1.35 ps without the
+   estimated wires, because the slower clock edge at the detector no longer matched the
+   edge of a tap. The wire's resistance, which the netlists do not carry, would have
+   delayed the detector's reference by a further 2.5 and 5 ps. Each line is now folded
+   into two rows, so that its buffer, first cell, last cell and detector meet at one end
+   and the clock wire to the detector is 2.2 um. The same bench then gave +1.40 and
+   +1.39 ps. The runs without the wires and with the straight lines stopped after their
+   lock run at the bench's fit of the settling ratio, which found no cycle error between
+   2 and 80 ps after the lock flag, and the run with the folded lines went on through
+   the converter.
+
+Fine plates
+-----------
+
+Fine plates started at 0 V
+   dco_gain_ratio read 2.109 at ss in one run of the lock bench (CI run of cf68639),
+   from one reference cycle of the transistor run in which fine stepped from 63 to 64.
+   The six low fine capacitors (20.5 fF) had been held at 0 V since the start of the
+   run under uic and shared about 13.7 fC with ring1 when they came on. An off plate
+   does not sit at 0 V. Its switch leaks both ways, and the plate settles some 60 mV
+   under ring1's high level, at 0.76 to 0.80 of vdd (Fine and band plates, Off
+   plates). The oscillator decks of the lock bench now start every off fine and band
+   plate at 0.78 vdd and every on plate with its ring node. Design runs of the lock
+   bench (LOCK_RUNS=transistor) then read 1.050 at tt, 1.065 at ss and 1.074 at ff,
+   with fine stepping between 63 and 64 twice in the ss run.
+
+Charge kick of a fine bit
+   A fine bit that comes on shares charge between its plate and ring1, and the ring's
+   phase moves ahead whichever way the charge flows. In the check of Fine and band
+   plates (Charge kick of a fine bit) the kick reached 0.23 ps for bit 2 and 4.5 ps for
+   the MSB, against a tenth of a fine step's phase in a cycle of 7 to 10 fs. A plate
+   that goes off and comes on at the same ring1 level shares little charge, and the
+   MSB still kicks by 0.13 ps there at tt and 0.61 ps at ss. The switches are not yet
+   retimed or compensated, and the same section gives the proposed fix.

@@ -98,6 +98,26 @@ double Flicker::step(double dt)
     return y;
 }
 
+SlowNoise::SlowNoise(double sigma, double bandwidth, std::uint64_t seed)
+    : sigma(sigma), bandwidth(bandwidth), generator(seed)
+{
+    state = sigma * normal(generator);
+}
+
+double SlowNoise::step(double dt)
+{
+    double a = std::exp(-2 * pi * bandwidth * dt);
+    state = a * state + sigma * std::sqrt(1 - a * a) * normal(generator);
+    return state;
+}
+
+SlowNoise dll_noise(const Params& p, int which, Noise noise)
+{
+    double sigma = which == 1 ? p.dll1_noise : p.dll2_noise;
+    double bandwidth = which == 1 ? p.dll1_bandwidth : p.dll2_bandwidth;
+    return SlowNoise(noise.on ? sigma : 0, bandwidth, noise.seed);
+}
+
 Dco::Dco(const Params& p, const DcoLaw& law, Noise noise) : law(law), generator(noise.seed)
 {
     f = law.frequency(band, fine);
@@ -220,17 +240,18 @@ double Dll::cell_delay(double t_dco) const
 
 VdlTdc::VdlTdc(const Params& p, Noise noise) : p(p), sigma(noise.on ? p.tdc_noise : 0), generator(noise.seed) {}
 
-// The dither block tracks a DLL1 cell, so its level is T_dco/80 whatever the TDC gain error.
+// The dither block tracks a DLL1 cell, so its level is T_dco/80 whatever the TDC gain error. Each locked
+// line's cells carry the error of their DLL's control voltage.
 Measurement VdlTdc::start(double t_ref, double t_period, int dither, int ratio, const Dll& dll1, const Dll& dll2,
-                          double t_dco) const
+                          double t_dco, double error1, double error2) const
 {
     if (ratio < 15 || ratio > 17)
         throw std::runtime_error("div_n ratio " + std::to_string(ratio) + " has no TDC gain");
     Measurement m{};
     m.t_period = t_period;
     m.t_start = t_ref + dither * t_dco / 80;
-    m.d_fast = dll2.cell_delay(t_dco);
-    m.d_slow = dll1.locked() ? 0.75 * t_dco + p.tdc_gain[ratio - 15] * t_dco / 20 : dll1.cell_delay(t_dco);
+    m.d_fast = dll2.locked() ? dll2.cell_delay(t_dco) + error2 : dll2.cell_delay(t_dco);
+    m.d_slow = dll1.locked() ? 0.75 * t_dco + p.tdc_gain[ratio - 15] * t_dco / 20 + error1 : dll1.cell_delay(t_dco);
     m.lsb = m.d_slow - m.d_fast;
     m.t_capture = m.t_start + (tdc_stages + 1) * m.d_slow;
     return m;

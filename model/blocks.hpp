@@ -60,6 +60,25 @@ private:
     std::normal_distribution<double> normal{0, 1};
 };
 
+// first-order low-pass noise of a given standard deviation and -3 dB bandwidth, stationary from the start
+class SlowNoise {
+public:
+    SlowNoise(double sigma, double bandwidth, std::uint64_t seed);
+
+    double step(double dt);
+
+private:
+    double sigma;
+    double bandwidth;
+    double state;
+    std::mt19937_64 generator;
+    std::normal_distribution<double> normal{0, 1};
+};
+
+// Cell delay error of one DLL (1 or 2) from the kT/C noise on its loop capacitor, which the loop
+// filters with its own bandwidth.
+SlowNoise dll_noise(const Params& p, int which, Noise noise);
+
 // Phase is counted in cycles of an ideal integrator, and each cycle needs 1 + epsilon of it, so the
 // period jitter accumulates as white FM. Edges are whole output cycles.
 class Dco {
@@ -150,7 +169,7 @@ public:
     VdlTdc(const Params& p, Noise noise);
 
     Measurement start(double t_ref, double t_period, int dither, int ratio, const Dll& dll1, const Dll& dll2,
-                      double t_dco) const;
+                      double t_dco, double error1 = 0, double error2 = 0) const;
     std::uint16_t capture(const Measurement& m, const std::vector<double>& t_fb);
 
 private:

@@ -39,7 +39,9 @@ Loop::Loop(const Params& p, const Setup& setup)
     : p(p), setup(setup), law(make_law(p, setup)), dco(p, law, {setup.noise, setup.seed}),
       flicker(flicker_level(p, setup.noise), setup.seed + 1), div_n(p.div_delay),
       dll1(p.dll1_lock, 0.8, p, setup.dll_never_lock), dll2(p.dll2_lock, 0.75, p, setup.dll_never_lock),
-      tdc(p, {setup.noise, setup.seed + 2}), context(new VerilatedContext), top(new Vtxpll_ctrl(context.get()))
+      dll1_error(dll_noise(p, 1, {setup.noise, setup.seed + 3})),
+      dll2_error(dll_noise(p, 2, {setup.noise, setup.seed + 4})), tdc(p, {setup.noise, setup.seed + 2}),
+      context(new VerilatedContext), top(new Vtxpll_ctrl(context.get()))
 {
     t_ref_next = 0.5 / setup.f_ref;
     dco.set_scale(0, setup.dco_scale);
@@ -197,7 +199,9 @@ void Loop::ref_rise()
         throw std::runtime_error("sel = 3 selects no ratio");
     div_n.set_ratio(15 + top->sel);
     div_n.reset(top->div_rst);
-    captures.push_back(tdc.start(t, t_period, dither, div_n.ratio(), dll1, dll2, t_dco));
+    double error1 = dll1_error.step(t_period);
+    double error2 = dll2_error.step(t_period);
+    captures.push_back(tdc.start(t, t_period, dither, div_n.ratio(), dll1, dll2, t_dco, error1, error2));
 
     t_fall = t + 0.5 / setup.f_ref;
     t_ref_last = t;

@@ -131,6 +131,8 @@ private:
     DivN div_n;
     Dll dll1;
     Dll dll2;
+    SlowNoise dll1_error;
+    SlowNoise dll2_error;
     VdlTdc tdc;
     std::unique_ptr<VerilatedContext> context;
     std::unique_ptr<Vtxpll_ctrl> top;

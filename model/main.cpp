@@ -29,6 +29,8 @@ const char* usage =
     "                             of bandwidth and peaking, and the range of the calibrated alpha\n"
     "  figures PARAMS             cold start, bandwidth, peaking, jitter and spur at each ratio\n"
     "  bench PARAMS SWEEP...      logic bench at PARAMS, band sweep over every SWEEP file\n"
+    "  dllnoise PARAMS COUNT      each DLL's cell delay error over COUNT REF cycles, its variance against\n"
+    "                             the kT/C figure and its correlation from one cycle to the next\n"
     "  step PARAMS STEP TABLE [LEVELS]\n"
     "                            settling run of the lock bench, REF to FB time each cycle into TABLE, dithered\n"
     "                            through the levels of LEVELS when given\n";
@@ -283,6 +285,31 @@ int main(int argc, char** argv)
             }
             figure("failures", failures);
             speed(start);
+        } else if (command == "dllnoise") {
+            if (argc != 4)
+                throw UsageError("dllnoise takes PARAMS and COUNT");
+            int count = whole_argument("count", argv[3], 100000000);
+            if (count < 1000)
+                throw UsageError("count " + std::string(argv[3]) + " is under 1000");
+            double t_ref = 1 / Setup{}.f_ref;
+            for (int which : {1, 2}) {
+                SlowNoise error = dll_noise(p, which, {true, static_cast<std::uint64_t>(which)});
+                double sigma = which == 1 ? p.dll1_noise : p.dll2_noise;
+                double bandwidth = which == 1 ? p.dll1_bandwidth : p.dll2_bandwidth;
+                double last = error.step(t_ref);
+                double square = 0;
+                double product = 0;
+                for (int k = 0; k < count; ++k) {
+                    double value = error.step(t_ref);
+                    square += value * value;
+                    product += value * last;
+                    last = value;
+                }
+                std::string name = "dll" + std::to_string(which);
+                figure(name + "_variance_ratio", square / count / (sigma * sigma));
+                figure(name + "_correlation", product / square);
+                figure(name + "_expected_correlation", std::exp(-2 * std::acos(-1.0) * bandwidth * t_ref));
+            }
         } else if (command == "step") {
             if (argc != 5 && argc != 6)
                 throw UsageError("step takes PARAMS, STEP, TABLE and optionally LEVELS");

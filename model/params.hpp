@@ -25,6 +25,10 @@ struct Params {
     std::array<double, tdc_stages> tdc_inl;
     double tdc_noise;
 
+    double dll1_noise;
+    double dll2_noise;
+    double dll1_bandwidth;
+    double dll2_bandwidth;
     double dll1_lock;
     double dll2_lock;
     double dll_cell_min;

@@ -6,10 +6,10 @@ Np2 ref1 pgate vdd vdd pmos_rvt l=20n nfin=4   $ as Np1
 Rref pgate vss {8k*res_scale}   $ sets the reference current
 
 * outputs
-Np3 out1 pgate vdd vdd pmos_rvt l=20n nfin=6      $ 6 fins, dll1 pump
-Np4 ib1 pgate out1 vdd pmos_rvt l=20n nfin=6   $ stacked as the reference
-Np5 out2 pgate vdd vdd pmos_rvt l=20n nfin=6      $ 6 fins, dll2 pump
-Np6 ib2 pgate out2 vdd pmos_rvt l=20n nfin=6   $ stacked as the reference
+Np3 out1 pgate vdd vdd pmos_rvt l=20n nfin=1      $ 1 fin, floor of the dll1 pump current
+Np4 ib1 pgate out1 vdd pmos_rvt l=20n nfin=1   $ stacked as the reference
+Np5 out2 pgate vdd vdd pmos_rvt l=20n nfin=1      $ 1 fin, floor of the dll2 pump current
+Np6 ib2 pgate out2 vdd pmos_rvt l=20n nfin=1   $ stacked as the reference
 
 * wire load
 Cw1 pgate vss {0.15f*cap_scale}

@@ -36,7 +36,9 @@ Nn3 lock pdlockb vss vss nmos_rvt l=20n nfin=1   $ 1 fin, logic node
 
 * wire load
 Cw0a clkb vss {0.15f*cap_scale*wire_scale}
-Cw0b line vss {0.15f*cap_scale*wire_scale}
+Cwire_line line vss {0.44f*cap_scale*wire_scale}   $ 2.2 um of M3, buffer down to the detector beside the last cell
+Cwire_vbn vbn vss {4.7f*cap_scale*wire_scale}   $ 24 um of M2, pump to the line and along its folded 5 cells
+Cwire_vbp vbp vss {4.7f*cap_scale*wire_scale}   $ as Cwire_vbn
 Cw1 up vss {0.15f*cap_scale*wire_scale}
 Cw2 dn vss {0.15f*cap_scale*wire_scale}
 Cw3 vctrl vss {0.15f*cap_scale*wire_scale}

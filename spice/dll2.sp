@@ -35,7 +35,7 @@ xcp vdd vss ibias up dn rst vctrl vbn vbp dll_cp
 * loop capacitor added to the pump's own
 * Eight cells give 1.6 times the delay gain of five, so the loop capacitance is 1.6 times that of dll1 to
 * keep the same settling per cycle with the same pump current, and so the same static error.
-Cextra vbn vss {1.2p*cap_scale}   $ extra decoupling of vbn, dll2 has eight cells on it
+Cextra vbn vss {3.6p*cap_scale}   $ extra decoupling of vbn, dll2 has eight cells on it
 
 * lock cleared during reset
 Np1 pdlockb pdlock vdd vdd pmos_rvt l=20n nfin=1   $ 1 fin, logic node
@@ -47,7 +47,9 @@ Nn3 lock pdlockb vss vss nmos_rvt l=20n nfin=1   $ 1 fin, logic node
 
 * wire load
 Cw0a clkb vss {0.15f*cap_scale*wire_scale}
-Cw0b line vss {0.15f*cap_scale*wire_scale}
+Cwire_line line vss {0.44f*cap_scale*wire_scale}   $ 2.2 um of M3, buffer down to the detector beside the last cell
+Cwire_vbn vbn vss {6.8f*cap_scale*wire_scale}   $ 35 um of M2, pump to the line and along its folded 8 cells
+Cwire_vbp vbp vss {6.8f*cap_scale*wire_scale}   $ as Cwire_vbn
 Cw1 up vss {0.15f*cap_scale*wire_scale}
 Cw2 dn vss {0.15f*cap_scale*wire_scale}
 Cw3 vctrl vss {0.15f*cap_scale*wire_scale}

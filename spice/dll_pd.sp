@@ -19,8 +19,8 @@ Nn6 ux late vss vss nmos_rvt l=20n nfin=2   $ 2 fins, logic node
 Np8 uy ux vdd vdd pmos_rvt l=20n nfin=2   $ 2 fins, logic node
 Nn7 uy refi umid vss nmos_rvt l=20n nfin=2   $ 2 fins, logic node
 Nn8 umid ux vss vss nmos_rvt l=20n nfin=2   $ 2 fins, logic node
-Np9 up uy vdd vdd pmos_rvt l=20n nfin=4   $ 4 fins, drives the pump switch
-Nn9 up uy vss vss nmos_rvt l=20n nfin=3   $ 3 fins, drives the pump switch
+Np9 up uy vdd vdd pmos_rvt l=20n nfin=10   $ 10 fins, drives the pump switch drivers
+Nn9 up uy vss vss nmos_rvt l=20n nfin=8   $ 8 fins, drives the pump switch drivers
 
 * dn flip-flop
 Np10 dhead reset vdd vdd pmos_rvt l=20n nfin=2   $ 2 fins, logic node
@@ -31,8 +31,8 @@ Nn21 dx vss vss vss nmos_rvt l=20n nfin=2   $ as Nn6, always off, loads dx as la
 Np12 dy dx vdd vdd pmos_rvt l=20n nfin=2   $ 2 fins, logic node
 Nn11 dy dlyi dmid vss nmos_rvt l=20n nfin=2   $ 2 fins, logic node
 Nn12 dmid dx vss vss nmos_rvt l=20n nfin=2   $ 2 fins, logic node
-Np13 dn dy vdd vdd pmos_rvt l=20n nfin=4   $ as Np9
-Nn13 dn dy vss vss nmos_rvt l=20n nfin=3   $ as Nn9
+Np13 dn dy vdd vdd pmos_rvt l=20n nfin=10   $ as Np9
+Nn13 dn dy vss vss nmos_rvt l=20n nfin=8   $ as Nn9
 
 * reset when both are high
 Np14 rmid uy vdd vdd pmos_rvt l=20n nfin=2   $ 2 fins, logic node

@@ -133,6 +133,14 @@ Cn10 qn10 vss {0.15f*cap_scale*wire_scale}
 Cn11 qn11 vss {0.15f*cap_scale*wire_scale}
 Cn12 qn12 vss {0.15f*cap_scale*wire_scale}
 Cc1 captureb vss {0.15f*cap_scale*wire_scale}
-Cc2 clock1 vss {0.15f*cap_scale*wire_scale}
-Cc3 clock2 vss {0.15f*cap_scale*wire_scale}
+
+* estimated wires along the chains
+Cwire_vbn1 vbn1 vss {9.1f*cap_scale*wire_scale}   $ 46 um of M2 along the 13 slow cells
+Cwire_vbp1 vbp1 vss {9.1f*cap_scale*wire_scale}   $ as Cwire_vbn1
+Cwire_vbn2 vbn2 vss {9.1f*cap_scale*wire_scale}   $ 46 um of M2 along the 13 fast cells
+Cwire_vbp2 vbp2 vss {9.1f*cap_scale*wire_scale}   $ as Cwire_vbn2
+Cwire_start start vss {0.35f*cap_scale*wire_scale}   $ 1.8 um of M2, block edge to the first slow cell
+Cwire_stop stop vss {0.35f*cap_scale*wire_scale}   $ as Cwire_start on the fast chain
+Cwire_clock1 clock1 vss {8.8f*cap_scale*wire_scale}   $ 45 um of M2 back to the flip-flops under cells 1 to 6
+Cwire_clock2 clock2 vss {4.7f*cap_scale*wire_scale}   $ 24 um of M2 back to the flip-flops under cells 7 to 12
 .ends vdl_tdc

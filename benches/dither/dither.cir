@@ -1,7 +1,7 @@
 dither delay at four codes beside a delay cell at the same bias
 .include setup.spice
 .options klu method=trap xmu=0.4 chgtol=1e-17
-.param t_first=0.5n period=2n t_code={t_first+period/2+50p} stop={t_first+period+0.7n}
+.param t_first=0.5n t_code={t_first+period/2+50p} stop={t_first+period+tail}
 .csparam supply={vdd}
 .csparam t_first={t_first}
 .csparam period={period}

@@ -86,13 +86,25 @@ simulate() {
         mv "$dir/$name/run.log" "$dir/$name/first.log"
         this_step=$(calc "$this_step / 2")
     done
-    ! grep -qE 'Error|meas.*failed' "$dir/$name/run.log" || fail "$name: a measurement failed, see $dir/$name/run.log"
+    if grep -qE 'Error|meas.*failed' "$dir/$name/run.log"; then
+        [ -z "${lenient:-}" ] || return 2
+        fail "$name: a measurement failed, see $dir/$name/run.log"
+    fi
 }
 
 # one bias point of the level search
+# The deck's period and tail hold two cells of up to about 340 ps. A point whose second edge
+# runs past the stop is repeated once with both stretched by the cell delay of its first edge,
+# because the start points give cells of some 480 ps at ss and -20 C.
 run() {
-    local name=$1 vctrl=$2
-    simulate "$name" "$deck" "$vctrl"
+    local name=$1 vctrl=$2 status=0 cell
+    lenient=1 simulate "$name" "$deck" "$vctrl" period=2e-9 tail=0.7e-9 || status=$?
+    if [ $status = 2 ]; then
+        cell=$(result "$name" cell0_1)
+        mv "$dir/$name/run.log" "$dir/$name/short.log"
+        simulate "$name" "$deck" "$vctrl" period="$(calc "($cell * 5 > 2e-9 ? $cell * 5 : 2e-9)")" \
+            tail="$(calc "($cell * 3 > 0.7e-9 ? $cell * 3 : 0.7e-9)")"
+    fi
     echo "$name $vctrl $(calc "($(result "$name" cell0_2) + $(result "$name" cell1_2) + $(result "$name" cell2_2) + $(result "$name" cell3_2)) / 4 * 1e12")" >> "$dir/points.txt"
 }
 

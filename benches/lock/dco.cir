@@ -26,7 +26,19 @@ vfine6 fine6 0 {vdd*bit(fine, 6)}
 xdco vdd 0 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out dco
 xoutbuf vdd 0 out clk_out outbuf
 Cload clk_out 0 {5f*cap_scale}
+Cwire_dco_out out 0 {5.5f*cap_scale}   $ as in txpll, dco to the dividers and outbuf
 .ic v(xdco.ring1)=0 v(xdco.ring2)={vdd}
+* Every off plate starts where its switch's leakage settles it, just under the ring's high level,
+* and every on plate with its ring node. An off plate at 0 V shares some 10 fC with the ring when
+* its bit comes on.
+.ic v(xdco.finecap0)={bit(fine, 0) > 0.5 ? plate_start : 0} v(xdco.finecap1)={bit(fine, 1) > 0.5 ? plate_start : 0} v(xdco.finecap2)={bit(fine, 2) > 0.5 ? plate_start : 0} v(xdco.finecap3)={bit(fine, 3) > 0.5 ? plate_start : 0}
+.ic v(xdco.finecap4)={bit(fine, 4) > 0.5 ? plate_start : 0} v(xdco.finecap5)={bit(fine, 5) > 0.5 ? plate_start : 0} v(xdco.finecap6)={bit(fine, 6) > 0.5 ? plate_start : 0}
+.ic v(xdco.bandcap1_0)={bit(band, 0) > 0.5 ? plate_start : 0} v(xdco.bandcap1_1)={bit(band, 1) > 0.5 ? plate_start : 0} v(xdco.bandcap1_2)={bit(band, 2) > 0.5 ? plate_start : 0}
+.ic v(xdco.bandcap1_3)={bit(band, 3) > 0.5 ? plate_start : 0} v(xdco.bandcap1_4)={bit(band, 4) > 0.5 ? plate_start : 0} v(xdco.bandcap1_5)={bit(band, 5) > 0.5 ? plate_start : 0}
+.ic v(xdco.bandcap2_0)={bit(band, 0) > 0.5 ? plate_start : vdd} v(xdco.bandcap2_1)={bit(band, 1) > 0.5 ? plate_start : vdd} v(xdco.bandcap2_2)={bit(band, 2) > 0.5 ? plate_start : vdd}
+.ic v(xdco.bandcap2_3)={bit(band, 3) > 0.5 ? plate_start : vdd} v(xdco.bandcap2_4)={bit(band, 4) > 0.5 ? plate_start : vdd} v(xdco.bandcap2_5)={bit(band, 5) > 0.5 ? plate_start : vdd}
+.ic v(xdco.bandcap3_0)={bit(band, 0) > 0.5 ? plate_start : 0} v(xdco.bandcap3_1)={bit(band, 1) > 0.5 ? plate_start : 0} v(xdco.bandcap3_2)={bit(band, 2) > 0.5 ? plate_start : 0}
+.ic v(xdco.bandcap3_3)={bit(band, 3) > 0.5 ? plate_start : 0} v(xdco.bandcap3_4)={bit(band, 4) > 0.5 ? plate_start : 0} v(xdco.bandcap3_5)={bit(band, 5) > 0.5 ? plate_start : 0}
 
 .control
 save v(out)

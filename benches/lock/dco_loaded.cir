@@ -36,7 +36,22 @@ xdiv6 vdd 0 out clk6 div6
 Cload clk_out 0 {5f*cap_scale}
 Cw1 out 0 {0.15f*cap_scale}
 Cw2 fb 0 {0.15f*cap_scale*wire_scale}
+Cwire_dco_out out 0 {5.5f*cap_scale}   $ as in txpll, dco to the dividers and outbuf
+Cwire_fb fb 0 {1.2f*cap_scale*wire_scale}   $ as in txpll, div_n up to the fast chain
+Cwire_clk_cnt clk4 0 {2.7f*cap_scale*wire_scale}   $ as in txpll, div4 up to the dll1 buffer and the counter
+Cwire_clk6 clk6 0 {1.5f*cap_scale*wire_scale}   $ as in txpll, div6 up to the dll2 buffer
 .ic v(xdco.ring1)=0 v(xdco.ring2)={vdd}
+* Every off plate starts where its switch's leakage settles it, just under the ring's high level,
+* and every on plate with its ring node. An off plate at 0 V shares some 10 fC with the ring when
+* its bit comes on.
+.ic v(xdco.finecap0)={bit(fine, 0) > 0.5 ? plate_start : 0} v(xdco.finecap1)={bit(fine, 1) > 0.5 ? plate_start : 0} v(xdco.finecap2)={bit(fine, 2) > 0.5 ? plate_start : 0} v(xdco.finecap3)={bit(fine, 3) > 0.5 ? plate_start : 0}
+.ic v(xdco.finecap4)={bit(fine, 4) > 0.5 ? plate_start : 0} v(xdco.finecap5)={bit(fine, 5) > 0.5 ? plate_start : 0} v(xdco.finecap6)={bit(fine, 6) > 0.5 ? plate_start : 0}
+.ic v(xdco.bandcap1_0)={bit(band, 0) > 0.5 ? plate_start : 0} v(xdco.bandcap1_1)={bit(band, 1) > 0.5 ? plate_start : 0} v(xdco.bandcap1_2)={bit(band, 2) > 0.5 ? plate_start : 0}
+.ic v(xdco.bandcap1_3)={bit(band, 3) > 0.5 ? plate_start : 0} v(xdco.bandcap1_4)={bit(band, 4) > 0.5 ? plate_start : 0} v(xdco.bandcap1_5)={bit(band, 5) > 0.5 ? plate_start : 0}
+.ic v(xdco.bandcap2_0)={bit(band, 0) > 0.5 ? plate_start : vdd} v(xdco.bandcap2_1)={bit(band, 1) > 0.5 ? plate_start : vdd} v(xdco.bandcap2_2)={bit(band, 2) > 0.5 ? plate_start : vdd}
+.ic v(xdco.bandcap2_3)={bit(band, 3) > 0.5 ? plate_start : vdd} v(xdco.bandcap2_4)={bit(band, 4) > 0.5 ? plate_start : vdd} v(xdco.bandcap2_5)={bit(band, 5) > 0.5 ? plate_start : vdd}
+.ic v(xdco.bandcap3_0)={bit(band, 0) > 0.5 ? plate_start : 0} v(xdco.bandcap3_1)={bit(band, 1) > 0.5 ? plate_start : 0} v(xdco.bandcap3_2)={bit(band, 2) > 0.5 ? plate_start : 0}
+.ic v(xdco.bandcap3_3)={bit(band, 3) > 0.5 ? plate_start : 0} v(xdco.bandcap3_4)={bit(band, 4) > 0.5 ? plate_start : 0} v(xdco.bandcap3_5)={bit(band, 5) > 0.5 ? plate_start : 0}
 
 * The first FB edge after release gives the rst-to-FB timing, and the oscillator edge
 * before it gives the divider delay.

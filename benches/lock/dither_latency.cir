@@ -27,6 +27,14 @@ Cp0 vbp0 0 {0.15f*cap_scale*wire_scale}
 Cp1 vbp1 0 {0.15f*cap_scale*wire_scale}
 Cp2 vbp2 0 {0.15f*cap_scale*wire_scale}
 Cp3 vbp3 0 {0.15f*cap_scale*wire_scale}
+Cwire_vbn0 vbn0 0 {(4.7f+1.5f+9.1f)*cap_scale*wire_scale}   $ vbn1 as in dll1, txpll and along the slow chain
+Cwire_vbn1 vbn1 0 {(4.7f+1.5f+9.1f)*cap_scale*wire_scale}   $ as Cwire_vbn0
+Cwire_vbn2 vbn2 0 {(4.7f+1.5f+9.1f)*cap_scale*wire_scale}   $ as Cwire_vbn0
+Cwire_vbn3 vbn3 0 {(4.7f+1.5f+9.1f)*cap_scale*wire_scale}   $ as Cwire_vbn0
+Cwire_vbp0 vbp0 0 {(4.7f+1.5f+9.1f)*cap_scale*wire_scale}   $ as Cwire_vbn0
+Cwire_vbp1 vbp1 0 {(4.7f+1.5f+9.1f)*cap_scale*wire_scale}   $ as Cwire_vbn0
+Cwire_vbp2 vbp2 0 {(4.7f+1.5f+9.1f)*cap_scale*wire_scale}   $ as Cwire_vbn0
+Cwire_vbp3 vbp3 0 {(4.7f+1.5f+9.1f)*cap_scale*wire_scale}   $ as Cwire_vbn0
 
 * reference as in the transistor deck, one source for each block, with the filter's inverter as load
 vref0 ref_source0 0 pulse(0 {vdd} {t_first} 20p 20p {period/2-20p} {period})
@@ -41,6 +49,10 @@ xl0 0 vdd in0 in_b0 INVx1_ASAP7_75t_R
 xl1 0 vdd in1 in_b1 INVx1_ASAP7_75t_R
 xl2 0 vdd in2 in_b2 INVx1_ASAP7_75t_R
 xl3 0 vdd in3 in_b3 INVx1_ASAP7_75t_R
+Cwire_ref0 in0 0 {0.86f*cap_scale*wire_scale}   $ as in txpll, edge of txpll_ctrl down to the dither
+Cwire_ref1 in1 0 {0.86f*cap_scale*wire_scale}   $ as Cwire_ref0
+Cwire_ref2 in2 0 {0.86f*cap_scale*wire_scale}   $ as Cwire_ref0
+Cwire_ref3 in3 0 {0.86f*cap_scale*wire_scale}   $ as Cwire_ref0
 
 * blocks at levels 0 to 3
 xd0 vdd 0 in0 0 0 vbn0 vbp0 start0 dither
@@ -65,6 +77,10 @@ Cs0 slow0 0 {0.15f*cap_scale*wire_scale}
 Cs1 slow1 0 {0.15f*cap_scale*wire_scale}
 Cs2 slow2 0 {0.15f*cap_scale*wire_scale}
 Cs3 slow3 0 {0.15f*cap_scale*wire_scale}
+Cwire_start0 start0 0 {0.35f*cap_scale*wire_scale}   $ as in vdl_tdc, block edge to the first slow cell
+Cwire_start1 start1 0 {0.35f*cap_scale*wire_scale}   $ as Cwire_start0
+Cwire_start2 start2 0 {0.35f*cap_scale*wire_scale}   $ as Cwire_start0
+Cwire_start3 start3 0 {0.35f*cap_scale*wire_scale}   $ as Cwire_start0
 
 * at rest, the bias from the DLL1 line run
 .ic v(vdd)={vdd}

@@ -27,11 +27,18 @@ Cw1 vbn1 0 {0.15f*cap_scale*wire_scale}
 Cw2 vbp1 0 {0.15f*cap_scale*wire_scale}
 Cw3 vbn2 0 {0.15f*cap_scale*wire_scale}
 Cw4 vbp2 0 {0.15f*cap_scale*wire_scale}
+Cwire_clk_cnt clk4 0 {2.7f*cap_scale*wire_scale}   $ as in txpll, div4 up to the dll1 buffer
+Cwire_clk6 clk6 0 {1.5f*cap_scale*wire_scale}   $ as in txpll, div6 up to the dll2 buffer
+Cwire_vbn1 vbn1 0 {(1.5f+9.1f)*cap_scale*wire_scale}   $ as in txpll and along the slow chain
+Cwire_vbp1 vbp1 0 {(1.5f+9.1f)*cap_scale*wire_scale}   $ as Cwire_vbn1
+Cwire_vbn2 vbn2 0 {(0.8f+9.1f)*cap_scale*wire_scale}   $ as in txpll and along the fast chain
+Cwire_vbp2 vbp2 0 {(0.8f+9.1f)*cap_scale*wire_scale}   $ as Cwire_vbn2
 
-* start at rest with vbp from the replica table
+* start at rest with vbp from the replica table and vbn at the forced control voltage, which
+* reaches it through 100 ohm into 4 pF
 * The 200 fF on vbp takes some nanoseconds to charge from zero, and a line started with
 * all nodes at zero sends a false edge down its taps, which would be counted.
-.ic v(vdd)={vdd} v(vbp1)={vbp1} v(vbp2)={vbp2}
+.ic v(vdd)={vdd} v(vbp1)={vbp1} v(vbp2)={vbp2} v(vbn1)={vctrl1} v(vbn2)={vctrl2}
 .ic v(xdll1.clkb)={vdd} v(xdll2.clkb)={vdd}
 .ic v(xdll1.x1.rise)={vdd} v(xdll1.x1.fall)={vdd} v(xdll1.x1.head)={vdd}
 .ic v(xdll1.x2.rise)={vdd} v(xdll1.x2.fall)={vdd} v(xdll1.x2.head)={vdd}

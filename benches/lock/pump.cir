@@ -10,6 +10,13 @@ xcp1 vdd 0 ib1 0 0 0 vc1 vbn1 vbp1 dll_cp
 xcp2 vdd 0 ib2 0 0 0 vc2 vbn2 vbp2 dll_cp
 vc1 vc1 0 {vctrl1}
 vc2 vc2 0 {vctrl2}
+
+* wires of the lines and converter chains that the pumps stand in for
+Cwire_vbn1 vbn1 0 {(4.7f+1.5f+9.1f)*cap_scale*wire_scale}   $ as in dll1, txpll and along the slow chain
+Cwire_vbp1 vbp1 0 {(4.7f+1.5f+9.1f)*cap_scale*wire_scale}   $ as Cwire_vbn1
+Cextra2 vbn2 0 {3.6p*cap_scale}   $ as Cextra in dll2, which the pump stands in for
+Cwire_vbn2 vbn2 0 {(6.8f+0.8f+9.1f)*cap_scale*wire_scale}   $ as in dll2, txpll and along the fast chain
+Cwire_vbp2 vbp2 0 {(6.8f+0.8f+9.1f)*cap_scale*wire_scale}   $ as Cwire_vbn2
 .ic v(vdd)={vdd}
 
 .control

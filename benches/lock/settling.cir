@@ -23,6 +23,7 @@ vio vio 0 {vdd}
 * reference through a kit driver
 vref ref_in 0 pulse({vdd} 0 {t_first} 20p 20p 1.98n {1/f_ref})
 xdref 0 vio ref_in ref INVx2_ASAP7_75t_R
+Cwire_ref ref 0 {0.86f*cap_scale*wire_scale}   $ as in txpll, edge of txpll_ctrl down to the dither
 
 * behavioural oscillator, fitted at this corner
 * The excess node integrates the fitted frequency less N x f_ref, so it holds the DCO phase in
@@ -38,6 +39,7 @@ cexcess excess 0 1p
 bfb fb_in 0 v = {vdd} / 2 * (1 - tanh(100 * sin(2 * pi * ({f_ref} * time + (v(excess) - {fb_delay*f_target}) / {ratio}))))
 xdfb 0 vio fb_in fb INVx2_ASAP7_75t_R
 Cfb fb 0 {0.15f*cap_scale*wire_scale}
+Cwire_fb fb 0 {1.2f*cap_scale*wire_scale}   $ as in txpll, div_n up to the fast chain
 
 * bias and held pumps
 xbias vdd 0 ib1 ib2 bias
@@ -49,6 +51,11 @@ Cwvbn1 vbn1 0 {0.15f*cap_scale*wire_scale}
 Cwvbp1 vbp1 0 {0.15f*cap_scale*wire_scale}
 Cwvbn2 vbn2 0 {0.15f*cap_scale*wire_scale}
 Cwvbp2 vbp2 0 {0.15f*cap_scale*wire_scale}
+Cwire_vbn1 vbn1 0 {(4.7f+1.5f)*cap_scale*wire_scale}   $ as in dll1 and txpll, the chain's own comes with the converter
+Cwire_vbp1 vbp1 0 {(4.7f+1.5f)*cap_scale*wire_scale}   $ as Cwire_vbn1
+Cextra2 vbn2 0 {3.6p*cap_scale}   $ as Cextra in dll2, which the pump stands in for
+Cwire_vbn2 vbn2 0 {(6.8f+0.8f)*cap_scale*wire_scale}   $ as in dll2 and txpll, the chain's own comes with the converter
+Cwire_vbp2 vbp2 0 {(6.8f+0.8f)*cap_scale*wire_scale}   $ as Cwire_vbn2
 .ic v(vdd)={vdd} v(vio)={vdd}
 .ic v(vctrl1)={vctrl1} v(vbn1)={vbn1} v(vbp1)={vbp1} v(xcp1.rstb)={vdd} v(xcp1.upb)={vdd}
 .ic v(vctrl2)={vctrl2} v(vbn2)={vbn2} v(vbp2)={vbp2} v(xcp2.rstb)={vdd} v(xcp2.upb)={vdd}
@@ -119,6 +126,7 @@ xclock1 0 vdd capture capture_b INVx1_ASAP7_75t_R
 xclock2 0 vdd capture_b capture_clock INVx2_ASAP7_75t_R
 Cclock1 capture_b 0 {0.15f*cap_scale*wire_scale}
 Cclock2 capture_clock 0 {0.15f*cap_scale*wire_scale}
+Cwire_clock2 capture_clock 0 {4.7f*cap_scale*wire_scale}   $ as clock2 in vdl_tdc, the register half that takes the last decisions
 
 * capture register, loop filter and dither levels through d_cosim, kit inverters on both sides of the bridges
 xiref 0 vio ref ref_b INVx1_ASAP7_75t_R
@@ -137,6 +145,13 @@ xifine5 0 vio fine_b5 fine5 INVx1_ASAP7_75t_R
 xifine6 0 vio fine_b6 fine6 INVx1_ASAP7_75t_R
 xidither0 0 vio dither_b0 dither0 INVx1_ASAP7_75t_R
 xidither1 0 vio dither_b1 dither1 INVx1_ASAP7_75t_R
+Cwire_fine0 fine0 0 {4.3f*cap_scale}   $ as in txpll, txpll_ctrl down to the dco
+Cwire_fine1 fine1 0 {4.3f*cap_scale}   $ as Cwire_fine0
+Cwire_fine2 fine2 0 {4.3f*cap_scale}   $ as Cwire_fine0
+Cwire_fine3 fine3 0 {4.3f*cap_scale}   $ as Cwire_fine0
+Cwire_fine4 fine4 0 {4.3f*cap_scale}   $ as Cwire_fine0
+Cwire_fine5 fine5 0 {4.3f*cap_scale}   $ as Cwire_fine0
+Cwire_fine6 fine6 0 {4.3f*cap_scale}   $ as Cwire_fine0
 .model filter d_cosim simulation="ivlng" sim_args=["loop_filter.vvp"] delay=5p
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p

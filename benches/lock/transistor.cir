@@ -10,7 +10,6 @@ txpll closed loop on transistors, started in lock
 .csparam t_first={t_first}
 .csparam f_ref={f_ref}
 .csparam cycles={cycles}
-.csparam probe={probe}
 .csparam period1={period1}
 .csparam period2={period2}
 
@@ -75,10 +74,20 @@ xidither1 0 vio dither_b1 dither1 INVx1_ASAP7_75t_R
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
 
 * start with locked DLLs and a running ring
-* Each control voltage starts below its lock value by the kick of its line's first clock edge,
-* which a short run of this deck measures, so that it sits at lock once the kick is over. The
-* pump nodes start where an idle pump at the lock voltage leaves them.
+* Each control voltage starts at its searched lock value, and the pump nodes where an idle pump at
+* the lock voltage leaves them.
 .ic v(xtop.xdco.ring1)=0 v(xtop.xdco.ring2)={vdd}
+* Every off plate starts where its switch's leakage settles it, just under the ring's high level,
+* and every on plate with its ring node. An off plate at 0 V shares some 10 fC with the ring when
+* its bit comes on.
+.ic v(xtop.xdco.finecap0)={bit(fine, 0) > 0.5 ? plate_start : 0} v(xtop.xdco.finecap1)={bit(fine, 1) > 0.5 ? plate_start : 0} v(xtop.xdco.finecap2)={bit(fine, 2) > 0.5 ? plate_start : 0} v(xtop.xdco.finecap3)={bit(fine, 3) > 0.5 ? plate_start : 0}
+.ic v(xtop.xdco.finecap4)={bit(fine, 4) > 0.5 ? plate_start : 0} v(xtop.xdco.finecap5)={bit(fine, 5) > 0.5 ? plate_start : 0} v(xtop.xdco.finecap6)={bit(fine, 6) > 0.5 ? plate_start : 0}
+.ic v(xtop.xdco.bandcap1_0)={bit(band, 0) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap1_1)={bit(band, 1) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap1_2)={bit(band, 2) > 0.5 ? plate_start : 0}
+.ic v(xtop.xdco.bandcap1_3)={bit(band, 3) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap1_4)={bit(band, 4) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap1_5)={bit(band, 5) > 0.5 ? plate_start : 0}
+.ic v(xtop.xdco.bandcap2_0)={bit(band, 0) > 0.5 ? plate_start : vdd} v(xtop.xdco.bandcap2_1)={bit(band, 1) > 0.5 ? plate_start : vdd} v(xtop.xdco.bandcap2_2)={bit(band, 2) > 0.5 ? plate_start : vdd}
+.ic v(xtop.xdco.bandcap2_3)={bit(band, 3) > 0.5 ? plate_start : vdd} v(xtop.xdco.bandcap2_4)={bit(band, 4) > 0.5 ? plate_start : vdd} v(xtop.xdco.bandcap2_5)={bit(band, 5) > 0.5 ? plate_start : vdd}
+.ic v(xtop.xdco.bandcap3_0)={bit(band, 0) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap3_1)={bit(band, 1) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap3_2)={bit(band, 2) > 0.5 ? plate_start : 0}
+.ic v(xtop.xdco.bandcap3_3)={bit(band, 3) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap3_4)={bit(band, 4) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap3_5)={bit(band, 5) > 0.5 ? plate_start : 0}
 .ic v(vdd)={vdd} v(vio)={vdd}
 .ic v(xtop.xdll1.vctrl)={vctrl1} v(xtop.vbn1)={vbn1} v(xtop.vbp1)={vbp1}
 .ic v(xtop.xdll2.vctrl)={vctrl2} v(xtop.vbn2)={vbn2} v(xtop.vbp2)={vbp2}
@@ -170,25 +179,6 @@ xidither1 0 vio dither_b1 dither1 INVx1_ASAP7_75t_R
 save v(ref) v(xtop.start) v(xtop.fb) v(clk_out) i(vdd) v(xtop.xdll1.vctrl) v(xtop.xdll2.vctrl)
 + v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(dither0) v(dither1)
 + v(xtop.xdll1.line) v(xtop.xdll2.line)
-
-* The short run gives the control voltages half a clock period after the first edge of each
-* line, which finds no tap edge to pair with and holds up until the late-up clear ends it.
-if probe > 0
-  tran $&step $&stop 0 $&step uic
-  let stop_time = time[length(time) - 1]
-  echo stop_time = $&stop_time
-  meas tran first1 when v(xtop.xdll1.line)=$&half rise=1
-  meas tran first2 when v(xtop.xdll2.line)=$&half rise=1
-  let at1 = first1 + period1 / 2
-  let at2 = first2 + period2 / 2
-  meas tran kick1 find v(xtop.xdll1.vctrl) at=$&at1
-  meas tran kick2 find v(xtop.xdll2.vctrl) at=$&at2
-  echo first1 = $&first1
-  echo first2 = $&first2
-  echo kick1 = $&kick1
-  echo kick2 = $&kick2
-  quit 0
-end
 
 tran $&step $&stop 0 $&step uic
 rusage all

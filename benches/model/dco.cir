@@ -4,7 +4,9 @@ dco and output buffer at one band and fine code
 .func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
 
 * supplies and codes from the rails
+* the output buffer has its own supply, so that vdd carries the oscillator block alone
 vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
 vband0 band0 0 {vdd*bit(band, 0)}
 vband1 band1 0 {vdd*bit(band, 1)}
 vband2 band2 0 {vdd*bit(band, 2)}
@@ -23,13 +25,13 @@ vfine6 fine6 0 {vdd*bit(fine, 6)}
 * The dividers hang on the buffered output, outside the ring, and move the frequency by under
 * 0.01 %, so they are left out here and kept in the divider deck.
 xdco vdd 0 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out dco
-xoutbuf vdd 0 out clk_out outbuf
+xoutbuf vbuf 0 out clk_out outbuf
 Cload clk_out 0 {5f*cap_scale}
 Cw1 out 0 {0.15f*cap_scale}
 .ic v(xdco.ring1)=0 v(xdco.ring2)={vdd}
 
 .control
-save v(out)
+save v(out) vdd#branch
 tran $&step $&stop 0 $&step uic
 let stop_time = time[length(time) - 1]
 echo stop_time = $&stop_time
@@ -39,5 +41,8 @@ meas tran start when v(out)=$&half rise=$&first_rise td=$&settle
 meas tran end when v(out)=$&half rise=$&last_rise td=$&settle
 let frequency = cycles / (end - start)
 echo frequency = $&frequency
+meas tran supply avg vdd#branch from=$&start to=$&end
+let supply_current = -supply
+echo supply_current = $&supply_current
 .endc
 .end

@@ -11,23 +11,6 @@ vfb fb_in 0 0
 
 .control
 set numdgt=12
-* The short run gives the control voltages just after the first clock edge, which finds no tap edge to
-* pair with and holds up until the detector's late-up filter clears it.
-if probe > 0
-  tran $&step $&probe_stop 0 $&step uic
-  let stop_time = time[length(time) - 1]
-  print stop_time
-  meas tran first1 when v(xdll1.line)=$&half rise=1
-  meas tran first2 when v(xdll2.line)=$&half rise=1
-  let at1 = first1 + period1 / 2
-  let at2 = first2 + period2 / 2
-  meas tran kick1 find v(xdll1.vctrl) at=$&at1
-  meas tran kick2 find v(xdll2.vctrl) at=$&at2
-  echo kick1 = $&kick1
-  echo kick2 = $&kick2
-  quit 0
-end
-
 * Settling, checked at the end of every window. Each check takes the mean error of the last three
 * dll1 cycles and the last two dll2 cycles, which repeat together every window. The drift still to
 * come is bounded by the last change times r / (1 - r), r being the ratio of the last two changes

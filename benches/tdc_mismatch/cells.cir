@@ -17,6 +17,8 @@ vhold1 vctrl1 0 {vctrl1}
 Nspare ib2 ib2 0 0 nmos_rvt l=20n nfin=2
 Cw1 vbn1 0 {0.15f*cap_scale*wire_scale}
 Cw2 vbp1 0 {0.15f*cap_scale*wire_scale}
+Cwire_vbn1 vbn1 0 {(4.7f+1.5f+9.1f)*cap_scale*wire_scale}   $ as in dll1, txpll and along the slow chain
+Cwire_vbp1 vbp1 0 {(4.7f+1.5f+9.1f)*cap_scale*wire_scale}   $ as Cwire_vbn1
 
 vin source 0 pwl(0 0 {launch} 0 {launch+20p} {vdd})
 

@@ -5,6 +5,7 @@ tap edges of both vernier chains, one start and stop pair
 .csparam step={step}
 .csparam stop={stop}
 .csparam half={vdd/2}
+.csparam after={launch/2}
 
 vsup vdd 0 {vdd}
 
@@ -49,6 +50,24 @@ Cw3 vbn1 0 {0.15f*cap_scale*wire_scale}
 Cw4 vbp1 0 {0.15f*cap_scale*wire_scale}
 Cw5 vbn2 0 {0.15f*cap_scale*wire_scale}
 Cw6 vbp2 0 {0.15f*cap_scale*wire_scale}
+Cwire_fb fb 0 {1.2f*cap_scale*wire_scale}   $ as in txpll, div_n up to the fast chain
+Cwire_vbn1 vbn1 0 {(4.7f+1.5f)*cap_scale*wire_scale}   $ as in dll1 and txpll, the chain's own comes with vdl_tdc
+Cwire_vbp1 vbp1 0 {(4.7f+1.5f)*cap_scale*wire_scale}   $ as Cwire_vbn1
+Cextra2 vbn2 0 {3.6p*cap_scale}   $ as Cextra in dll2, which the pump stands in for
+Cwire_vbn2 vbn2 0 {(6.8f+0.8f)*cap_scale*wire_scale}   $ as in dll2 and txpll, the chain's own comes with vdl_tdc
+Cwire_vbp2 vbp2 0 {(6.8f+0.8f)*cap_scale*wire_scale}   $ as Cwire_vbn2
+Cwire_code0 code0 0 {1.2f*cap_scale*wire_scale}   $ as in txpll, register up to txpll_ctrl
+Cwire_code1 code1 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code2 code2 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code3 code3 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code4 code4 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code5 code5 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code6 code6 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code7 code7 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code8 code8 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code9 code9 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code10 code10 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code11 code11 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
 
 * start at rest
 * The cells start with their ramps at the rail and the biases at lock, because 200 fF on vbp
@@ -69,8 +88,10 @@ let stop_time = time[length(time) - 1]
 echo stop_time = $&stop_time
 
 * input edges
-meas tran ref_edge when v(ref)=$&half rise=1
-meas tran fb_edge when v(fb)=$&half rise=1
+* The input drivers start from 0 V and pulse past half supply in the first picosecond, so the
+* edges are taken after half the launch time.
+meas tran ref_edge when v(ref)=$&half rise=1 td=$&after
+meas tran fb_edge when v(fb)=$&half rise=1 td=$&after
 let lag_ps = (fb_edge - ref_edge) * 1e12
 echo lag_ps = $&lag_ps
 

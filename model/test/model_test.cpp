@@ -424,6 +424,20 @@ void test_dithered_step()
                    "'4' is not a dither level 0 to 3");
 }
 
+// The kT/C figure is the variance of each DLL's error whatever its bandwidth, and at 5 MHz the error keeps
+// exp(-2 pi 5 MHz 4 ns) = 0.882 of itself from one REF cycle to the next, at 50 MHz 0.284.
+void test_dll_noise()
+{
+    expect_figures("dll noise: variance and correlation of the slow process",
+                   {"dllnoise", case_file("dll_slow.params"), "1000000"},
+                   {{"dll1_variance_ratio", 1, 0.03},
+                    {"dll1_correlation", std::exp(-2 * pi * 5e6 * 4e-9), 0.005},
+                    {"dll1_expected_correlation", std::exp(-2 * pi * 5e6 * 4e-9), 1e-5},
+                    {"dll2_variance_ratio", 1, 0.03},
+                    {"dll2_correlation", std::exp(-2 * pi * 50e6 * 4e-9), 0.005}});
+    expect_failure("dll noise: too few cycles", {"dllnoise", case_file("dll_slow.params"), "10"}, "is under 1000");
+}
+
 void test_inputs()
 {
     const std::vector<std::pair<std::string, std::string>> garbled = {
@@ -463,7 +477,8 @@ int main(int argc, char** argv)
 
     const std::vector<std::pair<std::string, std::function<void()>>> groups = {
         {"law", test_law},   {"cold start", test_cold_start}, {"transfer", test_transfer},
-        {"step", test_step}, {"dithered step", test_dithered_step}, {"inputs", test_inputs},
+        {"step", test_step}, {"dithered step", test_dithered_step}, {"dll noise", test_dll_noise},
+        {"inputs", test_inputs},
     };
     for (const auto& [name, group] : groups) {
         try {

@@ -1,0 +1,169 @@
+Fine and band plates
+====================
+
+Each band and fine capacitor of the DCO hangs on its ring node through a pmos switch
+(spice/dco.sp). A bit that is off leaves its plate floating behind the open switch,
+and the voltage that the plate holds sets the charge it shares with the ring when the
+bit comes on again. The figures below come from ngspice runs of the schematic netlist
+at revision ebb606c, not from the loop model.
+
+Off plates
+----------
+
+The gate of an off switch sits at vdd, above both of its terminals, because the
+starved ring swings between about 0.05 V and 0.6 V. The switch leaks in subthreshold
+towards ring1's high level while the node is high, and towards its low level while it
+is low. The second path grows as the plate rises, because the plate is then the source
+and the gate-source voltage falls. The two balance some 60 mV under ring1's high level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 16 20 22
+
+   * - Corner
+     - vdd (V)
+     - ring1 high (V)
+     - settled plate (V)
+     - drift from 0.1 V (mV/us)
+   * - tt
+     - 0.700
+     - 0.602
+     - 0.541 (0.77 vdd)
+     - +14
+   * - ss
+     - 0.665
+     - 0.576
+     - 0.508 (0.76 vdd)
+     - +500
+   * - ff
+     - 0.735
+     - 0.634
+     - 0.57 to 0.585 (0.78 to 0.80 vdd)
+     - +1
+
+The settled voltage is where the drift of an off plate changes sign. It was found from
+design runs of the bare oscillator at each corner's lock band (39, 59 and 8) and fine
+code 63, with bits 0 to 5 off and their plates started at fixed voltages from 0.1 to
+0.7 V in steps of 0.02 V near the balance. Each run lasted 21 ns, and the drift was
+taken on the plates of fine0 and fine5 from their means over the second and the last
+nanosecond. At ff the drift stays under 1 mV/us from 0.55 to 0.58 V, so the balance is
+known only within that span.
+
+The oscillator decks of the lock bench (benches/lock/dco.cir, dco_loaded.cir and
+transistor.cir) start every off plate at 0.78 vdd (plate_fraction in
+benches/corner.sh) and every on plate with its ring node. Before this, every plate
+started at 0 V under uic.
+
+Note that the drift is slow except at ss. A plate that has been off since power-up
+reaches its settled voltage in about a microsecond at ss, in tens of microseconds at
+tt and only after milliseconds at ff, so a bit that first comes on during calibration
+shares a charge set by the power-up state. A bit that the loop toggles holds ring1's
+voltage from the instant it went off, and a pmos switch cannot follow ring1 below
+about 0.19 V at tt, so a plate that goes off while ring1 is low holds that voltage.
+
+Charge kick of a fine bit
+-------------------------
+
+``make plate-kick`` (benches/dco/plate_kick.sh) runs two oscillators from the same
+start in one deck, at the corner's lock band from the lock bench's band search and at
+fine code 59, with every fine line driven by a kit inverter as in the top. One
+oscillator holds its code. The other turns one bit off at the middle of a ring1
+plateau and on again at the middle of a plateau 40 ns later, so four runs cover a bit
+going off and coming on with ring1 high or low. The kick is the phase of the switched
+ring against the held one, taken on ring2's edges 3 to 11 cycles after the bit comes on,
+less that phase at ring2's last edge before. The bit's load acts on ring1's edges and,
+through their slope, on ring2's next edge, which falls before the middle of the ring1
+plateau, so with no charge shared the kick is zero. The phase of the switched ring
+over those 8 cycles spreads by 10 to 23 fs, which bounds the numerical error of a
+kick. The figures come from ``make plate-kick`` at revision ebb606c with this
+bench, at tt and ss. The MSB's first runs at ss stopped the bench, because the held
+ring's run ended before the edges that the kick needs. The bench now lengthens those
+runs by the phase gained while the bit was off, and the MSB's figures at ss come from
+that rerun (PLATE_KICK_BITS=6, band 59).
+
+The loop moved fine within 29 to 31 at tt, 62 to 64 at ss and 64 to 66 at ff in the
+transistor runs, so away from a carry it toggles bits 0 and 1. Bit 2 stands for the
+low bits with some margin, and bit 6, the MSB, changes with every other bit at each
+step across 63 and 64. The yardstick is a tenth of the phase that one fine step moves in a cycle, which is
+the bit's measured phase a cycle while off over its weight.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 12 12 12
+
+   * - Figure
+     - Corner
+     - off high, on high
+     - off high, on low
+     - off low, on high
+     - off low, on low
+   * - bit 2 kick (ps)
+     - tt
+     - +0.000
+     - -0.109
+     - -0.141
+     - -0.016
+   * - bit 6 kick (ps)
+     - tt
+     - -0.133
+     - -2.659
+     - -2.905
+     - -0.361
+   * - bit 2 kick (ps)
+     - ss
+     - -0.033
+     - -0.226
+     - -0.210
+     - -0.030
+   * - bit 6 kick (ps)
+     - ss
+     - -0.608
+     - -4.510
+     - -4.351
+     - -0.435
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 20 22 22
+
+   * - Corner
+     - bit 2 phase a cycle (ps)
+     - bit 6 phase a cycle (ps)
+     - tenth of a step (fs)
+     - plate after 40 ns off high / low (V)
+   * - tt
+     - 0.270
+     - 4.461
+     - 6.8 (bit 2), 7.0 (bit 6)
+     - 0.615 / 0.18 to 0.19
+   * - ss
+     - 0.377
+     - 6.167
+     - 9.4 (bit 2), 9.6 (bit 6)
+     - 0.543 / 0.19
+
+Every kick moves the phase ahead, because the shared charge pulls ring1 towards the
+middle of its swing, whichever way it flows. A bit that comes on at the other level
+from the one it went off at kicks by 16 to 24 tenths of a step for bit 2 and by about
+380 to 470 for the MSB. A bit that goes off and comes on at the same level shares little
+charge, but at ss the plate loses about 20 mV in 40 ns, and the MSB kicks by 0.13 ps
+at tt and 0.61 ps at ss. Every case but bit 2 going off and on with ring1 high at tt passes a tenth of a
+step, so the charge kick is not negligible against the fine step.
+
+In lock the filter updates fine a fixed time after each REF edge, and REF is locked to
+FB, so each switch changes at nearly the same point of the ring cycle and a toggled
+plate comes back to the voltage it left. Where that point lies was not measured, and
+the transistor runs gave dco_gain_ratio 1.050, 1.065 and 1.074 at tt, ss and ff with
+fine crossing 63 and 64. During acquisition the switching instant moves through the
+cycle and the kicks are as in the table.
+
+Proposed fix
+------------
+
+Not built. Each fine line passes through a kit flip-flop clocked by the DCO output
+buffer, whose rising edge follows ring1's, so every switch changes some 30 to 60 ps
+into ring1's high plateau at every corner and a plate goes off and comes on at ring1's
+high level. A half-size pmos dummy on the ring side of each switch, driven from the
+inverse of its gate, takes up the charge of the gate edge. The flip-flops add seven
+kit cells at 4 GHz to the dco, which must then be listed with the dco bench's cells,
+and the dco bench and the lock bench must be rerun at every corner.

@@ -16,7 +16,10 @@ and drives the fine code through a first-order sigma-delta modulator.
 The design is pre-layout, on the ASAP7 predictive FinFET models at 0.7 V plus or
 minus 5% from -20 to 105 C. Every analog block is a hand-written SPICE subcircuit in
 spice/, and every figure below comes from the schematic netlist or from the C++ loop
-model fed by schematic runs, as each row says.
+model fed by schematic runs, as each row says. No analog block is drawn, so the
+netlists carry the estimated capacitance of the long wires from a floorplan on paper
+(doc/wire_loads.rst), and every row is also run with those on the converter, the DLLs
+and their clocks doubled.
 
 ```
 REF 250 MHz --+--------------------------------------> start +
@@ -41,7 +44,7 @@ REF 250 MHz --+--------------------------------------> start +
 | div4, div6 | spice/div4.sp, spice/div6.sp | self-starting TSPC dividers for DLL1 and DLL2 |
 | delay_cell | spice/delay_cell.sp | current-starved cell shared by both DLLs and both chains |
 | dll_pd | spice/dll_pd.sp | phase-frequency detector with reset delay, late-up clear and lock flag |
-| dll_cp | spice/dll_cp.sp | current-steering pump whose dummy node an amplifier holds at vctrl, 2 pF loop capacitor, bias replica |
+| dll_cp | spice/dll_cp.sp | current-steering pump whose dummy node an amplifier holds at vctrl, its current nine times the replica's, 2 pF loop capacitor, 4 pF on vbn, bias replica |
 | arbiter | spice/arbiter.sp | sense-amplifier flip-flop that holds its decision |
 | bias | spice/bias.sp | pump reference currents |
 | dll1, dll2 | spice/dll1.sp, spice/dll2.sp | 5 and 8 cells with dummy arbiters, detector and pump |
@@ -131,9 +134,8 @@ in 10 to 90% rise time and in peak phase move.
 
 The transistor run holds every analog block on transistors for ten reference cycles,
 started in lock, with the dither delay between REF and the converter's start input and
-its level-0 latency in the lock lag. Its DLLs start with each control voltage below lock
-by the kick that the first clock edge gives a line at rest, which a 2.75 ns run of the
-same deck measures, as the tdc bench does. The run checks that each captured code lies
+its level-0 latency in the lock lag. Its DLLs start at the control voltages of the
+bench's open-loop search. The run checks that each captured code lies
 near the 5/6 edge and that the filter corrects against the error, and compares FB's
 movement in each cycle with what the fitted DCO gain predicts for the fine codes applied
 (dco_gain_ratio). The ff run starts at a charge tolerance of 1e-15, because at the
@@ -143,10 +145,14 @@ The tdc bench runs both DLLs in their own loops, clocked at 4 and 6 oscillator p
 through kit inverters. The loops start near lock from a replica estimate, or from reset
 in the N = 16 run of each corner, which prints both lock times, and act until a bound
 on their remaining drift falls under 0.5 ps. The converter then fires twice on the live
-biases, and the bench prints the static errors idle and while the converter fires, the
-bias swings, both captured words and the step from the tap edges. The converter pulls
-the live biases, which moves the step by up to 0.8 ps and the firing-cycle static errors
-of both DLLs past their 2 and 3 ps budgets at ss and ff (tdc_bias_pull in signoff/pending).
+biases, after two idle reference cycles that give the baseline of each DLL's cycle
+error. The bench prints the static errors idle, the pull of the firing cycles against
+the baseline and the errors while the converter fires, the ratio of successive cycle
+errors of each DLL while it settles, the bias swings, both captured words, and the step
+from the tap edges with its error from T/20. The chain cells kick the live biases
+through their overlap capacitance, which the pumps' decoupling (4 pF on vbn, 0.5 pF from
+vbp to each rail) takes up. DLL2's firing-cycle error at ff still lies over its 3 ps
+budget (tdc_bias_pull in signoff/pending).
 Every clock period of the bench comes from one oscillator period rounded to 1 fs, so that
 clock edges that coincide in theory also coincide in the run.
 

@@ -14,8 +14,8 @@ fixed seeds.
 | dco | period against switched capacitance in fine units u = (63 - band) r + (127 - fine), where r is the band step over the fine step. The law passes through the measured band nearest 4 GHz at fine 64 with the measured fine step there, and dT/du = k T^p on each side of it, with one exponent fitted to the top of the range and one to the bottom. White FM is drawn each cycle and flicker FM comes from ten first-order processes spaced a half decade apart. |
 | div4 | toggles clk_cnt on every second DCO edge |
 | div_n | FB rises on the Nth DCO edge after div_rst falls and every N edges after that, plus the divider delay |
-| dll1, dll2 | lock flag asserted a lock time after dll_rst is released, restarted while the cell delay needed (0.8 T_dco and 0.75 T_dco) lies outside the locked range. Cells sit at the minimum delay until lock. |
-| vdl_tdc | start delayed by the dither level times T_dco/80. Stage k compares the slow and fast arrival times with the step gain and its own transition error, and each arbiter is clocked by the last FB edge to reach it before the capture, one slow cell after the end of the chain. The logic samples the word on the next REF edge. |
+| dll1, dll2 | lock flag asserted a lock time after dll_rst is released, restarted while the cell delay needed (0.8 T_dco and 0.75 T_dco) lies outside the locked range. Cells sit at the minimum delay until lock. Once locked, every cell of a line carries its DLL's control voltage noise, a first-order process with the DLL's own bandwidth advanced at each REF edge. |
+| vdl_tdc | start delayed by the dither level times T_dco/80. Stage k compares the slow and fast arrival times with the step gain and its own transition error, and each arbiter is clocked by the last FB edge to reach it before the capture, one slow cell after the end of the chain. The chains' own noise is drawn white at each capture. The logic samples the word on the next REF edge. |
 
 A code measured at REF edge k moves fine at edge k+1, as in the logic. The DLLs and the TDC take the
 DCO period at the REF edge.
@@ -46,7 +46,9 @@ delay, the TDC transitions and the ff TDC gain).
 | tdc_gain_15, tdc_gain_16, tdc_gain_17 | | TDC step over T_dco/20 at each ratio |
 | tdc_arbiter_offset_s | s | offset common to every arbiter |
 | tdc_inl_0 to tdc_inl_11 | LSB | transition error of each stage |
-| tdc_noise_s | s | rms noise on the measured interval (chains, DLLs and pumps) |
+| tdc_noise_s | s | rms noise of the chain cells on the measured interval, white |
+| dll1_noise_s, dll2_noise_s | s | rms cell delay error from kT/C on each DLL's loop capacitor |
+| dll1_bandwidth_hz, dll2_bandwidth_hz | Hz | bandwidth of each DLL's loop, which filters its noise |
 | dll1_lock_s, dll2_lock_s | s | lock time from the release of dll_rst |
 | dll_cell_min_s, dll_cell_max_s | s | locked range of a delay cell |
 
@@ -62,6 +64,7 @@ delay, the TDC transitions and the ff TDC gain).
 | seeds PARAMS RATIO PS COUNT | bw_mhz and peaking_db at noise seeds 1 to COUNT, their mean and standard deviation, and the range of the calibrated alpha |
 | figures PARAMS | coldstart_us, bw_mhz, peaking_db (2 ps of modulation), jitter_ps and spur_dbc at 15, 16 and 17, and the speed |
 | bench PARAMS SWEEP... | the logic bench cases, each on one line |
+| dllnoise PARAMS COUNT | each DLL's noise over COUNT REF cycles, dll1_variance_ratio (its variance over dllN_noise_s squared), dll1_correlation from one cycle to the next and dll1_expected_correlation, exp(-2 pi B T_ref), and the same for dll2 |
 | step PARAMS STEP TABLE [LEVELS] | the lock bench's settling run, its REF to FB time, fine code and dither level each cycle written to TABLE, and cycles, first_lag_ps and last_lag_ps |
 
 Bandwidth and peaking come from sinusoidal delay on REF at 19 tones from 0.5 to 40 MHz in the noisy
@@ -101,7 +104,8 @@ modulation at tt and N = 16 against the sampled-loop formula for the calibrated 
 8%, peaking within 0.4 dB), the transfer with a converter from a transition table against the same
 converter typed in, a standard deviation of peaking under 0.05 dB over noise seeds 1 to 8 at tt and
 N = 15, the first two cycles of the tt settling run against the fitted law (within
-0.01 ps), and every garbled parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
+0.01 ps), the DLL noise's variance (within 3%) and correlation (within 0.005) over 10^6 cycles at
+5 and 50 MHz of bandwidth, and every garbled parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
 is the logic bench.
 
 ## Settling run
