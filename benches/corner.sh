@@ -130,7 +130,8 @@ dco_bare() {
 }
 
 dco_loaded() {
-    setup "$1" "" band="$2" fine="$3" plate_start="$(calc "$plate_fraction * $vdd")" step=$step stop=6.5e-9
+    setup "$1" "" band="$2" fine="$3" plate_start="$(calc "$plate_fraction * $vdd")" release="${4:-1e-9}" \
+        step=$step stop=6.5e-9
     simulate "$1" "$decks/dco_loaded.cir" 6.5e-9
 }
 
@@ -190,8 +191,25 @@ dco_fit() {
 }
 
 # preset checked, the first fb edge after release and the divider delay
+# The divider's reset must end well clear of an oscillator edge. At ss with doubled wires the
+# release at 1 ns came 65 ps before an edge, which div_n counted in this deck and not in the
+# transistor run, so FB came one oscillator period later there than predicted. A release
+# more than an eighth of a period from the middle between two edges is moved to the middle.
 dco_check() {
-    dco_loaded preset "$band" "$preset"
+    local period gap
+    release=1e-9
+    dco_loaded preset "$band" "$preset" "$release"
+    period=$(calc "1 / $(result preset frequency)")
+    gap=$(awk -v t0="$(result preset start)" -v p="$period" -v r="$release" 'BEGIN {
+        at = r + 10e-12
+        n = int((at - t0) / p) + 1
+        printf "%.6g", t0 + n * p - at
+    }')
+    if awk -v g="$gap" -v p="$period" 'BEGIN { exit !(g < 3 * p / 8 || g > 5 * p / 8) }'; then
+        release=$(calc "$release + $gap - $period / 2")
+        echo "note: the divider's release moved to $(calc "$release * 1e9") ns, $(calc "$gap * 1e12") ps before an oscillator edge at 1 ns"
+        dco_loaded preset "$band" "$preset" "$release"
+    fi
     f_preset=$(result preset frequency)
     fb_first=$(result preset fb_first)
     fb_delay=$(result preset fb_delay)
@@ -386,7 +404,7 @@ transistor_setup() {
     local name=$1 options=$2
     shift 2
     setup "$name" "dll1 dll2 vdl_tdc txpll" band="$band" fine="$preset" plate_start="$(calc "$plate_fraction * $vdd")" \
-        f_ref=$f_ref t_first="$t_first" \
+        release="$release" f_ref=$f_ref t_first="$t_first" \
         cycles=$((check_cycles + 1)) period1="$(calc "4 / $f_target")" period2="$(calc "6 / $f_target")" \
         step=$step pgate1="$(result pump pgate1)" pzero1="$(result pump pzero1)" dummy1="$(result pump dummy1)" \
         pgate2="$(result pump pgate2)" pzero2="$(result pump pzero2)" dummy2="$(result pump dummy2)" "$@"

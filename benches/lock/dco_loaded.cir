@@ -1,4 +1,4 @@
-dco with the blocks of the top at one band and fine code, divider released at 1 ns
+dco with the blocks of the top at one band and fine code, divider released at one instant
 .include setup.spice
 .options method=trap klu
 .func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
@@ -23,8 +23,8 @@ vfine4 fine4 0 {vdd*bit(fine, 4)}
 vfine5 fine5 0 {vdd*bit(fine, 5)}
 vfine6 fine6 0 {vdd*bit(fine, 6)}
 
-* divider reset, released at 1 ns as in the transistor run
-vrst rst_source 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
+* divider reset, released as in the transistor run
+vrst rst_source 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
 rrst rst_source div_rst {100*res_scale}
 
 * oscillator and the blocks that it drives in the top

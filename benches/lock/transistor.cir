@@ -23,8 +23,8 @@ vio vio 0 {vdd}
 vref ref_source 0 pulse(0 {vdd} {t_first} 20p 20p 1.98n {1/f_ref})
 rref ref_source ref {100*res_scale}
 
-* controls, divider released at 1 ns as in the oscillator run
-vrst rst_source 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
+* controls, divider released as in the oscillator run
+vrst rst_source 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
 rrst rst_source div_rst {100*res_scale}
 vband0 band0 0 {vdd*bit(band, 0)}
 vband1 band1 0 {vdd*bit(band, 1)}
