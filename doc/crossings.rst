@@ -319,6 +319,62 @@ Every figure that was measured lies within its limit. The firing-cycle static er
 at ff_hot (+2.79 and +4.01 ps) miss the plan's budgets of 2 and 3 ps, as they do at
 ff (tdc_bias_pull in signoff/pending), and still leave the step within its limits.
 
+The same stages ran again at revision df833e9, with the decoupled DLL biases, the
+replica-fed pumps and the estimated wire loads (``benches/crossings.sh`` stages tdc at
+every crossing and dither and model at ss_cold, into ``build/crossings`` of a clone at
+that revision). The model bench's oscillator noise run now retries a point whose
+operating point fails with gmin raised to 1e-9, and the dither bench repeats a search point
+whose second edge runs past the deck's stop with the period and tail stretched by the
+cell delay of its first edge, so both give figures at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ss_c08
+     - ff_c12
+   * - TDC step (ps), limit 10.6 to 14.4
+     - 13.59 (N = 15)
+     - 11.77 (N = 17)
+     - 13.51 (N = 15)
+     - 11.72 (N = 17)
+   * - DLL static errors idle, delta1 / delta2 (ps)
+     - +1.23 / +0.45
+     - +1.53 / +1.58
+     - +1.34 / +1.16
+     - +1.61 / +2.32
+   * - DLL static errors while the converter fires (ps)
+     - +0.93 / -0.23
+     - +1.85 / +1.28
+     - +0.75 / +0.97
+     - +2.00 / +2.73
+   * - dither levels, worst error against a quarter step (%), within 2
+     - 0.18
+     -
+     -
+     -
+   * - loop bandwidth / peaking, worst ratio (MHz / dB)
+     - 5.61 / 1.05
+     -
+     -
+     -
+   * - integrated jitter (ps) / cold start, worst ratio (us)
+     - 1.32 / 4.29
+     -
+     -
+     -
+   * - CPU seconds, tdc / dither / model
+     - 361 / 562 / 259
+     - 381
+     - 343
+     - 440
+
+Every figure lies within its limit, and the firing-cycle static errors now lie within
+the plan's 2 and 3 ps budgets at every crossing, ff_c12's delta2 of 2.73 ps closest.
+
 Failures
 --------
 
@@ -326,8 +382,8 @@ A first DCO run at ff_hot over bands 0 to 30 (341 CPU seconds) ended at 4.17 GHz
 band 30, short of 4.25 GHz, because the window was too narrow for that crossing. The
 window was widened to bands 0 to 40, and the rerun is the one in the table.
 
-Two benches gave no figure at ss_cold. Neither failure comes from a block missing a
-limit, and neither is mended yet:
+Two benches gave no figure at ss_cold at revision cf68639. Neither failure came from a
+block missing a limit, and both are mended (see the runs at df833e9 above):
 
 - The dither bench starts its search for the locked bias at vctrl of 0.48 and 0.52
   of the supply. At ss_cold the first point gives cells of 484 ps, and the second

@@ -551,8 +551,11 @@ K8 go with the wire-load re-report, and K10 is taken up once the specification s
      - tdc bench at every corner; make tdc-mismatch-ff
      - Fixed in design runs. The ratios read 0.43/-0.38 at tt, 0.50/0.57 at ss and
        0.21/-0.26 at ff for dll1/dll2 at N = 15, where the resistor-fed pump ran from
-       about 0.8 at ss to -0.3 at ff. make tdc-mismatch-ff has not yet run
-       (tdc_mismatch_ff in the pending list).
+       about 0.8 at ss to -0.3 at ff. make tdc-mismatch-ff at revision df833e9 gave a
+       worst INL of 1.122 LSB over the 16 seeds (0.976 at tt in a design run of the same
+       tree), steps from 8.44 to 17.41 ps (12.74 ps without mismatch) and loop
+       bandwidths up to 12.19 MHz over the seeds (tdc_mismatch_bandwidth in the pending
+       list).
    * - K9
      - fine, the integrator and the residue reset only on a clk_ref edge, so fine was
        unknown until the first edge, and the register map said that the dither moves

@@ -446,6 +446,19 @@ DLL run-away at start of the transistor run
    buffers in their rest state, and the DLLs then hold within 2 mV. The race itself
    was then mended in the detector (see DLL detector race).
 
+Divider released next to an oscillator edge
+   make lock-wire2x at revision df833e9 read count 12 in every sample of the ss
+   transistor run, with spur -28.2 dBc and the model 22.7% off the settling run. The
+   first FB edge came 529 ps after REF against the 262 ps lock lag, one oscillator
+   period plus 9 ps later than the oscillator run predicted. Both decks released the
+   divider's reset at 1 ns, which at every corner fell 63 to 68 ps before a rising
+   oscillator edge, and at ss div_n counted that edge in the oscillator run and not in
+   the transistor run, whose FB drives the converter. The lock bench now measures the
+   oscillator's edges in the oscillator run and, when the release lies more than an
+   eighth of a period from the middle between two edges, moves it to the middle and
+   repeats that run (7 CPU seconds), and the transistor run releases the divider at
+   the same instant.
+
 Fine code read at one instant
    The fine code read by the bench at a single instant was 33.8 instead of 30,
    because ring ripple couples onto the fine lines driven by INVx1. The bench
@@ -635,6 +648,20 @@ Line and chains runs at ff stop short
    was repeated at the finer step (step cut to 0.7 and chgtol 1e-17), which ran
    through. At ff these runs now start at the finer step, and the bench took 397
    CPU seconds against 434 with the same figures.
+
+Chains on idle pumps in the model bench
+   The model bench takes its TDC gain from the chains with the DLL biases held by
+   ideal sources, which leaves out the charge that the chain cells put on vbn and vbp
+   as their edges run. A design run at ff moved the chains onto both pumps, idle with
+   their loop capacitors at the lock voltages, dll2's Cextra and the bias wires, so
+   that those kicks would move the biases as on the chip. Under uic the internal nodes
+   of each pump's replica start at zero and lifted vbp1 by 7 mV within 0.2 ns, after
+   which it drifted back by 4 mV over the conversion, so the step read 12.57 ps at N =
+   15, 0.943 of T/20, against 13.81 ps with the converter firing in the tdc bench. A
+   start from the operating point instead of uic found none, because gmin and source
+   stepping both failed at the capture register's flip-flops. The chains stay on held
+   biases (model_tdc_gain in the pending list). Starting the pump nodes from an
+   operating point of the pumps alone is the next attempt.
 
 Ring noise at ss and -20 C
    At the ss_cold crossing (ss, 0.665 V, -20 C) the held-node .noise run of the
@@ -832,5 +859,15 @@ Charge kick of a fine bit
    plates (Charge kick of a fine bit) the kick reached 0.23 ps for bit 2 and 4.5 ps for
    the MSB, against a tenth of a fine step's phase in a cycle of 7 to 10 fs. A plate
    that goes off and comes on at the same ring1 level shares little charge, and the
-   MSB still kicks by 0.13 ps there at tt and 0.61 ps at ss. The switches are not yet
-   retimed or compensated, and the same section gives the proposed fix.
+   MSB still kicks by 0.13 ps there at tt and 0.61 ps at ss. The fine switches are now
+   retimed (Fine and band plates, Retimed fine switches).
+
+Fine switch clocked from out
+   The first retime of the fine switches clocked each register from out. In design runs
+   of the dco with its loads at each corner's lock band, out rose 25 to 41 ps after
+   ring1 and the kit flip-flop's output followed 43 to 100 ps later, so the gate of
+   bit 6 moved 67 to 74 ps after ring1's rise at ff, 90 to 102 ps at tt and 116 to 141
+   ps at ss, where ring1 falls 123 to 125 ps after it rises. At ss every switch would
+   have moved on ring1's falling edge. The registers are now clocked when ring3 falls,
+   through a sense pair, a sixth of a cycle earlier, and the gate moves 22 to 68 ps
+   after ring1's rise at the three corners.

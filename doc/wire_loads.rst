@@ -434,7 +434,8 @@ named capacitors, everything else alike. Both tdc runs took N = 16 with the DLLs
 near lock (TDC_FROM_RESET=0), because the run from reset without the capacitors stopped
 at the bench's fit of the settling ratio before the converter fired. The dco bench
 builds its own load around the oscillator, so its run with the wires had the dco_out,
-FB, clock, band and fine capacitors of txpll added to its deck.
+FB, clock, band and fine capacitors of txpll added to its deck, as its deck now carries
+them (see Partial decks).
 
 .. list-table::
    :header-rows: 1
@@ -480,3 +481,52 @@ FB, clock, band and fine capacitors of txpll added to its deck.
 The wires move the step by less than 0.03 ps and the static errors by at most 0.1 ps.
 The largest change is in the DCO, where the heavier output and control lines raise the
 fine step by 1.6% and the least band overlap by 0.02 of a band.
+
+Partial decks
+-------------
+
+Most benches do not run the whole of txpll. They run an oscillator alone, the DLL lines
+with forced control voltages, the pumps alone, the chains or the dither block, each
+with the blocks that it needs. Every such deck carries the wires of txpll on the nets
+that it keeps, as named capacitors with the same values and scaling, and a deck in
+which a pump stands in for a whole DLL or two cells for the converter also carries the
+wires of the block that it leaves out (15.3 fF on vbn1 and vbp1, 16.7 fF on vbn2 and
+vbp2 from the pump to the last chain cell), and dll2's 3.6 pF Cextra on vbn2. Nets
+driven by an ideal source carry none, because a capacitor there changes nothing. The
+decks that leave the converter out do not carry the gate load of its 26 cells on the
+bias lines.
+
+Design runs at tt with and without the partial decks' wires, on the same tree
+otherwise, moved these figures most:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Without
+     - With
+   * - divider delay of the lock bench's oscillator run (ps)
+     - 67.7
+     - 75.8
+   * - first FB edge after the divider's release (ns)
+     - 4.882
+     - 4.895
+   * - REF to FB time in the settling run's first cycle (ps)
+     - 326.24
+     - 327.70
+   * - dither levels, worst error against a quarter step (%)
+     - 1.018
+     - 1.229
+   * - TDC INL, worst of 16 seeds (LSB)
+     - 0.987
+     - 0.976
+   * - model bench's chain step on held biases, N = 15 / 16 / 17 (ps)
+     - 13.53 / 12.66 / 11.91
+     - 13.43 / 12.50 / 11.92
+
+The divider delay grows with the load of dco_out and FB, and the lock bench places REF
+from it, so it moves the lock lag but no row. The model bench's chain steps at N = 16
+and 17 without the wires came from runs repeated at a finer step, so part of their
+change is numerical.
+

@@ -48,6 +48,25 @@ Cw3 fb 0 {0.15f*cap_scale}
 Cw4 clk4 0 {0.15f*cap_scale}
 Cw5 clk6 0 {0.15f*cap_scale}
 
+* estimated wires, as in txpll
+Cwire_dco_out out 0 {5.5f*cap_scale}   $ dco to the three dividers and outbuf
+Cwire_fb fb 0 {1.2f*cap_scale*wire_scale}   $ div_n up to the fast chain
+Cwire_clk_cnt clk4 0 {2.7f*cap_scale*wire_scale}   $ div4 up to the dll1 buffer and the counter
+Cwire_clk6 clk6 0 {1.5f*cap_scale*wire_scale}   $ div6 up to the dll2 buffer
+Cwire_band0 band0 0 {4.3f*cap_scale}   $ txpll_ctrl down to the dco
+Cwire_band1 band1 0 {4.3f*cap_scale}   $ as Cwire_band0
+Cwire_band2 band2 0 {4.3f*cap_scale}   $ as Cwire_band0
+Cwire_band3 band3 0 {4.3f*cap_scale}   $ as Cwire_band0
+Cwire_band4 band4 0 {4.3f*cap_scale}   $ as Cwire_band0
+Cwire_band5 band5 0 {4.3f*cap_scale}   $ as Cwire_band0
+Cwire_fine0 fine0 0 {4.3f*cap_scale}   $ as Cwire_band0
+Cwire_fine1 fine1 0 {4.3f*cap_scale}   $ as Cwire_band0
+Cwire_fine2 fine2 0 {4.3f*cap_scale}   $ as Cwire_band0
+Cwire_fine3 fine3 0 {4.3f*cap_scale}   $ as Cwire_band0
+Cwire_fine4 fine4 0 {4.3f*cap_scale}   $ as Cwire_band0
+Cwire_fine5 fine5 0 {4.3f*cap_scale}   $ as Cwire_band0
+Cwire_fine6 fine6 0 {4.3f*cap_scale}   $ as Cwire_band0
+
 .control
 set num_threads=1
 save v(out) v(clk_out) vdco#branch

@@ -49,6 +49,12 @@ Cw3 slow2 0 {0.15f*cap_scale*wire_scale}
 Cw4 slow3 0 {0.15f*cap_scale*wire_scale}
 Cw5 slow4 0 {0.15f*cap_scale*wire_scale}
 
+* estimated wires of the chip
+Cwire_vbn1 vbn1 0 {15.3f*cap_scale*wire_scale}   $ whole vbn1 wire, 4.7 in dll1, 1.5 in txpll, 9.1 in vdl_tdc
+Cwire_vbp1 vbp1 0 {15.3f*cap_scale*wire_scale}   $ as Cwire_vbn1
+Cwire_ref in 0 {0.86f*cap_scale*wire_scale}   $ as in txpll, txpll_ctrl down to the dither
+Cwire_start start 0 {0.35f*cap_scale*wire_scale}   $ as in vdl_tdc, on to the first slow cell
+
 * start at rest with the bias from the replica table, because the operating point fails at ff
 .ic v(vdd)={vdd}
 .ic v(vbn1)={vctrl} v(vbp1)={vbp_start} v(xcp.rstb)={vdd} v(xcp.upb)={vdd}

@@ -96,6 +96,24 @@ Cn1 next1 0 {0.15f*cap_scale*wire_scale}
 Cn2 next2 0 {0.15f*cap_scale*wire_scale}
 Cn3 next3 0 {0.15f*cap_scale*wire_scale}
 
+* estimated wires of the chip on each copy
+Cwire_vbn0 vbn0 0 {15.3f*cap_scale*wire_scale}   $ whole vbn1 wire, 4.7 in dll1, 1.5 in txpll, 9.1 in vdl_tdc
+Cwire_vbp0 vbp0 0 {15.3f*cap_scale*wire_scale}   $ as Cwire_vbn0
+Cwire_ref0 in0 0 {0.86f*cap_scale*wire_scale}   $ as Cwire_ref in txpll, txpll_ctrl down to the dither
+Cwire_start0 out0 0 {0.35f*cap_scale*wire_scale}   $ as Cwire_start in vdl_tdc, on to the first slow cell
+Cwire_vbn1 vbn1 0 {15.3f*cap_scale*wire_scale}   $ as Cwire_vbn0
+Cwire_vbp1 vbp1 0 {15.3f*cap_scale*wire_scale}   $ as Cwire_vbn0
+Cwire_ref1 in1 0 {0.86f*cap_scale*wire_scale}   $ as Cwire_ref0
+Cwire_start1 out1 0 {0.35f*cap_scale*wire_scale}   $ as Cwire_start0
+Cwire_vbn2 vbn2 0 {15.3f*cap_scale*wire_scale}   $ as Cwire_vbn0
+Cwire_vbp2 vbp2 0 {15.3f*cap_scale*wire_scale}   $ as Cwire_vbn0
+Cwire_ref2 in2 0 {0.86f*cap_scale*wire_scale}   $ as Cwire_ref0
+Cwire_start2 out2 0 {0.35f*cap_scale*wire_scale}   $ as Cwire_start0
+Cwire_vbn3 vbn3 0 {15.3f*cap_scale*wire_scale}   $ as Cwire_vbn0
+Cwire_vbp3 vbp3 0 {15.3f*cap_scale*wire_scale}   $ as Cwire_vbn0
+Cwire_ref3 in3 0 {0.86f*cap_scale*wire_scale}   $ as Cwire_ref0
+Cwire_start3 out3 0 {0.35f*cap_scale*wire_scale}   $ as Cwire_start0
+
 * start at rest with the bias from the replica table, because the operating point fails at ff
 .ic v(vdd)={vdd}
 .ic v(vbn0)={vctrl} v(vbp0)={vbp_start} v(xcp0.rstb)={vdd} v(xcp0.upb)={vdd}

@@ -28,8 +28,17 @@ rin src in0 1k
 xi1 0 vdd in0 in1 INVx1_ASAP7_75t_R
 xi2 0 vdd in1 drive INVx1_ASAP7_75t_R
 cwire drive 0 {0.15f*cap_scale}
+Cwire_dco_out drive 0 {5.5f*cap_scale}   \$ as in txpll, dco to the three dividers and outbuf
 vprobe drive in 0
 DECK
+}
+
+# estimated wire on the output of div4 or div6, as in txpll
+output_wire() {
+    case $1 in
+        div4) echo "Cwire_clk_cnt out 0 {2.7f*cap_scale*wire_scale}   \$ div4 up to the dll1 buffer and the counter" ;;
+        div6) echo "Cwire_clk6 out 0 {1.5f*cap_scale*wire_scale}   \$ div6 up to the dll2 buffer" ;;
+    esac
 }
 
 # random start on every internal net of the block, fixed seed
@@ -89,6 +98,7 @@ free_deck() {
 * block, loaded by a delay cell input, the phase detector and wire
 xdiv vdiv 0 in out $block
 cload out 0 {2f+0.15f*cap_scale}
+$(output_wire "$block")
 $(initial "$block" "$seed")
 
 .tran 0.1p ${stop}n 0 ${tmax}p uic
@@ -160,6 +170,7 @@ xi6 0 vdd selsrc1 sel1 INVx1_ASAP7_75t_R
 * block, fb loaded by the fast chain's first cell, the phase detector and wire
 xdiv vdiv 0 in sel0 sel1 rst fb div_n
 cload fb 0 {2f+0.15f*cap_scale}
+Cwire_fb fb 0 {1.2f*cap_scale*wire_scale}   \$ as in txpll, div_n up to the fast chain
 $(initial div_n "$seed")
 
 .tran 0.1p ${stop}n 0 ${tmax}p uic

@@ -30,6 +30,8 @@ log=$dir/cell.log
     echo "vctrl vctrl 0 pwl(0 0 0.5n 0.4)"
     echo "xbias vdd 0 ib1 ib2 bias"
     echo "xcp vdd 0 ib1 0 0 0 vctrl vbn vbp dll_cp"
+    echo "Cwire_vbn vbn 0 {15.3f*cap_scale*wire_scale}   \$ whole vbn1 wire, 4.7 in dll1, 1.5 in txpll, 9.1 in vdl_tdc"
+    echo "Cwire_vbp vbp 0 {15.3f*cap_scale*wire_scale}   \$ as Cwire_vbn"
     echo "Nspare ib2 ib2 0 0 nmos_rvt l=20n nfin=2"
     echo
     echo "* a 1 ns pulse, or a clock at the given period, through kit inverters"
@@ -37,6 +39,7 @@ log=$dir/cell.log
     echo "rin src in 100"
     echo "xi1 0 vdd in mid INVx1_ASAP7_75t_R"
     echo "xi2 0 vdd mid tap0 INVx1_ASAP7_75t_R"
+    echo "Cwire_start tap0 0 {0.35f*cap_scale*wire_scale}   \$ as in vdl_tdc, on to the first slow cell"
     echo
     echo "* chain loaded as a vernier stage"
     for k in $(seq 1 12); do

@@ -16,13 +16,19 @@ mkdir -p "$dir"
 # one deck a DLL, run side by side, because a deck holding both steps at the edges of either
 # (the divider input is the only clock source, as in the loop)
 write_deck() {
-    local which=$1 cells divide t_dco period tap
+    local which=$1 cells divide t_dco period tap clock_wire bias_wire bias_reason
     if [ "$which" = 1 ]; then
         cells=5
         divide=4
+        clock_wire="Cwire_clk_cnt clk 0 {2.7f*cap_scale*wire_scale}   \$ as in txpll, div4 up to the dll1 buffer and the counter"
+        bias_wire=10.6f
+        bias_reason="1.5 in txpll through the dither, 9.1 in vdl_tdc along the slow chain"
     else
         cells=8
         divide=6
+        clock_wire="Cwire_clk6 clk 0 {1.5f*cap_scale*wire_scale}   \$ as in txpll, div6 up to the dll2 buffer"
+        bias_wire=9.9f
+        bias_reason="0.8 in txpll to the fast chain, 9.1 in vdl_tdc along it"
     fi
     t_dco=$(awk -v n="$ratio" 'BEGIN { printf "%.9g", 1 / (n * 250e6) }')
     period=$(awk -v n="$ratio" -v d="$divide" 'BEGIN { printf "%.9g", d / (n * 250e6) }')
@@ -59,6 +65,12 @@ xrst2 0 vddd rst_mid rst INVx1_ASAP7_75t_R
 xbias vddb 0 ib$which spare bias
 Nspare spare spare 0 0 nmos_rvt l=20n nfin=2
 xdll vdd 0 clk rst ib$which vbn vbp lock dll$which
+
+* estimated wires of the chip outside the dll block
+Cwire_dco_out dco 0 {5.5f*cap_scale}   \$ as in txpll, dco to the three dividers and outbuf
+$clock_wire
+Cwire_vbn vbn 0 {$bias_wire*cap_scale*wire_scale}   \$ $bias_reason
+Cwire_vbp vbp 0 {$bias_wire*cap_scale*wire_scale}   \$ as Cwire_vbn
 
 .control
 set noaskquit

@@ -50,6 +50,8 @@ measure() {
     echo "vctrl vctrl 0 $vctrl"
     echo "xbias vdd 0 ib1 ib2 bias"
     echo "xcp vdd 0 ib1 0 0 0 vctrl vbn vbp dll_cp"
+    echo "Cwire_vbn vbn 0 {15.3f*cap_scale*wire_scale}   \$ whole vbn1 wire, 4.7 in dll1, 1.5 in txpll, 9.1 in vdl_tdc"
+    echo "Cwire_vbp vbp 0 {15.3f*cap_scale*wire_scale}   \$ as Cwire_vbn"
     echo "rload ib2 0 10k"
     echo
     echo "* stimulus"
@@ -57,6 +59,7 @@ measure() {
     echo "rin src in 100"
     echo "xi1 0 vdd in mid INVx1_ASAP7_75t_R"
     echo "xi2 0 vdd mid tap0 INVx1_ASAP7_75t_R"
+    echo "Cwire_start tap0 0 {0.35f*cap_scale*wire_scale}   \$ as in vdl_tdc, on to the first slow cell"
     echo
     echo "* chain, the cell under test is x2"
     for k in 1 2 3; do

@@ -29,6 +29,15 @@ xdll2 vdd 0 clk2 rst ib2 vbn2 vbp2 lock2 dll2
 xflag1 0 vddd lock1 lock1b INVx1_ASAP7_75t_R
 xflag2 0 vddd lock2 lock2b INVx1_ASAP7_75t_R
 
+* estimated wires of the chip outside the dll blocks
+Cwire_dco_out dco 0 {5.5f*cap_scale}   $ as in txpll, dco to the three dividers and outbuf
+Cwire_clk_cnt clk1 0 {2.7f*cap_scale*wire_scale}   $ as in txpll, div4 up to the dll1 buffer and the counter
+Cwire_clk6 clk2 0 {1.5f*cap_scale*wire_scale}   $ as in txpll, div6 up to the dll2 buffer
+Cwire_vbn1 vbn1 0 {10.6f*cap_scale*wire_scale}   $ 1.5 in txpll through the dither, 9.1 in vdl_tdc along the slow chain
+Cwire_vbp1 vbp1 0 {10.6f*cap_scale*wire_scale}   $ as Cwire_vbn1
+Cwire_vbn2 vbn2 0 {9.9f*cap_scale*wire_scale}   $ 0.8 in txpll to the fast chain, 9.1 in vdl_tdc along it
+Cwire_vbp2 vbp2 0 {9.9f*cap_scale*wire_scale}   $ as Cwire_vbn2
+
 .control
 set noaskquit
 save v(xdll1.line) v(xdll1.tap5) v(xdll2.line) v(xdll2.tap8) v(xdll1.vctrl) v(xdll2.vctrl) v(lock1) v(lock2)

@@ -22,6 +22,19 @@ xload8 0 vdd code8 load8 INVx1_ASAP7_75t_R
 xload9 0 vdd code9 load9 INVx1_ASAP7_75t_R
 xload10 0 vdd code10 load10 INVx1_ASAP7_75t_R
 xload11 0 vdd code11 load11 INVx1_ASAP7_75t_R
+Cwire_fb stop 0 {1.2f*cap_scale*wire_scale}   $ as in txpll, div_n up to the fast chain
+Cwire_code0 code0 0 {1.2f*cap_scale*wire_scale}   $ as in txpll, register up to txpll_ctrl
+Cwire_code1 code1 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code2 code2 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code3 code3 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code4 code4 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code5 code5 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code6 code6 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code7 code7 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code8 code8 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code9 code9 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code10 code10 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
+Cwire_code11 code11 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
 .ends converter
 
 vsup vdd 0 {vdd}

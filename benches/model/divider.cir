@@ -35,6 +35,12 @@ Cw1 out 0 {0.15f*cap_scale}
 Cw2 fb 0 {0.15f*cap_scale*wire_scale}
 Cw3 clk4 0 {0.15f*cap_scale*wire_scale}
 Cw4 clk6 0 {0.15f*cap_scale*wire_scale}
+
+* estimated wires, as in txpll
+Cwire_dco_out out 0 {5.5f*cap_scale}   $ dco to the three dividers and outbuf
+Cwire_fb fb 0 {1.2f*cap_scale*wire_scale}   $ div_n up to the fast chain
+Cwire_clk_cnt clk4 0 {2.7f*cap_scale*wire_scale}   $ div4 up to the dll1 buffer and the counter
+Cwire_clk6 clk6 0 {1.5f*cap_scale*wire_scale}   $ div6 up to the dll2 buffer
 .ic v(xdco.ring1)=0 v(xdco.ring2)={vdd}
 
 .control

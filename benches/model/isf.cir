@@ -27,6 +27,7 @@ xdco vdd 0 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fin
 xoutbuf vdd 0 out clk_out outbuf
 Cload clk_out 0 {5f*cap_scale}
 Cw1 out 0 {0.15f*cap_scale}
+Cwire_dco_out out 0 {5.5f*cap_scale}   $ as in txpll, dco to the three dividers and outbuf
 .ic v(xdco.ring1)=0 v(xdco.ring2)={vdd}
 
 .control

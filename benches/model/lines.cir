@@ -8,6 +8,7 @@ dll blocks against the control voltage, timed at the detector inputs
 xdrive1 0 vdd edge edge_mid INVx1_ASAP7_75t_R
 xdrive2 0 vdd edge_mid clk INVx2_ASAP7_75t_R
 Cclk clk 0 {0.15f*cap_scale*wire_scale}
+Cwire_clk_cnt clk 0 {2.7f*cap_scale*wire_scale}   $ as in txpll, div4 up to the dll1 buffer and the counter
 xdll vdd 0 clk rst ibias vbn vbp lock dll1
 xlock 0 vdd lock lockb INVx1_ASAP7_75t_R
 .ic v(xdll.x1.rise)={vdd} v(xdll.x1.fall)={vdd} v(xdll.x1.head)={vdd}
@@ -26,6 +27,7 @@ xlock 0 vdd lock lockb INVx1_ASAP7_75t_R
 xdrive1 0 vdd edge edge_mid INVx1_ASAP7_75t_R
 xdrive2 0 vdd edge_mid clk INVx2_ASAP7_75t_R
 Cclk clk 0 {0.15f*cap_scale*wire_scale}
+Cwire_clk6 clk 0 {1.5f*cap_scale*wire_scale}   $ as in txpll, div6 up to the dll2 buffer
 xdll vdd 0 clk rst ibias vbn vbp lock dll2
 xlock 0 vdd lock lockb INVx1_ASAP7_75t_R
 .ic v(xdll.x1.rise)={vdd} v(xdll.x1.fall)={vdd} v(xdll.x1.head)={vdd}

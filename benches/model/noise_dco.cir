@@ -23,6 +23,7 @@ vfine6 fine6 0 {vdd*bit(fine, 6)}
 xdco vdd 0 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out dco
 xoutbuf vdd 0 out clk_out outbuf
 Cload clk_out 0 {5f*cap_scale}
+Cwire_dco_out out 0 {5.5f*cap_scale}   $ as in txpll, dco to the three dividers and outbuf
 vhold1 xdco.ring1 0 dc 0 ac 1
 vhold2 xdco.ring2 0 0
 vhold3 xdco.ring3 0 0

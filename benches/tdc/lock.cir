@@ -11,6 +11,12 @@ vrst rst_source 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
 vref ref_in 0 0
 vfb fb_in 0 0
 
+* chain wires of the converter, which this run leaves out
+Cwire_chain_vbn1 vbn1 0 {9.1f*cap_scale*wire_scale}   $ as Cwire_vbn1 in vdl_tdc, along the slow chain
+Cwire_chain_vbp1 vbp1 0 {9.1f*cap_scale*wire_scale}   $ as Cwire_chain_vbn1
+Cwire_chain_vbn2 vbn2 0 {9.1f*cap_scale*wire_scale}   $ as Cwire_vbn2 in vdl_tdc, along the fast chain
+Cwire_chain_vbp2 vbp2 0 {9.1f*cap_scale*wire_scale}   $ as Cwire_chain_vbn2
+
 .control
 set numdgt=12
 * The run stops at the limit if a lock flag never rises.

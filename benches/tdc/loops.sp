@@ -41,3 +41,12 @@ Cw9 vbn2 0 {0.15f*cap_scale*wire_scale}
 Cw10 vbp2 0 {0.15f*cap_scale*wire_scale}
 Cw11 ref 0 {0.15f*cap_scale*wire_scale}
 Cw12 fb 0 {0.15f*cap_scale*wire_scale}
+
+* estimated wires, as in txpll
+Cwire_clk_cnt clk4 0 {2.7f*cap_scale*wire_scale}   $ div4 up to the dll1 buffer and the counter
+Cwire_clk6 clk6 0 {1.5f*cap_scale*wire_scale}   $ div6 up to the dll2 buffer
+Cwire_vbn1 vbn1 0 {1.5f*cap_scale*wire_scale}   $ dll1 line to the slow chain through the dither
+Cwire_vbp1 vbp1 0 {1.5f*cap_scale*wire_scale}   $ as Cwire_vbn1
+Cwire_vbn2 vbn2 0 {0.8f*cap_scale*wire_scale}   $ dll2 line to the fast chain
+Cwire_vbp2 vbp2 0 {0.8f*cap_scale*wire_scale}   $ as Cwire_vbn2
+Cwire_fb fb 0 {1.2f*cap_scale*wire_scale}   $ div_n up to the fast chain
