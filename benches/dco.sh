@@ -21,14 +21,11 @@ fail() {
 half=$(awk -v vdd="$vdd" 'BEGIN { printf "%.6g", vdd / 2 }')
 
 # deck parameters
-# Fine 127 is timed from the third rise after the switch. The code takes effect at the first retime
-# edge after it and the period needs one more cycle to settle, so from the second rise a code edge
-# that just missed a retime edge left the first timed period long and the band failed its retries.
 {
     echo ".include \"$SIGNOFF_HEADER\""
     echo ".include \"$SIGNOFF_NETLIST\""
     for pair in "supply=$vdd" "half=$half" first_band=0 last_band=63 cycles=3 settle_time=1.2e-9 settle_cycles=3 \
-        switch_rise=3 settle_share=0.004 step_share=0.038 edge=10e-12 edge_delay=30e-12 probe_step=1.8e-12 \
+        switch_rise=2 settle_share=0.004 step_share=0.038 edge=10e-12 edge_delay=30e-12 probe_step=1.8e-12 \
         probe_stop=1.6e-9 probe_start=3 probe_end=5 probe_margin=0.1 band_margin=0.05 overlap_margin=0.02; do
         echo ".param $pair"
         echo ".csparam $pair"

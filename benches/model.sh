@@ -812,7 +812,7 @@ held() {
     echo "dll1_lock_s = $(tdc_value dll1_lock)"
     echo "dll2_lock_s = $(tdc_value dll2_lock)"
     echo "# held from tests/cases/model/$corner.params"
-    for name in tdc_arbiter_offset_s $(seq -f 'tdc_inl_%g' 0 11) dll_cell_min_s dll_cell_max_s $(seq -f 'dco_kick_%g_s' 0 6); do
+    for name in tdc_arbiter_offset_s $(seq -f 'tdc_inl_%g' 0 11) dll_cell_min_s dll_cell_max_s; do
         echo "$name = $(held "$name")"
     done
 } > "$params"

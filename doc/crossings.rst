@@ -375,6 +375,48 @@ cell delay of its first edge, so both give figures at ss_cold.
 Every figure lies within its limit, and the firing-cycle static errors now lie within
 the plan's 2 and 3 ps budgets at every crossing, ff_c12's delta2 of 2.73 ps closest.
 
+Dividers
+--------
+
+The divider bench (``benches/div/div.sh``, div4, div6 and div_n at N = 17 over its input
+sweep, with the wire loads of their outputs) ran once at each crossing on the working
+tree after revision 557539f, with the blocks of that revision. Every divider started
+correctly from every start state tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 14 14
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - ss_c08
+     - ff_c12
+   * - highest input of div4 and div6 in the sweep (GHz)
+     - 8
+     - 16
+     - 10
+     - 16
+   * - highest input of div_n at N = 17 in the sweep (GHz)
+     - 7
+     - 14
+     - 8
+     - 14
+   * - div_n reset setup before an input edge (ps)
+     - 73.2
+     - 37.9
+     - 57.4
+     - 40.1
+   * - CPU seconds
+     - 289
+     - 292
+     - 269
+     - 273
+
+Every divider runs past 4.25 GHz with margin at every crossing. The reset setup time
+matters to the lock bench, which releases the divider in the middle between two
+oscillator edges (design failure notes, Divider released next to an oscillator edge).
+
 Failures
 --------
 
@@ -400,5 +442,5 @@ The DLLs were not run from a full reset with the control voltages at zero
 (``benches/dll/dll.sh``), nor across the 16 to 17 step, at any crossing. The DCO
 windows leave out the bands outside them, so the overlap of those bands and the true
 highest frequency at ff_hot and ff_c12 and lowest at ss_cold and ss_c08 are not
-measured. The dividers alone and the lock bench were not run at the crossings, and
-the tdc bench ran at one ratio a crossing.
+measured. The lock bench was not run at the crossings, and the tdc bench ran at one
+ratio a crossing.

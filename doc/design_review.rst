@@ -452,7 +452,11 @@ K8 go with the wire-load re-report, and K10 is taken up once the specification s
      - Partly fixed. In the CI run of cf68639 the bandwidth reads 6.32 to 6.68 MHz
        at 0.94 of the TDC gain and 5.16 MHz at 1.06, within the limits. The model's
        gain is still 1.007 to 1.019 of T/20 against 0.959 to 1.100 for tdc_step
-       (model_tdc_gain in the pending list).
+       (model_tdc_gain in the pending list). With the decoupled biases (K4) the two agree
+       within 0.5% at tt and N = 15 and 16 in design runs and differ by 1.2% at N = 17,
+       and at ff and N = 15 the firing step lies about 2.6% above the idle lines' step. A design run that put the model bench's chains
+       on idle pumps gave no usable step, because the pumps' replica nodes start at zero
+       under uic (design failure notes, Chains on idle pumps in the model bench).
    * - K3
      - Bandwidth and peaking came from one noise seed, with peaking the largest raw
        tone gain: over 16 seeds the peaking spread by 0.15 to 0.19 dB, and one seed
@@ -517,10 +521,13 @@ K8 go with the wire-load re-report, and K10 is taken up once the specification s
        the phase kick (make plate-kick).
      - transistor run's dco_gain_ratio at every corner; make plate-kick at tt and ss
      - Partly fixed. Design runs of the lock bench read dco_gain_ratio 1.050, 1.065
-       and 1.074 at tt, ss and ff. The check gives kicks of up to 4.5 ps for the MSB
-       and 0.23 ps for bit 2 at ss, far over a tenth of a fine step's phase in a cycle
-       (7 to 10 fs), so a retimed switch and the kick in the loop model are needed
-       (plate_kick in the pending list, Fine and band plates).
+       and 1.074 at tt, ss and ff, and make lock-wire2x 1.005, 1.224 and 1.016. The
+       check gives kicks of up to 4.5 ps for the MSB and 0.23 ps for bit 2 at ss, far
+       over a tenth of a fine step's phase in a cycle (7 to 10 fs). Fine switches
+       retimed on ring3 brought bit 2 within the numerical spread and left the MSB's
+       toggle kick at 0.16 to 0.47 ps, but their flip-flops stopped the model bench's
+       held-node noise run, so neither the retime nor the model's kick is in the
+       blocks (plate_kick in the pending list, Fine and band plates).
    * - K7
      - The model's ring noise, -95.88 dBc/Hz at 1 MHz from 4 GHz at tt, sat at the
        figure of merit of an ideal ring (-165.4 dB), the estimate left out the noise of

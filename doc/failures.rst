@@ -453,7 +453,8 @@ Divider released next to an oscillator edge
    period plus 9 ps later than the oscillator run predicted. Both decks released the
    divider's reset at 1 ns, which at every corner fell 63 to 68 ps before a rising
    oscillator edge, and at ss div_n counted that edge in the oscillator run and not in
-   the transistor run, whose FB drives the converter. The lock bench now measures the
+   the transistor run, whose FB drives the converter. The divider bench at the
+   crossings gives div_n a reset setup time of 73 ps at ss_cold and 57 ps at ss_c08. The lock bench now measures the
    oscillator's edges in the oscillator run and, when the release lies more than an
    eighth of a period from the middle between two edges, moves it to the middle and
    repeats that run (7 CPU seconds), and the transistor run releases the divider at
@@ -859,8 +860,8 @@ Charge kick of a fine bit
    plates (Charge kick of a fine bit) the kick reached 0.23 ps for bit 2 and 4.5 ps for
    the MSB, against a tenth of a fine step's phase in a cycle of 7 to 10 fs. A plate
    that goes off and comes on at the same ring1 level shares little charge, and the
-   MSB still kicks by 0.13 ps there at tt and 0.61 ps at ss. The fine switches are now
-   retimed (Fine and band plates, Retimed fine switches).
+   MSB still kicks by 0.13 ps there at tt and 0.61 ps at ss. The switches are not
+   retimed in the blocks (see Retimed fine switches).
 
 Fine switch clocked from out
    The first retime of the fine switches clocked each register from out. In design runs
@@ -868,6 +869,24 @@ Fine switch clocked from out
    ring1 and the kit flip-flop's output followed 43 to 100 ps later, so the gate of
    bit 6 moved 67 to 74 ps after ring1's rise at ff, 90 to 102 ps at tt and 116 to 141
    ps at ss, where ring1 falls 123 to 125 ps after it rises. At ss every switch would
-   have moved on ring1's falling edge. The registers are now clocked when ring3 falls,
-   through a sense pair, a sixth of a cycle earlier, and the gate moves 22 to 68 ps
-   after ring1's rise at the three corners.
+   have moved on ring1's falling edge. The registers were then clocked when ring3
+   falls, through a sense pair, a sixth of a cycle earlier, and the gate moved 22 to
+   68 ps after ring1's rise at the three corners.
+
+Retimed fine switches
+   With each fine line through a kit inverter and a kit flip-flop clocked from ring3,
+   the toggle kick of a bit that goes off for 40 ns and comes back (its phase after
+   less its phase before, less the phase of the cycles off) read in design runs of
+   the plate-kick bench +0.011, -0.007 and -0.003 ps for bit 2 at tt, ss and ff, within
+   the bench's numerical spread, and -0.284, -0.469 and -0.158 ps for bit 6, 35 to 50
+   tenths of a fine step's phase in a cycle, because the MSB's plate comes back 35 to
+   40 mV under ring1. With the registers the lock bench's transistor run at ss read
+   dco_gain_ratio 1.159, counts 5 and 6 from the first sample, spur -52.2 dBc and 2.69
+   mW, and the dco bench at tt took 776 CPU seconds against 332. In the model bench at
+   tt and ff, the held-node .noise of the oscillator then found no operating point at
+   any point of its first try with the seven flip-flops in the dco (NaN on their
+   internal nodes, then a time step too small at the ring's foot), and the runs were
+   stopped during the retry with gmin raised. The registers
+   and the model's kick of each closing switch are therefore not in the blocks. Each
+   needs the model bench's noise deck to hold the registers out of the oscillator or
+   to start them at a known state.

@@ -530,3 +530,75 @@ from it, so it moves the lock lag but no row. The model bench's chain steps at N
 and 17 without the wires came from runs repeated at a finer step, so part of their
 change is numerical.
 
+
+Lock at twice the wire load
+---------------------------
+
+``make lock-wire2x`` runs the lock bench at tt, ss and ff with wire_scale 2, each corner
+in its own folder. The figures below come from its run at revision 557539f on the
+schematic netlists, with the settling run's figures from its behavioural oscillator and
+the model's from the loop model. Its first run, at revision df833e9, read count 12 in
+every sample of the ss transistor run, because the divider was released next to an
+oscillator edge (design failure notes, Divider released next to an oscillator edge).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - REF to FB peak to peak, last 32 cycles (ps)
+     - 7.38
+     - 11.17
+     - 7.05
+     - at most 37.5
+   * - mean frequency error, last 32 cycles (ppm)
+     - 51.1
+     - 77.6
+     - 55.3
+     - at most 300
+   * - model against the settling run (%)
+     - 13.96
+     - 22.83
+     - 15.23
+     - at most 20
+   * - supply power of the analog blocks (mW)
+     - 3.31
+     - 2.67
+     - 4.16
+     - at most 15 at tt
+   * - reference spur (dBc)
+     - -52.5
+     - -53.8
+     - -76.1
+     - at most -35 at ss
+   * - duty cycle at the buffer output (%)
+     - 48.6
+     - 46.8
+     - 50.1
+     - 45 to 55 (stretch)
+   * - DCO gain in the loop against the fit
+     - 1.005
+     - 1.224
+     - 1.016
+     - 0.8 to 1.25
+   * - first captured count of the transistor run
+     - 5
+     - 7
+     - 6
+     - 4 to 7
+   * - CPU seconds, characterisation / settling / transistor
+     - 261 / 962 / 850
+     - 246 / 784 / 801
+     - 348 / 1091 / 1565
+     -
+
+Every figure but one meets its limit. At ss the model's peak phase move after the
+60 ps step (59.1 ps) falls 22.8% short of the settling run's (76.5 ps), while the rise
+times agree within 3.5%. The cause was not traced. The model takes its TDC from the
+typed-in parameters of the ss corner rather than from the converter on the live biases
+(model_tdc_gain), which is one candidate. The miss stands in the pending list
+(lock_agreement_wire2x).

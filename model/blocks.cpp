@@ -118,7 +118,7 @@ SlowNoise dll_noise(const Params& p, int which, Noise noise)
     return SlowNoise(noise.on ? sigma : 0, bandwidth, noise.seed);
 }
 
-Dco::Dco(const Params& p, const DcoLaw& law, Noise noise) : law(law), kick(p.dco_kick), generator(noise.seed)
+Dco::Dco(const Params& p, const DcoLaw& law, Noise noise) : law(law), generator(noise.seed)
 {
     f = law.frequency(band, fine);
     if (noise.on)
@@ -135,25 +135,11 @@ void Dco::retune(double t)
 
 void Dco::set_codes(double t, int new_band, int new_fine)
 {
-    // no kick on the first codes, which the plates take from power-up
-    int closing = coded ? fine & ~new_fine : 0;
-    coded = true;
-    for (int k = 0; k < fine_bits; ++k)
-        if (closing >> k & 1)
-            pending_kick += kick[k];
     if (new_band == band && new_fine == fine)
         return;
     band = new_band;
     fine = new_fine;
     retune(t);
-}
-
-// codes that the plates hold from the start, with no kick
-void Dco::preset_codes(double t, int new_band, int new_fine)
-{
-    coded = false;
-    pending_kick = 0;
-    set_codes(t, new_band, new_fine);
 }
 
 void Dco::set_scale(double t, double new_scale)
@@ -184,8 +170,7 @@ void Dco::edge()
     phase_last = phase_next;
     phase_edge = phase_next;
     ++count;
-    phase_next = phase_edge + std::max(0.5, 1 + sigma_cycle * normal(generator) + pending_kick * f);
-    pending_kick = 0;
+    phase_next = phase_edge + std::max(0.5, 1 + sigma_cycle * normal(generator));
 }
 
 double Dco::phase(double t) const

@@ -80,15 +80,12 @@ private:
 SlowNoise dll_noise(const Params& p, int which, Noise noise);
 
 // Phase is counted in cycles of an ideal integrator, and each cycle needs 1 + epsilon of it, so the
-// period jitter accumulates as white FM. Edges are whole output cycles. A fine switch that closes
-// shares charge with ring1 and moves the phase by its bit's kick. The fine lines are registered on
-// the DCO's own edge, so the kick falls in the cycle that starts at the next edge.
+// period jitter accumulates as white FM. Edges are whole output cycles.
 class Dco {
 public:
     Dco(const Params& p, const DcoLaw& law, Noise noise);
 
     void set_codes(double t, int band, int fine);
-    void preset_codes(double t, int band, int fine);
     void set_scale(double t, double scale);
     void set_flicker(double t, double y);
 
@@ -102,9 +99,6 @@ private:
     void retune(double t);
 
     const DcoLaw& law;
-    std::array<double, fine_bits> kick;
-    double pending_kick = 0;
-    bool coded = false;
     int band = 32;
     int fine = 64;
     double scale = 1;

@@ -301,7 +301,7 @@ void Loop::close_at(const Closed& closed)
 
     // FB the lag after the next REF edge, one divider delay after its DCO edge
     double t = t_now;
-    dco.preset_codes(t, top->band, top->fine);
+    dco.set_codes(t, top->band, top->fine);
     double f = dco.frequency();
     double t_edge = t_ref_next + closed.lag - div_n.delay;
     int edges = static_cast<int>(std::ceil((t_edge - t) * f - 1e-9));

@@ -31,9 +31,6 @@ const char* usage =
     "  bench PARAMS SWEEP...      logic bench at PARAMS, band sweep over every SWEEP file\n"
     "  dllnoise PARAMS COUNT      each DLL's cell delay error over COUNT REF cycles, its variance against\n"
     "                             the kT/C figure and its correlation from one cycle to the next\n"
-    "  kick PARAMS BAND FINE1 FINE2\n"
-    "                             edge shift of the noiseless DCO that the fine kicks give, going from FINE1\n"
-    "                             to FINE2 and back, against the same DCO with no kicks\n"
     "  step PARAMS STEP TABLE [LEVELS]\n"
     "                            settling run of the lock bench, REF to FB time each cycle into TABLE, dithered\n"
     "                            through the levels of LEVELS when given\n";
@@ -77,32 +74,6 @@ double modulation(const std::string& text)
     if (end == text.c_str() || *end != '\0' || !(amplitude > 0) || amplitude > 100e-12)
         throw UsageError("modulation " + text + " is not a delay of up to 100 ps");
     return amplitude;
-}
-
-// Edge times of the noiseless DCO at BAND, at fine FINE1 from the preset, FINE2 from the middle of
-// cycle 10 and FINE1 again from the middle of cycle 20, with the parameters' kicks or with none. Both
-// change their codes at the same instants, so the difference is the kicks alone.
-std::vector<double> kick_edges(const Params& p, int band, int first, int second, bool kicked)
-{
-    Params bare = p;
-    if (!kicked)
-        bare.dco_kick.fill(0);
-    DcoLaw law(p, 1);
-    Dco dco(bare, law, {false, 1});
-    dco.preset_codes(0, band, first);
-    std::vector<double> edges;
-    double period = 1 / dco.frequency();
-    while (edges.size() < 30) {
-        std::size_t k = edges.size();
-        if (k == 10 || k == 20) {
-            double middle = edges.back() + period / 2;
-            dco.set_codes(middle, band, k == 10 ? second : first);
-        }
-        edges.push_back(dco.next_edge());
-        dco.edge();
-        period = 1 / dco.frequency();
-    }
-    return edges;
 }
 
 double mean(const std::vector<double>& values)
@@ -339,17 +310,6 @@ int main(int argc, char** argv)
                 figure(name + "_correlation", product / square);
                 figure(name + "_expected_correlation", std::exp(-2 * std::acos(-1.0) * bandwidth * t_ref));
             }
-        } else if (command == "kick") {
-            if (argc != 6)
-                throw UsageError("kick takes PARAMS, BAND, FINE1 and FINE2");
-            int band = whole_argument("band", argv[3], bands - 1);
-            int first = whole_argument("fine", argv[4], fine_codes - 1);
-            int second = whole_argument("fine", argv[5], fine_codes - 1);
-            std::vector<double> kicked = kick_edges(p, band, first, second, true);
-            std::vector<double> bare = kick_edges(p, band, first, second, false);
-            figure("before_ps", (kicked[9] - bare[9]) * 1e12);
-            figure("there_ps", (kicked[15] - bare[15]) * 1e12);
-            figure("back_ps", (kicked[25] - bare[25]) * 1e12);
         } else if (command == "step") {
             if (argc != 5 && argc != 6)
                 throw UsageError("step takes PARAMS, STEP, TABLE and optionally LEVELS");

@@ -74,8 +74,6 @@ Params read_params(const std::string& path)
     };
     for (int k = 0; k < tdc_stages; ++k)
         fields.push_back({"tdc_inl_" + std::to_string(k), &p.tdc_inl[k], -3, 3});
-    for (int k = 0; k < fine_bits; ++k)
-        fields.push_back({"dco_kick_" + std::to_string(k) + "_s", &p.dco_kick[k], -20e-12, 20e-12});
     read_fields(path, fields);
 
     if (band != std::floor(band))

@@ -5,7 +5,6 @@
 #include <vector>
 
 constexpr int tdc_stages = 12;
-constexpr int fine_bits = 7;
 
 struct Params {
     std::string corner;
@@ -18,7 +17,6 @@ struct Params {
     double dco_band_f;
     double dco_white_dbc;
     double dco_flicker_corner;
-    std::array<double, fine_bits> dco_kick;
 
     double div_delay;
 

@@ -66,42 +66,21 @@ Cband2_5 bandcap2_5 vss {250.6f*cap_scale}   $ as node 1
 Nband3_5 bandcap3_5 band5 ring3 vdd pmos_slvt l=20n nfin=524 $ as node 1
 Cband3_5 bandcap3_5 vss {250.6f*cap_scale}   $ as node 1
 
-* fine retime
-* Each fine line is registered when ring3 falls, a sixth of a cycle ahead of ring1's rise, so its
-* switch moves 20 to 70 ps into ring1's high half-cycle at every corner, near the level where an
-* off plate settles. Clocked from out, the flip-flop at ss moved the switch on ring1's falling edge.
-Nretime_p retime_clock ring3 vdd vdd pmos_rvt l=20n nfin=6 $ as the output sense pair, evens the ring loads
-Nretime_n retime_clock ring3 vss vss nmos_rvt l=20n nfin=6 $ as the output sense pair, evens the ring loads
-xfine_in0 vss vdd fine0 fine_d0 INVx1_ASAP7_75t_R $ complement, as the register's output inverts
-xfine_in1 vss vdd fine1 fine_d1 INVx1_ASAP7_75t_R $ complement, as the register's output inverts
-xfine_in2 vss vdd fine2 fine_d2 INVx1_ASAP7_75t_R $ complement, as the register's output inverts
-xfine_in3 vss vdd fine3 fine_d3 INVx1_ASAP7_75t_R $ complement, as the register's output inverts
-xfine_in4 vss vdd fine4 fine_d4 INVx1_ASAP7_75t_R $ complement, as the register's output inverts
-xfine_in5 vss vdd fine5 fine_d5 INVx1_ASAP7_75t_R $ complement, as the register's output inverts
-xfine_in6 vss vdd fine6 fine_d6 INVx1_ASAP7_75t_R $ complement, as the register's output inverts
-xfine_reg0 vss vdd retime_clock fine_d0 fine_gate0 DFFHQNx1_ASAP7_75t_R $ smallest kit flip-flop, 43 to 88 ps to the gate
-xfine_reg1 vss vdd retime_clock fine_d1 fine_gate1 DFFHQNx1_ASAP7_75t_R $ smallest kit flip-flop, 43 to 88 ps to the gate
-xfine_reg2 vss vdd retime_clock fine_d2 fine_gate2 DFFHQNx1_ASAP7_75t_R $ smallest kit flip-flop, 43 to 88 ps to the gate
-xfine_reg3 vss vdd retime_clock fine_d3 fine_gate3 DFFHQNx1_ASAP7_75t_R $ smallest kit flip-flop, 43 to 88 ps to the gate
-xfine_reg4 vss vdd retime_clock fine_d4 fine_gate4 DFFHQNx1_ASAP7_75t_R $ smallest kit flip-flop, 43 to 88 ps to the gate
-xfine_reg5 vss vdd retime_clock fine_d5 fine_gate5 DFFHQNx1_ASAP7_75t_R $ smallest kit flip-flop, 43 to 88 ps to the gate
-xfine_reg6 vss vdd retime_clock fine_d6 fine_gate6 DFFHQNx1_ASAP7_75t_R $ smallest kit flip-flop, 43 to 88 ps to the gate
-
 * fine bank, binary, node 1 only
 * the capacitors sit below binary because the wire load on each plate adds to its weight
-Nfine0 finecap0 fine_gate0 ring1 vdd pmos_slvt l=20n nfin=1 $ on-resistance time constant under 3 ps
+Nfine0 finecap0 fine0 ring1 vdd pmos_slvt l=20n nfin=1 $ on-resistance time constant under 3 ps
 Cfine0 finecap0 vss {0.16f*cap_scale}   $ binary fine weight, trimmed for the plate load
-Nfine1 finecap1 fine_gate1 ring1 vdd pmos_slvt l=20n nfin=2 $ on-resistance time constant under 3 ps
+Nfine1 finecap1 fine1 ring1 vdd pmos_slvt l=20n nfin=2 $ on-resistance time constant under 3 ps
 Cfine1 finecap1 vss {0.5f*cap_scale}   $ binary fine weight, trimmed for the plate load
-Nfine2 finecap2 fine_gate2 ring1 vdd pmos_slvt l=20n nfin=3 $ on-resistance time constant under 3 ps
+Nfine2 finecap2 fine2 ring1 vdd pmos_slvt l=20n nfin=3 $ on-resistance time constant under 3 ps
 Cfine2 finecap2 vss {1.19f*cap_scale}   $ binary fine weight, trimmed for the plate load
-Nfine3 finecap3 fine_gate3 ring1 vdd pmos_slvt l=20n nfin=6 $ on-resistance time constant under 3 ps
+Nfine3 finecap3 fine3 ring1 vdd pmos_slvt l=20n nfin=6 $ on-resistance time constant under 3 ps
 Cfine3 finecap3 vss {2.57f*cap_scale}   $ binary fine weight, trimmed for the plate load
-Nfine4 finecap4 fine_gate4 ring1 vdd pmos_slvt l=20n nfin=12 $ on-resistance time constant under 3 ps
+Nfine4 finecap4 fine4 ring1 vdd pmos_slvt l=20n nfin=12 $ on-resistance time constant under 3 ps
 Cfine4 finecap4 vss {5.31f*cap_scale}   $ binary fine weight, trimmed for the plate load
-Nfine5 finecap5 fine_gate5 ring1 vdd pmos_slvt l=20n nfin=24 $ on-resistance time constant under 3 ps
+Nfine5 finecap5 fine5 ring1 vdd pmos_slvt l=20n nfin=24 $ on-resistance time constant under 3 ps
 Cfine5 finecap5 vss {10.8f*cap_scale}   $ binary fine weight, trimmed for the plate load
-Nfine6 finecap6 fine_gate6 ring1 vdd pmos_slvt l=20n nfin=48 $ on-resistance time constant under 3 ps
+Nfine6 finecap6 fine6 ring1 vdd pmos_slvt l=20n nfin=48 $ on-resistance time constant under 3 ps
 Cfine6 finecap6 vss {21.8f*cap_scale}   $ binary fine weight, trimmed for the plate load
 
 * output buffer
@@ -150,5 +129,4 @@ Cw36 finecap4 vss {0.15f*cap_scale}
 Cw37 finecap5 vss {0.15f*cap_scale}
 Cw38 finecap6 vss {0.15f*cap_scale}
 Cw39 sense vss {0.15f*cap_scale}
-Cw40 retime_clock vss {0.15f*cap_scale}
 .ends dco

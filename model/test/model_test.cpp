@@ -438,20 +438,6 @@ void test_dll_noise()
     expect_failure("dll noise: too few cycles", {"dllnoise", case_file("dll_slow.params"), "10"}, "is under 1000");
 }
 
-// Each closing switch moves the edges by its bit's kick from the next cycle on, and an opening one by
-// nothing. kick.params holds -10 fs times the bit's weight. From 59 to 123 only bit 6 opens, and back
-// it closes. From 63 to 64 bits 0 to 5 close (-630 fs) and bit 6 opens; back, bit 6 closes (-640 fs)
-// while the first shift is rescaled by the ratio of the two frequencies, under 1e-3.
-void test_kick()
-{
-    expect_figures("kick: bit 6 off and on", {"kick", case_file("kick.params"), "39", "59", "123"},
-                   {{"before_ps", 0, 1e-6}, {"there_ps", 0, 1e-6}, {"back_ps", -0.64, 1e-6}});
-    expect_figures("kick: across the carry at 64", {"kick", case_file("kick.params"), "39", "63", "64"},
-                   {{"before_ps", 0, 1e-6}, {"there_ps", -0.63, 1e-6}, {"back_ps", -1.27, 1e-3}});
-    expect_figures("kick: none in the tt corner's preset", {"kick", case_file("tt.params"), "39", "64", "64"},
-                   {{"before_ps", 0, 1e-9}, {"there_ps", 0, 1e-9}, {"back_ps", 0, 1e-9}});
-}
-
 void test_inputs()
 {
     const std::vector<std::pair<std::string, std::string>> garbled = {
@@ -492,7 +478,6 @@ int main(int argc, char** argv)
     const std::vector<std::pair<std::string, std::function<void()>>> groups = {
         {"law", test_law},   {"cold start", test_cold_start}, {"transfer", test_transfer},
         {"step", test_step}, {"dithered step", test_dithered_step}, {"dll noise", test_dll_noise},
-        {"kick", test_kick},
         {"inputs", test_inputs},
     };
     for (const auto& [name, group] : groups) {

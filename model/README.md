@@ -11,7 +11,7 @@ fixed seeds.
 
 | Block | Model |
 |---|---|
-| dco | period against switched capacitance in fine units u = (63 - band) r + (127 - fine), where r is the band step over the fine step. The law passes through the measured band nearest 4 GHz at fine 64 with the measured fine step there, and dT/du = k T^p on each side of it, with one exponent fitted to the top of the range and one to the bottom. White FM is drawn each cycle and flicker FM comes from ten first-order processes spaced a half decade apart. A fine switch that closes moves the phase by its bit's kick in the cycle that starts at the next DCO edge, because the DCO registers its fine lines on its own edge. An opening switch and the first codes are given no kick. |
+| dco | period against switched capacitance in fine units u = (63 - band) r + (127 - fine), where r is the band step over the fine step. The law passes through the measured band nearest 4 GHz at fine 64 with the measured fine step there, and dT/du = k T^p on each side of it, with one exponent fitted to the top of the range and one to the bottom. White FM is drawn each cycle and flicker FM comes from ten first-order processes spaced a half decade apart. |
 | div4 | toggles clk_cnt on every second DCO edge |
 | div_n | FB rises on the Nth DCO edge after div_rst falls and every N edges after that, plus the divider delay |
 | dll1, dll2 | lock flag asserted a lock time after dll_rst is released, restarted while the cell delay needed (0.8 T_dco and 0.75 T_dco) lies outside the locked range. Cells sit at the minimum delay until lock. Once locked, every cell of a line carries its DLL's control voltage noise, a first-order process with the DLL's own bandwidth advanced at each REF edge. |
@@ -42,7 +42,6 @@ delay, the TDC transitions and the ff TDC gain).
 | dco_band_hz | Hz | frequency of dco_band at fine 64 |
 | dco_white_dbc_1mhz | dBc/Hz | white FM phase noise at 1 MHz from 4 GHz |
 | dco_flicker_corner_hz | Hz | offset where flicker FM equals white FM |
-| dco_kick_0_s to dco_kick_6_s | s | edge shift when the fine bit's switch closes, negative for earlier edges |
 | div_delay_s | s | div_n clock to FB |
 | tdc_gain_15, tdc_gain_16, tdc_gain_17 | | TDC step over T_dco/20 at each ratio |
 | tdc_arbiter_offset_s | s | offset common to every arbiter |
@@ -66,7 +65,6 @@ delay, the TDC transitions and the ff TDC gain).
 | figures PARAMS | coldstart_us, bw_mhz, peaking_db (2 ps of modulation), jitter_ps and spur_dbc at 15, 16 and 17, and the speed |
 | bench PARAMS SWEEP... | the logic bench cases, each on one line |
 | dllnoise PARAMS COUNT | each DLL's noise over COUNT REF cycles, dll1_variance_ratio (its variance over dllN_noise_s squared), dll1_correlation from one cycle to the next and dll1_expected_correlation, exp(-2 pi B T_ref), and the same for dll2 |
-| kick PARAMS BAND FINE1 FINE2 | edge shift against a DCO with no kicks at the 10th edge (before_ps), after going from FINE1 to FINE2 (there_ps) and after coming back (back_ps), noiseless |
 | step PARAMS STEP TABLE [LEVELS] | the lock bench's settling run, its REF to FB time, fine code and dither level each cycle written to TABLE, and cycles, first_lag_ps and last_lag_ps |
 
 Bandwidth and peaking come from sinusoidal delay on REF at 19 tones from 0.5 to 40 MHz in the noisy
@@ -107,8 +105,7 @@ modulation at tt and N = 16 against the sampled-loop formula for the calibrated 
 converter typed in, a standard deviation of peaking under 0.05 dB over noise seeds 1 to 8 at tt and
 N = 15, the first two cycles of the tt settling run against the fitted law (within
 0.01 ps), the DLL noise's variance (within 3%) and correlation (within 0.005) over 10^6 cycles at
-5 and 50 MHz of bandwidth, the fine kicks of a closing bit 6 and of the carry from 63 to 64 and none at a preset
-(within 1 fs), and every garbled parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
+5 and 50 MHz of bandwidth, and every garbled parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
 is the logic bench.
 
 ## Settling run
