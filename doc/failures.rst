@@ -664,6 +664,15 @@ Chains on idle pumps in the model bench
    biases (model_tdc_gain in the pending list). Starting the pump nodes from an
    operating point of the pumps alone is the next attempt.
 
+TDC gain outside the model's range under a planted fault
+   In the CI run of 92d5d73 the planted fault that takes dll1's detector reference from
+   the clock input gave bandwidths of 10.2 MHz at tt and 14.3 MHz at ff, but at ss the
+   model bench stopped, because the faulted step at N = 17 gave a TDC gain of 0.514 of
+   T_dco/20, and its run at 0.94 of that gain (0.483) lay outside the model's accepted
+   range of 0.5 to 2. The fault therefore counted as not caught. The model now accepts
+   0.25 to 4, which still rejects a step given in the wrong unit, so that a converter
+   far off its step still gives loop figures to judge.
+
 Ring noise at ss and -20 C
    At the ss_cold crossing (ss, 0.665 V, -20 C) the held-node .noise run of the
    oscillator found no operating point at kicks 0 and 15, nor 20 mV higher, and the
@@ -890,3 +899,13 @@ Retimed fine switches
    and the model's kick of each closing switch are therefore not in the blocks. Each
    needs the model bench's noise deck to hold the registers out of the oscillator or
    to start them at a known state.
+
+Lock on the MSB carry
+   In a design run of the lock bench at ss at revision 557539f, fine moved between 63
+   and 64 in the transistor run, and dco_gain_ratio read 1.627 against the 1.065 of
+   the run with the plates started where they settle. Every such step turns bit 6 and
+   all the low bits over, so the loop sits where the plate kicks are largest. The band
+   search aims the preset at the middle of the fine range, and the modulator toggles
+   the codes around it. Aiming the search at a code away from 64, which the band
+   overlap of at least a third of a band allows, or splitting the MSB into equal units,
+   would keep the carry out of lock. Neither is built.

@@ -58,9 +58,10 @@ Params read_params(const std::string& path)
         {"dco_white_dbc_1mhz", &p.dco_white_dbc, -200, -40},
         {"dco_flicker_corner_hz", &p.dco_flicker_corner, 0, 1e9},
         {"div_delay_s", &p.div_delay, 0, 1e-9},
-        {"tdc_gain_15", &p.tdc_gain[0], 0.5, 2},
-        {"tdc_gain_16", &p.tdc_gain[1], 0.5, 2},
-        {"tdc_gain_17", &p.tdc_gain[2], 0.5, 2},
+        // a quarter to four steps, so that a converter far off T_dco/20 still gives loop figures
+        {"tdc_gain_15", &p.tdc_gain[0], 0.25, 4},
+        {"tdc_gain_16", &p.tdc_gain[1], 0.25, 4},
+        {"tdc_gain_17", &p.tdc_gain[2], 0.25, 4},
         {"tdc_arbiter_offset_s", &p.tdc_arbiter_offset, -50e-12, 50e-12},
         {"tdc_noise_s", &p.tdc_noise, 0, 50e-12},
         {"dll1_noise_s", &p.dll1_noise, 0, 10e-12},
