@@ -457,6 +457,8 @@ K8 go with the wire-load re-report, and K10 is taken up once the specification s
        and at ff and N = 15 the firing step lies about 2.6% above the idle lines' step. A design run that put the model bench's chains
        on idle pumps gave no usable step, because the pumps' replica nodes start at zero
        under uic (design failure notes, Chains on idle pumps in the model bench).
+       In the CI run of 758b6ce the model's step lies within 1% of tdc_step at eight of
+       the nine corners and ratios and 2.26% under it at ff and N = 15.
    * - K3
      - Bandwidth and peaking came from one noise seed, with peaking the largest raw
        tone gain: over 16 seeds the peaking spread by 0.15 to 0.19 dB, and one seed
@@ -489,10 +491,13 @@ K8 go with the wire-load re-report, and K10 is taken up once the specification s
      - Partly fixed. In design runs at N = 15 the step reads +1.2%, +1.8% and +3.6% off
        T/20 at tt, ss and ff, and the firing errors 0.96/2.79, -0.53/-1.82 and
        1.47/4.75 ps, so delta2 at ff still misses its 3 ps budget after five recorded
-       attempts (tdc_bias_pull in the pending list). Both DLLs lock from reset at ss in
-       52.1 and 31.7 ns (46.1 and 52.9 ns before), and cases (a) and (b) of make
-       dll-cases pass at tt. The README's results table gives every corner and ratio
-       from its CI run.
+       attempts. In the CI run of 758b6ce the step lies 0.05 to 3.30% off T/20 at every
+       corner and ratio, within 10.6 to 14.4 ps with 0.63 ps of margin at ff and N = 15
+       (0.28 ps before), and the firing errors meet their budgets at tt at single wire
+       load but reach +2.25/+4.58 ps at ff and -2.19/-4.51 ps at ss over all ratios and
+       wire scales (tdc_bias_pull in the pending list). Both DLLs lock from reset at ss
+       in 53.1 and 31.7 ns (46.1 and 52.9 ns before), and cases (a) and (b) of make
+       dll-cases pass at tt in design runs.
    * - K5
      - With the dither delay wired, the ss transistor run read count 8 first, because
        the first clock edge of each DLL line at rest lifted vctrl by 3 to 26 mV and the
@@ -521,7 +526,9 @@ K8 go with the wire-load re-report, and K10 is taken up once the specification s
        the phase kick (make plate-kick).
      - transistor run's dco_gain_ratio at every corner; make plate-kick at tt and ss
      - Partly fixed. Design runs of the lock bench read dco_gain_ratio 1.050, 1.065
-       and 1.074 at tt, ss and ff, and make lock-wire2x 1.005, 1.224 and 1.016. The
+       and 1.074 at tt, ss and ff, and make lock-wire2x 1.005, 1.224 and 1.016, but the
+       CI run of 758b6ce reads 1.002, 1.627 and 1.073, because at ss the loop locks on
+       the MSB carry (failure note, Lock on the MSB carry). The
        check gives kicks of up to 4.5 ps for the MSB and 0.23 ps for bit 2 at ss, far
        over a tenth of a fine step's phase in a cycle (7 to 10 fs). Fine switches
        retimed on ring3 brought bit 2 within the numerical spread and left the MSB's
@@ -556,9 +563,10 @@ K8 go with the wire-load re-report, and K10 is taken up once the specification s
        5 uA from the bias block, so that it follows the cell current over the corners.
        make tdc-mismatch-ff runs the mismatch bench once at ff.
      - tdc bench at every corner; make tdc-mismatch-ff
-     - Fixed in design runs. The ratios read 0.43/-0.38 at tt, 0.50/0.57 at ss and
-       0.21/-0.26 at ff for dll1/dll2 at N = 15, where the resistor-fed pump ran from
-       about 0.8 at ss to -0.3 at ff. make tdc-mismatch-ff at revision df833e9 gave a
+     - Fixed. In the CI run of 758b6ce the ratios of successive cycle errors lie
+       between -0.37 and 0.33 at tt, 0.41 and 0.68 at ss and -0.48 and 0.41 at ff over
+       every ratio and wire scale, where the resistor-fed pump ran from about 0.8 at ss
+       to -0.3 at ff in design runs, so no corner rings. make tdc-mismatch-ff at revision df833e9 gave a
        worst INL of 1.122 LSB over the 16 seeds (0.976 at tt in a design run of the same
        tree), steps from 8.44 to 17.41 ps (12.74 ps without mismatch) and loop
        bandwidths up to 12.19 MHz over the seeds (tdc_mismatch_bandwidth in the pending

@@ -671,7 +671,8 @@ TDC gain outside the model's range under a planted fault
    T_dco/20, and its run at 0.94 of that gain (0.483) lay outside the model's accepted
    range of 0.5 to 2. The fault therefore counted as not caught. The model now accepts
    0.25 to 4, which still rejects a step given in the wrong unit, so that a converter
-   far off its step still gives loop figures to judge.
+   far off its step still gives loop figures to judge. A design run of the model bench
+   at ss with the fault applied then gave 14.3 MHz.
 
 Ring noise at ss and -20 C
    At the ss_cold crossing (ss, 0.665 V, -20 C) the held-node .noise run of the

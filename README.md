@@ -64,52 +64,64 @@ the same sources.
 
 ## Results
 
-Every figure below comes from the schematic netlists, or from the C++ loop model fed
-by schematic runs at the same corner where the row says model. None comes from an
-extracted layout, because nothing analog is drawn on ASAP7. Each figure comes from the CI
-run of revision cf68639 on a clean clone, whose sign-off ended SIGNOFF OPEN: every row
-that failed is on the list in signoff/pending.
+Every figure below comes from the schematic netlists with the estimated wire loads, or
+from the C++ loop model fed by schematic runs at the same corner where the row says
+model. None comes from an extracted layout, because nothing analog is drawn on ASAP7.
+Each figure comes from the CI run of revision 758b6ce on a clean clone, whose sign-off
+ended SIGNOFF OPEN: every row that failed is on the list in signoff/pending.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| lowest output frequency (GHz) | 2.204 | 1.266 | 3.601 | at most 3.75 | dco bench |
-| highest output frequency (GHz) | 7.084 | 4.568 | 10.59 | at least 4.25 | dco bench |
-| least band overlap (band) | 0.406 | 0.414 | 0.383 | at least 0.333 | dco bench |
-| TDC step, N = 15 (ps) | 12.85 | 12.84 | 14.12 | 10.6 to 14.4 | tdc bench, both DLLs in their loops |
-| TDC step, N = 16 (ps) | 11.99 | 12.04 | 12.59 | 10.6 to 14.4 | as above |
-| TDC step, N = 17 (ps) | 12.47 | 12.39 | 12.94 | 10.6 to 14.4 | as above |
-| TDC step against T/20, N = 15 / 16 / 17 | 0.964 / 0.959 / 1.060 | 0.963 / 0.963 / 1.053 | 1.059 / 1.007 / 1.100 | | as above |
-| model's TDC gain against T/20, N = 15 / 16 / 17 | 1.015 / 1.010 / 1.011 | 1.014 / 1.015 / 1.019 | 1.007 / 1.008 / 1.010 | | model bench, chains held at the open-loop search |
-| TDC step, wire loads doubled, nearest a limit (ps) | 11.96 | 12.05 | 14.13 | 10.6 to 14.4 | tdc bench |
-| DLL static errors idle, delta1 / delta2 (ps), N = 16 | +1.12 / +0.97 | -0.23 / -1.33 | +1.35 / +1.23 | 2 / 3 (plan) | as above |
-| DLL static errors while the converter fires, N = 16 (ps) | +1.69 / +3.35 | -2.06 / -1.24 | +3.24 / +9.86 | 2 / 3 (plan) | as above |
-| DLL static errors while the converter fires, worst of all runs (ps) | +3.12 / +3.35 | -3.19 / -1.96 | +8.42 / +9.86 | 2 / 3 (plan) | as above, every ratio and wire scale |
-| DLL lock from reset, DLL1 / DLL2 (ns) | 22.7 / 26.9 | 46.1 / 52.9 | 12.7 / 15.0 | | as above, N = 16 |
-| TDC INL, worst of 16 seeds (LSB) | 0.971 | | | at most 2 | tdc_mismatch bench |
-| TDC INL, wire loads doubled (LSB) | 0.982 | | | at most 2 | as above |
-| TDC step over the seeds (ps) | 9.5 to 16.2 | | | | as above |
-| loop bandwidth over the seeds (MHz) | 4.0 to 11.4 | | | | model on each seed's transitions, tdc_mismatch bench |
-| REF to FB peak to peak, last 32 cycles (ps) | 10.61 | 7.35 | 7.23 | at most 37.5 | lock bench, settling run |
-| mean frequency error, last 32 cycles (ppm) | 85.9 | 48.7 | 51.4 | at most 300 | as above |
-| settling cycles after the 60 ps step | 15 | 14 | 14 | | as above |
+| lowest output frequency (GHz) | 2.202 | 1.265 | 3.600 | at most 3.75 | dco bench |
+| highest output frequency (GHz) | 7.086 | 4.568 | 10.59 | at least 4.25 | dco bench |
+| least band overlap (band) | 0.425 | 0.432 | 0.415 | at least 0.333 | dco bench |
+| TDC step, N = 15 (ps) | 13.41 | 13.53 | 13.77 | 10.6 to 14.4 | tdc bench, both DLLs in their loops, converter firing |
+| TDC step, N = 16 (ps) | 12.49 | 12.66 | 12.61 | 10.6 to 14.4 | as above |
+| TDC step, N = 17 (ps) | 11.82 | 11.87 | 12.00 | 10.6 to 14.4 | as above |
+| TDC step against T/20, N = 15 / 16 / 17 (%) | +0.58 / -0.05 / +0.50 | +1.45 / +1.27 / +0.94 | +3.30 / +0.88 / +1.99 | | as above |
+| model's TDC step, N = 15 / 16 / 17 (ps) | 13.43 / 12.50 / 11.92 | 13.58 / 12.74 / 11.97 | 13.46 / 12.59 / 11.88 | | model bench, chains on held biases |
+| model's TDC step against tdc_step (%) | +0.14 / +0.05 / +0.80 | +0.42 / +0.62 / +0.81 | -2.26 / -0.18 / -0.99 | within 1 (review K2) | model and tdc benches |
+| TDC step, wire loads doubled, nearest a limit (ps) | 13.44 | 13.54 | 13.71 | 10.6 to 14.4 | tdc bench |
+| DLL static errors idle, delta1 / delta2 (ps), N = 16 | +1.26 / +1.36 | -0.32 / -1.19 | +1.73 / +1.79 | 2 / 3 (plan) | tdc bench |
+| DLL static errors while the converter fires, N = 16 (ps) | +1.40 / +1.11 | -0.67 / -2.90 | +2.05 / +1.84 | 2 / 3 (plan) | as above |
+| DLL static errors while the converter fires, worst of all runs (ps) | +1.78 / +3.03 | -2.19 / -4.51 | +2.25 / +4.58 | 2 / 3 (plan) | as above, every ratio and wire scale |
+| ratio of successive DLL cycle errors, range over all runs | -0.37 to 0.33 | 0.41 to 0.68 | -0.48 to 0.41 | | as above |
+| DLL lock from reset, DLL1 / DLL2 (ns) | 20.8 / 17.8 | 53.1 / 31.7 | 14.6 / 13.5 | | as above, N = 16 |
+| TDC INL, worst of 16 seeds (LSB) | 0.962 | | | at most 2 | tdc_mismatch bench |
+| TDC INL, wire loads doubled (LSB) | 0.963 | | | at most 2 | as above |
+| TDC step over the seeds (ps) | 9.46 to 15.63 | | | | as above |
+| loop bandwidth over the seeds (MHz) | 3.79 to 10.54 | | | | model on each seed's transitions, tdc_mismatch bench |
+| REF to FB peak to peak, last 32 cycles (ps) | 7.39 | 7.22 | 6.26 | at most 37.5 | lock bench, settling run |
+| mean frequency error, last 32 cycles (ppm) | 53.3 | 58.0 | 38.7 | at most 300 | as above |
+| settling cycles after the 60 ps step | 14 | 14 | 13 | | as above |
 | held cycles at dither levels 0 / 1 / 2 / 3 | 10 / 7 / 6 / 8 | 10 / 7 / 6 / 8 | 10 / 7 / 6 / 8 | | as above, from the 31 filter samples |
-| model against the settling run (%) | 11.0 | 9.6 | 11.5 | at most 20 | lock bench, settling run and model |
-| supply power of the analog blocks (mW) | 2.79 | 2.08 | 3.78 | at most 15 at tt | lock bench, transistor run |
-| reference spur (dBc) | -56.1 | -46.2 | -72.8 | at most -35 at ss | as above |
-| duty cycle at the buffer output (%) | 48.9 | 47.6 | 50.2 | 45 to 55 (stretch) | as above |
-| DCO gain in the loop against the fit | 1.037 | 1.196 | 0.967 | | as above |
-| first captured count of the transistor run | 6 | 7 | 5 | 4 to 7 | as above |
-| loop bandwidth, worst ratio (MHz) | 5.78 | 5.75 | 5.71 | 4.5 to 7.5 | model, model bench, sampled loop fitted to 19 tones |
-| loop peaking, worst ratio (dB) | 1.04 | 1.03 | 1.04 | at most 1.5 | as above |
-| spread of bandwidth / peaking over noise seeds 1 to 8, worst ratio | 0.047 MHz / 0.037 dB | 0.042 / 0.036 | 0.036 / 0.025 | | as above |
-| highest bandwidth with the TDC gain at 0.94, and its peaking | 6.68 MHz / 0.97 dB | 6.68 / 0.95 | 6.32 / 0.96 | | as above, at the ratios of the worst bandwidth and peaking |
-| lowest bandwidth with the TDC gain at 1.06, and its peaking | 5.16 MHz / 1.08 dB | 5.16 / 1.10 | 5.16 / 1.08 | | as above |
-| integrated jitter, 10 kHz to 100 MHz (ps) | 1.36 | 1.44 | 1.36 | at most 5 | model estimate from the ISF and .noise, model bench |
-| cold start, worst ratio (us) | 4.17 | 4.21 | 4.29 | at most 5 | model, model bench |
-| DCO law against held-back codes, worst (%) | -0.18 | +2.45 | +0.08 | | model law against schematic runs, model bench |
-| bandwidth / peaking, wire loads doubled | 5.78 MHz / 1.05 dB | 5.78 / 1.02 | 5.72 / 1.05 | as above | model, model bench |
-| jitter / cold start, wire loads doubled | 1.36 ps / 4.17 us | 1.45 / 4.19 | 1.36 / 4.29 | as above | model, model bench |
+| model against the settling run (%) | 11.4 | 12.6 | 19.4 | at most 20 | lock bench, settling run and model |
+| supply power of the analog blocks (mW) | 3.29 | 2.65 | 4.15 | at most 15 at tt | lock bench, transistor run |
+| reference spur (dBc) | -52.4 | -54.6 | -55.6 | at most -35 at ss | as above |
+| duty cycle at the buffer output (%) | 48.6 | 46.8 | 50.1 | 45 to 55 (stretch) | as above |
+| DCO gain in the loop against the fit | 1.002 | 1.627 | 1.073 | 0.8 to 1.25 (review K6) | as above |
+| first captured count of the transistor run | 5 | 6 | 6 | 4 to 7 | as above |
+| loop bandwidth, worst ratio (MHz) | 6.19 | 5.76 | 5.62 | 4.5 to 7.5 | model, model bench, sampled loop fitted to 19 tones |
+| loop peaking, worst ratio (dB) | 1.06 | 1.06 | 1.09 | at most 1.5 | as above |
+| spread of bandwidth / peaking over noise seeds 1 to 8, worst ratio | 0.034 MHz / 0.031 dB | 0.030 / 0.029 | 0.032 / 0.037 | | as above |
+| highest bandwidth with the TDC gain at 0.94, and its peaking | 6.98 MHz / 0.96 dB | 6.64 / 1.00 | 6.32 / 1.01 | | as above, at the ratios of the worst bandwidth and peaking |
+| lowest bandwidth with the TDC gain at 1.06, and its peaking | 5.29 MHz / 1.09 dB | 5.17 / 1.11 | 5.07 / 1.16 | | as above |
+| integrated jitter, 10 kHz to 100 MHz (ps) | 1.34 | 1.43 | 1.33 | at most 5 | model estimate, model bench (see below for its noise) |
+| cold start, worst ratio (us) | 4.29 | 4.26 | 4.18 | at most 5 | model, model bench |
+| ring power (mW) and figure of merit at 1 MHz (dB) | 1.83 / -165.3 | 1.17 / -165.3 | 2.73 / -165.9 | | model bench, schematic |
+| DCO law against held-back codes, worst (%) | -0.16 | +2.44 | -0.10 | | model law against schematic runs, model bench |
+| bandwidth / peaking, wire loads doubled | 6.27 MHz / 1.05 dB | 5.78 / 1.06 | 5.59 / 1.08 | as above | model, model bench |
+| jitter / cold start, wire loads doubled | 1.34 ps / 4.29 us | 1.44 / 4.21 | 1.33 / 4.18 | as above | model, model bench |
 | logic bench failures / reset unknowns | 0 / 0 | | | 0 / 0 | logic bench, model and Icarus |
+
+The jitter rows rest on the ring's white FM from its impulse sensitivity and .noise,
+which `make ring-noise` checks against a transient of the loaded ring with seeded
+noise sources (64.72 fs a cycle against the estimate's 63.54 fs at tt,
+doc/ring_noise.rst), on the .noise flicker corner, on each DLL's kT/C noise as a
+first-order process at that DLL's bandwidth, and on the chain, pump and quantisation
+noise of the converter. They leave out the charge kicks of the fine bank's plates (Fine
+and band plates). At ss the loop locks on the MSB carry (fine 63 and 64), where those
+kicks are largest, and the DCO gain in the loop reads 1.627 of the fit there.
 
 ### Margins
 
@@ -119,9 +131,64 @@ distance to the nearer limit, in the row's unit. Every figure comes from the sch
 with the estimated wire loads, or from the loop model fed by such runs where the run
 says model. The 1x figures and the 2x figures of the tdc, tdc_mismatch and model
 benches come from the CI run named in the last column, and the 2x figures of the lock
-bench from `make lock-wire2x` at the revision named there.
+bench from `make lock-wire2x` at the revision named there (doc/wire_loads.rst). The one
+negative margin, the model's agreement with the settling run at ss with doubled wires,
+stands in signoff/pending (lock_agreement_wire2x), and the thinnest positive ones are
+the same row at ff (0.61%) and the lowest frequency at ff (0.15 GHz). The bring-up row
+has no figure yet.
 
 <!-- margin table, generated by doc/margin_table.py; do not edit by hand -->
+| Row | Corner | 1x | 2x | Limit | Margin 1x | Margin 2x | Unit | Run |
+|---|---|---|---|---|---|---|---|---|
+| dco_fmin | tt | 2.202 | 2.202 | at most 3.75 | 1.548 | 1.548 | GHz | dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load |
+| dco_fmin | ss | 1.265 | 1.265 | at most 3.75 | 2.485 | 2.485 | GHz | dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load |
+| dco_fmin | ff | 3.6 | 3.6 | at most 3.75 | 0.1499 | 0.1499 | GHz | dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load |
+| dco_fmax | tt | 7.086 | 7.086 | at least 4.25 | 2.836 | 2.836 | GHz | dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load |
+| dco_fmax | ss | 4.568 | 4.568 | at least 4.25 | 0.3177 | 0.3177 | GHz | dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load |
+| dco_fmax | ff | 10.59 | 10.59 | at least 4.25 | 6.338 | 6.338 | GHz | dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load |
+| dco_overlap | tt | 0.4248 | 0.4248 | at least 0.3333 | 0.09155 | 0.09155 | band | dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load |
+| dco_overlap | ss | 0.4317 | 0.4317 | at least 0.3333 | 0.09836 | 0.09836 | band | dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load |
+| dco_overlap | ff | 0.4153 | 0.4153 | at least 0.3333 | 0.08197 | 0.08197 | band | dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load |
+| tdc_step | tt, N = 15 | 13.41 | 13.44 | 10.6 to 14.4 | 0.9895 | 0.9563 | ps | tdc bench, schematic, CI run of 758b6ce |
+| tdc_step | tt, N = 16 | 12.49 | 12.48 | 10.6 to 14.4 | 1.894 | 1.881 | ps | tdc bench, schematic, CI run of 758b6ce |
+| tdc_step | tt, N = 17 | 11.82 | 11.83 | 10.6 to 14.4 | 1.223 | 1.23 | ps | tdc bench, schematic, CI run of 758b6ce |
+| tdc_step | ss, N = 15 | 13.53 | 13.54 | 10.6 to 14.4 | 0.8731 | 0.8647 | ps | tdc bench, schematic, CI run of 758b6ce |
+| tdc_step | ss, N = 16 | 12.66 | 12.64 | 10.6 to 14.4 | 1.741 | 1.758 | ps | tdc bench, schematic, CI run of 758b6ce |
+| tdc_step | ss, N = 17 | 11.87 | 11.83 | 10.6 to 14.4 | 1.275 | 1.234 | ps | tdc bench, schematic, CI run of 758b6ce |
+| tdc_step | ff, N = 15 | 13.77 | 13.71 | 10.6 to 14.4 | 0.6269 | 0.6941 | ps | tdc bench, schematic, CI run of 758b6ce |
+| tdc_step | ff, N = 16 | 12.61 | 12.51 | 10.6 to 14.4 | 1.791 | 1.889 | ps | tdc bench, schematic, CI run of 758b6ce |
+| tdc_step | ff, N = 17 | 12 | 12.08 | 10.6 to 14.4 | 1.399 | 1.478 | ps | tdc bench, schematic, CI run of 758b6ce |
+| tdc_inl | tt | 0.962 | 0.963 | at most 2 | 1.038 | 1.037 | LSB | tdc_mismatch bench, schematic, CI run of 758b6ce |
+| loop_bw | tt | 6.195 | 6.267 | 4.5 to 7.5 | 1.305 | 1.233 | MHz | model bench, model fed by schematic runs, CI run of 758b6ce |
+| loop_bw | ss | 5.758 | 5.782 | 4.5 to 7.5 | 1.258 | 1.282 | MHz | model bench, model fed by schematic runs, CI run of 758b6ce |
+| loop_bw | ff | 5.621 | 5.59 | 4.5 to 7.5 | 1.121 | 1.09 | MHz | model bench, model fed by schematic runs, CI run of 758b6ce |
+| loop_peaking | tt | 1.055 | 1.051 | at most 1.5 | 0.445 | 0.4486 | dB | model bench, model fed by schematic runs, CI run of 758b6ce |
+| loop_peaking | ss | 1.057 | 1.065 | at most 1.5 | 0.4425 | 0.4352 | dB | model bench, model fed by schematic runs, CI run of 758b6ce |
+| loop_peaking | ff | 1.087 | 1.077 | at most 1.5 | 0.413 | 0.4226 | dB | model bench, model fed by schematic runs, CI run of 758b6ce |
+| jitter | tt | 1.339 | 1.339 | at most 5 | 3.661 | 3.661 | ps | model bench, model fed by schematic runs, CI run of 758b6ce |
+| jitter | ss | 1.434 | 1.438 | at most 5 | 3.566 | 3.562 | ps | model bench, model fed by schematic runs, CI run of 758b6ce |
+| jitter | ff | 1.33 | 1.326 | at most 5 | 3.67 | 3.674 | ps | model bench, model fed by schematic runs, CI run of 758b6ce |
+| cold_start | tt | 4.292 | 4.292 | at most 5 | 0.708 | 0.708 | us | model bench, model fed by schematic runs, CI run of 758b6ce |
+| cold_start | ss | 4.256 | 4.208 | at most 5 | 0.744 | 0.792 | us | model bench, model fed by schematic runs, CI run of 758b6ce |
+| cold_start | ff | 4.176 | 4.176 | at most 5 | 0.824 | 0.824 | us | model bench, model fed by schematic runs, CI run of 758b6ce |
+| bringup | tt | no figure | no figure | at most 0 | no figure | no figure |  | model bench, model fed by schematic runs, no 2x run |
+| bringup | ss | no figure | no figure | at most 0 | no figure | no figure |  | model bench, model fed by schematic runs, no 2x run |
+| bringup | ff | no figure | no figure | at most 0 | no figure | no figure |  | model bench, model fed by schematic runs, no 2x run |
+| lock_typical | tt | 7.391 | 7.381 | at most 37.5 | 30.11 | 30.12 | ps | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
+| lock_corners | tt | 7.391 | 7.381 | at most 37.5 | 30.11 | 30.12 | ps | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
+| lock_corners | ss | 7.224 | 11.17 | at most 37.5 | 30.28 | 26.33 | ps | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
+| lock_corners | ff | 6.257 | 7.055 | at most 37.5 | 31.24 | 30.45 | ps | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
+| lock_frequency | tt | 53.29 | 51.1 | at most 300 | 246.7 | 248.9 | ppm | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
+| lock_frequency | ss | 58.03 | 77.63 | at most 300 | 242 | 222.4 | ppm | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
+| lock_frequency | ff | 38.7 | 55.27 | at most 300 | 261.3 | 244.7 | ppm | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
+| model_agreement | tt | 11.36 | 13.96 | at most 20 | 8.644 | 6.037 | % | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
+| model_agreement | ss | 12.56 | 22.83 | at most 20 | 7.444 | -2.827 | % | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
+| model_agreement | ff | 19.39 | 15.23 | at most 20 | 0.6112 | 4.771 | % | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
+| ref_spur | ss | -54.59 | -53.83 | at most -35 | 19.59 | 18.83 | dBc | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
+| power | tt | 3.291 | 3.31 | at most 15 | 11.71 | 11.69 | mW | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
+| duty_cycle | tt | 48.62 | 48.62 | 45 to 55 | 3.616 | 3.617 | % | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
+| duty_cycle | ss | 46.8 | 46.79 | 45 to 55 | 1.798 | 1.789 | % | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
+| duty_cycle | ff | 50.11 | 50.11 | 45 to 55 | 4.891 | 4.89 | % | lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f |
 <!-- end of margin table -->
 
 The settling run has a behavioural oscillator and divider fitted to the DCO runs at the
@@ -195,27 +262,29 @@ the crossings of the corners (`make crossings`, doc/crossings.rst).
 
 ### CPU time
 
-Taken from the sign-off logs of the CI run of cf68639 on 8 cores (nproc 8, AMD EPYC),
-one thread a run. As a reference for other machines, the tt dco bench took 332 CPU
+Taken from the sign-off logs of the CI run of 758b6ce on 8 cores (nproc 8, AMD EPYC),
+one thread a run. As a reference for other machines, the tt dco bench took 283 CPU
 seconds there. Every run starts at once, and every bench but lock runs at a lower
 priority, so the CPU seconds of a run depend on the load beside it (the tt settling run
-took 1080 CPU seconds in a design run alone and 1320 in this CI run).
+took 1017 CPU seconds in the CI run of 92d5d73 and 1103 in this one).
 
 | Bench | CPU minutes a run | Runs in sign-off | Runs in this CI run |
 |---|---|---|---|
-| lock, characterisation | 4.6 to 7.5 | 3 | tt 6.1, ss 4.6, ff 7.5 |
-| lock, settling run | 18 to 25 | 3 | tt 22.0, ss 18.2, ff 25.3 |
-| lock, transistor run with its pump and kick runs | 18 to 33 | 3 | tt 18.8, ss 18.3, ff 33.3 |
-| tdc | 4.3 to 10.4 | 18 | 114.6 in all, the three runs from reset 8.4 to 8.7 |
-| tdc_mismatch | 18.6 to 19.4 | 2 | tt 19.4, tt with wire loads doubled 18.6 |
-| dco | 5.0 to 6.6 | 3 | tt 5.5, ss 5.0, ff 6.6 |
-| model | 5.0 to 8.0 | 6 | 39.0 in all, ff 8.0 |
+| lock, characterisation | 4.4 to 7.2 | 3 | tt 4.5, ss 4.4, ff 7.2 |
+| lock, settling run | 15 to 20 | 3 | tt 18.4, ss 15.1, ff 20.4 |
+| lock, transistor run with its pump run | 15 to 28 | 3 | tt 15.9, ss 15.2, ff 28.2 |
+| tdc | 6.6 to 12.9 | 18 | 143.2 in all, the three runs from reset 9.1 to 9.9 |
+| tdc_mismatch | 16.4 to 16.6 | 2 | tt 16.6, tt with wire loads doubled 16.4 |
+| dco | 4.3 to 5.4 | 3 | tt 4.7, ss 4.3, ff 5.4 |
+| model | 3.4 to 7.0 | 6 | 24.3 in all, ff 7.0 |
 | logic | under 1 | 1 | |
 
-The whole CI run took 55 minutes: about 2 for the build and the tests, 46 for the
-sign-off rows, whose critical path is the ff lock bench, and 7 for the faults. The tdc
-bench costs 4.3 to 10.4 CPU minutes a run against the 4 that the plan allows. The faults
-are described in doc/failures.rst and signoff/txpll.toml.
+The whole CI run took 56 minutes: about 1.5 for the build and the tests, 49 for the
+sign-off rows, whose critical path is the ff lock bench, and 6 for the faults. The tdc
+bench costs 6.6 to 12.9 CPU minutes a run against the 4 that the plan allows, a quarter
+more in all than in the CI run of cf68639, and it now runs two idle reference cycles
+before the converter fires. The faults are described in doc/failures.rst and
+signoff/txpll.toml.
 
 ## Commands
 
