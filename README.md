@@ -116,8 +116,8 @@ ended SIGNOFF OPEN: every row that failed is on the list in signoff/pending.
 
 The jitter rows rest on the ring's white FM from its impulse sensitivity and .noise,
 which `make ring-noise` checks against a transient of the loaded ring with seeded
-noise sources (64.72 fs a cycle against the estimate's 63.54 fs at tt,
-doc/ring_noise.rst), on the .noise flicker corner, on each DLL's kT/C noise as a
+noise sources (64.72 fs a cycle against the estimate's 63.54 fs, one schematic run at tt
+on the working tree after revision ebb606c, doc/ring_noise.rst), on the .noise flicker corner, on each DLL's kT/C noise as a
 first-order process at that DLL's bandwidth, and on the chain, pump and quantisation
 noise of the converter. They leave out the charge kicks of the fine bank's plates (Fine
 and band plates). At ss the loop locks on the MSB carry (fine 63 and 64), where those
@@ -231,8 +231,8 @@ the baseline and the errors while the converter fires, the ratio of successive c
 errors of each DLL while it settles, the bias swings, both captured words, and the step
 from the tap edges with its error from T/20. The chain cells kick the live biases
 through their overlap capacitance, which the pumps' decoupling (4 pF on vbn, 0.5 pF from
-vbp to each rail) takes up. DLL2's firing-cycle error at ff still lies over its 3 ps
-budget (tdc_bias_pull in signoff/pending).
+vbp to each rail) takes up. The firing-cycle errors still lie over their 2 and 3 ps
+budgets at ss and ff and with doubled wires at tt (tdc_bias_pull in signoff/pending).
 Every clock period of the bench comes from one oscillator period rounded to 1 fs, so that
 clock edges that coincide in theory also coincide in the run.
 
