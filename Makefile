@@ -32,7 +32,7 @@ $(BUILD)/obj/%.o: model/%.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXSTD) $(CXXFLAGS) -MMD -MP -c $< -o $@
 
-test: test-measure test-logic lint logic-reset regs-check test-model
+test: test-measure test-logic lint logic-reset regs-check test-model test-sw
 
 test-measure: $(BUILD)/bin/measure $(BUILD)/bin/measure_test
 	$(BUILD)/bin/measure_test $(BUILD)/bin/measure tests/cases/measure $(BUILD)/test/measure
@@ -177,6 +177,9 @@ MODEL_SOURCES := $(wildcard model/*.cpp)
 MODEL_OBJECTS := $(MODEL_SOURCES:model/%.cpp=$(BUILD)/obj/model/%.o)
 MODEL_TEST_OBJECTS := $(BUILD)/obj/model/test/model_test.o
 MODEL_CORNERS := tt ss ff
+CFLAGS ?= -O2 -Wall -Wextra -Wpedantic
+SW_OBJECTS := $(BUILD)/obj/sw/txpll_bringup.o
+SW_TEST_OBJECTS := $(BUILD)/obj/model/test/bringup_test.o
 
 .PHONY: model test-model logic-bench model-figures
 
@@ -194,12 +197,18 @@ $(BUILD)/obj/model/%.o: model/%.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXSTD) $(CXXFLAGS) -MMD -MP -c $< -o $@
 
+# The generated register header asserts its packing with C11's static_assert, so the bring-up code is
+# built as C11 here, and test-sw builds it once more as C99 against a header generated for gnu99.
+$(BUILD)/obj/sw/%.o: sw/%.c
+	@mkdir -p $(@D)
+	$(CC) -std=c11 $(CFLAGS) -MMD -MP -c $< -o $@
+
 $(MODEL_OBJECTS): CXXFLAGS += -Imodel -Isw -I$(VERILATED) -isystem $(VERILATOR_ROOT)/include \
     -isystem $(VERILATOR_ROOT)/include/vltstd
 $(MODEL_OBJECTS): | $(VERILATED)/Vtxpll_ctrl.h
 
-$(BUILD)/bin/txpll_model: $(MODEL_OBJECTS) $(BUILD)/obj/measure/measurements.o $(BUILD)/obj/measure/edges.o \
-    $(VERILATED_LIBRARIES)
+$(BUILD)/bin/txpll_model: $(MODEL_OBJECTS) $(SW_OBJECTS) $(BUILD)/obj/measure/measurements.o \
+    $(BUILD)/obj/measure/edges.o $(VERILATED_LIBRARIES)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(LDFLAGS) -o $@ $^ -pthread
 
@@ -209,6 +218,22 @@ $(BUILD)/bin/model_test: $(MODEL_TEST_OBJECTS)
 
 test-model: $(BUILD)/bin/txpll_model $(BUILD)/bin/model_test
 	$(BUILD)/bin/model_test $(BUILD)/bin/txpll_model tests/cases/model $(BUILD)/test/model
+
+$(BUILD)/bin/bringup_test: $(SW_TEST_OBJECTS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(LDFLAGS) -o $@ $^
+
+.PHONY: test-sw sw-c99
+test-sw: sw-c99 $(BUILD)/bin/txpll_model $(BUILD)/bin/bringup_test
+	$(BUILD)/bin/bringup_test $(BUILD)/bin/txpll_model tests/cases $(BUILD)/test/sw
+
+sw-c99: $(PEAKRDL)
+	rm -rf $(BUILD)/test/sw-c99
+	mkdir -p $(BUILD)/test/sw-c99
+	cp sw/txpll_bringup.c sw/txpll_bringup.h $(BUILD)/test/sw-c99
+	$(PEAKRDL) c-header rtl/txpll_regs.rdl -o $(BUILD)/test/sw-c99/txpll_regs.h --std gnu99
+	$(CC) -std=c99 -Wall -Wextra -Wpedantic -Werror -c $(BUILD)/test/sw-c99/txpll_bringup.c \
+	    -o $(BUILD)/test/sw-c99/txpll_bringup.o
 
 logic-bench: $(BUILD)/bin/txpll_model
 	benches/logic.sh
@@ -220,7 +245,7 @@ model-figures: $(BUILD)/bin/txpll_model
 	    $(BUILD)/bin/txpll_model figures tests/cases/model/$$corner.params; \
 	done
 
--include $(MODEL_OBJECTS:.o=.d) $(MODEL_TEST_OBJECTS:.o=.d)
+-include $(MODEL_OBJECTS:.o=.d) $(MODEL_TEST_OBJECTS:.o=.d) $(SW_OBJECTS:.o=.d) $(SW_TEST_OBJECTS:.o=.d)
 
 # both DLLs from power-up with preset control voltages, and across a 16 to 17 step, at tt
 .PHONY: dll-cases

@@ -921,3 +921,9 @@ echo "note: dll1_settling_ratio and dll2_settling_ratio are the share of a line 
 echo "note: jitter is an estimate, not a simulated random jitter. The DCO's white noise ($white_dbc dBc/Hz at 1 MHz, $(calc "$cycle_jitter * 1e15") fs a cycle) and flicker corner ($(calc "$flicker_corner / 1e6") MHz) come from the impulse sensitivity of $kicks kicks of 2 fC in one transient and .noise at the ring's bias at each kick, with the three ring nodes taken as independent and alike; make ring-noise checks the white part against a transient with seeded noise sources. The chain cells' noise ($(calc "$(tdc_value chain_noise) * 1e12") ps from .noise of both ramps over 6 stages at N = 16) is drawn white at each capture. Each DLL's control voltage noise (kT/C on its loop capacitance, Cloop and Cbn, $(calc "$(tdc_value dll1_cell_noise) * 1e15") and $(calc "$(tdc_value dll2_cell_noise) * 1e15") fs a cell, $(calc "$(tdc_value dll_noise) * 1e12") ps over 6 stages together) is a first-order process with the DLL's own bandwidth that moves every cell of its line. The model adds the TDC quantisation"
 echo "note: held from the typed-in corner file, not measured here: the arbiter offset, the stage transition errors and the DLL locked range"
 echo "note: CPU seconds of every ngspice run together, $(cpu_of $(find "$dir" -name run.log -o -name short.log))"
+
+# bring-up code of sw/ over the register port, with this corner's parameters
+model_run "$dir/bringup.txt" bringup "$params" || fail "the bring-up run failed, see $dir/bringup.txt.err"
+sed -n 's/^case \(.*\)$/note: bring-up case \1 (model)/p' "$dir/bringup.txt"
+echo "bringup_failures = $(result "$dir/bringup.txt" bringup_failures)"
+echo "note: CPU seconds of the bring-up run, $(result "$dir/bringup.txt" cpu_s) by the model's own clock"

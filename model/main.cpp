@@ -1,3 +1,4 @@
+#include "bringup.hpp"
 #include "loop.hpp"
 #include "params.hpp"
 #include "runs.hpp"
@@ -33,7 +34,8 @@ const char* usage =
     "                             the kT/C figure and its correlation from one cycle to the next\n"
     "  step PARAMS STEP TABLE [LEVELS]\n"
     "                            settling run of the lock bench, REF to FB time each cycle into TABLE, dithered\n"
-    "                            through the levels of LEVELS when given\n";
+    "                            through the levels of LEVELS when given\n"
+    "  bringup PARAMS [CASE]...   bring-up code of sw/ over the register port, every case or those named\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -331,6 +333,16 @@ int main(int argc, char** argv)
             figure("cycles", static_cast<double>(record.lag.size()));
             figure("first_lag_ps", record.lag.front() * 1e12);
             figure("last_lag_ps", record.lag.back() * 1e12);
+        } else if (command == "bringup") {
+            int failures = 0;
+            for (const Case& result : bringup(p, std::vector<std::string>(argv + 3, argv + argc))) {
+                std::printf("case %s: %s, %s\n", result.name.c_str(), result.pass ? "pass" : "FAIL",
+                            result.detail.c_str());
+                std::fflush(stdout);
+                failures += !result.pass;
+            }
+            figure("bringup_failures", failures);
+            speed(start);
         } else {
             throw UsageError("unknown command " + command);
         }

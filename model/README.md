@@ -66,6 +66,7 @@ delay, the TDC transitions and the ff TDC gain).
 | bench PARAMS SWEEP... | the logic bench cases, each on one line |
 | dllnoise PARAMS COUNT | each DLL's noise over COUNT REF cycles, dll1_variance_ratio (its variance over dllN_noise_s squared), dll1_correlation from one cycle to the next and dll1_expected_correlation, exp(-2 pi B T_ref), and the same for dll2 |
 | step PARAMS STEP TABLE [LEVELS] | the lock bench's settling run, its REF to FB time, fine code and dither level each cycle written to TABLE, and cycles, first_lag_ps and last_lag_ps |
+| bringup PARAMS [CASE]... | the bring-up code of sw/ in every case or those named, a line a case, and bringup_failures |
 
 Bandwidth and peaking come from sinusoidal delay on REF at 19 tones from 0.5 to 40 MHz in the noisy
 locked loop. Each tone is settled for 512 cycles and recorded over 65536 at the nominal REF edges, and
@@ -175,6 +176,58 @@ or the reset test prints no figure.
 | drift_band_change | DCO slowed by 1.5 bands over 100 us and back: locked throughout, two band steps, no flag, no code at 0 or 12, excursion under 5 LSB |
 | loss_of_lock_restart | 1.5 ns REF phase step with restart_on_lol: lol set, relocked, lol cleared by writing one |
 | band_sweep_tt, _ss, _ff | target at 8 points across one band at each ratio: all 24 starts locked with no flag |
+
+## Bring-up
+
+`bringup` links the bring-up code of sw/ (txpll_bringup.c) against the model. Its access layer reads
+and writes over the APB port of the Verilated txpll_ctrl and advances the model by the cycles of each
+wait. Each case starts from power-on reset with its own noise seed and forces its fault in the model,
+with the logic bench's settings where that bench has the same case. A case passes when every call returns its expected result, and
+`bringup_failures` counts the cases that did not. A model error during a case is kept and shown on
+its line, and the bus then reads all ones, because an exception can't unwind through the C code.
+
+| Case | Fault | Calls and expected results |
+|---|---|---|
+| lock_15, _16, _17 | none | power_up: ok |
+| relock_16_to_17 | none | power_up 16: ok, change_ratio 17: ok |
+| ref_high, ref_low | REF 8% beyond either end of the DCO range at N = 16 | power_up: search_fail |
+| dll_fail | DLL lock flags never asserted | power_up: dll_fail |
+| cal_fail | fine gain 0.3 times the corner's | power_up: cal_fail |
+| loss_of_lock | 1.5 ns REF phase step after lock | power_up: ok, monitor: loss_of_lock, wait_lock: ok |
+| lock_timeout | REF period shortened after lock by the fraction 256 dco_fine_step_hz / 4 GHz, twice the fine range | power_up: ok, monitor: loss_of_lock, wait_lock: timeout after exactly 2048 waited cycles |
+| unknown_state | state field of every status read replaced by 12 | power_up: bad_status |
+
+`make test-sw` runs every case at tt, ss and ff and compares each call's result with
+tests/cases/sw/expected.txt. It also checks that unknown_state returns at the first poll, that the
+time-out of lock_timeout takes at most 16.4 us of model time, that tests/cases/sw/dll_slow_lock.params
+(DLL1 locking 4 us after its release) gives dll_fail at lock_16 and one failure, and that an unknown
+case name stops the model. The model bench runs `bringup` with the parameters that it measured and
+prints `bringup_failures`.
+
+In runs of `txpll_model bringup` with the typed-in parameter files (model only, working tree after
+revision 458ddd9), every case passed at tt, ss and ff. The lock figures read as below, where the time
+is the model time of the call, which includes the bus cycles and the writes of the power-up, and fine
+is the code at the moment it was read.
+
+| Corner | N | Band | Fine | kp | ki | count_low / count_high | Waited cycles | Time (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15 | 35 | 73 | 90 | 26 | 946 / 969 | 864 | 4.43 |
+| tt | 16 | 38 | 102 | 79 | 23 | 1001 / 1027 | 832 | 4.27 |
+| tt | 17 | 41 | 104 | 69 | 20 | 1061 / 1091 | 880 | 4.51 |
+| tt | 16 to 17 | 41 | 104 | 69 | 20 | 1061 / 1091 | 848 | 4.30 |
+| ss | 15 | 56 | 104 | 61 | 18 | 929 / 963 | 832 | 4.27 |
+| ss | 16 | 59 | 64 | 56 | 16 | 1006 / 1043 | 832 | 4.27 |
+| ss | 17 | 61 | 79 | 53 | 15 | 1062 / 1101 | 832 | 4.27 |
+| ss | 16 to 17 | 61 | 80 | 52 | 15 | 1062 / 1102 | 816 | 4.14 |
+| ff | 15 | 3 | 41 | 138 | 40 | 945 / 960 | 864 | 4.43 |
+| ff | 16 | 8 | 66 | 129 | 37 | 1016 / 1032 | 832 | 4.27 |
+| ff | 17 | 13 | 45 | 109 | 31 | 1068 / 1087 | 848 | 4.35 |
+| ff | 16 to 17 | 13 | 45 | 109 | 31 | 1068 / 1087 | 832 | 4.22 |
+
+The search failures were read after 768 waited cycles at band 63 (ref_high) and band 0 (ref_low),
+dll_fail after 960 and cal_fail after 768, at every corner. The loss of lock was seen within 16 waited
+cycles of the step, and the loop relocked 192 waited cycles later. The whole run takes about 0.05 CPU
+seconds at each corner.
 
 ## Results
 
