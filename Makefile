@@ -77,7 +77,7 @@ $(PEAKRDL):
 
 define generate-regs
 	$(PEAKRDL) regblock rtl/txpll_regs.rdl -o $(1) --cpuif apb4-flat --default-reset arst_n
-	$(PEAKRDL) c-header rtl/txpll_regs.rdl -o $(2)
+	$(PEAKRDL) c-header rtl/txpll_regs.rdl -o $(2) --std gnu99
 	$(PEAKRDL) markdown rtl/txpll_regs.rdl -o $(3)
 endef
 
@@ -197,11 +197,9 @@ $(BUILD)/obj/model/%.o: model/%.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXSTD) $(CXXFLAGS) -MMD -MP -c $< -o $@
 
-# The generated register header asserts its packing with C11's static_assert, so the bring-up code is
-# built as C11 here, and test-sw builds it once more as C99 against a header generated for gnu99.
 $(BUILD)/obj/sw/%.o: sw/%.c
 	@mkdir -p $(@D)
-	$(CC) -std=c11 $(CFLAGS) -MMD -MP -c $< -o $@
+	$(CC) -std=c99 $(CFLAGS) -Werror -MMD -MP -c $< -o $@
 
 $(MODEL_OBJECTS): CXXFLAGS += -Imodel -Isw -I$(VERILATED) -isystem $(VERILATOR_ROOT)/include \
     -isystem $(VERILATOR_ROOT)/include/vltstd
@@ -223,17 +221,9 @@ $(BUILD)/bin/bringup_test: $(SW_TEST_OBJECTS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(LDFLAGS) -o $@ $^
 
-.PHONY: test-sw sw-c99
-test-sw: sw-c99 $(BUILD)/bin/txpll_model $(BUILD)/bin/bringup_test
+.PHONY: test-sw
+test-sw: $(BUILD)/bin/txpll_model $(BUILD)/bin/bringup_test
 	$(BUILD)/bin/bringup_test $(BUILD)/bin/txpll_model tests/cases $(BUILD)/test/sw
-
-sw-c99: $(PEAKRDL)
-	rm -rf $(BUILD)/test/sw-c99
-	mkdir -p $(BUILD)/test/sw-c99
-	cp sw/txpll_bringup.c sw/txpll_bringup.h $(BUILD)/test/sw-c99
-	$(PEAKRDL) c-header rtl/txpll_regs.rdl -o $(BUILD)/test/sw-c99/txpll_regs.h --std gnu99
-	$(CC) -std=c99 -Wall -Wextra -Wpedantic -Werror -c $(BUILD)/test/sw-c99/txpll_bringup.c \
-	    -o $(BUILD)/test/sw-c99/txpll_bringup.o
 
 logic-bench: $(BUILD)/bin/txpll_model
 	benches/logic.sh

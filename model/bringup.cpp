@@ -3,6 +3,9 @@
 #include "loop.hpp"
 #include "txpll_bringup.h"
 
+#include <verilated.h>
+#include <verilated_sym_props.h>
+
 #include <algorithm>
 #include <cstdio>
 #include <functional>
@@ -149,8 +152,8 @@ Case loss_of_lock(const Params& p)
     return judge(session, {TXPLL_OK, TXPLL_LOSS_OF_LOCK, TXPLL_OK});
 }
 
-// REF fast after lock by twice the whole fine range, which the band can't follow in acquire, so acquire,
-// which has no time-out after a loss of lock, never ends
+// REF fast after lock by twice the whole fine range, which the band can't follow in acquire, so the
+// relock times out with acq_fail
 Case lock_timeout(const Params& p)
 {
     Session session(p, seeded(270));
@@ -161,8 +164,16 @@ Case lock_timeout(const Params& p)
     session.call("monitor 512", [](txpll_report* r) { return txpll_monitor(512, r); });
     txpll_clear_flags();
     session.call("wait_lock", [](txpll_report* r) { return txpll_wait_lock(TXPLL_LOCK_TIMEOUT, r); });
-    Case result = judge(session, {TXPLL_OK, TXPLL_LOSS_OF_LOCK, TXPLL_TIMEOUT});
-    result.pass = result.pass && session.calls.back().report.cycles == TXPLL_LOCK_TIMEOUT;
+    return judge(session, {TXPLL_OK, TXPLL_LOSS_OF_LOCK, TXPLL_ACQ_FAIL});
+}
+
+// a wait shorter than the sequence that starts from reset
+Case wait_timeout(const Params& p)
+{
+    Session session(p, seeded(275));
+    session.call("wait_lock 256", [](txpll_report* r) { return txpll_wait_lock(256, r); });
+    Case result = judge(session, {TXPLL_TIMEOUT});
+    result.pass = result.pass && session.calls.back().report.cycles == 256;
     return result;
 }
 
@@ -173,6 +184,28 @@ Case unknown_state(const Params& p)
     bus.forced_state = 12;
     session.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
     return judge(session, {TXPLL_BAD_STATUS});
+}
+
+// state code 12 written into the sequencer's own state register in lock, which restarts the sequence
+// with lol set
+Case state_upset(const Params& p)
+{
+    Session session(p, seeded(290));
+    session.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
+
+    // the last context made is the session's own
+    const VerilatedScope* scope = Verilated::threadContextp()->scopeFind("TOP.txpll_ctrl");
+    VerilatedVar* state = scope ? scope->varFind("state") : nullptr;
+    if (!state)
+        throw std::runtime_error("the sequencer state is not public in the Verilated logic");
+    *static_cast<CData*>(state->datap()) = 12;
+
+    session.call("monitor 512", [](txpll_report* r) { return txpll_monitor(512, r); });
+    txpll_clear_flags();
+    session.call("wait_lock", [](txpll_report* r) { return txpll_wait_lock(TXPLL_LOCK_TIMEOUT, r); });
+    Case result = judge(session, {TXPLL_OK, TXPLL_LOSS_OF_LOCK, TXPLL_OK});
+    result.pass = result.pass && (session.calls[1].report.flags & reg::lol);
+    return result;
 }
 
 }
@@ -230,7 +263,9 @@ std::vector<Case> bringup(const Params& p, const std::vector<std::string>& names
         {"cal_fail", [&] { return cal_fail(p); }},
         {"loss_of_lock", [&] { return loss_of_lock(p); }},
         {"lock_timeout", [&] { return lock_timeout(p); }},
+        {"wait_timeout", [&] { return wait_timeout(p); }},
         {"unknown_state", [&] { return unknown_state(p); }},
+        {"state_upset", [&] { return state_upset(p); }},
     };
 
     for (const std::string& name : names)

@@ -47,6 +47,9 @@ module txpll_ctrl (
     localparam int PRESET_SETTLE = 2;
     localparam int DLL_TIMEOUT = 256;
     localparam int ACQUIRE_TIMEOUT = 256;
+    // A relock starts from the integrator as it was at the loss of lock, not from a preset, and takes
+    // up to about 420 cycles in the model with the nominal bandwidth, so it gets more than twice that.
+    localparam int RELOCK_TIMEOUT = 1024;
     localparam int LOCK_SAMPLES = 64;
     localparam int SATURATION_SAMPLES = 4;
 
@@ -63,8 +66,9 @@ module txpll_ctrl (
     // 12 counts is 0.49 MHz a code, where one count is already 8% of the gain
     localparam logic signed [12:0] COUNT_FLOOR = 13'sd12;
 
-    state_t state, state_next;
-    logic [8:0] timer, timer_next;
+    state_t state /* verilator public_flat_rw */;
+    state_t state_next;
+    logic [9:0] timer, timer_next;
     logic [2:0] step, step_next;
     logic [5:0] band_next;
     logic [6:0] fine_next;
@@ -282,18 +286,18 @@ module txpll_ctrl (
 
     // sequencer
     logic [5:0] search_bit;
-    logic [8:0] search_window;
+    logic [9:0] search_window;
     logic [11:0] search_target;
     logic dll_locked;
 
     assign search_bit = BAND_MIDDLE >> step;
-    assign search_window = step < SHORT_STEPS ? 9'(SHORT_WINDOW) : 9'(LONG_WINDOW);
+    assign search_window = step < SHORT_STEPS ? 10'(SHORT_WINDOW) : 10'(LONG_WINDOW);
     assign search_target = step < SHORT_STEPS ? {4'b0, divide_by, 3'b0} : {2'b0, divide_by, 5'b0};
     assign dll_locked = &dll_lock_sync;
 
     always_comb begin
         state_next = state;
-        timer_next = timer + 9'd1;
+        timer_next = timer + 10'd1;
         step_next = step;
         band_next = band;
         fine_next = fine;
@@ -320,7 +324,7 @@ module txpll_ctrl (
         case (state)
             RESET: begin
                 fine_next = FINE_MIDDLE;
-                if (timer == 9'(RESET_CYCLES - 1)) begin
+                if (timer == 10'(RESET_CYCLES - 1)) begin
                     state_next = SEARCH;
                     timer_next = '0;
                     step_next = '0;
@@ -330,9 +334,9 @@ module txpll_ctrl (
 
             SEARCH: begin
                 fine_next = FINE_MIDDLE;
-                if (timer == 9'(SETTLE - 1))
+                if (timer == 10'(SETTLE - 1))
                     window_start_next = count;
-                if (timer == 9'(SETTLE - 1) + search_window) begin
+                if (timer == 10'(SETTLE - 1) + search_window) begin
                     timer_next = '0;
                     band_next = measured > search_target ? band & ~search_bit : band;
                     if (step == 3'd5) begin
@@ -347,9 +351,9 @@ module txpll_ctrl (
             end
 
             CALIBRATE: begin
-                if (timer == 9'(SETTLE - 1))
+                if (timer == 10'(SETTLE - 1))
                     window_start_next = count;
-                if (timer == 9'(SETTLE - 1 + CAL_WINDOW)) begin
+                if (timer == 10'(SETTLE - 1 + CAL_WINDOW)) begin
                     timer_next = '0;
                     if (step == 3'd0) begin
                         count_low_next = measured;
@@ -382,7 +386,7 @@ module txpll_ctrl (
                         kp_next = kp_quotient;
                         ki_next = ki_quotient;
                     end
-                end else if (timer == 9'(DLL_TIMEOUT - 1) && !dll_locked) begin
+                end else if (timer == 10'(DLL_TIMEOUT - 1) && !dll_locked) begin
                     dll_fail_set = 1'b1;
                     state_next = FAILED;
                 end else if (placed && settle == 2'(PRESET_SETTLE) && dll_locked) begin
@@ -400,7 +404,7 @@ module txpll_ctrl (
                 lock_run_next = in_window ? lock_run + 7'd1 : '0;
                 if (in_window && lock_run == 7'(LOCK_SAMPLES - 1)) begin
                     state_next = LOCKED;
-                end else if (timer == 9'(ACQUIRE_TIMEOUT - 1) && !relock) begin
+                end else if (timer == (relock ? 10'(RELOCK_TIMEOUT - 1) : 10'(ACQUIRE_TIMEOUT - 1))) begin
                     acq_fail_set = 1'b1;
                     state_next = FAILED;
                 end
@@ -424,7 +428,11 @@ module txpll_ctrl (
                 end
             end
 
-            default: timer_next = timer;
+            IDLE, FAILED: timer_next = timer;
+
+            // An upset state code restarts the sequence and sets lol, so that the loop recovers
+            // and the event is kept.
+            default: lol_set = 1'b1;
         endcase
 
         // sequence start
@@ -435,7 +443,7 @@ module txpll_ctrl (
             fine_next = FINE_MIDDLE;
             step_up = 1'b0;
             step_down = 1'b0;
-        end else if (state == IDLE || ratio_setting != ratio || (lol_set && restart_on_lol)) begin
+        end else if (state == IDLE || state > FAILED || ratio_setting != ratio || (lol_set && restart_on_lol)) begin
             state_next = RESET;
             timer_next = '0;
             step_next = '0;

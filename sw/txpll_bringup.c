@@ -25,6 +25,9 @@
 #define GAIN_CONSTANT_RESET (RESET_VALUE(GAIN_CONSTANT, A_P) | RESET_VALUE(GAIN_CONSTANT, A_I))
 #define BAND_STEP_RESET RESET_VALUE(BAND_STEP, STEP)
 
+/* The gnu99 register header has no static_assert, so the packing is checked here. */
+typedef char txpll_regs_packing[sizeof(txpll_regs_t) == 0x20 ? 1 : -1];
+
 static int ratio_field(unsigned ratio, uint32_t *bits)
 {
     if (ratio < 15 || ratio > 17)

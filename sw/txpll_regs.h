@@ -8,7 +8,6 @@
 extern "C" {
 #endif
 #include <stdint.h>
-#include <assert.h>
 
 // reg - txpll_regs::ctrl
 #define TXPLL_REGS__CTRL__RATIO_bm 0x3
@@ -118,7 +117,6 @@ typedef struct __attribute__ ((__packed__)) {
 } txpll_regs_t;
 
 
-static_assert(sizeof(txpll_regs_t) == 0x20, "Packing error");
 
 #ifdef __cplusplus
 }

@@ -15,10 +15,11 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// lock time-out of the bring-up code in reference cycles, and the model time that it may take with the
-// bus cycles of its polls
-const unsigned lock_timeout = 2048;
-const double timeout_bound_us = 2 * lock_timeout * 4e-3;
+// time-out of the wait_timeout case and the relock time-out of the logic in reference cycles, and the
+// model time that the wait may take with the bus cycles of its polls
+const unsigned wait_timeout = 256;
+const unsigned relock_timeout = 1024;
+const double timeout_bound_us = 2 * wait_timeout * 4e-3;
 
 std::string tool;
 fs::path cases;
@@ -217,15 +218,29 @@ void test_corners()
                    ? ""
                    : "unknown_state gave no bad_status at 0 waited cycles");
 
-        call = find_call(run, "lock_timeout", 2);
+        call = find_call(run, "wait_timeout", 0);
         std::string problem;
         if (!call)
-            problem = "no wait_lock call in lock_timeout";
-        else if (call->result != "timeout" || call->waited != lock_timeout)
+            problem = "no wait_lock call in wait_timeout";
+        else if (call->result != "timeout" || call->waited != wait_timeout)
             problem = call->result + " after " + std::to_string(call->waited) + " waited cycles";
         else if (call->us > timeout_bound_us)
             problem = "time-out took " + std::to_string(call->us) + " us of model time";
-        report("bring-up: a lock that never comes times out after 2048 waited cycles", problem);
+        report("bring-up: a wait of 256 cycles during the sequence times out after 256 waited cycles", problem);
+
+        call = find_call(run, "lock_timeout", 2);
+        problem.clear();
+        if (!call)
+            problem = "no wait_lock call in lock_timeout";
+        else if (call->result != "acq_fail" || call->state != "failed" || call->waited > relock_timeout)
+            problem = call->result + " in " + call->state + " after " + std::to_string(call->waited) + " waited cycles";
+        report("bring-up: a relock beyond the fine range fails with acq_fail within 1024 cycles", problem);
+
+        call = find_call(run, "state_upset", 1);
+        report("bring-up: an upset state code restarts the sequence",
+               call && call->result == "loss_of_lock" && call->state != "undefined"
+                   ? ""
+                   : "state_upset gave no loss_of_lock with a defined state");
     }
 }
 

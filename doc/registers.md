@@ -24,8 +24,9 @@ Don't override. Generated from: txpll_regs
 </ol>
 <p>With D = count_high - count_low, the calibration sets kp = a_p/D, ki = a_i/D and a fine preset of 16 + 96 (64 N - count_low)/D, each rounded to the nearest integer. A preset in 24..104 is placed as it is. Above 104 the band is raised by one and the preset lowered by band_step, below 24 the band is lowered and the preset raised, and the moved preset must then lie in 24..104. At band 63 or band 0, where the band can't move that way, a preset in 0..127 is placed as it is.</p>
 <p>The loop filter takes the error e = 4 ones(code) - 22 + k in quarter steps, where k is the dither level under which the code was measured. The integrator advances by ki e/4096 and is clamped to 0..127, and the filter output is the integrator plus kp e/256. With modulator_enable set, the fraction of that output left over from each cycle is added to the next, and fine is the whole part of the sum, so the mean of fine equals the output. Otherwise fine is the output rounded down. A code measured at one reference edge is sampled at the next, which also moves fine. The dither output changes on each falling edge of the reference clock, so the delay has settled before the next rising edge passes through it.</p>
-<p>In lock the band follows drift. When fine is above 112 the band goes up by one and the integrator down by band_step on the same edge, and below 16 the reverse. Loss of lock is a code with 0 or 12 ones for 4 consecutive samples, or the integrator at 0 or 127. It sets lol, then either restarts the sequence or returns to acquire with the loop still closed. Acquire has no time-out after a loss of lock, so locked is asserted again once the code has settled.</p>
+<p>In lock the band follows drift. When fine is above 112 the band goes up by one and the integrator down by band_step on the same edge, and below 16 the reverse. Loss of lock is a code with 0 or 12 ones for 4 consecutive samples, or the integrator at 0 or 127. It sets lol, then either restarts the sequence or returns to acquire with the loop still closed. In that return the code must settle within 512 cycles of the loss of lock, twice the time given after close, because the integrator starts where the loss of lock left it. Otherwise acq_fail is set and the sequence stops in the failed state.</p>
 <p>A failure stops the sequence in the failed state with the loop open and the codes held, until enable is cleared and set again or a different ratio is written.</p>
+<p>A state code that the map does not define (9 to 15), which only an upset can leave in the state register, sets lol and restarts the sequence on the next cycle, whatever restart_on_lol holds.</p>
 
 |Offset|  Identifier |       Name       |
 |------|-------------|------------------|
@@ -126,11 +127,11 @@ Don't override. Generated from: txpll_regs
 
 #### acq_fail field
 
-<p>The code did not stay within 4..7 for 64 samples within 256 cycles of closing the loop in a sequence.</p>
+<p>The code did not stay within 4..7 for 64 samples within 256 cycles of closing the loop in a sequence, or within 512 cycles of a loss of lock with restart_on_lol clear.</p>
 
 #### lol field
 
-<p>Loss of lock: a code of 0 or 12 for 4 samples, or the integrator at a rail, while locked.</p>
+<p>Loss of lock: a code of 0 or 12 for 4 samples, or the integrator at a rail, while locked. It is also set when the state register holds an undefined code, which restarts the sequence.</p>
 
 ### dco register
 

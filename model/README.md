@@ -194,12 +194,14 @@ its line, and the bus then reads all ones, because an exception can't unwind thr
 | dll_fail | DLL lock flags never asserted | power_up: dll_fail |
 | cal_fail | fine gain 0.3 times the corner's | power_up: cal_fail |
 | loss_of_lock | 1.5 ns REF phase step after lock | power_up: ok, monitor: loss_of_lock, wait_lock: ok |
-| lock_timeout | REF period shortened after lock by the fraction 256 dco_fine_step_hz / 4 GHz, twice the fine range | power_up: ok, monitor: loss_of_lock, wait_lock: timeout after exactly 2048 waited cycles |
+| lock_timeout | REF period shortened after lock by the fraction 256 dco_fine_step_hz / 4 GHz, twice the fine range | power_up: ok, monitor: loss_of_lock, wait_lock: acq_fail, 1024 cycles after the loss of lock |
 | unknown_state | state field of every status read replaced by 12 | power_up: bad_status |
+| wait_timeout | a wait of 256 cycles during the sequence from reset | wait_lock 256: timeout after exactly 256 waited cycles |
+| state_upset | the logic's state register set to 12 in lock | power_up: ok, monitor: loss_of_lock with lol, wait_lock: ok |
 
 `make test-sw` runs every case at tt, ss and ff and compares each call's result with
 tests/cases/sw/expected.txt. It also checks that unknown_state returns at the first poll, that the
-time-out of lock_timeout takes at most 16.4 us of model time, that tests/cases/sw/dll_slow_lock.params
+time-out of wait_timeout takes at most 2.05 us of model time, that tests/cases/sw/dll_slow_lock.params
 (DLL1 locking 4 us after its release) gives dll_fail at lock_16 and one failure, and that an unknown
 case name stops the model. The model bench runs `bringup` with the parameters that it measured and
 prints `bringup_failures`.

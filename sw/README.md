@@ -31,7 +31,8 @@ takes two or three reference cycles and the wait advances the model's time.
 | `txpll_result_name(result)`, `txpll_state_name(state)` | Names for logs. |
 
 The ratio is 15, 16 or 17. The control word holds restart_on_lol clear, so after a loss of lock the
-loop stays closed and the sequencer returns to acquire. A write of the ratio already in use starts
+loop stays closed and the sequencer returns to acquire, where it sets acq_fail if the code has not
+settled within 1024 cycles. A write of the ratio already in use starts
 no sequence, and `txpll_change_ratio` then returns at once with the loop still locked.
 
 The loop is held before band_step and gain_constant are written, because the sequencer starts at
@@ -53,10 +54,11 @@ Each call fills a report.
 Status and flags are polled every 16 reference cycles (TXPLL_POLL_CYCLES). Lock is awaited for at
 most 2048 cycles (TXPLL_LOCK_TIMEOUT, 8.2 us at 250 MHz). The sequencer reaches locked or failed
 within about 1460 cycles from enable (search 408, calibrate 520, at most 256 in dll_wait and at most
-256 in acquire), so the time-out ends a wait only when the sequencer makes no progress. Note that
-acquire has no time-out of its own after a loss of lock, and a reference that has moved beyond the
-fine range of the band leaves the sequencer in acquire, and only the software time-out ends the
-wait.
+256 in acquire), and within 1024 cycles of a loss of lock, so the time-out ends a wait only when the
+sequencer makes no progress.
+
+A state code that the map does not define restarts the sequence in the logic and sets lol. A wait
+for lock then goes on through the new sequence, and a monitor returns TXPLL_LOSS_OF_LOCK.
 
 ## Results
 
@@ -66,10 +68,10 @@ wait.
 | TXPLL_SEARCH_FAIL | 1 | failed with search_fail, because N times the reference lies above or below the DCO range |
 | TXPLL_CAL_FAIL | 2 | failed with cal_fail, because the calibration counts differ by less than 12, a gain does not fit 1 to 255 or the preset can't be placed |
 | TXPLL_DLL_FAIL | 3 | failed with dll_fail, because both DLL lock flags were not seen within 256 cycles of dll_wait |
-| TXPLL_ACQ_FAIL | 4 | failed with acq_fail, because the code did not settle within 256 cycles of closing the loop |
-| TXPLL_LOSS_OF_LOCK | 5 | lol set, or the state left locked, during a monitor |
+| TXPLL_ACQ_FAIL | 4 | failed with acq_fail, because the code did not settle within 256 cycles of closing the loop or within 1024 cycles of a loss of lock |
+| TXPLL_LOSS_OF_LOCK | 5 | lol set, or the state left locked, during a monitor (which includes a restart after an undefined state code) |
 | TXPLL_TIMEOUT | 6 | no lock within the time-out |
-| TXPLL_BAD_STATUS | 7 | a state code that the map does not define (9 to 15), or a locked bit that disagrees with the state |
+| TXPLL_BAD_STATUS | 7 | a state code that the map does not define (9 to 15) read over the bus, or a locked bit that disagrees with the state |
 | TXPLL_NO_CAUSE | 8 | the failed state with no failure flag set |
 | TXPLL_DISABLED | 9 | the idle state, because enable was cleared |
 | TXPLL_READBACK | 10 | ctrl, band_step or gain_constant did not read back as written |
@@ -79,7 +81,7 @@ A bus that reads all ones gives TXPLL_READBACK in `txpll_power_up` and TXPLL_BAD
 
 ## Build
 
-The generated header checks its packing with C11's static_assert, so the model compiles this code
-with `-std=c11`. `make test-sw` also compiles it with `-std=c99 -Wpedantic -Werror` against a header
-generated with `--std gnu99`, and then runs the bring-up cases against the loop model (see the bring-up
+The register header is generated with `--std gnu99`, which leaves out its C11 packing assertion, so the
+bring-up code checks the size of txpll_regs_t itself. The model compiles this code with `-std=c99
+-Wpedantic -Werror`. `make test-sw` runs the bring-up cases against the loop model (see the bring-up
 section of the loop model's manual).
