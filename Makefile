@@ -261,3 +261,15 @@ ring-noise:
 .PHONY: crossings
 crossings: tools
 	CROSSINGS_DIR=$(BUILD)/crossings benches/crossings.sh
+
+# margin table and figures of doc/datasheet.rst from one sign-off run folder, the one that holds spec/
+DATASHEET_BUILD ?= $(BUILD)/signoff/txpll
+MATPLOTLIB := matplotlib==3.11.2
+.PHONY: datasheet
+datasheet: $(PEAKRDL)
+	@test -n "$(DATASHEET_REVISION)" || { echo "datasheet: set DATASHEET_REVISION to the revision of $(DATASHEET_BUILD)"; exit 1; }
+	@test -n "$(LOCK_WIRE2X_REVISION)" || { echo "datasheet: set LOCK_WIRE2X_REVISION to the revision of $(LOCK_WIRE2X_DIR)"; exit 1; }
+	$(VENV)/bin/python -c "import matplotlib" 2> /dev/null || $(VENV)/bin/pip install --quiet $(MATPLOTLIB)
+	$(VENV)/bin/python doc/margin_table.py --rst $(DATASHEET_BUILD)/spec/values.csv $(DATASHEET_REVISION) \
+	    $(LOCK_WIRE2X_DIR) $(LOCK_WIRE2X_REVISION) doc/datasheet.rst
+	$(VENV)/bin/python doc/plots.py $(DATASHEET_BUILD) doc

@@ -1,0 +1,978 @@
+txpll datasheet
+===============
+
+Design
+------
+
+The txpll is the transmit clock of the serial-link macro on the ASAP7 test chip. It is an
+integer-N all-digital PLL that multiplies a 250 MHz reference by 15, 16 or 17 (3.75, 4.0
+and 4.25 GHz) and drives the half-rate serializer through an inverter buffer into 5 fF.
+The oscillator is a three-stage stacked ring with 64 binary capacitor bands on every node
+and a 7-bit fine bank on one node.
+
+The phase detector is a Vernier time-to-digital converter of two 12-stage chains of
+current-starved cells. The chains are replicas of the cells of two delay-locked loops
+and take their biases. DLL1 locks five cells to one period of DCO/4 and DLL2 locks eight
+cells to one period of DCO/6, so the step of the converter is one twentieth of the DCO
+period (12.5 ps at 4 GHz) at every corner. The converter's gain is then fixed at 20 codes a
+DCO cycle, and only the DCO gain is calibrated. REF starts the slow chain through a
+four-level dither delay, and FB (DCO/N) stops the fast chain. The thermometer code counts
+the stages in which FB has caught up with REF.
+
+The control logic, txpll_ctrl, runs from the reference clock. It searches the band by
+counting DCO/4, calibrates the DCO gain and sets the filter gains and the fine preset from
+it, waits for both DLLs, closes the loop and watches for loss of lock. Its PI filter
+regulates the edge between codes 5 and 6, with a subtractive dither of four levels a quarter
+step apart, and drives the fine code through a first-order sigma-delta modulator. In lock
+the band follows drift when the fine code passes 16 or 112. The sequence, the filter and
+the band follower are described with the registers below.
+
+The design is pre-layout, on the ASAP7 predictive FinFET models. Every analog block is a
+hand-written SPICE subcircuit, and the logic is SystemVerilog. No analog block is drawn, so
+the netlists carry the estimated capacitance of the long wires from a floorplan on paper
+(doc/wire_loads.rst). Every figure of this datasheet comes from the schematic with these
+wire loads or from the C++ loop model fed by schematic runs at the same corner, and each
+one says which.
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Function
+   * - dco
+     - three-stage ring, 64 bands, 7-bit fine bank, about 70 fine codes a band at every corner
+   * - outbuf
+     - inverter chain into 5 fF
+   * - div_n
+     - TSPC /3 /4 prescaler and counter, /15 /16 /17, FB on the Nth edge after div_rst falls
+   * - div4, div6
+     - self-starting TSPC dividers that clock DLL1 and DLL2 (div4 also clocks the counter)
+   * - dll1, dll2
+     - 5 and 8 delay cells with dummy arbiters, phase detector with lock flag, charge pump
+   * - vdl_tdc
+     - two 12-cell chains, 12 arbiters, capture register of kit flip-flops
+   * - dither
+     - four delay levels a quarter step apart between REF and the converter's start input
+   * - bias
+     - reference currents of both pumps
+   * - txpll_ctrl
+     - sequencer, DCO/4 counter, calibration, PI filter, modulator, lock detector, band
+       follower, dither LFSR, APB register block
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 46
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Passives
+   * - tt
+     - typical
+     - 0.700
+     - 25
+     - nominal
+   * - ss
+     - slow
+     - 0.665
+     - 105
+     - resistors and capacitors 1.2 times nominal
+   * - ff
+     - fast
+     - 0.735
+     - -20
+     - resistors and capacitors 0.8 times nominal
+
+Every row is also run with the long wires of the converter, the DLLs and their clocks
+doubled (2x). The reference is 250 MHz, and the output load is 5 fF.
+
+Ports
+-----
+
+The analog top level is the subcircuit txpll (spice/txpll.sp).
+
+.. list-table:: Ports of txpll
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 0.7 V supply and ground
+   * - ref
+     - in
+     - 250 MHz reference, start input of the converter through the dither delay
+   * - sel0, sel1
+     - in
+     - division ratio of div_n (sel from txpll_ctrl)
+   * - div_rst
+     - in
+     - holds div_n in reset, FB realigns to REF when it falls
+   * - dll_rst
+     - in
+     - holds both DLLs at minimum delay
+   * - dither0, dither1
+     - in
+     - dither level 0 to 3
+   * - band0 to band5
+     - in
+     - band code
+   * - fine0 to fine6
+     - in
+     - fine code
+   * - code0 to code11
+     - out
+     - thermometer code of the capture register
+   * - lock1, lock2
+     - out
+     - lock flags of DLL1 and DLL2 (dll_lock of txpll_ctrl)
+   * - clk_cnt
+     - out
+     - DCO/4, counted by txpll_ctrl
+   * - clk_out
+     - out
+     - output clock into 5 fF
+
+.. list-table:: Ports of txpll_ctrl
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - in
+     - 250 MHz reference, clocks the logic and the APB port
+   * - clk_cnt
+     - in
+     - DCO/4, counted through a Gray-code crossing
+   * - rst_n
+     - in
+     - asynchronous reset, low active
+   * - code[11:0]
+     - in
+     - converter code, sampled on the REF edge after the measurement
+   * - dll_lock[1:0]
+     - in
+     - lock flags of DLL1 and DLL2
+   * - s_apb_*
+     - in and out
+     - APB4 register port (psel, penable, pwrite, pprot, paddr[4:0], pwdata, pstrb, pready,
+       prdata, pslverr)
+   * - band[5:0], fine[6:0]
+     - out
+     - oscillator codes
+   * - sel[1:0]
+     - out
+     - division ratio
+   * - div_rst, dll_rst
+     - out
+     - resets of div_n and of both DLLs
+   * - dither[1:0]
+     - out
+     - dither level, changed on each falling edge of clk_ref
+   * - locked
+     - out
+     - the sequence is in its locked state
+
+Registers
+---------
+
+The register map is generated by PeakRDL from rtl/txpll_regs.rdl (``make regs``), and
+``make test`` fails when the generated files are stale. It is included here as generated,
+in Markdown, from doc/registers.md. Every cycle count in it is in reference cycles.
+
+.. include:: registers.md
+   :literal:
+
+Results
+-------
+
+The results come from the sign-off run of the revision named in each caption and in the
+last column of the table below. Each figure comes from the schematic with the estimated
+wire loads, or from the loop model fed by schematic runs at the same corner where the run
+says model. None comes from an extracted layout. Closed-loop lock is shown by two runs
+at every corner. The settling run has a behavioural oscillator and divider fitted to the
+DCO runs at the corner, with the dither delay, the converter and the bias block on
+transistors and the filter cosimulated in Icarus. The transistor run holds every analog
+block on transistors for ten reference cycles, started in lock. Random jitter and phase
+noise are estimates from simulated sensitivities and device noise, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
+
+Margins
+~~~~~~~
+
+Each row of the specification at each corner is listed with the long wires at their
+estimate (1x) and doubled (2x). The margin is the distance to the nearer limit in the
+row's unit, and a negative margin is unmet. The 2x figures of the lock bench come from
+|lock wire2x run|, and those of the dco bench are taken as 1x, because only the divider
+outputs of that bench scale with wire load. Stretch rows gate nothing. The table is
+written by ``make datasheet``.
+
+.. margin table, generated by doc/margin_table.py --rst; do not edit by hand
+
+.. |signoff run| replace:: CI run of 758b6ce
+.. |lock wire2x run| replace:: make lock-wire2x at 557539f
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 8 8 10 8 8 6 9 20
+
+   * - Row
+     - Corner
+     - 1x
+     - 2x
+     - Limit
+     - Margin 1x
+     - Margin 2x
+     - Unit
+     - Status
+     - Run
+   * - dco_fmin
+     - tt
+     - 2.202
+     - 2.202
+     - at most 3.75
+     - 1.548
+     - 1.548
+     - GHz
+     - met
+     - dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load
+   * - dco_fmin
+     - ss
+     - 1.265
+     - 1.265
+     - at most 3.75
+     - 2.485
+     - 2.485
+     - GHz
+     - met
+     - dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load
+   * - dco_fmin
+     - ff
+     - 3.6
+     - 3.6
+     - at most 3.75
+     - 0.1499
+     - 0.1499
+     - GHz
+     - met
+     - dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load
+   * - dco_fmax
+     - tt
+     - 7.086
+     - 7.086
+     - at least 4.25
+     - 2.836
+     - 2.836
+     - GHz
+     - met
+     - dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load
+   * - dco_fmax
+     - ss
+     - 4.568
+     - 4.568
+     - at least 4.25
+     - 0.3177
+     - 0.3177
+     - GHz
+     - met
+     - dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load
+   * - dco_fmax
+     - ff
+     - 10.59
+     - 10.59
+     - at least 4.25
+     - 6.338
+     - 6.338
+     - GHz
+     - met
+     - dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load
+   * - dco_overlap
+     - tt
+     - 0.4248
+     - 0.4248
+     - at least 0.3333
+     - 0.09155
+     - 0.09155
+     - band
+     - met
+     - dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load
+   * - dco_overlap
+     - ss
+     - 0.4317
+     - 0.4317
+     - at least 0.3333
+     - 0.09836
+     - 0.09836
+     - band
+     - met
+     - dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load
+   * - dco_overlap
+     - ff
+     - 0.4153
+     - 0.4153
+     - at least 0.3333
+     - 0.08197
+     - 0.08197
+     - band
+     - met
+     - dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load
+   * - tdc_step
+     - tt, N = 15
+     - 13.41
+     - 13.44
+     - 10.6 to 14.4
+     - 0.9895
+     - 0.9563
+     - ps
+     - met
+     - tdc bench, schematic, CI run of 758b6ce
+   * - tdc_step
+     - tt, N = 16
+     - 12.49
+     - 12.48
+     - 10.6 to 14.4
+     - 1.894
+     - 1.881
+     - ps
+     - met
+     - tdc bench, schematic, CI run of 758b6ce
+   * - tdc_step
+     - tt, N = 17
+     - 11.82
+     - 11.83
+     - 10.6 to 14.4
+     - 1.223
+     - 1.23
+     - ps
+     - met
+     - tdc bench, schematic, CI run of 758b6ce
+   * - tdc_step
+     - ss, N = 15
+     - 13.53
+     - 13.54
+     - 10.6 to 14.4
+     - 0.8731
+     - 0.8647
+     - ps
+     - met
+     - tdc bench, schematic, CI run of 758b6ce
+   * - tdc_step
+     - ss, N = 16
+     - 12.66
+     - 12.64
+     - 10.6 to 14.4
+     - 1.741
+     - 1.758
+     - ps
+     - met
+     - tdc bench, schematic, CI run of 758b6ce
+   * - tdc_step
+     - ss, N = 17
+     - 11.87
+     - 11.83
+     - 10.6 to 14.4
+     - 1.275
+     - 1.234
+     - ps
+     - met
+     - tdc bench, schematic, CI run of 758b6ce
+   * - tdc_step
+     - ff, N = 15
+     - 13.77
+     - 13.71
+     - 10.6 to 14.4
+     - 0.6269
+     - 0.6941
+     - ps
+     - met
+     - tdc bench, schematic, CI run of 758b6ce
+   * - tdc_step
+     - ff, N = 16
+     - 12.61
+     - 12.51
+     - 10.6 to 14.4
+     - 1.791
+     - 1.889
+     - ps
+     - met
+     - tdc bench, schematic, CI run of 758b6ce
+   * - tdc_step
+     - ff, N = 17
+     - 12
+     - 12.08
+     - 10.6 to 14.4
+     - 1.399
+     - 1.478
+     - ps
+     - met
+     - tdc bench, schematic, CI run of 758b6ce
+   * - tdc_inl
+     - tt
+     - 0.962
+     - 0.963
+     - at most 2
+     - 1.038
+     - 1.037
+     - LSB
+     - met
+     - tdc_mismatch bench, schematic, CI run of 758b6ce
+   * - tdc_inl_stretch
+     - tt
+     - 0.962
+     - 0.963
+     - at most 1
+     - 0.038
+     - 0.037
+     - LSB
+     - met (stretch)
+     - tdc_mismatch bench, schematic, CI run of 758b6ce
+   * - loop_bw
+     - tt
+     - 6.195
+     - 6.267
+     - 4.5 to 7.5
+     - 1.305
+     - 1.233
+     - MHz
+     - met
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - loop_bw
+     - ss
+     - 5.758
+     - 5.782
+     - 4.5 to 7.5
+     - 1.258
+     - 1.282
+     - MHz
+     - met
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - loop_bw
+     - ff
+     - 5.621
+     - 5.59
+     - 4.5 to 7.5
+     - 1.121
+     - 1.09
+     - MHz
+     - met
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - loop_peaking
+     - tt
+     - 1.055
+     - 1.051
+     - at most 1.5
+     - 0.445
+     - 0.4486
+     - dB
+     - met
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - loop_peaking
+     - ss
+     - 1.057
+     - 1.065
+     - at most 1.5
+     - 0.4425
+     - 0.4352
+     - dB
+     - met
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - loop_peaking
+     - ff
+     - 1.087
+     - 1.077
+     - at most 1.5
+     - 0.413
+     - 0.4226
+     - dB
+     - met
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - jitter
+     - tt
+     - 1.339
+     - 1.339
+     - at most 5
+     - 3.661
+     - 3.661
+     - ps
+     - met
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - jitter
+     - ss
+     - 1.434
+     - 1.438
+     - at most 5
+     - 3.566
+     - 3.562
+     - ps
+     - met
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - jitter
+     - ff
+     - 1.33
+     - 1.326
+     - at most 5
+     - 3.67
+     - 3.674
+     - ps
+     - met
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - jitter_stretch
+     - tt
+     - 1.339
+     - 1.339
+     - at most 3.5
+     - 2.161
+     - 2.161
+     - ps
+     - met (stretch)
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - jitter_stretch
+     - ss
+     - 1.434
+     - 1.438
+     - at most 3.5
+     - 2.066
+     - 2.062
+     - ps
+     - met (stretch)
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - jitter_stretch
+     - ff
+     - 1.33
+     - 1.326
+     - at most 3.5
+     - 2.17
+     - 2.174
+     - ps
+     - met (stretch)
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - cold_start
+     - tt
+     - 4.292
+     - 4.292
+     - at most 5
+     - 0.708
+     - 0.708
+     - us
+     - met
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - cold_start
+     - ss
+     - 4.256
+     - 4.208
+     - at most 5
+     - 0.744
+     - 0.792
+     - us
+     - met
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - cold_start
+     - ff
+     - 4.176
+     - 4.176
+     - at most 5
+     - 0.824
+     - 0.824
+     - us
+     - met
+     - model bench, model fed by schematic runs, CI run of 758b6ce
+   * - bringup
+     - tt
+     - no figure
+     - no figure
+     - at most 0
+     - no figure
+     - no figure
+     - count
+     - unmet, no figure, pending
+     - model bench, model fed by schematic runs, no 2x run
+   * - bringup
+     - ss
+     - no figure
+     - no figure
+     - at most 0
+     - no figure
+     - no figure
+     - count
+     - unmet, no figure, pending
+     - model bench, model fed by schematic runs, no 2x run
+   * - bringup
+     - ff
+     - no figure
+     - no figure
+     - at most 0
+     - no figure
+     - no figure
+     - count
+     - unmet, no figure, pending
+     - model bench, model fed by schematic runs, no 2x run
+   * - lock_typical
+     - tt
+     - 7.391
+     - 7.381
+     - at most 37.5
+     - 30.11
+     - 30.12
+     - ps
+     - met
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - lock_corners
+     - tt
+     - 7.391
+     - 7.381
+     - at most 37.5
+     - 30.11
+     - 30.12
+     - ps
+     - met
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - lock_corners
+     - ss
+     - 7.224
+     - 11.17
+     - at most 37.5
+     - 30.28
+     - 26.33
+     - ps
+     - met
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - lock_corners
+     - ff
+     - 6.257
+     - 7.055
+     - at most 37.5
+     - 31.24
+     - 30.45
+     - ps
+     - met
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - lock_frequency
+     - tt
+     - 53.29
+     - 51.1
+     - at most 300
+     - 246.7
+     - 248.9
+     - ppm
+     - met
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - lock_frequency
+     - ss
+     - 58.03
+     - 77.63
+     - at most 300
+     - 242
+     - 222.4
+     - ppm
+     - met
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - lock_frequency
+     - ff
+     - 38.7
+     - 55.27
+     - at most 300
+     - 261.3
+     - 244.7
+     - ppm
+     - met
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - model_agreement
+     - tt
+     - 11.36
+     - 13.96
+     - at most 20
+     - 8.644
+     - 6.037
+     - %
+     - met
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - model_agreement
+     - ss
+     - 12.56
+     - 22.83
+     - at most 20
+     - 7.444
+     - -2.827
+     - %
+     - unmet at 2x
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - model_agreement
+     - ff
+     - 19.39
+     - 15.23
+     - at most 20
+     - 0.6112
+     - 4.771
+     - %
+     - met
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - ref_spur
+     - ss
+     - -54.59
+     - -53.83
+     - at most -35
+     - 19.59
+     - 18.83
+     - dBc
+     - met
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - power
+     - tt
+     - 3.291
+     - 3.31
+     - at most 15
+     - 11.71
+     - 11.69
+     - mW
+     - met
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - duty_cycle
+     - tt
+     - 48.62
+     - 48.62
+     - 45 to 55
+     - 3.616
+     - 3.617
+     - %
+     - met (stretch)
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - duty_cycle
+     - ss
+     - 46.8
+     - 46.79
+     - 45 to 55
+     - 1.798
+     - 1.789
+     - %
+     - met (stretch)
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - duty_cycle
+     - ff
+     - 50.11
+     - 50.11
+     - 45 to 55
+     - 4.891
+     - 4.89
+     - %
+     - met (stretch)
+     - lock bench, schematic, CI run of 758b6ce, 2x from make lock-wire2x at 557539f
+   * - logic_bench
+     - tt
+     - 0
+     - no figure
+     - at most 0
+     - 0
+     - no figure
+     - count
+     - met
+     - logic bench, model and Icarus, CI run of 758b6ce, no wire load in this run
+   * - logic_reset
+     - tt
+     - 0
+     - no figure
+     - at most 0
+     - 0
+     - no figure
+     - count
+     - met
+     - logic bench, model and Icarus, CI run of 758b6ce, no wire load in this run
+   * - flow_violations
+     - tt
+     - no figure
+     - no figure
+     - at most 0
+     - no figure
+     - no figure
+     - count
+     - unmet, no figure, pending
+     - OpenROAD flow, not built
+   * - flow_setup_slack
+     - tt
+     - no figure
+     - no figure
+     - at least 0
+     - no figure
+     - no figure
+     - ns
+     - unmet, no figure, pending
+     - OpenROAD flow, not built
+   * - flow_hold_slack
+     - tt
+     - no figure
+     - no figure
+     - at least 0
+     - no figure
+     - no figure
+     - ns
+     - unmet, no figure, pending
+     - OpenROAD flow, not built
+   * - logic_power
+     - tt
+     - no figure
+     - no figure
+     - at most 15
+     - no figure
+     - no figure
+     - mW
+     - unmet, no figure, pending
+     - OpenROAD flow, not built
+
+.. end of margin table
+
+Unmet and open items
+~~~~~~~~~~~~~~~~~~~~
+
+The rows and parts below are not met or not built yet, and each stands in the sign-off
+pending list under the key given. Their figures come from the CI run of 758b6ce unless the
+item names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - Key
+     - Figure
+     - Status
+   * - bringup
+     - no figure
+     - unmet. The C bring-up code is not built, so the model bench prints no bringup_failures.
+   * - flow_violations, flow_setup_slack, flow_hold_slack, logic_power
+     - no figure
+     - unmet. The OpenROAD flow script of txpll_ctrl, its SDC and the layout picture are not
+       built yet, and the layout fault comes with the flow.
+   * - power_total_mw (goal)
+     - 3.29 mW analog at tt, logic not measured
+     - unmet, because it needs logic_power from the flow.
+   * - lock_agreement_wire2x
+     - 22.83% at ss with wire loads doubled (limit 20%)
+     - unmet. Model against the settling run, from the peak phase move (76.5 ps in the settling
+       run, 59.1 ps in the model), in make lock-wire2x at 557539f.
+   * - tdc_bias_pull
+     - delta1 / delta2 +2.25 / +4.58 ps at ff, -2.19 / -4.51 ps at ss with wire loads doubled
+     - open. The DLL errors while the converter fires exceed the 2 and 3 ps budgets of the
+       design plan at ss and ff and for DLL2 at tt with wire loads doubled (+3.03 ps). The
+       TDC step meets its row at every corner.
+   * - tdc_mismatch_bandwidth
+     - 3.79 to 10.54 MHz over 16 seeds at tt (model on each seed's transitions)
+     - open. The bandwidth follows the spacing of the transitions around the 5/6 edge, because
+       the dither levels span one nominal step.
+   * - model_tdc_gain
+     - -2.26% at ff and N = 15 (within 1% elsewhere)
+     - open. The model bench takes the TDC gain from chains on held biases.
+   * - plate_kick
+     - dco_gain_ratio 1.627 at ss (0.8 to 1.25)
+     - open. At ss the loop locks on the MSB carry (fine 63 and 64), where the charge kicks of
+       the fine plates are largest, and these kicks are not in the jitter estimate.
+   * - tdc_sweep
+     - no figure at ff and N = 15
+     - open. The ramp across all codes at ff and N = 15 has not completed on the present design.
+
+Oscillator
+~~~~~~~~~~
+
+.. figure:: dco_tuning.png
+   :alt: frequency of every band from fine 0 to fine 127 at tt, ss and ff
+
+   Tuning range of every band from fine 0 to fine 127 at tt, ss and ff, with the output range
+   of 3.75 to 4.25 GHz shaded. Schematic with estimated wire loads, dco bench of the
+   |signoff run| (spec/dco/CORNER/dco_bands.txt). The bench measures each band at fine 0
+   and 127 only.
+
+Band and fine steps are both set by capacitor ratios, so one band spans about 70 fine
+codes at every corner while the frequency range moves by a factor of about 2.9 between ss
+and ff.
+
+Converter
+~~~~~~~~~
+
+.. figure:: tdc_transfer.png
+   :alt: transitions of the converter for 16 mismatch seeds and their INL
+
+   Transitions of the converter at tt and N = 16 for mismatch seeds 1 to 16 and seed 0
+   without mismatch (left), and INL against the end-point line in steps of T_dco/20
+   (right), at 1x and 2x wire load, with the 2 LSB limit dashed. Schematic with estimated
+   wire loads, tdc_mismatch bench of the |signoff run|
+   (spec/tdc_mismatch/tt/transitions.txt and tt_wire_scale_2).
+
+Each seed's transitions come from the tap edges of one run with every stop edge first and
+the arbiters' offsets from a bank of sensitivity runs. The step of a seed also sets the
+loop bandwidth with that seed (tdc_mismatch_bandwidth above).
+
+Lock transient
+~~~~~~~~~~~~~~
+
+.. figure:: lock_transient.png
+   :alt: REF to FB time after a 60 ps step in the settling run and the model
+
+   Move of the REF to FB time and the fine code after a 60 ps phase step at N = 16. The
+   solid lines are the settling run, schematic with estimated wire loads and a behavioural
+   oscillator and divider. The dashed lines are the model, started at the same lag,
+   dithered through the same levels and given the TDC of the typed-in corner file. Lock
+   bench of the |signoff run| (spec/lock/CORNER/settling/run.log and agreement/model.txt).
+
+model_agreement is the larger difference between the two runs in 10 to 90% rise time and
+in peak move, each series taken through a three-cycle median.
+
+Noise and jitter
+~~~~~~~~~~~~~~~~
+
+.. figure:: phase_noise.png
+   :alt: noise sources of the loop and the integrated jitter
+
+   Noise sources at 4 GHz before the loop shapes them (left) and the integrated jitter
+   (right). The free-running DCO is drawn with its flicker corner, and the converter chains
+   and both DLLs as white time noise on the REF grid referred to the output, with the loop
+   bandwidth at N = 16 as a thin vertical line. The jitter is integrated from 10 kHz to
+   100 MHz at each corner and ratio, at 1x and 2x wire load, with the 5 ps limit dashed. Model fed by schematic runs, model bench of the
+   |signoff run| (spec/model/CORNER/CORNER.params, tdc_figures.txt and figures.txt). The
+   TDC quantisation is in the jitter but has no level of its own in the bench output.
+
+The jitter is an estimate, not a simulated random jitter. The DCO's white FM comes from the
+impulse sensitivity of the ring and .noise at its bias, and ``make ring-noise`` checks it
+against a transient of the loaded ring with seeded noise sources (doc/ring_noise.rst). The
+charge kicks of the fine plates are left out (see plate_kick above).
+
+Cold start
+~~~~~~~~~~
+
+.. figure:: cold_start.png
+   :alt: cold start time at each corner and ratio
+
+   Time from the release of rst_n to locked at each corner and ratio, at 1x and 2x wire
+   load, with the 5 us limit dashed. Model fed by schematic runs, model bench of the
+   |signoff run| (spec/model/CORNER/figures.txt).
+
+The model prints the cold start time alone. The sequence that it runs is the one in the
+register description, in which the band search and the calibration take 928 reference
+cycles (3.7 us).
+
+Logic layout
+~~~~~~~~~~~~
+
+.. figure:: logic_layout.png
+   :alt: routed layout of txpll_ctrl
+
+   Routed layout of txpll_ctrl from the stock OpenROAD flow, made by the flow's own picture
+   generator. The flow is not built yet, so this figure and the flow rows are open.
+
+Reproducing the figures
+-----------------------
+
+The margin table and every plot above are made from one sign-off run folder by::
+
+    make datasheet DATASHEET_BUILD=build/signoff/txpll DATASHEET_REVISION=REV \
+        LOCK_WIRE2X_DIR=build/lock-wire2x LOCK_WIRE2X_REVISION=REV2
+
+DATASHEET_BUILD is the folder that holds spec/ of the run and DATASHEET_REVISION its
+revision. The target installs matplotlib into build/venv, rewrites the table between its
+markers, and writes the PNG files with doc/plots.py. The captions name the run through
+the substitutions that the table carries.
