@@ -926,15 +926,23 @@ Noise and jitter
 ~~~~~~~~~~~~~~~~
 
 .. figure:: phase_noise.png
-   :alt: noise sources of the loop and the integrated jitter
+   :alt: output phase noise of the locked loop by noise source at tt, ss and ff
 
-   Noise sources at 4 GHz before the loop shapes them (left) and the integrated jitter
-   (right). The free-running DCO is drawn with its flicker corner, and the converter chains
-   and both DLLs as white time noise on the REF grid referred to the output, with the loop
-   bandwidth at N = 16 as a thin vertical line. The jitter is integrated from 10 kHz to
-   100 MHz at each corner and ratio, at 1x and 2x wire load, with the 5 ps limit dashed. Model fed by schematic runs, model bench of the
-   |signoff run| (spec/model/CORNER/CORNER.params, tdc_figures.txt and figures.txt). The
-   TDC quantisation is in the jitter but has no level of its own in the bench output.
+   Output phase noise of the locked loop at N = 16 with every noise source on and with each
+   source alone, and the jitter of each run integrated from 10 kHz to 100 MHz. Each curve is
+   the Welch spectrum of the output time error on the REF grid from which the model's jitter
+   is integrated, summed into cells of a twentieth of a decade. Every run keeps the TDC
+   quantisation, because the converter is the loop's own detector, so the quantisation-only
+   curve lies under the others. Model fed by the schematic runs of the |signoff run|, run
+   with ``txpll_model spectrum`` on the parameter files that its model bench wrote
+   (spec/model/CORNER/CORNER.params). The all-sources jitter equals jitter_ps at N = 16 of
+   that run's model bench at every corner (1.294, 1.361 and 1.248 ps at tt, ss and ff).
+
+Quantisation alone gives 0.93, 0.98 and 0.83 ps at tt, ss and ff, most of the total. Of
+the random sources, the DCO's white FM and the converter chains add the most, about equally
+at tt, with the white FM ahead at ss and the chains at ff. The DCO's white FM can't be
+switched apart from its flicker in the model, so the runs without it lower it by 100 dB and
+raise the flicker corner by as much, which keeps the flicker level.
 
 The jitter is an estimate, not a simulated random jitter. The DCO's white FM comes from the
 impulse sensitivity of the ring and .noise at its bias, and ``make ring-noise`` checks it
@@ -945,15 +953,19 @@ Cold start
 ~~~~~~~~~~
 
 .. figure:: cold_start.png
-   :alt: cold start time at each corner and ratio
+   :alt: band, fine code and TDC code during a cold start at tt, ss and ff
 
-   Time from the release of rst_n to locked at each corner and ratio, at 1x and 2x wire
-   load, with the 5 us limit dashed. Model fed by schematic runs, model bench of the
-   |signoff run| (spec/model/CORNER/figures.txt).
+   Band, fine code and ones in the TDC code at every REF cycle of a cold start at N = 16,
+   from the release of rst_n, with the lock time of each corner dashed. Model fed by the
+   schematic runs of the |signoff run|, run with ``txpll_model coldstart`` and a table on
+   the parameter files that its model bench wrote (spec/model/CORNER/CORNER.params). The
+   lock times equal coldstart_us at N = 16 of that run's model bench (4.112, 4.148 and
+   4.084 us at tt, ss and ff).
 
-The model prints the cold start time alone. The sequence that it runs is the one in the
-register description, in which the band search and the calibration take 928 reference
-cycles (3.7 us).
+The trace follows the sequence of the register description. The band search and the
+calibration take 928 reference cycles (3.7 us) at every corner, and fine sits at 16 and
+then at 112 for the two calibration counts. The converter reads no ones until the loop
+closes, and acquisition takes 73 to 89 cycles to lock.
 
 Logic layout
 ~~~~~~~~~~~~
@@ -976,3 +988,11 @@ DATASHEET_BUILD is the folder that holds spec/ of the run and DATASHEET_REVISION
 revision. The target installs matplotlib into build/venv, rewrites the table between its
 markers, and writes the PNG files with doc/plots.py. The captions name the run through
 the substitutions that the table carries.
+
+The phase noise and cold start figures run the loop model, which ``make model`` builds
+as build/bin/txpll_model, on spec/model/CORNER/CORNER.params of the run. Another model can
+be given to doc/plots.py as its third argument (``doc/plots.py BUILD OUT MODEL``). One
+corner's data are written by::
+
+    build/bin/txpll_model spectrum spec/model/tt/tt.params 16 spectrum.txt
+    build/bin/txpll_model coldstart spec/model/tt/tt.params 16 cold_start.txt

@@ -1,18 +1,21 @@
 #!/usr/bin/env python3
 """Figures of the datasheet from the run folders of one sign-off run.
 
-usage: doc/plots.py BUILD [OUT]
+usage: doc/plots.py BUILD [OUT [MODEL]]
 
 BUILD is the folder that holds spec/<bench>/<corner>/ of the sign-off run (build/signoff/txpll
-after `make signoff`), and OUT the folder for the PNG files (doc/ by default). Every figure
-is read from the files that the benches left in BUILD, and a missing file stops that figure
-and makes the script exit with an error after the others are written.
+after `make signoff`), OUT the folder for the PNG files (doc/ by default) and MODEL the loop
+model (build/bin/txpll_model by default). The phase noise and cold start figures come from
+the model run on the parameter files that the run's model bench wrote, and the others are
+read from the files that the benches left in BUILD. A missing file or a failed model run
+stops that figure and makes the script exit with an error after the others are written.
 """
 
-import math
 import pathlib
 import re
+import subprocess
 import sys
+import tempfile
 
 import matplotlib
 
@@ -22,7 +25,16 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ["tt", "ss", "ff"]
 COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
 F_REF = 250e6
-RATIOS = [15, 16, 17]
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SOURCES = {
+    "all": ("every source", "black", 1.6),
+    "dco_white": ("DCO white FM", "tab:blue", 0.9),
+    "dco_flicker": ("DCO flicker FM", "tab:cyan", 0.9),
+    "chains": ("converter chains", "tab:orange", 0.9),
+    "dll1": ("DLL1", "tab:purple", 0.9),
+    "dll2": ("DLL2", "tab:pink", 0.9),
+    "quantisation": ("quantisation only", "0.55", 0.9),
+}
 
 
 class Missing(Exception):
@@ -33,26 +45,6 @@ def read_text(path):
     if not path.is_file():
         raise Missing(f"no {path}")
     return path.read_text()
-
-
-def printed(path):
-    """Every `name = number` line, repeated names kept in order."""
-    figures = {}
-    for line in read_text(path).splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            continue
-        try:
-            figures.setdefault(match[1], []).append(float(match[2]))
-        except ValueError:
-            pass
-    return figures
-
-
-def one(figures, name, path):
-    if name not in figures:
-        raise Missing(f"no {name} in {path}")
-    return figures[name][0]
 
 
 def save(figure, path):
@@ -190,90 +182,89 @@ def lock_transient(spec, target):
     save(figure, target)
 
 
-def phase_noise(spec, target):
-    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4), width_ratios=[3, 2])
-    offsets = [10 ** (4 + k / 20) for k in range(81)]
-    f_out = 16 * F_REF
-    for corner in CORNERS:
-        folder = spec / "model" / corner
-        params = printed(folder / f"{corner}.params")
-        converter = printed(folder / "tdc_figures.txt")
-        white = 10 ** (one(params, "dco_white_dbc_1mhz", folder / f"{corner}.params") / 10)
-        flicker = one(params, "dco_flicker_corner_hz", folder / f"{corner}.params")
-        colour = COLOURS[corner]
+def model_run(model, arguments):
+    if not model.is_file():
+        raise Missing(f"no model at {model}")
+    result = subprocess.run([str(model), *map(str, arguments)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise Missing(f"{model.name} {' '.join(map(str, arguments))}: {result.stderr.strip()}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        if not match:
+            raise Missing(f"{model.name} printed '{line}'")
+        figures[match[1]] = float(match[2])
+    return figures
 
-        dco = [10 * math.log10(white * (1e6 / f) ** 2 * (1 + flicker / f)) for f in offsets]
-        left.semilogx(offsets, dco, color=colour, label=f"{corner}, DCO free-running")
 
-        # sampled white time noise on the REF grid, referred to the output
-        for name, style in (("chain_noise", ":"), ("dll_noise", "-.")):
-            sigma = one(converter, name, folder / "tdc_figures.txt")
-            level = 10 * math.log10((2 * math.pi * f_out * sigma) ** 2 / F_REF)
-            left.semilogx([offsets[0], F_REF / 2], [level, level], color=colour, linestyle=style, linewidth=1)
+def corner_params(spec, corner):
+    path = spec / "model" / corner / f"{corner}.params"
+    if not path.is_file():
+        raise Missing(f"no {path}")
+    return path
 
-        bandwidth = printed(folder / "figures.txt").get("bw_mhz", [])
-        if len(bandwidth) == 3:
-            left.axvline(bandwidth[1] * 1e6, color=colour, linewidth=0.6, alpha=0.6)
-    left.plot([], [], color="0.4", linestyle=":", label="converter chains, white")
-    left.plot([], [], color="0.4", linestyle="-.", label="both DLLs, white")
-    left.set_xlim(1e4, 1e8)
-    left.set_xlabel("offset from 4 GHz (Hz)")
-    left.set_ylabel("L(f) (dBc/Hz)")
-    left.set_title("noise sources before the loop, N = 16")
-    left.legend(fontsize=6.5, loc="lower left")
-    left.grid(alpha=0.3, which="both")
 
-    width = 0.13
-    for index, corner in enumerate(CORNERS):
-        for shift, (suffix, hatch) in enumerate((("", None), ("_wire_scale_2", "//"))):
-            path = spec / "model" / f"{corner}{suffix}" / "figures.txt"
-            if suffix and not path.is_file():
-                continue
-            jitter = printed(path).get("jitter_ps", [])
-            if len(jitter) != 3:
-                raise Missing(f"{path} does not hold jitter_ps at the three ratios")
-            positions = [r + (index * 2 + shift - 2.5) * width for r in range(3)]
-            right.bar(positions, jitter, width, color=COLOURS[corner], hatch=hatch, edgecolor="white",
-                      label=f"{corner} {'2x' if suffix else '1x'}")
-    right.axhline(5, color="tab:red", linestyle="--", linewidth=1)
-    right.set_xticks(range(3), [f"N = {ratio}" for ratio in RATIOS])
-    right.set_ylabel("jitter, 10 kHz to 100 MHz (ps)")
-    right.set_ylim(0, 5.5)
-    right.legend(fontsize=6.5, ncol=3, loc="upper center")
-    right.grid(alpha=0.3, axis="y")
+def columns(path, header):
+    lines = read_text(path).splitlines()
+    if not lines or lines[0].split() != header:
+        raise Missing(f"{path} does not start with '{' '.join(header)}'")
+    rows = [[float(field) for field in line.split()] for line in lines[1:]]
+    if not rows or any(len(row) != len(header) for row in rows):
+        raise Missing(f"{path} holds no rows or a short row")
+    return {name: [row[k] for row in rows] for k, name in enumerate(header)}
+
+
+def phase_noise(spec, target, model):
+    figure, axes = plt.subplots(1, 3, figsize=(11, 3.8), sharey=True)
+    header = ["offset_hz", "width_hz", *SOURCES]
+    with tempfile.TemporaryDirectory() as scratch:
+        for axis, corner in zip(axes, CORNERS):
+            table = pathlib.Path(scratch) / f"{corner}_spectrum.txt"
+            jitter = model_run(model, ["spectrum", corner_params(spec, corner), 16, table])
+            spectrum = columns(table, header)
+            for source, (label, colour, width) in SOURCES.items():
+                axis.semilogx(spectrum["offset_hz"], spectrum[source], color=colour, linewidth=width,
+                              zorder=3 if source == "all" else 2,
+                              label=f"{label}, {jitter[f'jitter_{source}_ps']:.2f} ps")
+            axis.set_title(f"{corner}, N = 16", fontsize=9)
+            axis.set_xlim(1e4, 1e8)
+            axis.set_xlabel("offset from 4 GHz (Hz)")
+            axis.legend(fontsize=6.5, loc="lower left", title="jitter, 10 kHz to 100 MHz", title_fontsize=6.5)
+            axis.grid(alpha=0.3, which="both")
+    axes[0].set_ylabel("L(f) (dBc/Hz)")
     figure.tight_layout()
     save(figure, target)
 
 
-def cold_start(spec, target):
-    figure, axis = plt.subplots(figsize=(6, 3.4))
-    width = 0.13
-    for index, corner in enumerate(CORNERS):
-        for shift, (suffix, hatch) in enumerate((("", None), ("_wire_scale_2", "//"))):
-            path = spec / "model" / f"{corner}{suffix}" / "figures.txt"
-            if suffix and not path.is_file():
-                continue
-            times = printed(path).get("coldstart_us", [])
-            if len(times) != 3:
-                raise Missing(f"{path} does not hold coldstart_us at the three ratios")
-            positions = [r + (index * 2 + shift - 2.5) * width for r in range(3)]
-            axis.bar(positions, times, width, color=COLOURS[corner], hatch=hatch, edgecolor="white",
-                     label=f"{corner} {'2x' if suffix else '1x'}")
-    axis.axhline(5, color="tab:red", linestyle="--", linewidth=1)
-    axis.set_xticks(range(3), [f"N = {ratio}" for ratio in RATIOS])
-    axis.set_ylabel("release of rst_n to locked (us)")
-    axis.set_ylim(0, 5.5)
-    axis.legend(fontsize=7, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.12))
-    axis.grid(alpha=0.3, axis="y")
+def cold_start(spec, target, model):
+    figure, axes = plt.subplots(3, 1, figsize=(7, 5.2), sharex=True)
+    header = ["time_s", "state", "band", "fine", "code", "locked"]
+    with tempfile.TemporaryDirectory() as scratch:
+        for corner in CORNERS:
+            table = pathlib.Path(scratch) / f"{corner}_cold.txt"
+            start = model_run(model, ["coldstart", corner_params(spec, corner), 16, table])
+            trace = columns(table, header)
+            time = [t * 1e6 for t in trace["time_s"]]
+            colour = COLOURS[corner]
+            for axis, name in zip(axes, ("band", "fine", "code")):
+                axis.step(time, trace[name], where="post", color=colour, linewidth=0.8,
+                          label=f"{corner}, locked at {start['coldstart_us']:.2f} us")
+                axis.axvline(start["coldstart_us"], color=colour, linewidth=0.6, linestyle="--")
+    for axis, label in zip(axes, ("band", "fine code", "ones in the TDC code")):
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=7, loc="lower right")
+    axes[2].set_xlabel("time from the release of rst_n (us), N = 16")
     figure.tight_layout()
     save(figure, target)
 
 
 def main():
-    if len(sys.argv) not in (2, 3):
+    if len(sys.argv) not in (2, 3, 4):
         sys.exit(__doc__)
     spec = pathlib.Path(sys.argv[1]) / "spec"
-    out = pathlib.Path(sys.argv[2]) if len(sys.argv) == 3 else pathlib.Path(__file__).resolve().parent
+    out = pathlib.Path(sys.argv[2]) if len(sys.argv) >= 3 else ROOT / "doc"
+    model = pathlib.Path(sys.argv[3]) if len(sys.argv) == 4 else ROOT / "build" / "bin" / "txpll_model"
     if not spec.is_dir():
         sys.exit(f"plots.py: no {spec}")
     out.mkdir(parents=True, exist_ok=True)
@@ -281,11 +272,15 @@ def main():
     # an old picture is removed first, so that a figure that fails can't keep the last run's
     plots = {"dco_tuning.png": dco_curves, "tdc_transfer.png": tdc_transfer, "lock_transient.png": lock_transient,
              "phase_noise.png": phase_noise, "cold_start.png": cold_start}
+    from_model = {phase_noise, cold_start}
     failed = []
     for name, plot in plots.items():
         (out / name).unlink(missing_ok=True)
         try:
-            plot(spec, out / name)
+            if plot in from_model:
+                plot(spec, out / name, model)
+            else:
+                plot(spec, out / name)
         except (Missing, ValueError, IndexError) as error:
             print(f"plots.py: {plot.__name__}: {error}", file=sys.stderr)
             failed.append(plot.__name__)

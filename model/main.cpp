@@ -20,7 +20,8 @@ namespace {
 const char* usage =
     "usage: txpll_model COMMAND PARAMS...\n"
     "  law PARAMS [BAND FINE]...  fitted DCO law, and its frequency at each code given\n"
-    "  coldstart PARAMS RATIO     one cold start\n"
+    "  coldstart PARAMS RATIO [TABLE]\n"
+    "                             one cold start, each REF cycle into TABLE when given\n"
     "  transfer PARAMS RATIO PS [TABLE SEED]\n"
     "                             calibrated gains and the transfer under PS of phase modulation, with the\n"
     "                             converter from one seed of a transition table measured at RATIO\n"
@@ -33,7 +34,9 @@ const char* usage =
     "                             the kT/C figure and its correlation from one cycle to the next\n"
     "  step PARAMS STEP TABLE [LEVELS]\n"
     "                            settling run of the lock bench, REF to FB time each cycle into TABLE, dithered\n"
-    "                            through the levels of LEVELS when given\n";
+    "                            through the levels of LEVELS when given\n"
+    "  spectrum PARAMS RATIO TABLE\n"
+    "                             locked phase noise into TABLE and jitter with every source and each alone\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -194,11 +197,25 @@ int main(int argc, char** argv)
                 figure("f_" + std::to_string(band_code) + "_" + std::to_string(fine_code) + "_ghz",
                        law.frequency(band_code, fine_code) / 1e9);
         } else if (command == "coldstart") {
-            if (argc != 4)
-                throw UsageError("coldstart takes PARAMS and RATIO");
+            if (argc != 4 && argc != 5)
+                throw UsageError("coldstart takes PARAMS, RATIO and optionally TABLE");
             int ratio = ratio_argument(argv[3]);
             Loop loop(p, Setup{});
-            Start result = cold_start(loop, ratio);
+            std::vector<ColdStep> trace;
+            Start result = cold_start(loop, ratio, 2000, argc == 5 ? &trace : nullptr);
+            if (argc == 5) {
+                std::ofstream table(argv[4]);
+                table << "time_s state band fine code locked\n";
+                char line[128];
+                for (const ColdStep& step : trace) {
+                    std::snprintf(line, sizeof line, "%.12e %d %d %d %d %d\n", step.time, step.state, step.band,
+                                  step.fine, step.code, step.locked ? 1 : 0);
+                    table << line;
+                }
+                table.close();
+                if (!table)
+                    throw std::runtime_error(std::string(argv[4]) + ": cannot write");
+            }
             if (!result.locked)
                 throw std::runtime_error("no lock, flags " + std::to_string(result.flags) + ", state "
                                          + std::to_string(result.state));
@@ -331,6 +348,32 @@ int main(int argc, char** argv)
             figure("cycles", static_cast<double>(record.lag.size()));
             figure("first_lag_ps", record.lag.front() * 1e12);
             figure("last_lag_ps", record.lag.back() * 1e12);
+        } else if (command == "spectrum") {
+            if (argc != 5)
+                throw UsageError("spectrum takes PARAMS, RATIO and TABLE");
+            int ratio = ratio_argument(argv[3]);
+            Spectrum spectrum = noise_spectrum(p, ratio, 300 + ratio);
+            std::ofstream table(argv[4]);
+            table << "offset_hz width_hz";
+            for (const std::string& source : noise_sources)
+                table << " " << source;
+            table << "\n";
+            char number[32];
+            for (std::size_t j = 0; j < spectrum.offset.size(); ++j) {
+                std::snprintf(number, sizeof number, "%.6e %.6e", spectrum.offset[j], spectrum.width[j]);
+                table << number;
+                for (const std::vector<double>& level : spectrum.level) {
+                    std::snprintf(number, sizeof number, " %.3f", level[j]);
+                    table << number;
+                }
+                table << "\n";
+            }
+            table.close();
+            if (!table)
+                throw std::runtime_error(std::string(argv[4]) + ": cannot write");
+            figure("cells", static_cast<double>(spectrum.offset.size()));
+            for (std::size_t k = 0; k < noise_sources.size(); ++k)
+                figure("jitter_" + noise_sources[k] + "_ps", spectrum.jitter[k] * 1e12);
         } else {
             throw UsageError("unknown command " + command);
         }

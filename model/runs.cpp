@@ -76,11 +76,24 @@ double frequency_error_ppm(Loop& loop, int ratio, int cycles)
 
 // From the release of rst_n to the locked output, with a ratio write first where the ratio is not the
 // reset value. The state is read every 64 cycles so that a failed sequence ends the run early.
-Start cold_start(Loop& loop, int ratio, int max_cycles)
+Start cold_start(Loop& loop, int ratio, int max_cycles, std::vector<ColdStep>* trace)
 {
     Start start;
     loop.reset(8);
     double t0 = loop.time();
+
+    // Each edge is read 7/8 of a REF period after it, when a locked line's capture is done. A sampler
+    // rather than the loop below is used, so that the cycles of the ratio write are seen too.
+    std::vector<Interval> intervals;
+    if (trace) {
+        double delay = 0.875 * loop.t_ref();
+        loop.interval_record = &intervals;
+        loop.sample_every(loop.t_ref(), [&, delay](double t) {
+            int code = intervals.empty() ? -1 : intervals.back().ones;
+            trace->push_back({t - delay - t0, loop.state(), loop.band(), loop.fine(), code, loop.locked()});
+        }, t0 + delay);
+    }
+
     if (ratio != 16)
         loop.write(reg::ctrl, reg::ratio_field(ratio) | reg::ctrl_enables);
 
@@ -97,6 +110,10 @@ Start cold_start(Loop& loop, int ratio, int max_cycles)
     start.state = reg::state(loop.read(reg::status));
     start.band = loop.band();
     start.fine = loop.fine();
+    if (trace) {
+        loop.sample_every(loop.t_ref(), nullptr);
+        loop.interval_record = nullptr;
+    }
     return start;
 }
 
@@ -148,7 +165,15 @@ Transfer pm_transfer(const Params& p, int ratio, std::uint64_t seed, double ampl
     return {alpha, beta, loop_transfer(time, f_column, x_ref, x_out)};
 }
 
-Jitter locked_jitter(const Params& p, int ratio, std::uint64_t seed)
+namespace {
+
+struct LockedRecord {
+    std::vector<double> time;
+    std::vector<double> x;
+    std::vector<double> edges;
+};
+
+LockedRecord locked_record(const Params& p, int ratio, std::uint64_t seed)
 {
     const int samples = 5 * 32768;
     const int spur_cycles = 256;
@@ -158,24 +183,113 @@ Jitter locked_jitter(const Params& p, int ratio, std::uint64_t seed)
     loop.cycles(1024);
 
     PhaseRecord phase(loop, ratio);
-    std::vector<double> time, x;
+    LockedRecord record;
     loop.sample_every(loop.t_ref(), [&](double t) {
-        time.push_back(t);
-        x.push_back(phase.x(t));
+        record.time.push_back(t);
+        record.x.push_back(phase.x(t));
     });
     loop.cycles(samples - spur_cycles);
 
-    std::vector<double> edges;
-    loop.edge_record = &edges;
+    loop.edge_record = &record.edges;
     loop.cycles(spur_cycles);
     loop.edge_record = nullptr;
     loop.sample_every(loop.t_ref(), nullptr);
     if (!loop.locked() || loop.read(reg::flags) != 0)
         throw std::runtime_error("lock was lost in the jitter run");
-    if (time.size() != static_cast<std::size_t>(samples))
-        throw std::runtime_error("the jitter run recorded " + std::to_string(time.size()) + " samples, not "
+    if (record.time.size() != static_cast<std::size_t>(samples))
+        throw std::runtime_error("the jitter run recorded " + std::to_string(record.time.size()) + " samples, not "
                                  + std::to_string(samples));
-    return {integrated_jitter(time, x, 10e3, 100e6), edge_spur(edges, ratio)};
+    return record;
+}
+
+const double jitter_low = 10e3;
+const double jitter_high = 100e6;
+
+// The DCO's white FM can't be switched apart from its flicker, whose level is h_0 f_c, so the white FM
+// is lowered by 100 dB and the corner raised by as much where the flicker stays on.
+Params sources_alone(const Params& p, const std::string& source)
+{
+    if (source == "all")
+        return p;
+    Params alone = p;
+    if (source != "chains")
+        alone.tdc_noise = 0;
+    if (source != "dll1")
+        alone.dll1_noise = 0;
+    if (source != "dll2")
+        alone.dll2_noise = 0;
+    if (source != "dco_flicker")
+        alone.dco_flicker_corner = 0;
+    if (source != "dco_white") {
+        alone.dco_white_dbc -= 100;
+        alone.dco_flicker_corner *= 1e10;
+    }
+    return alone;
+}
+
+}
+
+Jitter locked_jitter(const Params& p, int ratio, std::uint64_t seed)
+{
+    LockedRecord record = locked_record(p, ratio, seed);
+    return {integrated_jitter(record.time, record.x, jitter_low, jitter_high), edge_spur(record.edges, ratio)};
+}
+
+const std::vector<std::string> noise_sources = {"all",  "dco_white", "dco_flicker", "chains",
+                                                "dll1", "dll2",      "quantisation"};
+
+// Every run keeps the converter's quantisation, because the TDC is the loop's own detector. Each cell's
+// power is the difference of the jitter integrated from 10 kHz to its two ends, so the cells hold the
+// bins of the jitter's own Welch spectrum and add up to it.
+Spectrum noise_spectrum(const Params& p, int ratio, std::uint64_t seed)
+{
+    const int cells_per_decade = 20;
+    double f_ref = Setup{}.f_ref;
+    double f_out = ratio * f_ref;
+
+    // cell ends halfway between the bins of the Welch segment that resolves 10 kHz
+    std::size_t length = 1;
+    while (length < f_ref / jitter_low)
+        length <<= 1;
+    double bin = f_ref / length;
+    std::vector<long> last_bins;
+    for (int k = 0; k <= 4 * cells_per_decade; ++k) {
+        long last = std::lround(std::floor(jitter_low * std::pow(10.0, k / double(cells_per_decade)) / bin));
+        if (last_bins.empty() || last > last_bins.back())
+            last_bins.push_back(last);
+    }
+    last_bins.back() = static_cast<long>(std::floor(jitter_high / bin));
+
+    Spectrum spectrum;
+    for (std::size_t j = 1; j < last_bins.size(); ++j) {
+        spectrum.offset.push_back((last_bins[j - 1] + 1 + last_bins[j]) / 2.0 * bin);
+        spectrum.width.push_back((last_bins[j] - last_bins[j - 1]) * bin);
+    }
+
+    for (const std::string& source : noise_sources) {
+        Params alone = sources_alone(p, source);
+        LockedRecord record = locked_record(alone, ratio, seed);
+        double total = integrated_jitter(record.time, record.x, jitter_low, jitter_high);
+        spectrum.jitter.push_back(total);
+
+        std::vector<double> level;
+        double below = 0;
+        for (std::size_t j = 1; j < last_bins.size(); ++j) {
+            double top = (last_bins[j] + 0.5) * bin;
+            double variance = j + 1 == last_bins.size() ? total * total
+                                                         : std::pow(integrated_jitter(record.time, record.x,
+                                                                                      jitter_low, top), 2);
+            double power = variance - below;
+            below = variance;
+            if (!(power > 0))
+                throw std::runtime_error("no " + source + " noise in the cell at "
+                                         + std::to_string(spectrum.offset[j - 1]) + " Hz");
+            double phase = power / spectrum.width[j - 1] * std::pow(2 * pi * f_out, 2);
+            level.push_back(10 * std::log10(phase / 2));
+        }
+        spectrum.level.push_back(level);
+    }
+    return spectrum;
 }
 
 // The DCO slows by 1.5 bands and comes back, so the band follower steps up once and down once.

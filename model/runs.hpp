@@ -19,7 +19,17 @@ struct Start {
     int fine = 0;
 };
 
-Start cold_start(Loop& loop, int ratio, int max_cycles = 2000);
+// registers that one REF edge of a cold start loaded, and the ones of the TDC word measured from it
+struct ColdStep {
+    double time;
+    int state;
+    int band;
+    int fine;
+    int code;
+    bool locked;
+};
+
+Start cold_start(Loop& loop, int ratio, int max_cycles = 2000, std::vector<ColdStep>* trace = nullptr);
 double frequency_error_ppm(Loop& loop, int ratio, int cycles);
 
 // gains that the calibration set, and the loop fitted to the tones
@@ -37,6 +47,18 @@ struct Jitter {
 };
 
 Jitter locked_jitter(const Params& p, int ratio, std::uint64_t seed);
+
+// locked output phase noise with every source on and with each alone, in cells of the jitter's spectrum
+extern const std::vector<std::string> noise_sources;
+
+struct Spectrum {
+    std::vector<double> offset;
+    std::vector<double> width;
+    std::vector<std::vector<double>> level;
+    std::vector<double> jitter;
+};
+
+Spectrum noise_spectrum(const Params& p, int ratio, std::uint64_t seed);
 
 struct Drift {
     bool locked_throughout = false;

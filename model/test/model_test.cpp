@@ -426,6 +426,111 @@ void test_dithered_step()
 
 // The kT/C figure is the variance of each DLL's error whatever its bandwidth, and at 5 MHz the error keeps
 // exp(-2 pi 5 MHz 4 ns) = 0.882 of itself from one REF cycle to the next, at 50 MHz 0.284.
+// every REF cycle from the release of rst_n, ending locked at the cold start's own figure
+void test_cold_trace()
+{
+    std::string test = "cold start: tt trace at 17";
+    fs::path table = scratch / "cold_tt.txt";
+    fs::remove(table);
+    std::map<std::string, double> figures;
+    std::string problem;
+    if (!figures_of(run({"coldstart", case_file("tt.params"), "17", table.string()}), figures, problem))
+        return report(test, problem);
+
+    std::ifstream file(table);
+    std::string header;
+    std::getline(file, header);
+    if (header != "time_s state band fine code locked")
+        return report(test, "table header '" + header + "'");
+    std::ostringstream problems;
+    double t, last_t = -4e-9, first_lock = NAN;
+    int state, band, fine, code, locked, last_state = 0, last_locked = 0, rows = 0;
+    while (file >> t >> state >> band >> fine >> code >> locked) {
+        if (std::abs(t - last_t - 4e-9) > 1e-15)
+            problems << "row " << rows << " at " << t << " s; ";
+        if (locked && std::isnan(first_lock))
+            first_lock = t;
+        last_t = t;
+        last_state = state;
+        last_locked = locked;
+        ++rows;
+        if (code < 0 || code > 12 || band > 63 || fine > 127 || state > 8)
+            problems << "row " << rows << " out of range; ";
+    }
+    if (!file.eof())
+        problems << "unparsed row after " << rows << "; ";
+    if (rows < 1000)
+        problems << rows << " rows; ";
+    if (last_state != 7 || !last_locked)
+        problems << "ends in state " << last_state << ", locked " << last_locked << "; ";
+    if (!(std::abs(first_lock * 1e6 - figures["coldstart_us"]) < 1e-6))
+        problems << "first locked row at " << first_lock * 1e6 << " us, coldstart_us " << figures["coldstart_us"]
+                 << "; ";
+    report(test, problems.str());
+
+    expect_failure("cold start: two tables", {"coldstart", case_file("tt.params"), "17", "a", "b"},
+                   "coldstart takes PARAMS, RATIO and optionally TABLE");
+    expect_failure("cold start: table in a missing folder",
+                   {"coldstart", case_file("tt.params"), "17", (scratch / "no" / "t.txt").string()}, "cannot write");
+}
+
+// The all-sources column is the jitter run of `figures`, and its cells add up to the jitter.
+void test_spectrum()
+{
+    std::string test = "spectrum: tt at 16 against the jitter figure";
+    fs::path table = scratch / "spectrum_tt.txt";
+    fs::remove(table);
+    std::map<std::string, double> figures;
+    std::string problem;
+    if (!figures_of(run({"spectrum", case_file("tt.params"), "16", table.string()}), figures, problem))
+        return report(test, problem);
+
+    // figures prints jitter_ps once a ratio, 15 to 17
+    Run all = run({"figures", case_file("tt.params")});
+    std::vector<double> jitter;
+    std::istringstream lines(all.out);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.rfind("jitter_ps = ", 0) == 0)
+            jitter.push_back(std::stod(line.substr(12)));
+    if (all.status != 0 || jitter.size() != 3)
+        return report(test, "figures: " + describe(all));
+
+    std::ifstream file(table);
+    std::string header;
+    std::getline(file, header);
+    if (header != "offset_hz width_hz all dco_white dco_flicker chains dll1 dll2 quantisation")
+        return report(test, "table header '" + header + "'");
+    std::ostringstream problems;
+    double offset, width, level, variance = 0, last_offset = 0;
+    int rows = 0;
+    while (file >> offset >> width >> level) {
+        variance += 2 * std::pow(10.0, level / 10) * width / std::pow(2 * pi * 4e9, 2);
+        for (int k = 0; k < 6; ++k)
+            file >> level;
+        if (!(offset > last_offset && width > 0 && level < -60))
+            problems << "row " << rows << "; ";
+        last_offset = offset;
+        ++rows;
+    }
+    if (!file.eof() || rows != figures["cells"] || rows < 50)
+        problems << rows << " rows, cells = " << figures["cells"] << "; ";
+    double from_table = std::sqrt(variance) * 1e12;
+    if (std::abs(figures["jitter_all_ps"] - jitter[1]) > 1e-4 * jitter[1])
+        problems << "jitter_all_ps " << figures["jitter_all_ps"] << ", jitter_ps " << jitter[1] << "; ";
+    if (std::abs(from_table - jitter[1]) > 0.005 * jitter[1])
+        problems << "the table integrates to " << from_table << " ps, jitter_ps " << jitter[1] << "; ";
+    for (const char* source : {"dco_white", "dco_flicker", "chains", "dll1", "dll2", "quantisation"})
+        if (!(figures["jitter_" + std::string(source) + "_ps"] > 0))
+            problems << "no jitter_" << source << "_ps; ";
+    report(test, problems.str());
+
+    expect_failure("spectrum: no table", {"spectrum", case_file("tt.params"), "16"},
+                   "spectrum takes PARAMS, RATIO and TABLE");
+    expect_failure("spectrum: garbled ratio", {"spectrum", case_file("tt.params"), "16x", table.string()},
+                   "is not 15, 16 or 17");
+}
+
 void test_dll_noise()
 {
     expect_figures("dll noise: variance and correlation of the slow process",
@@ -478,7 +583,7 @@ int main(int argc, char** argv)
     const std::vector<std::pair<std::string, std::function<void()>>> groups = {
         {"law", test_law},   {"cold start", test_cold_start}, {"transfer", test_transfer},
         {"step", test_step}, {"dithered step", test_dithered_step}, {"dll noise", test_dll_noise},
-        {"inputs", test_inputs},
+        {"inputs", test_inputs}, {"cold trace", test_cold_trace}, {"spectrum", test_spectrum},
     };
     for (const auto& [name, group] : groups) {
         try {

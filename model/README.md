@@ -59,13 +59,14 @@ delay, the TDC transitions and the ff TDC gain).
 | Command | Figures |
 |---|---|
 | law PARAMS [BAND FINE]... | fitted DCO range, both exponents, the band nearest 4 GHz and its steps, and the frequency at each code given |
-| coldstart PARAMS RATIO | coldstart_us from the release of rst_n to locked, freq_error_ppm, band, fine |
+| coldstart PARAMS RATIO [TABLE] | coldstart_us from the release of rst_n to locked, freq_error_ppm, band, fine, with every REF cycle written to TABLE if one is given |
 | transfer PARAMS RATIO PS [TABLE SEED] | alpha and beta that the calibration set, bw_mhz and peaking_db under PS of modulation, the fitted alpha_fit and beta_fit, fit_error and tone_peaking_db, with the converter of one seed of a transition table if one is given |
 | seeds PARAMS RATIO PS COUNT | bw_mhz and peaking_db at noise seeds 1 to COUNT, their mean and standard deviation, and the range of the calibrated alpha |
 | figures PARAMS | coldstart_us, bw_mhz, peaking_db (2 ps of modulation), jitter_ps and spur_dbc at 15, 16 and 17, and the speed |
 | bench PARAMS SWEEP... | the logic bench cases, each on one line |
 | dllnoise PARAMS COUNT | each DLL's noise over COUNT REF cycles, dll1_variance_ratio (its variance over dllN_noise_s squared), dll1_correlation from one cycle to the next and dll1_expected_correlation, exp(-2 pi B T_ref), and the same for dll2 |
 | step PARAMS STEP TABLE [LEVELS] | the lock bench's settling run, its REF to FB time, fine code and dither level each cycle written to TABLE, and cycles, first_lag_ps and last_lag_ps |
+| spectrum PARAMS RATIO TABLE | the locked phase noise with every source on and with each alone written to TABLE, cells, and jitter_SOURCE_ps for each run |
 
 Bandwidth and peaking come from sinusoidal delay on REF at 19 tones from 0.5 to 40 MHz in the noisy
 locked loop. Each tone is settled for 512 cycles and recorded over 65536 at the nominal REF edges, and
@@ -92,6 +93,42 @@ Jitter is integrated from 10 kHz to 100 MHz over a Welch spectrum of the output 
 the REF grid (163840 cycles). The spur is fitted to the DCO edges of the last 256 cycles of that run.
 These measurements are in model/measure with their tests.
 
+## Noise by source and cold start trace
+
+`spectrum` repeats the jitter run of `figures` (same seed, 163840 REF cycles) once with every
+source on and once with each source alone: the DCO's white FM (dco_white), its flicker FM
+(dco_flicker), the converter chains (chains), each DLL (dll1, dll2) and none of them
+(quantisation). A source is switched off by setting its parameter to 0 in a copy of PARAMS, except
+the DCO's white FM. The flicker level is h_0 f_c, so the white FM is lowered by 100 dB where it is
+off and the flicker corner is raised by as much where the flicker stays on. The converter's quantisation is in every run, because the TDC is the
+loop's detector. The jitter of each run is integrated from 10 kHz to 100 MHz as in `figures`, so
+jitter_all_ps equals jitter_ps at the same ratio. TABLE holds the same Welch spectrum in cells of a
+twentieth of a decade (single 7.6 kHz bins at the lowest offsets), each cell's power being the
+difference of the jitter integrated from 10 kHz to its two ends, so the cells add up to the jitter.
+
+| Column | Unit | Meaning |
+|---|---|---|
+| offset_hz | Hz | middle of the cell's bins |
+| width_hz | Hz | width of the cell |
+| all, dco_white, dco_flicker, chains, dll1, dll2, quantisation | dBc/Hz | L(f) at ratio times f_ref, single sideband |
+
+The TABLE of `coldstart` holds one row a REF cycle from the release of rst_n, read 7/8 of a REF period
+after each edge, when every capture of a locked line is done. The trace runs on through the 64 locked
+cycles of the frequency measurement, and it is written before the command fails on a cold start that
+does not lock.
+
+| Column | Meaning |
+|---|---|
+| time_s | REF edge from the release of rst_n (s) |
+| state | sequencer state that the edge loaded, 0 (idle) to 8 (failed) |
+| band, fine | DCO codes that the edge loaded |
+| code | ones in the TDC word measured from the edge, which the logic samples on the next edge |
+| locked | lock flag |
+
+On the parameter files of the CI sign-off run of 758b6ce, jitter_all_ps at N = 16 read 1.29363,
+1.36148 and 1.24822 ps at tt, ss and ff, the same as jitter_ps of that run's model bench, and the
+cells of each table add up to within 0.0001 ps of it.
+
 A transition table holds, for each seed and code k from 1 to 12, the lag of FB behind the TDC start
 (dt_ps) at which bit k - 1 sets, measured at the ratio given to `transfer`. The seed's step is taken
 from codes 1 and 12, the arbiter offset places code 1, and every other code keeps its own distance
@@ -104,7 +141,8 @@ modulation at tt and N = 16 against the sampled-loop formula for the calibrated 
 8%, peaking within 0.4 dB), the transfer with a converter from a transition table against the same
 converter typed in, a standard deviation of peaking under 0.05 dB over noise seeds 1 to 8 at tt and
 N = 15, the first two cycles of the tt settling run against the fitted law (within
-0.01 ps), the DLL noise's variance (within 3%) and correlation (within 0.005) over 10^6 cycles at
+0.01 ps), the cold start trace at tt and N = 17 (one row every 4 ns, first locked row at coldstart_us, ending locked),
+the spectrum at tt and N = 16 (jitter_all_ps within 0.01% of jitter_ps from `figures`, the cells within 0.5% of it), the DLL noise's variance (within 3%) and correlation (within 0.005) over 10^6 cycles at
 5 and 50 MHz of bandwidth, and every garbled parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
 is the logic bench.
 
