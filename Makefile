@@ -266,7 +266,7 @@ crossings: tools
 DATASHEET_BUILD ?= $(BUILD)/signoff/txpll
 MATPLOTLIB := matplotlib==3.11.2
 .PHONY: datasheet
-datasheet: $(PEAKRDL)
+datasheet: $(PEAKRDL) $(BUILD)/bin/txpll_model
 	@test -n "$(DATASHEET_REVISION)" || { echo "datasheet: set DATASHEET_REVISION to the revision of $(DATASHEET_BUILD)"; exit 1; }
 	@test -n "$(LOCK_WIRE2X_REVISION)" || { echo "datasheet: set LOCK_WIRE2X_REVISION to the revision of $(LOCK_WIRE2X_DIR)"; exit 1; }
 	$(VENV)/bin/python -c "import matplotlib" 2> /dev/null || $(VENV)/bin/pip install --quiet $(MATPLOTLIB)
