@@ -321,15 +321,25 @@ lock_value() {
     result "$dir/lines/lock.txt" "$1"
 }
 
-# step gain at one ratio from the tap edges, with stop behind start by 5.5 steps
+# Step gain at one ratio from the tap edges, with stop behind start by 5.5 steps. The biases are held,
+# and the idle pumps beside them start from an operating point of the pumps alone.
 chains_run() {
     local ratio=$1 folder=$dir/chains$1 t_dco stop name pairs=()
     t_dco=$(calc "1 / ($ratio * 250e6)")
     for name in vbn1 vbp1 vbn2 vbp2; do
         pairs+=("$name=$(lock_value "${name}_$ratio")")
     done
+    setup "$folder/pumps" "" hold1="$(lock_value "vbn1_$ratio")" hold2="$(lock_value "vbn2_$ratio")"
+    (cd "$folder/pumps" && /usr/bin/time -f "%U %S" -o run.time ngspice -b "$root/benches/tdc/pumps.cir" > run.log 2>&1) || true
+    echo "cpu_seconds = $(awk 'END { printf "%.1f", $1 + $2 }' "$folder/pumps/run.time")" >> "$folder/pumps/run.log"
+    awk '$2 == "=" && $1 !~ /#|^v\(|^i\(|^stop_time$|^cpu_seconds$/ && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { print ".ic v(" $1 ")=" $3 }' \
+        "$folder/pumps/run.log" > "$folder/pumps.ic"
+    grep -q 'v(xcp1.pgate)' "$folder/pumps.ic" && grep -q 'v(vbp2)' "$folder/pumps.ic" \
+        || fail "no operating point of the pumps in $folder/pumps/run.log"
+    # one conversion, the deck's second falls after the stop
     stop=$(calc "0.3e-9 + 13 * 0.8 * $t_dco")
-    setup "$folder" "vdl_tdc" "${pairs[@]}" lag="$(calc "5.5 * $t_dco / 20")" edge=0.2e-9 step=4e-12 stop="$stop"
+    setup "$folder" "vdl_tdc" "${pairs[@]}" hold=1 period=1 lag1="$(calc "5.5 * $t_dco / 20")" lag2=0 edge=0.2e-9 \
+        step=4e-12 stop="$stop"
 
     # at ff the first try stops near 0.5 ns at every ratio
     if [ "$corner" = ff ]; then
@@ -338,7 +348,7 @@ chains_run() {
     simulate "$folder" chains "$stop"
     {
         echo "stage slow fast"
-        awk '$1 == "tap" && $3 > 0 && $4 > 0 { print $2, $3, $4 }' "$folder/run.log"
+        awk '$1 == "first" && $3 > 0 && $4 > 0 { print $2, $3, $4 }' "$folder/run.log"
     } > "$folder/taps.txt"
     [ "$(wc -l < "$folder/taps.txt")" -eq 13 ] || fail "tap edges missing in $folder/run.log"
     "$measure" vernier "$folder/taps.txt" > "$folder/vernier.txt" || fail "measure vernier failed on $folder/taps.txt"

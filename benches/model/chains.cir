@@ -1,4 +1,4 @@
-vernier chains with the dll biases held
+vernier chains on held biases or idle dll pumps
 .include "params.spice"
 .options klu method=trap xmu=0.4
 
@@ -39,14 +39,34 @@ Cwire_code11 code11 0 {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
 
 vsup vdd 0 {vdd}
 
-* stop behind start by half the range
-vstart start 0 pwl(0 0 {edge} 0 {edge+20p} {vdd})
-vstop stop 0 pwl(0 0 {edge+lag} 0 {edge+lag+20p} {vdd})
-vbn1 bn1 0 {vbn1}
-vbp1 bp1 0 {vbp1}
-vbn2 bn2 0 {vbn2}
-vbp2 bp2 0 {vbp2}
-xconverter vdd start stop bn1 bp1 bn2 bp2 converter
+* two conversions a period apart, stop behind start by lag1 and then by lag2
+vstart start 0 pwl(0 0 {edge} 0 {edge+20p} {vdd} {edge+period/2} {vdd} {edge+period/2+20p} 0
++ {edge+period} 0 {edge+period+20p} {vdd})
+vstop stop 0 pwl(0 0 {edge+lag1} 0 {edge+lag1+20p} {vdd} {edge+period/2} {vdd} {edge+period/2+20p} 0
++ {edge+period+lag2} 0 {edge+period+lag2+20p} {vdd})
+
+* Bias block and idle pumps with their loop capacitors floating, every node started where an
+* operating point of the pumps alone leaves it. With hold=1 the sources below hold the biases.
+xbias vdd 0 ib1 ib2 bias
+xcp1 vdd 0 ib1 0 0 0 vctrl1 vbn1 vbp1 dll_cp
+xcp2 vdd 0 ib2 0 0 0 vctrl2 vbn2 vbp2 dll_cp
+Cextra2 vbn2 0 {3.6p*cap_scale}   $ as Cextra in dll2
+Cwire_vbn1 vbn1 0 {(4.7f+1.5f)*cap_scale*wire_scale}   $ as in dll1 and txpll, the chain's own comes with the converter
+Cwire_vbp1 vbp1 0 {(4.7f+1.5f)*cap_scale*wire_scale}   $ as Cwire_vbn1
+Cwire_vbn2 vbn2 0 {(6.8f+0.8f)*cap_scale*wire_scale}   $ as in dll2 and txpll, the chain's own comes with the converter
+Cwire_vbp2 vbp2 0 {(6.8f+0.8f)*cap_scale*wire_scale}   $ as Cwire_vbn2
+.include "pumps.ic"
+xconverter vdd start stop vbn1 vbp1 vbn2 vbp2 converter
+
+* held biases, open unless hold=1
+vheld_vbn1 held_vbn1 0 {vbn1}
+vheld_vbp1 held_vbp1 0 {vbp1}
+vheld_vbn2 held_vbn2 0 {vbn2}
+vheld_vbp2 held_vbp2 0 {vbp2}
+Rheld_vbn1 held_vbn1 vbn1 {hold ? 1m : 1T}
+Rheld_vbp1 held_vbp1 vbp1 {hold ? 1m : 1T}
+Rheld_vbn2 held_vbn2 vbn2 {hold ? 1m : 1T}
+Rheld_vbp2 held_vbp2 vbp2 {hold ? 1m : 1T}
 
 * every cell and arbiter at rest with its inputs low, because from ground the starved nodes of the
 * cells would still be charging when the edges arrive
@@ -93,12 +113,26 @@ xconverter vdd start stop bn1 bp1 bn2 bp2 converter
 tran $&step $&stop 0 $&step uic
 let stop_time = time[length(time) - 1]
 echo stop_time = $&stop_time
+let second = edge + period
 foreach stage 1 2 3 4 5 6 7 8 9 10 11 12
   let slow = 0
   let fast = 0
   meas tran slow when v(xconverter.xtdc.slow{$stage})=$&half rise=1 td=$&edge
   meas tran fast when v(xconverter.xtdc.fast{$stage})=$&half rise=1 td=$&edge
-  echo tap $stage $&slow $&fast
+  echo first $stage $&slow $&fast
+  if second < stop_time
+    meas tran slow when v(xconverter.xtdc.slow{$stage})=$&half rise=1 td=$&second
+    meas tran fast when v(xconverter.xtdc.fast{$stage})=$&half rise=1 td=$&second
+    echo second $stage $&slow $&fast
+  end
+end
+if second < stop_time
+  foreach node vbn1 vbp1 vbn2 vbp2
+    let moved = 0
+    meas tran moved find v({$node}) at=$&second
+    let moved = (moved - v({$node})[0]) * 1000
+    echo shift_{$node}_mv = $&moved
+  end
 end
 .endc
 .end
