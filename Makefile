@@ -261,3 +261,9 @@ ring-noise:
 .PHONY: crossings
 crossings: tools
 	CROSSINGS_DIR=$(BUILD)/crossings benches/crossings.sh
+
+# logic through the stock ORFS flow on ASAP7, about 25 CPU minutes and 14 minutes wall on two cores
+.PHONY: flow
+flow:
+	mkdir -p $(BUILD)/flow
+	SIGNOFF_DIR=$(abspath $(BUILD)/flow) benches/flow.sh

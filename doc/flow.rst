@@ -1,0 +1,209 @@
+Logic flow
+==========
+
+The logic (txpll_ctrl and the blocks under it) is placed and routed by the stock
+OpenROAD flow scripts in ``$FLOW_HOME`` on the ASAP7 RVT library. ``flow/run.sh`` calls the
+flow's own make with ``flow/config.mk`` as the design configuration and puts every
+result, log, report and object of the run under one run folder, given as its
+argument or as ``$SIGNOFF_DIR``. The flow's own folder is only read.
+
+Synthesis reads the SystemVerilog sources with the flow's slang front end
+(``SYNTH_HDL_FRONTEND = slang``), which is the read_slang command built into Yosys,
+the same reader as ``make logic-synth``. No converted netlist is kept, so the flow
+always synthesises the current sources.
+
+Settings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 22 46
+
+   * - Variable
+     - Value
+     - Reason
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 45%, 0.60
+     - the router closes with no violation
+   * - CORNER
+     - WC
+     - synthesis maps for the slow library
+   * - CORNERS
+     - slow, fast
+     - the slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C) NLDM libraries
+   * - HOLD_SLACK_MARGIN
+     - 20 ps
+     - hold repair over-fixes slightly at both corners
+   * - SKIP_CTS_REPAIR_TIMING
+     - 1
+     - repair after the clock tree runs in ``flow/post_cts.tcl``
+   * - POST_CTS_TCL
+     - ``flow/post_cts.tcl``
+     - reads the SDC again with the tree built, repairs timing and legalises
+
+The stock repair after the tree is replaced because the SDC must be read again with
+``::clock_tree_built`` set, which switches it to propagated clocks. SDC_FILE is no
+longer set at that stage, so the hook takes the path from TXPLL_SDC.
+
+Constraints
+-----------
+
+``flow/constraint.sdc`` is in the units of the libraries (ps and fF). It carries a
+derate of 5% on every cell and net delay, early and late.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Clock or port
+     - Value
+     - Source
+   * - clk_ref
+     - 4000 ps
+     - REF at 250 MHz
+   * - clk_cnt
+     - 941 ps
+     - DCO/4 at 4.25 GHz, the top of the locked range
+   * - code[11:0]
+     - 2800 ps max, 2200 ps min, on clk_ref
+     - the capture register leaves 1.2 ns of setup and 2.2 ns of hold
+   * - APB inputs, every output
+     - 800 ps on clk_ref
+     - 20% of the REF period
+   * - rst_n, dll_lock[1:0]
+     - 941 ps max, no hold check
+     - asynchronous, each into two flip-flops
+   * - clk_cnt to clk_ref
+     - 941 ps max, no hold check
+     - the Gray-coded count into its two flip-flops
+   * - clk_ref to clk_cnt
+     - false path
+     - no such path exists
+
+The count's crossing keeps a bound rather than an asynchronous clock group, because
+a Gray-coded count is off by at most one only while its bits reach the first stage
+within one DCO/4 period of each other. The reset and the lock flags keep a bound of
+the same length.
+
+Checks
+------
+
+``benches/flow.sh`` runs the flow and then times the final layout in its own OpenROAD
+sessions, one library corner a session, on the committed SDC with propagated clocks
+and the flow's extracted parasitics (``6_final.spef``). It prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 54 22
+
+   * - Figure
+     - Content
+     - Limit
+   * - violations
+     - routing DRC markers, antenna nets after the router's last repair, slew and capacitance violations at both corners
+     - 0
+   * - setup_slack_ns
+     - worst setup slack of the slow and the fast corner, with the derate
+     - at least 0 ns
+   * - hold_slack_ns
+     - worst hold slack of the slow and the fast corner, with the derate
+     - at least 0 ns
+   * - power_mw
+     - total power at the typical library (TT, 0.70 V, 0 C)
+     - at most 15 mW
+
+Power uses the clocks at their SDC periods, an activity of 0.1 a REF cycle on every
+data input, and the counter's binary and Gray bits at the rates of a counter that
+never stops, set on clk_cnt. A missing report, a report line that does not parse or
+a crash of OpenROAD stops the bench with a message and a non-zero exit.
+
+``make flow`` runs the bench into ``build/flow``. ``doc/logic_layout.png`` is made
+from the run's GDS by ``flow/layout_png.py`` under ``$PYTHON_EXE``.
+
+Results
+-------
+
+The figures below come from one run of the flow on an extracted layout (the flow's
+own RCX parasitics), ``flow/run.sh build/flow-try`` with the settings above, followed
+by the bench's reports on that run folder. The machine had 8 cores, of which the flow
+was given two (``NUM_CORES = 2``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Slow (SS)
+     - Fast (FF)
+     - Limit
+   * - worst setup slack
+     - -1.770 ns
+     - -0.233 ns
+     - at least 0 ns
+   * - worst hold slack
+     - 0.051 ns
+     - 0.023 ns
+     - at least 0 ns
+   * - routing DRC, antenna, slew and capacitance violations
+     - 0
+     - 0
+     - 0
+   * - power at typical (TT)
+     - 1.91 mW
+     -
+     - at most 15 mW
+
+The bench printed ``violations = 0``, ``setup_slack_ns = -1.7700``,
+``hold_slack_ns = 0.0231`` and ``power_mw = 1.9108``. The setup row fails. The synthesis
+area is 522.5 um2, a third of it in flip-flops.
+
+Every failing path starts at ``code[11:0]``. The code reaches the logic 2.8 ns after
+REF at the latest, and the population count, the PI arithmetic and the clamp behind it
+take 3.08 ns at the slow corner, against the 1.2 ns left before the next REF edge.
+At the slow corner the paths between REF registers keep 1.15 ns of slack, the
+counter's own paths 177 ps at 941 ps, and the Gray-code crossing 0.78 ns of its bound
+(0.14 ns of delay). The fix lies in the logic, not in the flow. The PI step can be
+computed ahead of the code for each of the 13 possible counts, so that the late code
+only selects one, which keeps the loop's latency unchanged.
+
+The run took 1486 CPU seconds (1349 user, 138 system) and 838 s of wall time. Detailed
+routing took 953 CPU seconds of it and global routing 214. Global routing includes a
+timing repair, which works on the failing code paths without closing them.
+
+Planted fault
+-------------
+
+The fault in ``tests/faults/flow_clock_period.patch`` writes the DCO/4 period in ns
+(0.941) in the SDC, whose unit is the ps. It was applied to a copy of the working tree,
+and ``benches/flow.sh`` ran there with the flow given two cores (1334 CPU seconds,
+762 s wall).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - Clean
+     - Fault
+   * - violations
+     - 0
+     - 0
+   * - setup_slack_ns
+     - -1.770
+     - -1.817
+   * - hold_slack_ns
+     - 0.023
+     - 0.020
+   * - power_mw
+     - 1.91
+     - 81.67
+   * - counter paths, setup slack at slow
+     - 0.177 ns
+     - -0.724 ns
+   * - Gray-code crossing, slack at slow
+     - 0.776 ns
+     - -0.160 ns
+
+The fault fails the power row, because clk_cnt toggles at about 1 THz in the power
+report. It also drives the counter's paths and the crossing negative, which the setup
+row will show alone once the code paths are closed.
