@@ -288,3 +288,9 @@ datasheet: $(PEAKRDL) $(BUILD)/bin/txpll_model
 	$(VENV)/bin/python doc/margin_table.py --rst $(DATASHEET_BUILD)/spec/values.csv $(DATASHEET_REVISION) \
 	    $(LOCK_WIRE2X_DIR) $(LOCK_WIRE2X_REVISION) doc/datasheet.rst
 	$(VENV)/bin/python doc/plots.py $(DATASHEET_BUILD) doc
+
+# logic through the stock ORFS flow on ASAP7, about 25 CPU minutes and 14 minutes wall on two cores
+.PHONY: flow
+flow:
+	mkdir -p $(BUILD)/flow
+	SIGNOFF_DIR=$(abspath $(BUILD)/flow) benches/flow.sh

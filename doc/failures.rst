@@ -661,8 +661,25 @@ Chains on idle pumps in the model bench
    15, 0.943 of T/20, against 13.81 ps with the converter firing in the tdc bench. A
    start from the operating point instead of uic found none, because gmin and source
    stepping both failed at the capture register's flip-flops. The chains stay on held
-   biases (model_tdc_gain in the pending list). Starting the pump nodes from an
-   operating point of the pumps alone is the next attempt.
+   biases (model_tdc_gain in the pending list).
+
+   A second design run at ff and N = 15 started every node of the pumps and the bias
+   block from an operating point of the pumps alone at the lock voltages of the model
+   bench's line run, and fired the converter twice, 4 ns apart, with stop behind start
+   by 5.5 and then 11.5 steps. The start transient was gone, and by the second
+   conversion the chains' own edges had moved vbp1 and vbp2 by -2.7 mV and vbn1 by -0.4
+   mV. The step read 12.78 ps in the first conversion and 12.74 ps in the second, 7.5%
+   under the 13.77 ps of tdc_step in the CI run of 758b6ce and 5.5% under the 13.48 ps
+   of the same deck with the biases held. At N = 16 the idle pumps gave 12.20 ps at tt
+   and 12.50 ps at ss, against 12.50 and 12.74 ps held. A converter firing on idle
+   pumps therefore shortens the step, and the excess of the firing step over the held
+   lines comes from the DLLs acting in their loops (their static errors and their
+   correction while the converter fires), which a deck without the DLL loops cannot
+   give. The model bench keeps the held biases, now started from the pumps' operating
+   point, and the idle-pump deck serves the lock bench's agreement model, whose
+   settling run also has idle pumps. The third attempt is a firing run with both DLLs
+   in their loops inside the model bench, whose cost (6 to 13 CPU minutes a tdc bench
+   run) the model bench can't yet carry within its budget.
 
 TDC gain outside the model's range under a planted fault
    In the CI run of 92d5d73 the planted fault that takes dll1's detector reference from
@@ -695,8 +712,31 @@ Fine code held through a restart
 
 Acquire time-out after a loss of lock
    With restart on loss of lock disabled, a loss of lock led to acq_fail after 256
-   cycles, which opened a loop that would have recovered. Acquire has no time-out
-   after a loss of lock.
+   cycles, which opened a loop that would have recovered. Acquire then had no time-out
+   after a loss of lock, until the bring-up code found that a reference beyond the
+   fine range left the sequencer in acquire with no flag (No relock time-out).
+
+No relock time-out
+   With restart on loss of lock clear, a reference beyond the fine range left the
+   sequencer in acquire for ever with no flag, and only the software time-out ended
+   the wait. Acquire now sets acq_fail 1024 cycles after a loss of lock, four times the
+   256 given after close, because a relock starts from the integrator as the loss of
+   lock left it. In the loop model with the typed-in parameters the slowest relock
+   after a REF phase step of 0.5 to 3.5 ns took 416 cycles (a half-period step at ff).
+   The timer grew from 9 to 10 bits. Found by the bring-up code run against the
+   Verilated logic.
+
+Undefined state code held
+   An undefined state code (9 to 15) fell into the default branch of the sequencer,
+   which held it with no flag until enable was cleared or a new ratio was written.
+   Such a code now sets lol and restarts the sequence on the next cycle. Found by the
+   bring-up code run against the Verilated logic, with the state register set to 12
+   in lock.
+
+Register header needed C11
+   The generated C header asserted its packing with C11's static_assert, so a C99
+   build of the bring-up code failed. The header is now generated for gnu99, and the
+   bring-up code checks the packing itself.
 
 Counter crossing latency
    The DCO/4 count crosses into the REF domain in Gray code, so a sample is off by
