@@ -597,8 +597,16 @@ oscillator edge (design failure notes, Divider released next to an oscillator ed
      -
 
 Every figure but one meets its limit. At ss the model's peak phase move after the
-60 ps step (59.1 ps) falls 22.8% short of the settling run's (76.5 ps), while the rise
-times agree within 3.5%. The cause was not traced. The model takes its TDC from the
-typed-in parameters of the ss corner rather than from the converter on the live biases
-(model_tdc_gain), which is one candidate. The miss stands in the pending list
-(lock_agreement_wire2x).
+60 ps step (59.1 ps) fell 22.8% short of the settling run's (76.5 ps), while the rise
+times agreed within 3.5%. The model then took its TDC from the typed-in parameters of
+the ss corner, whose arbiter offset of zero placed the model's 5/6 edge about one step
+late, so its final lag and its peak move came out short.
+
+The lock bench's model now takes its TDC step, offset and transition errors from the
+settling run's own converter: a chains run on idle pumps at that run's control
+voltages, corner and wire loads. A design run of the lock bench at ss with doubled
+wires on that revision read 3.20% (rise times 66.38 and 64.26 ns, peak phase moves
+76.53 and 74.34 ps, the model's final lag 57.6 ps against 56.6 ps). With the measured
+gain alone the model read 20.9%, and with the measured offset alone 3.0%. The chains
+run adds 40 to 50 CPU seconds to each lock run. The other figures of that run were
+those of the table above.
