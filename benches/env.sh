@@ -7,7 +7,7 @@ corner=$1
 dir=$2
 shift 2
 root=$(cd "$(dirname "$0")/.." && pwd)
-leaves=${LEAVES:-"dco div_n div4 div6 delay_cell dll_pd dll_cp arbiter bias outbuf dither"}
+leaves=${LEAVES:-"dco fine_retime div_n div4 div6 delay_cell dll_pd dll_cp arbiter bias outbuf dither"}
 kit="INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R"
 mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)

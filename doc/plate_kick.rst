@@ -66,7 +66,8 @@ Charge kick of a fine bit
 
 ``make plate-kick`` (benches/dco/plate_kick.sh) runs two oscillators from the same
 start in one deck, at the corner's lock band from the lock bench's band search and at
-fine code 59, with every fine line driven by a kit inverter as in the top. One
+fine code 59, with every fine line driven by a kit inverter and registered in
+fine_retime as in the top. One
 oscillator holds its code. The other turns one bit off at the middle of a ring1
 plateau and on again at the middle of a plateau 40 ns later, so four runs cover a bit
 going off and coming on with ring1 high or low. The kick is the phase of the switched
@@ -76,7 +77,8 @@ through their slope, on ring2's next edge, which falls before the middle of the 
 plateau, so with no charge shared the kick is zero. The phase of the switched ring
 over those 8 cycles spreads by 10 to 23 fs, which bounds the numerical error of a
 kick. The figures come from ``make plate-kick`` at revision ebb606c with this
-bench, at tt and ss. The MSB's first runs at ss stopped the bench, because the held
+bench, at tt and ss, when the fine lines had no registers and each switch followed its
+inverter. The MSB's first runs at ss stopped the bench, because the held
 ring's run ended before the edges that the kick needs. The bench now lengthens those
 runs by the phase gained while the bit was off, and the MSB's figures at ss come from
 that rerun (PLATE_KICK_BITS=6, band 59).
@@ -160,16 +162,85 @@ cycle and the kicks are as in the table.
 Retimed switches
 ----------------
 
-Not in the blocks. Each fine line was passed through a kit flip-flop clocked when ring3
-falls, a sixth of a cycle before ring1 rises, so that every switch changes at one point
-of ring1's rise and a toggled plate comes back to the level it left. Clocked from the
-oscillator's output instead, the switches moved on ring1's falling edge at ss. In design
-runs of an extended version of this bench that measured the kick from the gate edge, the
-toggle kick of bit 2 fell within the numerical spread at tt, ss and ff, and that of bit
-6 read -0.284, -0.469 and -0.158 ps, still 35 to 50 tenths of a step, because its plate
-comes back 35 to 40 mV under ring1. The flip-flops stopped the model bench's held-node
-noise run of the oscillator, which found no operating point with them, and doubled the
-dco bench's CPU time, so they and the model's kick of each closing switch are not yet
-built (design failure notes, Retimed fine switches). A half-size pmos dummy on the ring
-side of each switch, driven from the inverse of its gate, would take up the charge of
-the gate edge and was not tried.
+Each fine line reaches its switch through a kit inverter and a kit flip-flop
+(DFFHQNx1_ASAP7_75t_R) in fine_retime, which txpll places between the fine lines of
+txpll_ctrl and the fine inputs of the dco. The registers are clocked by the dco's
+fine_clock output, a sense pair on ring3, so they take the code when ring3 falls, a
+sixth of a cycle before ring1 rises. Every switch then moves 22 to 68 ps after ring1's
+rise at tt, ss and ff, and a toggled plate leaves and rejoins the ring at the same point
+of ring1's high half-cycle. Clocked from the oscillator's output instead, the switches
+moved on ring1's falling edge at ss (design failure notes, Fine switch clocked from out).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 40
+
+   * - Port
+     - Direction
+     - Function
+   * - fine0 to fine6
+     - in
+     - fine code from txpll_ctrl
+   * - clock
+     - in
+     - fine_clock of the dco, rising when ring3 falls
+   * - gate0 to gate6
+     - out
+     - switch gates of the fine bank, registered fine code
+
+Decks that hold the ring nodes or set fine without a clock edge instantiate the dco
+alone and load fine_clock with 4 fF × cap_scale, the seven clock pins (0.47 fF each at
+tt) and their wire. These are the dco bench's sweep, the model bench's oscillator, ISF,
+divider and noise decks, and the lock bench's band search. A held-node .noise finds no
+operating point with the flip-flops in the deck (design failure notes, Retimed fine
+switches), and the dco bench's sweep took 776 CPU seconds with them against 332. The
+lock bench's fit, preset and transistor runs and this bench carry the registers, so
+that the preset run starts the ring as the transistor run does. The registers start in
+no known state, so those decks start every fine plate just under ring1's high level,
+where the first clock edge closes the on switches and opens the others.
+
+In design runs of an extended version of this bench with the same registers, which
+measured the kick of a whole toggle from the gate edge, the toggle kick of bit 2 fell
+within the numerical spread at tt, ss and ff (+0.011, -0.007 and -0.003 ps), and that
+of bit 6 read -0.284, -0.469 and -0.158 ps, still 35 to 50 tenths of a step, because its
+plate comes back 35 to 40 mV under ring1. The loop model does not carry this kick.
+
+Design runs of the lock bench with the registers in fine_retime (LOCK_RUNS=transistor,
+so with no settling run) gave the figures below from the transistor run. At tt the loop
+moved fine between 31 and 33, across the carry into bit 5, at ss it held fine at 65 and
+66 and at ff at 66 and 67, so neither crossed the MSB carry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 14 12 12 12 18
+
+   * - Corner
+     - fine preset
+     - dco_gain_ratio
+     - spur (dBc)
+     - power (mW)
+     - duty (%)
+     - transistor run (CPU s)
+   * - tt
+     - 32
+     - 0.993
+     - -75.9
+     - 3.33
+     - 48.6
+     - 1151
+   * - ss
+     - 65
+     - 1.173
+     - -50.5
+     - 2.69
+     - 46.8
+     - 1077
+   * - ff
+     - 68
+     - 0.915
+     - -53.5
+     - 4.20
+     - 50.1
+     - 2049
+A half-size pmos dummy on the ring side of each switch, driven from the inverse of its
+gate, would take up the charge of the gate edge and was not tried.

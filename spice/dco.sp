@@ -1,4 +1,4 @@
-.subckt dco vdd vss band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out
+.subckt dco vdd vss band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out fine_clock
 
 * starving pair
 Nhead1 headmid vss vdd vdd pmos_slvt l=20n nfin=840 $ 4x the ring fins, light starving
@@ -89,6 +89,13 @@ Nsense_n sense ring1 vss vss nmos_rvt l=20n nfin=6 $ under 1% of the ring node l
 Ndrive_p out sense vdd vdd pmos_rvt l=20n nfin=16 $ drives the dividers and outbuf
 Ndrive_n out sense vss vss nmos_rvt l=20n nfin=16 $ drives the dividers and outbuf
 
+* fine register clock
+* fine_clock rises when ring3 falls, a sixth of a cycle ahead of ring1's rise, so that the registers
+* in fine_retime move every fine switch early in ring1's high half-cycle at every corner. Taken from
+* out instead, the switches moved on ring1's falling edge at ss.
+Nclock_p fine_clock ring3 vdd vdd pmos_rvt l=20n nfin=6 $ as the output sense pair, evens the ring loads
+Nclock_n fine_clock ring3 vss vss nmos_rvt l=20n nfin=6 $ as the output sense pair, evens the ring loads
+
 * wire load
 Cw1 vhigh vss {0.15f*cap_scale}
 Cw2 vlow vss {0.15f*cap_scale}
@@ -129,4 +136,5 @@ Cw36 finecap4 vss {0.15f*cap_scale}
 Cw37 finecap5 vss {0.15f*cap_scale}
 Cw38 finecap6 vss {0.15f*cap_scale}
 Cw39 sense vss {0.15f*cap_scale}
+Cw40 fine_clock vss {0.15f*cap_scale}
 .ends dco

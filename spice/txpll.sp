@@ -3,9 +3,15 @@
 + code8 code9 code10 code11 lock1 lock2 clk_cnt clk_out
 
 * oscillator and output
-xdco vdd vss band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6
-+ dco_out dco
+xdco vdd vss band0 band1 band2 band3 band4 band5 fine_gate0 fine_gate1 fine_gate2 fine_gate3 fine_gate4
++ fine_gate5 fine_gate6 dco_out fine_clock dco
 xoutbuf vdd vss dco_out clk_out outbuf
+
+* fine lines registered on the ring
+* Each fine switch moves at one point of ring1's high half-cycle, so a plate that the loop toggles
+* comes back near the level it left.
+xfine_retime vdd vss fine_clock fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine_gate0 fine_gate1 fine_gate2
++ fine_gate3 fine_gate4 fine_gate5 fine_gate6 fine_retime
 
 * dividers
 xdiv_n vdd vss dco_out sel0 sel1 div_rst fb div_n
@@ -51,6 +57,7 @@ Cwire_fine3 fine3 vss {4.3f*cap_scale}   $ as Cwire_band0
 Cwire_fine4 fine4 vss {4.3f*cap_scale}   $ as Cwire_band0
 Cwire_fine5 fine5 vss {4.3f*cap_scale}   $ as Cwire_band0
 Cwire_fine6 fine6 vss {4.3f*cap_scale}   $ as Cwire_band0
+Cwire_fine_clock fine_clock vss {0.7f*cap_scale}   $ 3 um of M4, fine_retime placed beside the fine bank
 Cwire_code0 code0 vss {1.2f*cap_scale*wire_scale}   $ 5.3 um of M5, register up to txpll_ctrl
 Cwire_code1 code1 vss {1.2f*cap_scale*wire_scale}   $ as Cwire_code0
 Cwire_code2 code2 vss {1.2f*cap_scale*wire_scale}   $ as Cwire_code0

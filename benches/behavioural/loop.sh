@@ -68,7 +68,10 @@ DECK
     else
         cat <<DECK
 * oscillator and the blocks it drives in the top
-xdco vdd 0$(rail_bits "$band" 6) fine0 fine1 fine2 fine3 fine4 fine5 fine6 out dco
+xfine_retime vdd 0 fine_clock fine0 fine1 fine2 fine3 fine4 fine5 fine6 gate0 gate1 gate2 gate3 gate4 gate5
++ gate6 fine_retime
+xdco vdd 0$(rail_bits "$band" 6) gate0 gate1 gate2 gate3 gate4 gate5 gate6 out fine_clock dco
+Cw3 fine_clock 0 {0.7f*cap_scale}
 xoutbuf vdd 0 out clk_out outbuf
 Cload clk_out 0 5f
 xdiv_n vdd 0 out vio 0 div_rst fb div_n

@@ -5,7 +5,9 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 kick_deck=$root/benches/dco/plate_kick.cir
 bits=${PLATE_KICK_BITS:-2 6}
-levels=${PLATE_KICK_LEVELS:-high low}
+# The fine lines pass through the registers of fine_retime, so the plateau at which a line changes
+# only picks the cycle in which the switch moves, and one level covers the design.
+levels=${PLATE_KICK_LEVELS:-high}
 fine=59
 off_time=40e-9
 settle_cycles=3
@@ -89,7 +91,7 @@ kick_of() {
 # delay of the switch's gate edge after ring1's last rise, the length of that ring1 plateau and the
 # time of the edge
 switch_delay() {
-    awk -v half="$(calc "$vdd / 2")" -v after="$2" -v gate="v(xkick.fine_gate$3)" '
+    awk -v half="$(calc "$vdd / 2")" -v after="$2" -v gate="v(kick_gate$3)" '
         NR == 1 { for (i = 1; i <= NF; i++) column[$i] = i; next }
         {
             t = $1
@@ -111,6 +113,30 @@ switch_delay() {
             last_t = t
         }
         END { if (!found) exit 1 }' "$dir/$1/edges.txt" || fail "$1: no gate edge of bit $3 after $2"
+}
+
+# Kick of the whole toggle, from a run in which the bit goes off and comes back at the same point
+# of the cycle: the phase after the bit comes on, less the phase before it went off and less the
+# cycles off times the phase a cycle, fitted over the off time. The load's share of the cycles in
+# which the switch moves then cancels, and the charge shared is left.
+toggle_kick_of() {
+    crossings "$1" | awk -v off="$2" -v on="$3" -v settle=$settle_cycles -v count=$after_cycles '
+        $2 == "xref.ring2" && $3 == "rise" { ref[++r] = $1 }
+        $2 == "xkick.ring2" && $3 == "rise" { kick[++k] = $1 }
+        END {
+            n = (r < k ? r : k)
+            for (i = 1; i <= n; i++) {
+                if (kick[i] < off) off_last = i
+                if (kick[i] < on) on_last = i
+                if (kick[i] < off + 5e-9 || kick[i] > on - 1e-9) continue
+                y = kick[i] - ref[i]
+                sx += i; sy += y; sxx += i * i; sxy += i * y; m++
+            }
+            if (off_last == "" || m < 20 || on_last + settle + count > n) exit 1
+            slope = (m * sxy - sx * sy) / (m * sxx - sx * sx)
+            for (i = on_last + settle + 1; i <= on_last + settle + count; i++) after += kick[i] - ref[i]
+            printf "%.4f\n", (after / count - (kick[off_last] - ref[off_last]) - slope * (on_last - off_last)) * 1e12
+        }' || fail "$1: too few ring2 edges for the toggle kick"
 }
 
 # change of ring2's period with the bit off, from the edges in the middle of the off time
@@ -167,6 +193,8 @@ for bit in $bits; do
             echo "${name}_plate_v = $plate_v"
             echo "${name}_ring1_v = $ring_v"
             echo "${name}_kick_ps = $kick"
+            read -r _ _ off_edge <<< "$(switch_delay "$name" "${off_at[$level]}" "$bit")"
+            echo "${name}_toggle_kick_ps = $(toggle_kick_of "$name" "$off_edge" "$edge")"
             echo "${name}_phase_spread_ps = $spread"
         done
         echo "bit${bit}_off_${level}_bit_phase_ps = $bit_phase"

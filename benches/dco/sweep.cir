@@ -33,7 +33,8 @@ xfine5 0 vdd fine_n fine5 INVx1_ASAP7_75t_R
 xfine6 0 vdd fine_n fine6 INVx1_ASAP7_75t_R
 
 * oscillator
-xdco vdco 0 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out dco
+xdco vdco 0 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out fine_clock dco
+Cfine_clock fine_clock 0 {4f*cap_scale}   $ clock pins of the seven fine registers (0.47 fF each at tt) and their wire in txpll
 Cw1 out 0 {0.15f*cap_scale}
 .ic v(xdco.ring1)=0 v(xdco.ring2)={vdd}
 

@@ -23,7 +23,8 @@ vfine5 fine5 0 {vdd*bit(fine, 5)}
 vfine6 fine6 0 {vdd*bit(fine, 6)}
 
 * oscillator and output buffer
-xdco vdd 0 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out dco
+xdco vdd 0 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out fine_clock dco
+Cfine_clock fine_clock 0 {4f*cap_scale}   $ clock pins of the seven fine registers (0.47 fF each at tt) and their wire in txpll
 xoutbuf vdd 0 out clk_out outbuf
 Cload clk_out 0 {5f*cap_scale}
 Cwire_dco_out out 0 {5.5f*cap_scale}   $ as in txpll, dco to the dividers and outbuf

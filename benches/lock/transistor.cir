@@ -77,17 +77,20 @@ xidither1 0 vio dither_b1 dither1 INVx1_ASAP7_75t_R
 * Each control voltage starts at its searched lock value, and the pump nodes where an idle pump at
 * the lock voltage leaves them.
 .ic v(xtop.xdco.ring1)=0 v(xtop.xdco.ring2)={vdd}
-* Every off plate starts where its switch's leakage settles it, just under the ring's high level,
-* and every on plate with its ring node. An off plate at 0 V shares some 10 fC with the ring when
-* its bit comes on.
-.ic v(xtop.xdco.finecap0)={bit(fine, 0) > 0.5 ? plate_start : 0} v(xtop.xdco.finecap1)={bit(fine, 1) > 0.5 ? plate_start : 0} v(xtop.xdco.finecap2)={bit(fine, 2) > 0.5 ? plate_start : 0} v(xtop.xdco.finecap3)={bit(fine, 3) > 0.5 ? plate_start : 0}
-.ic v(xtop.xdco.finecap4)={bit(fine, 4) > 0.5 ? plate_start : 0} v(xtop.xdco.finecap5)={bit(fine, 5) > 0.5 ? plate_start : 0} v(xtop.xdco.finecap6)={bit(fine, 6) > 0.5 ? plate_start : 0}
+* Every off band plate starts where its switch's leakage settles it, just under the ring's high
+* level, and every on band plate with its ring node. An off plate at 0 V shares some 10 fC with the
+* ring when its bit comes on.
 .ic v(xtop.xdco.bandcap1_0)={bit(band, 0) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap1_1)={bit(band, 1) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap1_2)={bit(band, 2) > 0.5 ? plate_start : 0}
 .ic v(xtop.xdco.bandcap1_3)={bit(band, 3) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap1_4)={bit(band, 4) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap1_5)={bit(band, 5) > 0.5 ? plate_start : 0}
 .ic v(xtop.xdco.bandcap2_0)={bit(band, 0) > 0.5 ? plate_start : vdd} v(xtop.xdco.bandcap2_1)={bit(band, 1) > 0.5 ? plate_start : vdd} v(xtop.xdco.bandcap2_2)={bit(band, 2) > 0.5 ? plate_start : vdd}
 .ic v(xtop.xdco.bandcap2_3)={bit(band, 3) > 0.5 ? plate_start : vdd} v(xtop.xdco.bandcap2_4)={bit(band, 4) > 0.5 ? plate_start : vdd} v(xtop.xdco.bandcap2_5)={bit(band, 5) > 0.5 ? plate_start : vdd}
 .ic v(xtop.xdco.bandcap3_0)={bit(band, 0) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap3_1)={bit(band, 1) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap3_2)={bit(band, 2) > 0.5 ? plate_start : 0}
 .ic v(xtop.xdco.bandcap3_3)={bit(band, 3) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap3_4)={bit(band, 4) > 0.5 ? plate_start : 0} v(xtop.xdco.bandcap3_5)={bit(band, 5) > 0.5 ? plate_start : 0}
+* Every fine plate starts just under ring1's high level. The registers start in no known state, and
+* their first clock edge, within the first ring cycle, moves every fine switch early in ring1's high
+* half-cycle, so an off plate is left there and an on plate joins the ring there.
+.ic v(xtop.xdco.finecap0)={plate_start} v(xtop.xdco.finecap1)={plate_start} v(xtop.xdco.finecap2)={plate_start} v(xtop.xdco.finecap3)={plate_start}
+.ic v(xtop.xdco.finecap4)={plate_start} v(xtop.xdco.finecap5)={plate_start} v(xtop.xdco.finecap6)={plate_start}
 .ic v(vdd)={vdd} v(vio)={vdd}
 .ic v(xtop.xdll1.vctrl)={vctrl1} v(xtop.vbn1)={vbn1} v(xtop.vbp1)={vbp1}
 .ic v(xtop.xdll2.vctrl)={vctrl2} v(xtop.vbn2)={vbn2} v(xtop.vbp2)={vbp2}
@@ -177,7 +180,8 @@ xidither1 0 vio dither_b1 dither1 INVx1_ASAP7_75t_R
 
 .control
 save v(ref) v(xtop.start) v(xtop.fb) v(clk_out) i(vdd) v(xtop.xdll1.vctrl) v(xtop.xdll2.vctrl)
-+ v(fine0) v(fine1) v(fine2) v(fine3) v(fine4) v(fine5) v(fine6) v(dither0) v(dither1)
++ v(xtop.fine_gate0) v(xtop.fine_gate1) v(xtop.fine_gate2) v(xtop.fine_gate3) v(xtop.fine_gate4) v(xtop.fine_gate5)
++ v(xtop.fine_gate6) v(dither0) v(dither1)
 + v(xtop.xdll1.line) v(xtop.xdll2.line)
 
 tran $&step $&stop 0 $&step uic
@@ -191,8 +195,10 @@ meas tran vctrl2_end find v(xtop.xdll2.vctrl) at=$&read_at
 echo vctrl1_end = $&vctrl1_end
 echo vctrl2_end = $&vctrl2_end
 * REF to FB time, fine code at the oscillator, REF to converter start time and dither level, each reference cycle
-* The fine code is averaged over 1 ns, because ripple of some tens of mV couples onto the fine lines.
-let fine = (v(fine0) + 2 * v(fine1) + 4 * v(fine2) + 8 * v(fine3) + 16 * v(fine4) + 32 * v(fine5) + 64 * v(fine6)) / supply
+* The fine code is read at the switch gates and averaged over 1 ns, because ripple of some tens of mV
+* couples onto the fine lines.
+let fine = (v(xtop.fine_gate0) + 2 * v(xtop.fine_gate1) + 4 * v(xtop.fine_gate2) + 8 * v(xtop.fine_gate3)
++ + 16 * v(xtop.fine_gate4) + 32 * v(xtop.fine_gate5) + 64 * v(xtop.fine_gate6)) / supply
 let level = (v(dither0) + 2 * v(dither1)) / supply
 let cycle = 0
 while cycle < cycles

@@ -24,7 +24,8 @@ vfine6 fine6 0 {vdd*bit(fine, 6)}
 * oscillator and output buffer
 * The dividers hang on the buffered output, outside the ring, and move the frequency by under
 * 0.01 %, so they are left out here and kept in the divider deck.
-xdco vdd 0 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out dco
+xdco vdd 0 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out fine_clock dco
+Cfine_clock fine_clock 0 {4f*cap_scale}   $ clock pins of the seven fine registers (0.47 fF each at tt) and their wire in txpll
 xoutbuf vbuf 0 out clk_out outbuf
 Cload clk_out 0 {5f*cap_scale}
 Cw1 out 0 {0.15f*cap_scale}

@@ -30,7 +30,8 @@ vrst rst_in 0 pwl(0 0 {release} 0 {release+20p} {vdd})
 xdrst 0 vio rst_in div_rst INVx2_ASAP7_75t_R
 
 * oscillator and the blocks that it drives, divider at 16
-xdco vdd 0 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out dco
+xdco vdd 0 band0 band1 band2 band3 band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 out fine_clock dco
+Cfine_clock fine_clock 0 {4f*cap_scale}   $ clock pins of the seven fine registers (0.47 fF each at tt) and their wire in txpll
 xoutbuf vdd 0 out clk_out outbuf
 xdiv_n vdd 0 out vio 0 div_rst fb div_n
 xdiv4 vdd 0 out clk4 div4
