@@ -704,6 +704,13 @@ Ring noise at ss and -20 C
 Control logic
 -------------
 
+Code path through the PI filter
+   The stock flow routed the logic with no violation but left -1.77 ns of setup
+   slack at the slow library corner and -0.23 ns at the fast one, every failing path
+   from code[11:0]. The code is valid 2.8 ns after REF at the latest, and the
+   population count, the PI arithmetic and the clamps behind it took 3.08 ns at the
+   slow corner against the 1.2 ns left.
+
 Fine code held through a restart
    After a restart from lock the fine code stayed at the last loop value through
    reset and band search, because in those states the filter reloaded its own
@@ -936,10 +943,27 @@ Retimed fine switches
    tt and ff, the held-node .noise of the oscillator then found no operating point at
    any point of its first try with the seven flip-flops in the dco (NaN on their
    internal nodes, then a time step too small at the ring's foot), and the runs were
-   stopped during the retry with gmin raised. The registers
-   and the model's kick of each closing switch are therefore not in the blocks. Each
-   needs the model bench's noise deck to hold the registers out of the oscillator or
-   to start them at a known state.
+   stopped during the retry with gmin raised, so the registers were first left out of
+   the blocks.
+
+   The registers now sit in their own block, fine_retime, clocked from the dco's
+   fine_clock port (the sense pair on ring3), and the parent places it between the
+   logic's fine lines and the switches. Decks that hold the ring or set fine
+   statically take the dco alone with a 4 fF load on fine_clock (seven clock pins of
+   0.47 fF at tt and their wire), so no flip-flop is in a .noise or held-node deck. A
+   design run of the model bench at tt then found every operating point of the
+   held-node noise run (-95.87 dBc/Hz at 1 MHz), and the dco bench's sweep at tt took
+   250 CPU seconds. Design runs of the lock bench's transistor run read
+   dco_gain_ratio 0.993, 1.173 and 0.915 at tt, ss and ff (fine 31 to 33, 65 and 66,
+   66 and 67), so none crossed the MSB carry, and the ff run took 2049 CPU seconds,
+   about a fifth more than before. The MSB's toggle kick is not in the loop model.
+
+Register start in the lock decks
+   A .ic on the outputs and clock of the retime registers did not hold, because the
+   kit cell's internal nodes start at 0 V under uic, and the registers took an
+   arbitrary first state. Every fine plate now starts at 0.78 vdd, and the first
+   fine_clock edge, within the first ring cycle, moves each switch during ring1's high
+   half-cycle.
 
 Lock on the MSB carry
    In a design run of the lock bench at ss at revision 557539f, fine moved between 63
