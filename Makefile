@@ -32,7 +32,7 @@ $(BUILD)/obj/%.o: model/%.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXSTD) $(CXXFLAGS) -MMD -MP -c $< -o $@
 
-test: test-measure test-logic lint logic-reset regs-check test-model test-sw
+test: test-measure test-logic logic-equivalence lint logic-reset regs-check test-model test-sw
 
 test-measure: $(BUILD)/bin/measure $(BUILD)/bin/measure_test
 	$(BUILD)/bin/measure_test $(BUILD)/bin/measure tests/cases/measure $(BUILD)/test/measure
@@ -43,6 +43,18 @@ test-logic: $(BUILD)/test/loop_filter_tb.vvp
 	grep -q '^loop_filter_tb: pass$$' $(BUILD)/test/loop_filter_tb.log
 
 $(BUILD)/test/loop_filter_tb.vvp: tb/loop_filter_tb.sv rtl/loop_filter.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+# the filter against its form before the result was formed ahead of the code, 1.2 million
+# seeded random cycles, about three CPU minutes
+.PHONY: logic-equivalence
+logic-equivalence: $(BUILD)/test/loop_filter_equivalence_tb.vvp
+	vvp -n $< | tee $(BUILD)/test/loop_filter_equivalence_tb.log
+	grep -q '^loop_filter_equivalence_tb: pass$$' $(BUILD)/test/loop_filter_equivalence_tb.log
+
+$(BUILD)/test/loop_filter_equivalence_tb.vvp: tb/loop_filter_equivalence_tb.sv rtl/loop_filter.sv \
+        tests/cases/logic/loop_filter_reference.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -123,10 +123,10 @@ from the run's GDS by ``flow/layout_png.py`` under ``$PYTHON_EXE``.
 Results
 -------
 
-The figures below come from one run of the flow on an extracted layout (the flow's
-own RCX parasitics), ``flow/run.sh build/flow-try`` with the settings above, followed
-by the bench's reports on that run folder. The machine had 8 cores, of which the flow
-was given two (``NUM_CORES = 2``).
+The figures below come from one run of the flow on this revision's logic, ``make flow``
+into ``build/flow`` with the settings above. They are timed on the routed layout with
+the flow's own RCX parasitics (``6_final.spef``). The machine had 8 cores, of which the
+flow was given two (``NUM_CORES = 2``).
 
 .. list-table::
    :header-rows: 1
@@ -137,46 +137,86 @@ was given two (``NUM_CORES = 2``).
      - Fast (FF)
      - Limit
    * - worst setup slack
-     - -1.770 ns
-     - -0.233 ns
+     - 0.140 ns
+     - 0.573 ns
      - at least 0 ns
    * - worst hold slack
-     - 0.051 ns
-     - 0.023 ns
+     - 0.050 ns
+     - 0.021 ns
      - at least 0 ns
    * - routing DRC, antenna, slew and capacitance violations
      - 0
      - 0
      - 0
    * - power at typical (TT)
-     - 1.91 mW
+     - 1.04 mW
      -
      - at most 15 mW
 
-The bench printed ``violations = 0``, ``setup_slack_ns = -1.7700``,
-``hold_slack_ns = 0.0231`` and ``power_mw = 1.9108``. The setup row fails. The synthesis
-area is 522.5 um2, a third of it in flip-flops.
+The bench printed ``violations = 0``, ``setup_slack_ns = 0.1400``,
+``hold_slack_ns = 0.0210`` and ``power_mw = 1.0386``. Every row passes. The synthesis
+area is 982.3 um2, of which 205.1 um2 is in 541 flip-flops.
 
-Every failing path starts at ``code[11:0]``. The code reaches the logic 2.8 ns after
-REF at the latest, and the population count, the PI arithmetic and the clamp behind it
-take 3.08 ns at the slow corner, against the 1.2 ns left before the next REF edge.
-At the slow corner the paths between REF registers keep 1.15 ns of slack, the
-counter's own paths 177 ps at 941 ps, and the Gray-code crossing 0.78 ns of its bound
-(0.14 ns of delay). The fix lies in the logic, not in the flow. The PI step can be
-computed ahead of the code for each of the 13 possible counts, so that the late code
-only selects one, which keeps the loop's latency unchanged.
+Code path
+---------
 
-The run took 1486 CPU seconds (1349 user, 138 system) and 838 s of wall time. Detailed
-routing took 953 CPU seconds of it and global routing 214. Global routing includes a
-timing repair, which works on the failing code paths without closing them.
+The code reaches the logic 2.8 ns after REF at the latest, which leaves 1.2 ns before
+the next REF edge, while the population count, the PI arithmetic and the clamps take
+about 3 ns at the slow corner. The error is affine in the count (4 count - 22 + level),
+and every other input of the filter is known at the start of the cycle. The filter
+therefore forms the integrator, fine and the modulator's residue for each of the 13
+possible counts from registered values, and the count of the code only selects one of
+them. The integral is clamped in each of these results before it enters the total,
+as before. The products of kp and ki with the four level offsets are registered, so the
+gains must be steady for a cycle before the filter's load (rst_n) is released. The
+sequencer changes them only in DLL_WAIT, at least three cycles before ACQUIRE.
+
+The lock detector decodes a saturated code (no ones or all twelve) from the code
+itself, and only its window test waits on the count. The band-follow steps are formed
+from registers. A saturated code that ends lock cancels the step in the same cycle, and
+the filter applies that cancel for the two saturated counts (step_cancel). Fine and the
+lock detector still update on the REF edge right after the code arrives, so the loop
+latency is unchanged.
+
+``make logic-equivalence`` runs the filter against its earlier form, kept as a reference
+under ``tests/cases/logic``, on 1.2 million seeded random cycles and compares fine, rail,
+the integrator and the residue on every cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Path, in the run above
+     - Slow (SS)
+     - Fast (FF)
+   * - code[11:0] to a REF register (code[3] to fine[1])
+     - 0.140 ns
+     - 0.687 ns
+   * - between REF registers (level to the residue)
+     - 0.388 ns
+     - at least 0.687 ns
+   * - counter's own paths, at 941 ps
+     - 0.186 ns
+     - 0.573 ns
+   * - Gray-code crossing, against its 941 ps bound
+     - 0.777 ns
+     - 0.867 ns
+
+The worst code path spends 0.64 ns in the population count and 0.52 ns in the select
+and its buffers. The earlier filter, which computed the PI step after the count, left
+-1.770 ns at the slow corner and -0.233 ns at the fast one with the same flow settings.
+
+The run took 1823 CPU seconds (1718 user, 105 system) and 1015 s of wall time. Detailed
+routing took 720 s of wall time and global routing 102 s.
 
 Planted fault
 -------------
 
 The fault in ``tests/faults/flow_clock_period.patch`` writes the DCO/4 period in ns
-(0.941) in the SDC, whose unit is the ps. It was applied to a copy of the working tree,
-and ``benches/flow.sh`` ran there with the flow given two cores (1334 CPU seconds,
-762 s wall).
+(0.941) in the SDC, whose unit is the ps. It was applied to a copy of the working tree
+with the earlier filter, and ``benches/flow.sh`` ran there with the flow given two cores
+(1334 CPU seconds, 762 s wall). The clean column is that tree's own run. The fault was
+not run again on this revision's logic.
 
 .. list-table::
    :header-rows: 1
@@ -205,5 +245,5 @@ and ``benches/flow.sh`` ran there with the flow given two cores (1334 CPU second
      - -0.160 ns
 
 The fault fails the power row, because clk_cnt toggles at about 1 THz in the power
-report. It also drives the counter's paths and the crossing negative, which the setup
-row will show alone once the code paths are closed.
+report. It also drives the counter's paths and the crossing negative. With the code
+paths closed, those paths alone fail the setup row.

@@ -11,6 +11,7 @@ module loop_filter #(
     input  logic [6:0]  preset,
     input  logic        step_up,
     input  logic        step_down,
+    input  logic        step_cancel = 1'b0,
     input  logic [6:0]  band_step,
     input  logic        modulate,
     output logic [6:0]  fine,
@@ -20,33 +21,22 @@ module loop_filter #(
     // The error is in quarter steps, so ki times a quarter of the error needs two bits
     // below the ten of ki. The integrator keeps them to stay exact.
     localparam int FRACTION = 12;
-    localparam int WIDTH = 24;
+    localparam int WIDTH = 22;
+    localparam int COUNTS = 13;
     localparam logic signed [WIDTH-1:0] TOP = WIDTH'(127) <<< FRACTION;
 
     logic [FRACTION+6:0] integrator;
-    logic [FRACTION+6:0] integrator_next;
-    logic [3:0] count;
-    logic signed [6:0] error;
-    logic signed [15:0] integral_step;
-    logic signed [15:0] proportional_step;
-    logic signed [WIDTH-1:0] shift;
-    logic signed [WIDTH-1:0] integral;
-    logic signed [WIDTH-1:0] proportional;
-    logic signed [WIDTH-1:0] total;
-    logic signed [WIDTH-1:0] whole;
-    logic [6:0] fine_next;
     logic [FRACTION-1:0] residue;
-    logic [FRACTION-1:0] residue_next;
-
-    // phase error in quarter steps about the 5/6 edge
-    // The known dither level of the sample is added back, so the error keeps none of the
-    // dither's own spread. Left in, the dither would about double the error's variance.
-    always_comb begin
-        count = '0;
-        for (int i = 0; i < 12; i++)
-            count = count + {3'b0, code[i]};
-        error = $signed({1'b0, count, 2'b0}) - 7'sd22 + $signed({5'b0, level});
-    end
+    logic [3:0] count;
+    logic [3:0][13:0] integral_offsets;
+    logic [3:0][13:0] proportional_offsets;
+    logic signed [WIDTH-1:0] shift;
+    logic signed [WIDTH-1:0] integral_held;
+    logic signed [WIDTH-1:0] integral_shifted;
+    logic signed [WIDTH-1:0] proportional_base;
+    logic [COUNTS-1:0][FRACTION+6:0] integrator_choice;
+    logic [COUNTS-1:0][6:0] fine_choice;
+    logic [COUNTS-1:0][FRACTION-1:0] residue_choice;
 
     // band follow re-centre
     always_comb begin
@@ -57,37 +47,75 @@ module loop_filter #(
             shift = $signed(WIDTH'(band_step)) <<< FRACTION;
     end
 
-    // integral path, clamped to the fine range
-    always_comb begin
-        integral_step = $signed({1'b0, ki}) * error;
-        integral = $signed(WIDTH'(integrator)) + WIDTH'(integral_step) + shift;
-        if (integral < 0)
-            integral = '0;
-        else if (integral > TOP)
-            integral = TOP;
-        integrator_next = (FRACTION+7)'(integral);
+    // gain products for each dither level
+    // The products are registered to keep the multiplies off the filter's path, so kp and
+    // ki must be steady for a cycle, after a change as after reset_n, before rst_n is
+    // released. The sequencer changes them only while the filter is loaded.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            integral_offsets <= '0;
+            proportional_offsets <= '0;
+        end else begin
+            for (int j = 0; j < 4; j++) begin
+                integral_offsets[j] <= $signed(14'(ki)) * 14'(j - 22);
+                proportional_offsets[j] <= $signed(14'(kp)) * 14'(j - 22);
+            end
+        end
     end
 
-    // proportional path and fine modulator
-    // The fraction left over from each cycle is added to the next before rounding down, a
-    // first-order sigma-delta at the REF rate, so the mean of fine carries the fraction.
-    // Rounded down alone, a proportional step of 0.2 to 0.5 code a quarter step is mostly
-    // lost, and the loop gain under a 2 ps phase error depends on where the fraction sits.
+    // terms known before the code
+    // The phase error is 4*count - 22 + level quarter steps about the 5/6 edge, with the
+    // known dither level added back so that the error keeps none of the dither's spread.
+    // Every term but count is known at the start of the cycle, so the filter result is
+    // formed here for each of the 13 possible counts and the late code only selects one.
     always_comb begin
-        proportional_step = $signed({1'b0, kp}) * error;
-        proportional = WIDTH'(proportional_step) <<< (FRACTION - 8);
-        total = integral + proportional + (modulate ? $signed(WIDTH'(residue)) : '0);
-        whole = total >>> FRACTION;
-        residue_next = modulate ? FRACTION'(total) : '0;
-        if (whole < 0) begin
-            fine_next = '0;
-            residue_next = '0;
-        end else if (whole > 127) begin
-            fine_next = 7'd127;
-            residue_next = '0;
-        end else begin
-            fine_next = 7'(whole);
+        integral_held = $signed(WIDTH'(integrator)) + WIDTH'($signed(integral_offsets[level]));
+        integral_shifted = $signed(WIDTH'(integrator)) + WIDTH'($signed(integral_offsets[level])) + shift;
+        proportional_base = (WIDTH'($signed(proportional_offsets[level])) <<< (FRACTION - 8))
+                            + (modulate ? $signed(WIDTH'(residue)) : '0);
+    end
+
+    // result for each count
+    // The integral is clamped to the fine range before it enters the total. The fraction
+    // left over from each cycle is added to the next before rounding down, a first-order
+    // sigma-delta at the REF rate, so the mean of fine carries the fraction. Rounded down
+    // alone, a proportional step of 0.2 to 0.5 code a quarter step is mostly lost.
+    // A code with no ones or all twelve can end lock in this cycle, and step_cancel then
+    // drops the band step for those two counts.
+    always_comb begin
+        logic signed [WIDTH-1:0] integral;
+        logic signed [WIDTH-1:0] total;
+        logic signed [WIDTH-1:0] whole;
+
+        for (int k = 0; k < COUNTS; k++) begin
+            integral = (step_cancel && (k == 0 || k == COUNTS - 1)) ? integral_held : integral_shifted;
+            integral = integral + $signed(WIDTH'(ki) * WIDTH'(4 * k));
+            if (integral < 0)
+                integral = '0;
+            else if (integral > TOP)
+                integral = TOP;
+            integrator_choice[k] = (FRACTION+7)'(integral);
+
+            total = integral + proportional_base + $signed(WIDTH'(kp) * WIDTH'(64 * k));
+            whole = total >>> FRACTION;
+            residue_choice[k] = modulate ? FRACTION'(total) : '0;
+            if (whole < 0) begin
+                fine_choice[k] = '0;
+                residue_choice[k] = '0;
+            end else if (whole > 127) begin
+                fine_choice[k] = 7'd127;
+                residue_choice[k] = '0;
+            end else begin
+                fine_choice[k] = 7'(whole);
+            end
         end
+    end
+
+    // ones in the code
+    always_comb begin
+        count = '0;
+        for (int i = 0; i < 12; i++)
+            count = count + {3'b0, code[i]};
     end
 
     assign rail = integrator == '0 || integrator == (FRACTION+7)'(TOP);
@@ -104,9 +132,9 @@ module loop_filter #(
             fine <= preset;
             residue <= '0;
         end else begin
-            integrator <= integrator_next;
-            fine <= fine_next;
-            residue <= residue_next;
+            integrator <= integrator_choice[count];
+            fine <= fine_choice[count];
+            residue <= residue_choice[count];
         end
     end
 

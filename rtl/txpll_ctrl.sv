@@ -109,6 +109,8 @@ module txpll_ctrl (
     logic rail;
     logic step_up;
     logic step_down;
+    logic step_cancel;
+    logic follow;
     logic [1:0] level;
     logic filter_load_n;
 
@@ -191,8 +193,11 @@ module txpll_ctrl (
         for (int i = 0; i < 12; i++)
             ones = ones + {3'b0, code[i]};
         in_window = ones >= 4'd4 && ones <= 4'd7;
-        saturated = ones == 4'd0 || ones == 4'd12;
     end
+
+    // A saturated code is decoded from the code itself, which keeps the count off the
+    // loss-of-lock path into the sequencer.
+    assign saturated = code == '0 || code == '1;
 
     // calibration arithmetic
     logic [4:0] divide_by;
@@ -295,6 +300,17 @@ module txpll_ctrl (
     assign search_target = step < SHORT_STEPS ? {4'b0, divide_by, 3'b0} : {2'b0, divide_by, 5'b0};
     assign dll_locked = &dll_lock_sync;
 
+    // band follow
+    // The steps are formed from registers alone, to keep them off the code's path. A
+    // saturated code that ends lock in the same cycle cancels the step, and the filter
+    // applies that cancel itself for the two saturated counts (step_cancel).
+    always_comb begin
+        follow = enable && ratio_setting == ratio && state == LOCKED && !rail;
+        step_up = follow && fine > FOLLOW_HIGH && band != 6'd63;
+        step_down = follow && !step_up && fine < FOLLOW_LOW && band != 6'd0;
+        step_cancel = saturation_run == 2'(SATURATION_SAMPLES - 1);
+    end
+
     always_comb begin
         state_next = state;
         timer_next = timer + 10'd1;
@@ -313,8 +329,6 @@ module txpll_ctrl (
         saturation_run_next = '0;
         relock_next = relock;
         divide_start = 1'b0;
-        step_up = 1'b0;
-        step_down = 1'b0;
         dll_fail_set = 1'b0;
         search_fail_set = 1'b0;
         cal_fail_set = 1'b0;
@@ -419,11 +433,9 @@ module txpll_ctrl (
                     timer_next = '0;
                     lock_run_next = '0;
                     relock_next = 1'b1;
-                end else if (fine > FOLLOW_HIGH && band != 6'd63) begin
-                    step_up = 1'b1;
+                end else if (step_up) begin
                     band_next = band + 6'd1;
-                end else if (fine < FOLLOW_LOW && band != 6'd0) begin
-                    step_down = 1'b1;
+                end else if (step_down) begin
                     band_next = band - 6'd1;
                 end
             end
@@ -441,8 +453,6 @@ module txpll_ctrl (
             timer_next = '0;
             band_next = BAND_MIDDLE;
             fine_next = FINE_MIDDLE;
-            step_up = 1'b0;
-            step_down = 1'b0;
         end else if (state == IDLE || state > FAILED || ratio_setting != ratio || (lol_set && restart_on_lol)) begin
             state_next = RESET;
             timer_next = '0;
@@ -454,8 +464,6 @@ module txpll_ctrl (
             settle_next = '0;
             lock_run_next = '0;
             relock_next = 1'b0;
-            step_up = 1'b0;
-            step_down = 1'b0;
         end
 
         // Outputs are registered from the next state so that the divider and DLL resets
@@ -534,6 +542,7 @@ module txpll_ctrl (
         .preset(fine_next),
         .step_up,
         .step_down,
+        .step_cancel,
         .band_step,
         .modulate(modulator_enable),
         .fine,
