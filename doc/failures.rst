@@ -709,7 +709,16 @@ Code path through the PI filter
    slack at the slow library corner and -0.23 ns at the fast one, every failing path
    from code[11:0]. The code is valid 2.8 ns after REF at the latest, and the
    population count, the PI arithmetic and the clamps behind it took 3.08 ns at the
-   slow corner against the 1.2 ns left.
+   slow corner against the 1.2 ns left. The filter now works out its integrator, fine
+   code and residue for all 13 counts from registered values, among them kp and ki
+   times each dither level's offset, and after the code only the population count and
+   a 13-way select remain. A saturated code is decoded from the code itself, and the
+   band steps come from registers. A run of the flow bench then read +0.140 ns at slow
+   and +0.573 ns at fast, and an equivalence bench against the earlier filter found no
+   mismatch in 1.2 million cycles. Its first full run found 719, after a reset_n pulse
+   with kp and ki nonzero, because the registered products clear on reset_n. In
+   txpll_ctrl kp and ki reset with them, so the testbench now loads the filter after
+   every reset and gain change, as the sequencer does.
 
 Fine code held through a restart
    After a restart from lock the fine code stayed at the last loop value through

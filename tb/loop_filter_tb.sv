@@ -20,7 +20,7 @@ module loop_filter_tb;
     int sum;
 
     loop_filter #(.RESET_FINE(7'd64)) filter (.clk, .reset_n, .rst_n, .code, .level, .kp, .ki, .preset, .step_up, .step_down, .band_step,
-                        .modulate, .fine, .rail);
+                        .step_cancel(1'b0), .modulate, .fine, .rail);
 
     always #2000 clk = ~clk;
 
