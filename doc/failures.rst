@@ -418,8 +418,15 @@ Sweep at ff and N = 15
    the stop time at six digits (see Stop time read at six digits). At revision ebb606c
    the KLU run and the Sparse run at 1e-16 again stopped short in one of their two
    converter runs, and the Sparse run at 1e-17 had not finished when its machine
-   stopped, so the sweep has still given no figure. It has not been run on the
-   decoupled DLL biases.
+   stopped, so the sweep has still given no figure.
+
+   On the decoupled DLL biases, at revision 458ddd9, the second converter run reached
+   its end on Sparse at a charge tolerance of 1e-17 after 9092 CPU seconds, having
+   stopped on KLU at 9.5 ns (at a clock inverter) and on Sparse at 1e-16 at 21.5 ns (at
+   clk1_in). The first stopped on KLU at 64.5 ns and on Sparse at 1e-16 at 157.1 ns
+   after 4843 CPU seconds, both at clk1_in, and its run at 1e-17 had not finished when
+   the machine was needed for the CI run, so the sweep still gives no figure of its
+   own, only half of its codes.
 
 Loop
 ----
@@ -748,6 +755,15 @@ Undefined state code held
    Such a code now sets lol and restarts the sequence on the next cycle. Found by the
    bring-up code run against the Verilated logic, with the state register set to 12
    in lock.
+
+Calibration failure forced too weakly at ss
+   The bring-up case that forces a calibration failure first took a fine gain of 0.3
+   times the corner's. In the model bench at ss, with the parameters that it measured,
+   the two calibration counts then differed by 12, exactly the count floor, so the
+   logic calibrated and locked, which is right for that gain, and the case read as a
+   failure (bringup_failures 1 at ss at both wire scales, in a CI run of 680d720 that
+   was stopped once it showed). The case now forces a tenth of the corner's gain,
+   about 3 to 4 counts, and gives cal_fail at tt and ss on the same parameters.
 
 Register header needed C11
    The generated C header asserted its packing with C11's static_assert, so a C99

@@ -535,11 +535,13 @@ Lock at twice the wire load
 ---------------------------
 
 ``make lock-wire2x`` runs the lock bench at tt, ss and ff with wire_scale 2, each corner
-in its own folder. The figures below come from its run at revision 557539f on the
-schematic netlists, with the settling run's figures from its behavioural oscillator and
-the model's from the loop model. Its first run, at revision df833e9, read count 12 in
-every sample of the ss transistor run, because the divider was released next to an
-oscillator edge (design failure notes, Divider released next to an oscillator edge).
+in its own folder. The figures below come from its run at revision f4dcca3, with the
+fine switches retimed and the model's TDC taken from the settling run's own converter,
+on the schematic netlists, with the settling run's figures from its behavioural
+oscillator and the model's from the loop model. Its first run, at revision df833e9,
+read count 12 in every sample of the ss transistor run, because the divider was
+released next to an oscillator edge (design failure notes, Divider released next to an
+oscillator edge).
 
 .. list-table::
    :header-rows: 1
@@ -551,29 +553,29 @@ oscillator edge (design failure notes, Divider released next to an oscillator ed
      - ff
      - Limit
    * - REF to FB peak to peak, last 32 cycles (ps)
-     - 7.38
-     - 11.17
-     - 7.05
+     - 9.19
+     - 11.86
+     - 8.58
      - at most 37.5
    * - mean frequency error, last 32 cycles (ppm)
-     - 51.1
-     - 77.6
-     - 55.3
+     - 70.9
+     - 74.0
+     - 49.5
      - at most 300
    * - model against the settling run (%)
-     - 13.96
-     - 22.83
-     - 15.23
+     - 4.35
+     - 2.99
+     - 7.38
      - at most 20
    * - supply power of the analog blocks (mW)
-     - 3.31
-     - 2.67
-     - 4.16
+     - 3.35
+     - 2.71
+     - 4.21
      - at most 15 at tt
    * - reference spur (dBc)
-     - -52.5
-     - -53.8
      - -76.1
+     - -45.5
+     - -56.8
      - at most -35 at ss
    * - duty cycle at the buffer output (%)
      - 48.6
@@ -581,9 +583,9 @@ oscillator edge (design failure notes, Divider released next to an oscillator ed
      - 50.1
      - 45 to 55 (stretch)
    * - DCO gain in the loop against the fit
-     - 1.005
-     - 1.224
-     - 1.016
+     - 0.990
+     - 1.111
+     - 0.939
      - 0.8 to 1.25
    * - first captured count of the transistor run
      - 5
@@ -591,22 +593,22 @@ oscillator edge (design failure notes, Divider released next to an oscillator ed
      - 6
      - 4 to 7
    * - CPU seconds, characterisation / settling / transistor
-     - 261 / 962 / 850
-     - 246 / 784 / 801
-     - 348 / 1091 / 1565
+     - 315 / 962 / 1035
+     - 296 / 774 / 976
+     - 405 / 1117 / 1913
      -
 
-Every figure but one meets its limit. At ss the model's peak phase move after the
-60 ps step (59.1 ps) fell 22.8% short of the settling run's (76.5 ps), while the rise
-times agreed within 3.5%. The model then took its TDC from the typed-in parameters of
-the ss corner, whose arbiter offset of zero placed the model's 5/6 edge about one step
-late, so its final lag and its peak move came out short.
+Every figure meets its limit. The run at revision 557539f, before the retimed switches,
+met every figure but one. At ss the model's peak phase move after the 60 ps step
+(59.1 ps) fell 22.8% short of the settling run's (76.5 ps), while the rise times agreed
+within 3.5%. The model then took its TDC from the typed-in parameters of the ss corner,
+whose arbiter offset of zero placed the model's 5/6 edge about one step late, so its
+final lag and its peak move came out short.
 
 The lock bench's model now takes its TDC step, offset and transition errors from the
 settling run's own converter: a chains run on idle pumps at that run's control
 voltages, corner and wire loads. A design run of the lock bench at ss with doubled
-wires on that revision read 3.20% (rise times 66.38 and 64.26 ns, peak phase moves
+wires, before the retimed switches, read 3.20% (rise times 66.38 and 64.26 ns, peak phase moves
 76.53 and 74.34 ps, the model's final lag 57.6 ps against 56.6 ps). With the measured
 gain alone the model read 20.9%, and with the measured offset alone 3.0%. The chains
-run adds 40 to 50 CPU seconds to each lock run. The other figures of that run were
-those of the table above.
+run adds 43 to 106 CPU seconds to each lock run.

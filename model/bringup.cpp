@@ -129,11 +129,11 @@ Case dll_fail(const Params& p)
     return judge(session, {TXPLL_DLL_FAIL});
 }
 
-// fine gain 0.3 times the corner's, under the calibration's count floor
+// fine gain a tenth of the corner's, well under the calibration's count floor at every corner
 Case cal_fail(const Params& p)
 {
     Setup setup = seeded(250);
-    setup.fine_scale = 0.3;
+    setup.fine_scale = 0.1;
     Session session(p, setup);
     session.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
     return judge(session, {TXPLL_CAL_FAIL});

@@ -230,7 +230,7 @@ its line, and the bus then reads all ones, because an exception can't unwind thr
 | relock_16_to_17 | none | power_up 16: ok, change_ratio 17: ok |
 | ref_high, ref_low | REF 8% beyond either end of the DCO range at N = 16 | power_up: search_fail |
 | dll_fail | DLL lock flags never asserted | power_up: dll_fail |
-| cal_fail | fine gain 0.3 times the corner's | power_up: cal_fail |
+| cal_fail | fine gain a tenth of the corner's | power_up: cal_fail |
 | loss_of_lock | 1.5 ns REF phase step after lock | power_up: ok, monitor: loss_of_lock, wait_lock: ok |
 | lock_timeout | REF period shortened after lock by the fraction 256 dco_fine_step_hz / 4 GHz, twice the fine range | power_up: ok, monitor: loss_of_lock, wait_lock: acq_fail, 1024 cycles after the loss of lock |
 | unknown_state | state field of every status read replaced by 12 | power_up: bad_status |
