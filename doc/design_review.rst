@@ -458,7 +458,14 @@ K8 go with the wire-load re-report, and K10 is taken up once the specification s
        on idle pumps gave no usable step, because the pumps' replica nodes start at zero
        under uic (design failure notes, Chains on idle pumps in the model bench).
        In the CI run of 758b6ce the model's step lies within 1% of tdc_step at eight of
-       the nine corners and ratios and 2.26% under it at ff and N = 15.
+       the nine corners and ratios and 2.26% under it at ff and N = 15. A design run
+       that started the chains on idle pumps from an operating point of the pumps alone
+       gave 12.74 ps at ff and N = 15, 7.5% under tdc_step, because the converter's own
+       kicks shorten the step, so the excess of the firing step comes from the DLLs
+       acting in their loops. The model bench keeps the held biases, and the lock
+       bench's model now takes its TDC from the settling run's own converter on idle
+       pumps (agreement 4.35, 2.99 and 7.38% with doubled wires in make lock-wire2x at
+       f4dcca3).
    * - K3
      - Bandwidth and peaking came from one noise seed, with peaking the largest raw
        tone gain: over 16 seeds the peaking spread by 0.15 to 0.19 dB, and one seed
@@ -532,9 +539,13 @@ K8 go with the wire-load re-report, and K10 is taken up once the specification s
        check gives kicks of up to 4.5 ps for the MSB and 0.23 ps for bit 2 at ss, far
        over a tenth of a fine step's phase in a cycle (7 to 10 fs). Fine switches
        retimed on ring3 brought bit 2 within the numerical spread and left the MSB's
-       toggle kick at 0.16 to 0.47 ps, but their flip-flops stopped the model bench's
-       held-node noise run, so neither the retime nor the model's kick is in the
-       blocks (plate_kick in the pending list, Fine and band plates).
+       toggle kick at 0.16 to 0.47 ps. The retime registers now sit in their own block,
+       fine_retime, clocked from a sense pair on ring3, so the decks that hold the ring
+       keep the oscillator without flip-flops and the model bench's held-node noise run
+       finds every operating point. Design runs of the lock bench read dco_gain_ratio
+       0.993, 1.173 and 0.915 at tt, ss and ff, and make lock-wire2x at f4dcca3 0.990,
+       1.111 and 0.939. The MSB's toggle kick is not in the loop model
+       (plate_kick in the pending list, Fine and band plates).
    * - K7
      - The model's ring noise, -95.88 dBc/Hz at 1 MHz from 4 GHz at tt, sat at the
        figure of merit of an ideal ring (-165.4 dB), the estimate left out the noise of
