@@ -56,9 +56,17 @@ module loop_filter_cosim #(
     // one line a sample for the bench: time, ones in the code, error in quarter steps with the level
     // added back, integrator before the sample and the unrounded sum after it, both with twelve
     // fractional bits, the new fine code and the dither level of the sample
+    // The filter forms its result for every count ahead of the code, so the error and the sum
+    // are taken from the chosen count here.
+    function automatic int error(input logic [3:0] count, input logic [1:0] level);
+        return 4 * int'(count) - 22 + int'(level);
+    endfunction
+
     always @(posedge clk)
         if (rst_n === 1'b1)
-            $display("filter %0t %0d %0d %0d %0d %0d %0d", $time, filter.count, filter.error, filter.integrator,
-                     filter.integral + filter.proportional, filter.fine_next, level);
+            $display("filter %0t %0d %0d %0d %0d %0d %0d", $time, filter.count, error(filter.count, level),
+                     filter.integrator,
+                     int'(filter.integrator_choice[filter.count]) + KP * error(filter.count, level) * 16,
+                     filter.fine_choice[filter.count], level);
 
 endmodule
