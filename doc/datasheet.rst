@@ -842,20 +842,6 @@ item names another run.
    * - Key
      - Figure
      - Status
-   * - bringup
-     - no figure
-     - unmet. The C bring-up code is not built, so the model bench prints no bringup_failures.
-   * - flow_violations, flow_setup_slack, flow_hold_slack, logic_power
-     - no figure
-     - unmet. The OpenROAD flow script of txpll_ctrl, its SDC and the layout picture are not
-       built yet, and the layout fault comes with the flow.
-   * - power_total_mw (goal)
-     - 3.29 mW analog at tt, logic not measured
-     - unmet, because it needs logic_power from the flow.
-   * - lock_agreement_wire2x
-     - 22.83% at ss with wire loads doubled (limit 20%)
-     - unmet. Model against the settling run, from the peak phase move (76.5 ps in the settling
-       run, 59.1 ps in the model), in make lock-wire2x at 557539f.
    * - tdc_bias_pull
      - delta1 / delta2 +2.25 / +4.58 ps at ff, -2.19 / -4.51 ps at ss with wire loads doubled
      - open. The DLL errors while the converter fires exceed the 2 and 3 ps budgets of the
@@ -867,14 +853,17 @@ item names another run.
        the dither levels span one nominal step.
    * - model_tdc_gain
      - -2.26% at ff and N = 15 (within 1% elsewhere)
-     - open. The model bench takes the TDC gain from chains on held biases.
+     - open. The model bench takes the TDC gain from chains on held biases. Two recorded
+       attempts on idle pumps shortened the step instead (7.5% under at ff and N = 15).
    * - plate_kick
-     - dco_gain_ratio 1.627 at ss (0.8 to 1.25)
-     - open. At ss the loop locks on the MSB carry (fine 63 and 64), where the charge kicks of
-       the fine plates are largest, and these kicks are not in the jitter estimate.
+     - dco_gain_ratio 0.993, 1.173 and 0.915 at tt, ss and ff in design runs of the lock
+       bench with the retimed fine switches (0.8 to 1.25)
+     - open. The MSB's toggle kick of 0.16 to 0.47 ps is not in the loop model, so it is left
+       out of the jitter estimate.
    * - tdc_sweep
      - no figure at ff and N = 15
-     - open. The ramp across all codes at ff and N = 15 has not completed on the present design.
+     - open. Of the two converter runs of the ramp at ff and N = 15, one reached its end at
+       revision 458ddd9 and the other stopped on a time step too small at clk1_in.
 
 Oscillator
 ~~~~~~~~~~
@@ -973,8 +962,10 @@ Logic layout
 .. figure:: logic_layout.png
    :alt: routed layout of txpll_ctrl
 
-   Routed layout of txpll_ctrl from the stock OpenROAD flow, made by the flow's own picture
-   generator. The flow is not built yet, so this figure and the flow rows are open.
+   Routed layout of txpll_ctrl from the stock OpenROAD flow (flow/), drawn by
+   flow/layout_png.py from the GDS of a run of the flow bench on the logic of revision
+   680d720, which routed with no violation and met setup and hold at the slow and fast
+   library corners (doc/flow.rst).
 
 Reproducing the figures
 -----------------------
