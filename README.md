@@ -123,8 +123,11 @@ noise sources (64.72 fs a cycle against the estimate's 63.54 fs, one schematic r
 on the working tree after revision ebb606c, doc/ring_noise.rst), on the .noise flicker corner, on each DLL's kT/C noise as a
 first-order process at that DLL's bandwidth, and on the chain, pump and quantisation
 noise of the converter. They leave out the charge kicks of the fine bank's plates (Fine
-and band plates). At ss the loop locks on the MSB carry (fine 63 and 64), where those
-kicks are largest, and the DCO gain in the loop reads 1.627 of the fit there.
+and band plates). In the CI run of 758b6ce the loop locked on the MSB carry at ss (fine
+63 and 64), where those kicks are largest, and the DCO gain in the loop read 1.627 of
+the fit there. The fine switches now move on the ring's own clock (fine_retime), and
+design runs of the lock bench read 0.993, 1.173 and 0.915 at tt, ss and ff, and make
+lock-wire2x at f4dcca3 0.990, 1.111 and 0.939 (doc/wire_loads.rst).
 
 ### Margins
 
