@@ -88,8 +88,8 @@ the same length.
 Checks
 ------
 
-``benches/flow.sh`` runs the flow and then times the final layout in its own OpenROAD
-sessions, one library corner a session, on the committed SDC with propagated clocks
+``benches/flow.sh`` runs the flow and then times the final layout in separate
+runs of OpenROAD, one library corner a run, on the committed SDC with propagated clocks
 and the flow's extracted parasitics (``6_final.spef``). It prints:
 
 .. list-table::

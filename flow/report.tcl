@@ -1,4 +1,4 @@
-# one library corner a session, as sign-off times it
+# one library corner a run, as sign-off times it
 foreach lib $::env(REPORT_LIBS) {
     read_liberty $lib
 }

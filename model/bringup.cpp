@@ -29,15 +29,15 @@ struct Call {
     double time;
 };
 
-class Session {
+class Trial {
 public:
-    Session(const Params& p, const Setup& setup) : loop(p, setup)
+    Trial(const Params& p, const Setup& setup) : loop(p, setup)
     {
         bus = {&loop, -1, ""};
         loop.reset(8);
     }
 
-    ~Session() { bus = {}; }
+    ~Trial() { bus = {}; }
 
     void call(const std::string& name, const std::function<txpll_result(txpll_report*)>& body)
     {
@@ -82,13 +82,13 @@ std::string describe(const Call& call)
     return text;
 }
 
-Case judge(const Session& session, const std::vector<txpll_result>& expected)
+Case judge(const Trial& trial, const std::vector<txpll_result>& expected)
 {
-    bool pass = bus.error.empty() && session.calls.size() == expected.size();
+    bool pass = bus.error.empty() && trial.calls.size() == expected.size();
     std::string detail;
-    for (std::size_t i = 0; i < session.calls.size(); ++i) {
-        pass = pass && session.calls[i].result == expected[i];
-        detail += (i ? "; " : "") + describe(session.calls[i]);
+    for (std::size_t i = 0; i < trial.calls.size(); ++i) {
+        pass = pass && trial.calls[i].result == expected[i];
+        detail += (i ? "; " : "") + describe(trial.calls[i]);
     }
     if (!bus.error.empty())
         detail += "; model error: " + bus.error;
@@ -97,17 +97,17 @@ Case judge(const Session& session, const std::vector<txpll_result>& expected)
 
 Case lock(const Params& p, unsigned ratio)
 {
-    Session session(p, seeded(210 + ratio));
-    session.call("power_up " + std::to_string(ratio), [&](txpll_report* r) { return txpll_power_up(ratio, r); });
-    return judge(session, {TXPLL_OK});
+    Trial trial(p, seeded(210 + ratio));
+    trial.call("power_up " + std::to_string(ratio), [&](txpll_report* r) { return txpll_power_up(ratio, r); });
+    return judge(trial, {TXPLL_OK});
 }
 
 Case relock(const Params& p)
 {
-    Session session(p, seeded(220));
-    session.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
-    session.call("change_ratio 17", [](txpll_report* r) { return txpll_change_ratio(17, r); });
-    return judge(session, {TXPLL_OK, TXPLL_OK});
+    Trial trial(p, seeded(220));
+    trial.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
+    trial.call("change_ratio 17", [](txpll_report* r) { return txpll_change_ratio(17, r); });
+    return judge(trial, {TXPLL_OK, TXPLL_OK});
 }
 
 // reference 8% beyond either end of the DCO range at N = 16
@@ -115,18 +115,18 @@ Case out_of_range(const Params& p, double f_ref)
 {
     Setup setup = seeded(230);
     setup.f_ref = f_ref;
-    Session session(p, setup);
-    session.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
-    return judge(session, {TXPLL_SEARCH_FAIL});
+    Trial trial(p, setup);
+    trial.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
+    return judge(trial, {TXPLL_SEARCH_FAIL});
 }
 
 Case dll_fail(const Params& p)
 {
     Setup setup = seeded(240);
     setup.dll_never_lock = true;
-    Session session(p, setup);
-    session.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
-    return judge(session, {TXPLL_DLL_FAIL});
+    Trial trial(p, setup);
+    trial.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
+    return judge(trial, {TXPLL_DLL_FAIL});
 }
 
 // fine gain a tenth of the corner's, well under the calibration's count floor at every corner
@@ -134,77 +134,77 @@ Case cal_fail(const Params& p)
 {
     Setup setup = seeded(250);
     setup.fine_scale = 0.1;
-    Session session(p, setup);
-    session.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
-    return judge(session, {TXPLL_CAL_FAIL});
+    Trial trial(p, setup);
+    trial.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
+    return judge(trial, {TXPLL_CAL_FAIL});
 }
 
 // A 1.5 ns REF phase step saturates the TDC. The loop stays closed and relocks.
 Case loss_of_lock(const Params& p)
 {
-    Session session(p, seeded(260));
-    session.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
-    double t_step = session.loop.time() + 2 * session.loop.t_ref();
-    session.loop.ref_delay = [t_step](double t) { return t >= t_step ? 1.5e-9 : 0.0; };
-    session.call("monitor 512", [](txpll_report* r) { return txpll_monitor(512, r); });
+    Trial trial(p, seeded(260));
+    trial.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
+    double t_step = trial.loop.time() + 2 * trial.loop.t_ref();
+    trial.loop.ref_delay = [t_step](double t) { return t >= t_step ? 1.5e-9 : 0.0; };
+    trial.call("monitor 512", [](txpll_report* r) { return txpll_monitor(512, r); });
     txpll_clear_flags();
-    session.call("wait_lock", [](txpll_report* r) { return txpll_wait_lock(TXPLL_LOCK_TIMEOUT, r); });
-    return judge(session, {TXPLL_OK, TXPLL_LOSS_OF_LOCK, TXPLL_OK});
+    trial.call("wait_lock", [](txpll_report* r) { return txpll_wait_lock(TXPLL_LOCK_TIMEOUT, r); });
+    return judge(trial, {TXPLL_OK, TXPLL_LOSS_OF_LOCK, TXPLL_OK});
 }
 
 // REF fast after lock by twice the whole fine range, which the band can't follow in acquire, so the
 // relock times out with acq_fail
 Case lock_timeout(const Params& p)
 {
-    Session session(p, seeded(270));
-    session.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
-    double t_step = session.loop.time() + 2 * session.loop.t_ref();
+    Trial trial(p, seeded(270));
+    trial.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
+    double t_step = trial.loop.time() + 2 * trial.loop.t_ref();
     double fast = 2 * fine_codes * p.dco_fine_step / 4e9;
-    session.loop.ref_delay = [t_step, fast](double t) { return t >= t_step ? -fast * (t - t_step) : 0.0; };
-    session.call("monitor 512", [](txpll_report* r) { return txpll_monitor(512, r); });
+    trial.loop.ref_delay = [t_step, fast](double t) { return t >= t_step ? -fast * (t - t_step) : 0.0; };
+    trial.call("monitor 512", [](txpll_report* r) { return txpll_monitor(512, r); });
     txpll_clear_flags();
-    session.call("wait_lock", [](txpll_report* r) { return txpll_wait_lock(TXPLL_LOCK_TIMEOUT, r); });
-    return judge(session, {TXPLL_OK, TXPLL_LOSS_OF_LOCK, TXPLL_ACQ_FAIL});
+    trial.call("wait_lock", [](txpll_report* r) { return txpll_wait_lock(TXPLL_LOCK_TIMEOUT, r); });
+    return judge(trial, {TXPLL_OK, TXPLL_LOSS_OF_LOCK, TXPLL_ACQ_FAIL});
 }
 
 // a wait shorter than the sequence that starts from reset
 Case wait_timeout(const Params& p)
 {
-    Session session(p, seeded(275));
-    session.call("wait_lock 256", [](txpll_report* r) { return txpll_wait_lock(256, r); });
-    Case result = judge(session, {TXPLL_TIMEOUT});
-    result.pass = result.pass && session.calls.back().report.cycles == 256;
+    Trial trial(p, seeded(275));
+    trial.call("wait_lock 256", [](txpll_report* r) { return txpll_wait_lock(256, r); });
+    Case result = judge(trial, {TXPLL_TIMEOUT});
+    result.pass = result.pass && trial.calls.back().report.cycles == 256;
     return result;
 }
 
 // state code 12, which the map does not define, on every status read
 Case unknown_state(const Params& p)
 {
-    Session session(p, seeded(280));
+    Trial trial(p, seeded(280));
     bus.forced_state = 12;
-    session.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
-    return judge(session, {TXPLL_BAD_STATUS});
+    trial.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
+    return judge(trial, {TXPLL_BAD_STATUS});
 }
 
 // state code 12 written into the sequencer's own state register in lock, which restarts the sequence
 // with lol set
 Case state_upset(const Params& p)
 {
-    Session session(p, seeded(290));
-    session.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
+    Trial trial(p, seeded(290));
+    trial.call("power_up 16", [](txpll_report* r) { return txpll_power_up(16, r); });
 
-    // the last context made is the session's own
+    // the last context made is the trial's own
     const VerilatedScope* scope = Verilated::threadContextp()->scopeFind("TOP.txpll_ctrl");
     VerilatedVar* state = scope ? scope->varFind("state") : nullptr;
     if (!state)
         throw std::runtime_error("the sequencer state is not public in the Verilated logic");
     *static_cast<CData*>(state->datap()) = 12;
 
-    session.call("monitor 512", [](txpll_report* r) { return txpll_monitor(512, r); });
+    trial.call("monitor 512", [](txpll_report* r) { return txpll_monitor(512, r); });
     txpll_clear_flags();
-    session.call("wait_lock", [](txpll_report* r) { return txpll_wait_lock(TXPLL_LOCK_TIMEOUT, r); });
-    Case result = judge(session, {TXPLL_OK, TXPLL_LOSS_OF_LOCK, TXPLL_OK});
-    result.pass = result.pass && (session.calls[1].report.flags & reg::lol);
+    trial.call("wait_lock", [](txpll_report* r) { return txpll_wait_lock(TXPLL_LOCK_TIMEOUT, r); });
+    Case result = judge(trial, {TXPLL_OK, TXPLL_LOSS_OF_LOCK, TXPLL_OK});
+    result.pass = result.pass && (trial.calls[1].report.flags & reg::lol);
     return result;
 }
 
