@@ -89,7 +89,10 @@ Operating conditions
      - resistors and capacitors 0.8 times nominal
 
 Every row is also run with the long wires of the converter, the DLLs and their clocks
-doubled (2x). The reference is 250 MHz, and the output load is 5 fF.
+doubled (2x). The reference is 250 MHz, and the output load is 5 fF. Every figure is for a
+noiseless supply. The ring runs from vdd without regulation, so ripple on vdd at the
+reference frequency adds to the reference spur, and supply noise adds to the jitter;
+neither is in these figures.
 
 Ports
 -----

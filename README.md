@@ -69,7 +69,9 @@ the same sources.
 
 Every figure below comes from the schematic netlists with the estimated wire loads, or
 from the C++ loop model fed by schematic runs at the same corner where the row says
-model. None comes from an extracted layout, because nothing analog is drawn on ASAP7.
+model, and every one is for a noiseless supply. The ring runs from vdd without
+regulation, so ripple on vdd at the reference frequency would add to the reference spur
+and supply noise to the jitter. None comes from an extracted layout, because nothing analog is drawn on ASAP7.
 Each figure comes from the CI run of revision 758b6ce on a clean clone, whose sign-off
 ended SIGNOFF OPEN: every row that failed is on the list in signoff/pending.
 
