@@ -47,8 +47,8 @@ echo "reset_unknowns = $unknowns"
 
 # model figures at tt for the record, printed as notes because the model bench judges them
 if "$model" figures "$params/tt.params" > "$dir/figures.out" 2> "$dir/figures.err"; then
-    awk '$1 == "coldstart_us" && $3 > worst { worst = $3 } END { print "note: model at tt with typed-in parameters, coldstart_us " worst }' "$dir/figures.out"
-    grep -E '^(bw_mhz|peaking_db|jitter_ps|spur_dbc|speed_us_per_cpu_s) = ' "$dir/figures.out" \
+    awk '$1 ~ /^coldstart_us_/ && $3 > worst { worst = $3 } END { print "note: model at tt with typed-in parameters, coldstart_us " worst }' "$dir/figures.out"
+    grep -E '^((bw_mhz|peaking_db|jitter_ps|spur_dbc)_1[5-7]|speed_us_per_cpu_s) = ' "$dir/figures.out" \
         | sed 's/^\([a-z_]*\) = /note: model at tt with typed-in parameters, \1 /'
     echo "note: jitter and spur rest on placeholder noise parameters and are estimates"
 else

@@ -207,14 +207,16 @@ void DivN::reset(bool asserted)
     }
 }
 
-Dll::Dll(double lock_time, double cells_per_period, const Params& p, bool never_lock)
-    : lock_time(lock_time), cells_per_period(cells_per_period), cell_min(p.dll_cell_min), cell_max(p.dll_cell_max),
+Dll::Dll(const std::array<double, 3>& lock_times, double cells_per_period, const Params& p, bool never_lock)
+    : lock_times(lock_times), cells_per_period(cells_per_period), cell_min(p.dll_cell_min), cell_max(p.dll_cell_max),
       never(never_lock)
 {
 }
 
-void Dll::update(double t, bool reset, double t_dco)
+void Dll::update(double t, bool reset, double t_dco, int ratio)
 {
+    if (ratio < 15 || ratio > 17)
+        throw std::runtime_error("ratio " + std::to_string(ratio) + " has no DLL lock time");
     if (reset) {
         released = false;
         lock = false;
@@ -230,7 +232,7 @@ void Dll::update(double t, bool reset, double t_dco)
         lock = false;
         return;
     }
-    lock = !never && t - t_start >= lock_time;
+    lock = !never && t - t_start >= lock_times[ratio - 15];
 }
 
 double Dll::cell_delay(double t_dco) const

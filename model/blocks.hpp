@@ -134,18 +134,18 @@ private:
     bool held = true;
 };
 
-// lock flag after the lock time from the release of dll_rst, restarted while the cell delay it must
-// reach lies outside the locked range
+// Lock flag after the lock time at the selected ratio from the release of dll_rst, restarted while the
+// cell delay it must reach lies outside the locked range. An infinite lock time keeps the flag low.
 class Dll {
 public:
-    Dll(double lock_time, double cells_per_period, const Params& p, bool never_lock);
+    Dll(const std::array<double, 3>& lock_times, double cells_per_period, const Params& p, bool never_lock);
 
-    void update(double t, bool reset, double t_dco);
+    void update(double t, bool reset, double t_dco, int ratio);
     bool locked() const { return lock; }
     double cell_delay(double t_dco) const;
 
 private:
-    double lock_time;
+    std::array<double, 3> lock_times;
     double cells_per_period;
     double cell_min;
     double cell_max;

@@ -183,10 +183,10 @@ void Loop::ref_rise()
     if (dco_drift)
         dco.set_scale(t, setup.dco_scale * dco_drift(t));
 
-    // DLL flags from the state before this edge
+    // DLL flags from the state before this edge, at the ratio that the sequence runs for
     double t_dco = 1 / dco.frequency();
-    dll1.update(t, top->dll_rst, t_dco);
-    dll2.update(t, top->dll_rst, t_dco);
+    dll1.update(t, top->dll_rst, t_dco, 15 + top->sel);
+    dll2.update(t, top->dll_rst, t_dco, 15 + top->sel);
     top->dll_lock = (dll2.locked() ? 2 : 0) | (dll1.locked() ? 1 : 0);
     int dither = top->dither;
 

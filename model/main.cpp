@@ -29,7 +29,8 @@ const char* usage =
     "  seeds PARAMS RATIO PS COUNT\n"
     "                             the transfer at noise seeds 1 to COUNT, the mean and standard deviation\n"
     "                             of bandwidth and peaking, and the range of the calibrated alpha\n"
-    "  figures PARAMS             cold start, bandwidth, peaking, jitter and spur at each ratio\n"
+    "  figures PARAMS             cold start flags and time, bandwidth, peaking, jitter and spur at each\n"
+    "                             ratio, with no loop figures at a ratio that does not lock\n"
     "  bench PARAMS SWEEP...      logic bench at PARAMS, band sweep over every SWEEP file\n"
     "  dllnoise PARAMS COUNT      each DLL's cell delay error over COUNT REF cycles, its variance against\n"
     "                             the kT/C figure and its correlation from one cycle to the next\n"
@@ -219,7 +220,7 @@ int main(int argc, char** argv)
                     throw std::runtime_error(std::string(argv[4]) + ": cannot write");
             }
             if (!result.locked)
-                throw std::runtime_error("no lock, flags " + std::to_string(result.flags) + ", state "
+                throw std::runtime_error("no lock, flags " + flag_names(result.flags) + ", state "
                                          + std::to_string(result.state));
             figure("coldstart_us", result.t_lock * 1e6);
             figure("freq_error_ppm", result.error_ppm);
@@ -271,22 +272,27 @@ int main(int argc, char** argv)
         } else if (command == "figures") {
             if (argc != 3)
                 throw UsageError("figures takes one PARAMS file");
+            // A ratio whose cold start ends unlocked has no loop figures, because the loop never closes there.
+            std::vector<int> closed;
             for (int ratio : {15, 16, 17}) {
                 Loop loop(p, Setup{});
                 Start result = cold_start(loop, ratio);
-                if (!result.locked)
-                    throw std::runtime_error("no lock at ratio " + std::to_string(ratio));
-                figure("coldstart_us", result.t_lock * 1e6);
+                std::string suffix = "_" + std::to_string(ratio);
+                figure("coldstart_flags" + suffix, result.flags);
+                if (result.locked) {
+                    figure("coldstart_us" + suffix, result.t_lock * 1e6);
+                    closed.push_back(ratio);
+                }
             }
-            for (int ratio : {15, 16, 17}) {
+            for (int ratio : closed) {
                 Transfer transfer = pm_transfer(p, ratio, 200 + ratio, 2e-12);
-                figure("bw_mhz", transfer.fit.bandwidth / 1e6);
-                figure("peaking_db", transfer.fit.peaking_db);
+                figure("bw_mhz_" + std::to_string(ratio), transfer.fit.bandwidth / 1e6);
+                figure("peaking_db_" + std::to_string(ratio), transfer.fit.peaking_db);
             }
-            for (int ratio : {15, 16, 17}) {
+            for (int ratio : closed) {
                 Jitter jitter = locked_jitter(p, ratio, 300 + ratio);
-                figure("jitter_ps", jitter.jitter * 1e12);
-                figure("spur_dbc", jitter.spur_dbc);
+                figure("jitter_ps_" + std::to_string(ratio), jitter.jitter * 1e12);
+                figure("spur_dbc_" + std::to_string(ratio), jitter.spur_dbc);
             }
             speed(start);
         } else if (command == "bench") {

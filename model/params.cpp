@@ -68,13 +68,15 @@ Params read_params(const std::string& path)
         {"dll2_noise_s", &p.dll2_noise, 0, 10e-12},
         {"dll1_bandwidth_hz", &p.dll1_bandwidth, 1e3, 1e12},
         {"dll2_bandwidth_hz", &p.dll2_bandwidth, 1e3, 1e12},
-        {"dll1_lock_s", &p.dll1_lock, 0, 10e-6},
-        {"dll2_lock_s", &p.dll2_lock, 0, 10e-6},
         {"dll_cell_min_s", &p.dll_cell_min, 10e-12, 1e-9},
         {"dll_cell_max_s", &p.dll_cell_max, 10e-12, 1e-9},
     };
     for (int k = 0; k < tdc_stages; ++k)
         fields.push_back({"tdc_inl_" + std::to_string(k), &p.tdc_inl[k], -3, 3});
+    for (int ratio = 15; ratio <= 17; ++ratio) {
+        fields.push_back({"dll1_lock_s_" + std::to_string(ratio), &p.dll1_lock[ratio - 15], 0, 10e-6, true});
+        fields.push_back({"dll2_lock_s_" + std::to_string(ratio), &p.dll2_lock[ratio - 15], 0, 10e-6, true});
+    }
     read_fields(path, fields);
 
     if (band != std::floor(band))
@@ -93,7 +95,12 @@ void read_fields(const std::string& path, const std::vector<Field>& fields)
     if (!input)
         throw std::runtime_error(path + ": cannot open");
 
-    std::map<std::string, double> values;
+    struct Value {
+        double number;
+        bool never;
+        std::string where;
+    };
+    std::map<std::string, Value> values;
     std::string line;
     int number = 0;
     while (std::getline(input, line)) {
@@ -111,12 +118,15 @@ void read_fields(const std::string& path, const std::vector<Field>& fields)
         if (!is_name(name))
             throw std::runtime_error(where + ": '" + name + "' is not a parameter name");
 
-        const char* begin = value.c_str();
-        char* end = nullptr;
-        errno = 0;
-        double parsed = std::strtod(begin, &end);
-        if (value.empty() || end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(parsed))
-            throw std::runtime_error(where + ": '" + value + "' for " + name + " is not a finite number");
+        Value parsed{INFINITY, value == "never", where};
+        if (!parsed.never) {
+            const char* begin = value.c_str();
+            char* end = nullptr;
+            errno = 0;
+            parsed.number = std::strtod(begin, &end);
+            if (value.empty() || end == begin || *end != '\0' || errno == ERANGE || !std::isfinite(parsed.number))
+                throw std::runtime_error(where + ": '" + value + "' for " + name + " is not a finite number");
+        }
         if (!values.emplace(name, parsed).second)
             throw std::runtime_error(where + ": " + name + " is given twice");
     }
@@ -127,10 +137,13 @@ void read_fields(const std::string& path, const std::vector<Field>& fields)
         auto found = values.find(field.name);
         if (found == values.end())
             throw std::runtime_error(path + ": no " + field.name);
-        if (found->second < field.low || found->second > field.high)
-            throw std::runtime_error(path + ": " + field.name + " = " + text(found->second) + " lies outside "
+        const Value& value = found->second;
+        if (value.never && !field.never)
+            throw std::runtime_error(value.where + ": 'never' for " + field.name + " is not a finite number");
+        if (!value.never && (value.number < field.low || value.number > field.high))
+            throw std::runtime_error(path + ": " + field.name + " = " + text(value.number) + " lies outside "
                                      + text(field.low) + " to " + text(field.high));
-        *field.target = found->second;
+        *field.target = value.number;
         values.erase(found);
     }
     if (!values.empty())

@@ -29,8 +29,9 @@ struct Params {
     double dll2_noise;
     double dll1_bandwidth;
     double dll2_bandwidth;
-    double dll1_lock;
-    double dll2_lock;
+    // lock time from the release of dll_rst at N = 15, 16 and 17, infinite for a flag that never rises
+    std::array<double, 3> dll1_lock;
+    std::array<double, 3> dll2_lock;
     double dll_cell_min;
     double dll_cell_max;
 };
@@ -41,12 +42,14 @@ Params read_params(const std::string& path);
 // dt_ps columns), which holds the lag at which each code sets, measured at the given ratio.
 Params with_transitions(const Params& p, const std::string& table, int seed, int ratio, double f_ref);
 
-// a name, its slot and the range that a sane figure lies in
+// a name, its slot and the range that a sane figure lies in, and whether the word never may stand for
+// an infinite value
 struct Field {
     std::string name;
     double* target;
     double low;
     double high;
+    bool never = false;
 };
 
 // name = value lines with # comments, each field exactly once and nothing else

@@ -19,18 +19,6 @@ std::string format(const char* pattern, double a = 0, double b = 0, double c = 0
     return text;
 }
 
-std::string flag_names(std::uint32_t flags)
-{
-    const std::pair<std::uint32_t, const char*> all[] = {{reg::dll_fail, "dll_fail"}, {reg::search_fail, "search_fail"},
-                                                         {reg::cal_fail, "cal_fail"}, {reg::acq_fail, "acq_fail"},
-                                                         {reg::lol, "lol"}};
-    std::string names;
-    for (const auto& [mask, name] : all)
-        if (flags & mask)
-            names += std::string(names.empty() ? "" : ",") + name;
-    return names.empty() ? "none" : names;
-}
-
 // output time error against an ideal clock at ratio times f_ref, sampled on the REF grid
 struct PhaseRecord {
     Loop& loop;
@@ -62,6 +50,18 @@ Start locked_start(Loop& loop, int ratio)
     return start;
 }
 
+}
+
+std::string flag_names(std::uint32_t flags)
+{
+    const std::pair<std::uint32_t, const char*> all[] = {{reg::dll_fail, "dll_fail"}, {reg::search_fail, "search_fail"},
+                                                         {reg::cal_fail, "cal_fail"}, {reg::acq_fail, "acq_fail"},
+                                                         {reg::lol, "lol"}};
+    std::string names;
+    for (const auto& [mask, name] : all)
+        if (flags & mask)
+            names += std::string(names.empty() ? "" : ",") + name;
+    return names.empty() ? "none" : names;
 }
 
 double frequency_error_ppm(Loop& loop, int ratio, int cycles)
@@ -376,8 +376,8 @@ StepRecord phase_step(const Params& corner, const StepSetup& step)
 {
     Params p = corner;
     p.div_delay = step.div_delay;
-    p.dll1_lock = 0;
-    p.dll2_lock = 0;
+    p.dll1_lock.fill(0);
+    p.dll2_lock.fill(0);
     Setup setup;
     setup.f_ref = step.f_ref;
     setup.noise = false;

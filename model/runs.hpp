@@ -32,6 +32,9 @@ struct ColdStep {
 Start cold_start(Loop& loop, int ratio, int max_cycles = 2000, std::vector<ColdStep>* trace = nullptr);
 double frequency_error_ppm(Loop& loop, int ratio, int cycles);
 
+// names of the flags set, or none
+std::string flag_names(std::uint32_t flags);
+
 // gains that the calibration set, and the loop fitted to the tones
 struct Transfer {
     double alpha;

@@ -257,6 +257,16 @@ void test_faults()
         problem = "bringup_failures is not 1";
     report("bring-up: a DLL that locks after the DLL wait gives dll_fail and one failure", problem);
 
+    run = bringup({case_file("model/dll1_never_17.params"), "lock_16", "lock_17"});
+    const Call* at16 = find_call(run, "lock_16", 0);
+    const Call* at17 = find_call(run, "lock_17", 0);
+    problem.clear();
+    if (!run.problem.empty() || run.status != 0)
+        problem = run.problem.empty() ? "exit " + std::to_string(run.status) : run.problem;
+    else if (!at16 || at16->result != "ok" || !at17 || at17->result != "dll_fail")
+        problem = "lock_16 and lock_17 did not give ok and dll_fail";
+    report("bring-up: a DLL1 lock time of never at 17 gives dll_fail at 17 and locks at 16", problem);
+
     run = bringup({case_file("model/tt.params"), "no_such_case"});
     report("bring-up: unknown case name",
            run.status == 1 && run.cases.empty() && run.err.find("no bring-up case no_such_case") != std::string::npos

@@ -190,6 +190,16 @@ void test_cold_start()
                        {{"coldstart_us", 4.5, 0.5}, {"freq_error_ppm", 0, 300}});
 }
 
+// A lock time of never at one ratio stops that ratio's sequence in failed with dll_fail alone.
+void test_dll_never()
+{
+    for (const std::string ratio : {"15", "16"})
+        expect_figures("dll never: DLL1 never at 17 leaves " + ratio + " locking",
+                       {"coldstart", case_file("dll1_never_17.params"), ratio}, {{"coldstart_us", 4.5, 0.5}});
+    expect_failure("dll never: DLL1 never at 17 gives dll_fail at 17",
+                   {"coldstart", case_file("dll1_never_17.params"), "17"}, "no lock, flags dll_fail, state 8");
+}
+
 // sampled PI loop with one cycle of latency: y(k+1) = y(k) + u(k), u(k) = (alpha + beta / (1 - 1/z)) e(k-1)
 std::complex<double> sampled_loop(double f, double alpha, double beta)
 {
@@ -485,16 +495,16 @@ void test_spectrum()
     if (!figures_of(run({"spectrum", case_file("tt.params"), "16", table.string()}), figures, problem))
         return report(test, problem);
 
-    // figures prints jitter_ps once a ratio, 15 to 17
-    Run all = run({"figures", case_file("tt.params")});
+    // figures prints jitter_ps_15 to jitter_ps_17
+    std::map<std::string, double> all;
+    if (!figures_of(run({"figures", case_file("tt.params")}), all, problem))
+        return report(test, "figures: " + problem);
     std::vector<double> jitter;
-    std::istringstream lines(all.out);
-    std::string line;
-    while (std::getline(lines, line))
-        if (line.rfind("jitter_ps = ", 0) == 0)
-            jitter.push_back(std::stod(line.substr(12)));
-    if (all.status != 0 || jitter.size() != 3)
-        return report(test, "figures: " + describe(all));
+    for (const char* name : {"jitter_ps_15", "jitter_ps_16", "jitter_ps_17"})
+        if (all.count(name))
+            jitter.push_back(all[name]);
+    if (jitter.size() != 3)
+        return report(test, "figures printed no jitter_ps at every ratio");
 
     std::ifstream file(table);
     std::string header;
@@ -548,10 +558,12 @@ void test_inputs()
     const std::vector<std::pair<std::string, std::string>> garbled = {
         {"missing_parameter.params", "no tdc_noise_s"},
         {"garbled_value.params", "'1.0e-12ps' for tdc_noise_s is not a finite number"},
-        {"repeated_parameter.params", "dll1_lock_s is given twice"},
+        {"repeated_parameter.params", "dll1_lock_s_16 is given twice"},
+        {"garbled_never.params", "'nevr' for dll1_lock_s_17 is not a finite number"},
+        {"never_not_allowed.params", "'never' for tdc_noise_s is not a finite number"},
         {"unknown_parameter.params", "unknown parameter dco_gain_hz"},
         {"out_of_range.params", "dco_fine_step_hz = 1.086e+12 lies outside"},
-        {"no_equals.params", "line 41 is not 'name = value'"},
+        {"no_equals.params", "line 44 is not 'name = value'"},
         {"range_below_4ghz.params", "does not hold 4 GHz"},
     };
     for (const auto& [name, message] : garbled)
@@ -581,7 +593,7 @@ int main(int argc, char** argv)
     fs::create_directories(scratch);
 
     const std::vector<std::pair<std::string, std::function<void()>>> groups = {
-        {"law", test_law},   {"cold start", test_cold_start}, {"transfer", test_transfer},
+        {"law", test_law},   {"cold start", test_cold_start}, {"dll never", test_dll_never}, {"transfer", test_transfer},
         {"step", test_step}, {"dithered step", test_dithered_step}, {"dll noise", test_dll_noise},
         {"inputs", test_inputs}, {"cold trace", test_cold_trace}, {"spectrum", test_spectrum},
     };

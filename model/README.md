@@ -14,7 +14,7 @@ fixed seeds.
 | dco | period against switched capacitance in fine units u = (63 - band) r + (127 - fine), where r is the band step over the fine step. The law passes through the measured band nearest 4 GHz at fine 64 with the measured fine step there, and dT/du = k T^p on each side of it, with one exponent fitted to the top of the range and one to the bottom. White FM is drawn each cycle and flicker FM comes from ten first-order processes spaced a half decade apart. |
 | div4 | toggles clk_cnt on every second DCO edge |
 | div_n | FB rises on the Nth DCO edge after div_rst falls and every N edges after that, plus the divider delay |
-| dll1, dll2 | lock flag asserted a lock time after dll_rst is released, restarted while the cell delay needed (0.8 T_dco and 0.75 T_dco) lies outside the locked range. Cells sit at the minimum delay until lock. Once locked, every cell of a line carries its DLL's control voltage noise, a first-order process with the DLL's own bandwidth advanced at each REF edge. |
+| dll1, dll2 | lock flag asserted the lock time of the sequence's ratio after dll_rst is released, or never where that lock time is never, restarted while the cell delay needed (0.8 T_dco and 0.75 T_dco) lies outside the locked range. Cells sit at the minimum delay until lock. Once locked, every cell of a line carries its DLL's control voltage noise, a first-order process with the DLL's own bandwidth advanced at each REF edge. |
 | vdl_tdc | start delayed by the dither level times T_dco/80. Stage k compares the slow and fast arrival times with the step gain and its own transition error, and each arbiter is clocked by the last FB edge to reach it before the capture, one slow cell after the end of the chain. The chains' own noise is drawn white at each capture. The logic samples the word on the next REF edge. |
 
 A code measured at REF edge k moves fine at edge k+1, as in the logic. The DLLs and the TDC take the
@@ -29,7 +29,9 @@ because one exponent spans the whole range below the band.
 ## Parameters
 
 A corner is described by a file of `name = value` lines, in which `#` starts a comment. A missing,
-repeated, unknown, non-numeric or out-of-range parameter stops the model with a message. The files
+repeated, unknown, non-numeric or out-of-range parameter stops the model with a message. A DLL lock
+time may instead be the word `never`, for a lock flag that does not rise at that ratio, and the
+sequencer then stops in failed with dll_fail at the end of its DLL wait there. The files
 in tests/cases/model hold figures typed in from the block benches, the oscillator from design runs of
 the model bench, and placeholders where no bench has measured the figure yet (the noise, the divider
 delay, the TDC transitions and the ff TDC gain).
@@ -49,7 +51,7 @@ delay, the TDC transitions and the ff TDC gain).
 | tdc_noise_s | s | rms noise of the chain cells on the measured interval, white |
 | dll1_noise_s, dll2_noise_s | s | rms cell delay error from kT/C on each DLL's loop capacitor |
 | dll1_bandwidth_hz, dll2_bandwidth_hz | Hz | bandwidth of each DLL's loop, which filters its noise |
-| dll1_lock_s, dll2_lock_s | s | lock time from the release of dll_rst |
+| dll1_lock_s_15 to dll1_lock_s_17, dll2_lock_s_15 to dll2_lock_s_17 | s | lock time from the release of dll_rst at each ratio, or never |
 | dll_cell_min_s, dll_cell_max_s | s | locked range of a delay cell |
 
 ## Commands
@@ -59,10 +61,10 @@ delay, the TDC transitions and the ff TDC gain).
 | Command | Figures |
 |---|---|
 | law PARAMS [BAND FINE]... | fitted DCO range, both exponents, the band nearest 4 GHz and its steps, and the frequency at each code given |
-| coldstart PARAMS RATIO [TABLE] | coldstart_us from the release of rst_n to locked, freq_error_ppm, band, fine, with every REF cycle written to TABLE if one is given |
+| coldstart PARAMS RATIO [TABLE] | coldstart_us from the release of rst_n to locked, freq_error_ppm, band, fine, with every REF cycle written to TABLE if one is given. A start that does not lock stops the model with its flags and state. |
 | transfer PARAMS RATIO PS [TABLE SEED] | alpha and beta that the calibration set, bw_mhz and peaking_db under PS of modulation, the fitted alpha_fit and beta_fit, fit_error and tone_peaking_db, with the converter of one seed of a transition table if one is given |
 | seeds PARAMS RATIO PS COUNT | bw_mhz and peaking_db at noise seeds 1 to COUNT, their mean and standard deviation, and the range of the calibrated alpha |
-| figures PARAMS | coldstart_us, bw_mhz, peaking_db (2 ps of modulation), jitter_ps and spur_dbc at 15, 16 and 17, and the speed |
+| figures PARAMS | at N = 15, 16 and 17, coldstart_flags_N (the flags register at the end of the cold start), and where the loop locked coldstart_us_N, bw_mhz_N, peaking_db_N (2 ps of modulation), jitter_ps_N and spur_dbc_N, then the speed |
 | bench PARAMS SWEEP... | the logic bench cases, each on one line |
 | dllnoise PARAMS COUNT | each DLL's noise over COUNT REF cycles, dll1_variance_ratio (its variance over dllN_noise_s squared), dll1_correlation from one cycle to the next and dll1_expected_correlation, exp(-2 pi B T_ref), and the same for dll2 |
 | step PARAMS STEP TABLE [LEVELS] | the lock bench's settling run, its REF to FB time, fine code and dither level each cycle written to TABLE, and cycles, first_lag_ps and last_lag_ps |
@@ -144,7 +146,7 @@ converter typed in, a standard deviation of peaking under 0.05 dB over noise see
 N = 15, the first two cycles of the tt settling run against the fitted law (within
 0.01 ps), the cold start trace at tt and N = 17 (one row every 4 ns, first locked row at coldstart_us, ending locked),
 the spectrum at tt and N = 16 (jitter_all_ps within 0.01% of jitter_ps from `figures`, the cells within 0.5% of it), the DLL noise's variance (within 3%) and correlation (within 0.005) over 10^6 cycles at
-5 and 50 MHz of bandwidth, and every garbled parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
+5 and 50 MHz of bandwidth, a DLL1 lock time of never at N = 17 (dll_fail at 17, lock at 15 and 16), and every garbled parameter file. `make model-figures` prints the figures at tt, ss and ff, and `benches/logic.sh`
 is the logic bench.
 
 ## Settling run
