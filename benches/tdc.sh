@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# usage: benches/tdc.sh [sweep], run by signoff once a corner, ratio and wire_scale;
+# usage: benches/tdc.sh [sweep|lock], run by signoff once a corner, ratio and wire_scale;
 # by hand, eval "$(benches/env.sh tt build/work/tdc/tt16 ratio=16)" first
+# lock: both DLLs from reset until both flags are up, lock times and missed flags only
 set -euo pipefail
 
 # Sign-off starts every run at once (signoff run -j 32), and this bench yields the cores to the
@@ -33,17 +34,13 @@ result() {
     echo "$value"
 }
 
-[ "$mode" = check ] || [ "$mode" = sweep ] || fail "unknown mode '$mode'"
+[ "$mode" = check ] || [ "$mode" = sweep ] || [ "$mode" = lock ] || fail "unknown mode '$mode'"
 [ -x "$measure" ] || fail "no $measure, build it first"
 command -v python3 > /dev/null || fail "no python3 for the state hand-over"
 
-# The run at N = 16 with single wire loads locks both DLLs from reset, the others start them near
-# lock. TDC_FROM_RESET=1 or 0 forces the choice in a run by hand.
-from_reset=0
-if awk -v n="$ratio" -v w="$wire_scale" 'BEGIN { exit !(n == 16 && w == 1) }'; then
-    from_reset=1
-fi
-from_reset=${TDC_FROM_RESET:-$from_reset}
+# Every run locks both DLLs from reset and reads their lock flags. TDC_FROM_RESET=0 starts them near
+# lock instead, for a run by hand that needs no flags.
+from_reset=${TDC_FROM_RESET:-1}
 
 # Every period comes from one t_dco rounded to 1 fs. Periods computed apart left a clk1 fall and a
 # clk2 rise 2e-18 s apart at 1.41176 ns for N = 17, where KLU stopped on a time step too small.
@@ -65,6 +62,7 @@ settle_windows=24
 settle_bound=0.5
 release=4e-9
 reset_limit=150e-9
+flag_limit=$(calc "$release + $reset_limit")
 
 # Converter run. The loops first run alone for two reference cycles, and the second gives the baseline
 # of their cycle errors. The converter then fires once a reference cycle, on the first reading the
@@ -134,7 +132,7 @@ simulate() {
     shift 3
     case $deck in
         stage) settings=$quick_attempts ;;
-        replica | pumps) settings=${loop_attempts%% *} ;;
+        replica | pumps | trip) settings=${loop_attempts%% *} ;;
         converter) settings=$converter_attempts ;;
     esac
     settings=${attempts:-$settings}
@@ -290,16 +288,57 @@ settle_run() {
     simulate "$folder" settle until limit=$stop settle_windows=$settle_windows settle_bound=$settle_bound
 }
 
-# both DLLs from power-up and reset until both lock flags are up and they settle
+# Both DLLs from power-up and reset until both lock flags are up, then until they settle. A flag that
+# has not risen by flag_limit is counted as missed, and the lines settle all the same.
 lock_run() {
+    local windows=$1 limit which
     mkdir -p "$dir/lock"
-    simulate "$dir/lock" lock until release=$release settle_windows=$settle_windows settle_bound=$settle_bound \
-        limit=$(calc "$release + $reset_limit + ($settle_windows + 1) * $window")
-    locked1=$(result "$dir/lock/lock.log" locked1)
-    locked2=$(result "$dir/lock/lock.log" locked2)
+    limit=$(calc "$flag_limit + ($windows + 1) * $window")
+    simulate "$dir/lock" lock until release=$release flag_limit=$flag_limit settle_windows="$windows" \
+        settle_bound=$settle_bound limit="$limit"
     released=$(result "$dir/lock/lock.log" released)
-    awk -v a="$locked1" -v b="$locked2" -v r="$released" 'BEGIN { exit !(a > r && b > r) }' \
-        || fail "a DLL did not lock from reset within $reset_limit s, see $dir/lock/lock.log"
+    missed=$(result "$dir/lock/lock.log" flags_missed)
+    for which in 1 2; do
+        if grep -q "^locked$which = " "$dir/lock/lock.log"; then
+            echo "lock${which}_ns = $(calc "($(result "$dir/lock/lock.log" "locked$which") - $released) * 1e9")"
+        else
+            echo "note: the dll$which lock flag did not rise within $(calc "$reset_limit * 1e9") ns of the release"
+        fi
+        echo "note: the dll$which lock flag ends the run at $(result "$dir/lock/lock.log" "flag${which}_end") V"
+    done
+    echo "dll_flags_missed = $missed"
+}
+
+# trip point of the flag's first inverter, filter node forced
+trip_point() {
+    mkdir -p "$dir/trip"
+    simulate "$dir/trip" trip 1
+    result "$dir/trip/trip.log" trip
+}
+
+# filter mean over the last two windows against the trip point
+flag_margins() {
+    local trip which filter low
+    trip=$(trip_point)
+    echo "flag_trip_v = $trip"
+    for which in 1 2; do
+        filter=$(result "$dir/lock/lock.log" "filter$which")
+        low=$(result "$dir/lock/lock.log" "filter${which}_low")
+        echo "dll${which}_filter_v = $filter"
+        echo "dll${which}_flag_margin_mv = $(calc "($filter - $trip) * 1e3")"
+        echo "note: dll$which flag filter no lower than $low V over the last two windows"
+    done
+}
+
+# line error of the cycle that starts nearest the rise of each flag
+flag_errors() {
+    local which
+    for which in 1 2; do
+        grep -q "^locked$which = " "$dir/lock/lock.log" || continue
+        awk -v w="$which" -v at="$(result "$dir/lock/lock.log" "locked$which")" '
+            $1 == "cycle" && $2 == w { gap = $3 - at; if (gap < 0) gap = -gap; if (n++ == 0 || gap < best) { best = gap; error = $4 } }
+            END { if (n) printf "note: dll%d line error at the rise of its flag %.2f ps\n", w, error }' "$dir/lock/lock.log"
+    done
 }
 
 # hand-over: every node of the settled loops at the end of their run, the converter at rest
@@ -347,13 +386,21 @@ cpu_seconds() {
 mkdir -p "$dir"
 cd "$dir"
 
+# lock flags only
+if [ "$mode" = lock ]; then
+    lock_run 0
+    flag_errors
+    echo "note: both DLLs from reset (N = $ratio, wire scale $wire_scale), CPU seconds of every ngspice run $(cpu_seconds)"
+    exit 0
+fi
+
 # settled loops
 replica_table
 if (( from_reset )); then
-    lock_run
+    lock_run "$settle_windows"
+    flag_errors
+    flag_margins
     base=$dir/lock
-    echo "lock1_ns = $(calc "($locked1 - $released) * 1e9")"
-    echo "lock2_ns = $(calc "($locked2 - $released) * 1e9")"
     how="locked from reset and settled at $(calc "$(result "$base/lock.log" until) * 1e9") ns"
 else
     near_lock

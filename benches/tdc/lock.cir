@@ -19,12 +19,22 @@ Cwire_chain_vbp2 vbp2 0 {9.1f*cap_scale*wire_scale}   $ as Cwire_chain_vbn2
 
 .control
 set numdgt=12
-* The run stops at the limit if a lock flag never rises.
+* The flags get until flag_limit to rise. The lines settle after that whether or not both rose, so that
+* a flag that stays low still leaves the step and the static errors to measure.
 let until = limit
 stop when v(lock1) > $&half when v(lock2) > $&half
+stop when time = $&flag_limit
 tran $&step $&limit 0 $&step uic
 let reached = time[length(time) - 1]
-if reached < limit - step
+let flags_up = 0
+if v(lock1)[length(time) - 1] > half and v(lock2)[length(time) - 1] > half
+  let flags_up = 1
+end
+let stopped = 0
+if reached >= flag_limit - step or flags_up > 0
+  let stopped = 1
+end
+if stopped > 0 and settle_windows > 0
   let until = (floor(reached / window) + 1) * window
   delete all
   stop when time = $&until
@@ -106,21 +116,62 @@ if reached < limit - step
   echo drift2 = $&drift2
 
 else
+  * a run that stopped short of both breakpoints shows as short to the script
   let stop_time = reached
+  if stopped > 0
+    let until = reached
+  end
   print stop_time
   print until
 end
 
-* lock times
+* Lock times. A flag counts as missed when it has not risen by flag_limit or is low at the end of the
+* run, so a flag that chatters and falls back while the line settles fails too.
 let released = 0
+meas tran released when v(rst)=$&half fall=1
+echo released = $&released
+let missed = 0
+let last = length(time) - 1
+meas tran top1 max v(lock1) from=$&release to=$&reached
+meas tran top2 max v(lock2) from=$&release to=$&reached
 let locked1 = 0
 let locked2 = 0
-meas tran released when v(rst)=$&half fall=1
-meas tran locked1 when v(lock1)=$&half rise=1 td=$&release
-meas tran locked2 when v(lock2)=$&half rise=1 td=$&release
-echo released = $&released
-echo locked1 = $&locked1
-echo locked2 = $&locked2
+if top1 > half
+  meas tran locked1 when v(lock1)=$&half rise=1 td=$&release
+  echo locked1 = $&locked1
+else
+  let missed = missed + 1
+end
+if top2 > half
+  meas tran locked2 when v(lock2)=$&half rise=1 td=$&release
+  echo locked2 = $&locked2
+else
+  let missed = missed + 1
+end
+let end1 = v(lock1)[last]
+let end2 = v(lock2)[last]
+if top1 > half and end1 < half
+  let missed = missed + 1
+end
+if top2 > half and end2 < half
+  let missed = missed + 1
+end
+echo flag1_end = $&end1
+echo flag2_end = $&end2
+echo flags_missed = $&missed
+
+* flag filters over the last two windows, against their trip point in the script
+let from = stop_time - 2 * window
+if settle_windows > 0
+  meas tran filter1 avg v(xdll1.xpd.filter) from=$&from to=$&stop_time
+  meas tran filter2 avg v(xdll2.xpd.filter) from=$&from to=$&stop_time
+  meas tran filter1_low min v(xdll1.xpd.filter) from=$&from to=$&stop_time
+  meas tran filter2_low min v(xdll2.xpd.filter) from=$&from to=$&stop_time
+  echo filter1 = $&filter1
+  echo filter2 = $&filter2
+  echo filter1_low = $&filter1_low
+  echo filter2_low = $&filter2_low
+end
 let from = stop_time - window
 meas tran vctrl1 avg v(xdll1.vctrl) from=$&from to=$&stop_time
 meas tran vctrl2 avg v(xdll2.vctrl) from=$&from to=$&stop_time
@@ -160,7 +211,9 @@ while from + 1.6 * period2 < stop_time
 end
 
 * state for the converter run
-write state.raw
+if settle_windows > 0
+  write state.raw
+end
 quit 0
 .endc
 .end
