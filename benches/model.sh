@@ -354,6 +354,55 @@ chains_run() {
     "$measure" vernier "$folder/taps.txt" > "$folder/vernier.txt" || fail "measure vernier failed on $folder/taps.txt"
 }
 
+# Both DLLs from reset on transistors at one ratio, by the tdc bench's lock mode in its own folder, at this
+# corner and wire scale. A DLL whose flag did not rise, or is low at the end of the run, is written as
+# never.
+#
+# The lock deck stops in the step where both flags pass half supply, and its max and rise measurements
+# can miss a rise within that last step (DLL1 at ss and N = 15 ended such a run at 0.393 V with no rise
+# found and was counted as missed). A flag that ends high in a run stopped on the flags rose at the stop.
+dll_lock_run() {
+    local ratio=$1 folder=$dir/dll_lock$1 log which end nevers=0 at_stop=0 missed stopped=0
+    SIGNOFF_RATIO=$ratio SIGNOFF_DIR=$folder "$root/benches/tdc.sh" lock > "$folder/tdc.out" 2> "$folder/tdc.err" \
+        || fail "the DLL lock run at N = $ratio failed, see $folder/tdc.err"
+    log=$folder/lock/lock.log
+    missed=$(result "$folder/tdc.out" dll_flags_missed)
+    grep -q "condition met: stop *when v(lock1) > [0-9.]* when v(lock2)" "$log" && stopped=1
+    for which in 1 2; do
+        end=$(result "$log" "flag${which}_end")
+        if ! awk -v v="$end" -v h="$half" 'BEGIN { exit !(v > h) }'; then
+            echo "dll${which}_lock_s_$ratio = never"
+            nevers=$((nevers + 1))
+        elif grep -q "^lock${which}_ns = " "$folder/tdc.out"; then
+            echo "dll${which}_lock_s_$ratio = $(calc "$(result "$folder/tdc.out" "lock${which}_ns") * 1e-9")"
+        elif (( stopped )); then
+            echo "dll${which}_lock_s_$ratio = $(calc "$(result "$log" stop_time) - $(result "$log" released)")"
+            at_stop=$((at_stop + 1))
+        else
+            echo "dll${which}_lock_s_$ratio = never"
+            nevers=$((nevers + 1))
+        fi
+    done > "$folder/lock.txt"
+    (( nevers + at_stop == missed )) \
+        || fail "$nevers DLLs without a lock time and $at_stop rising at the stop, but $missed missed flags in $folder/tdc.out"
+    echo "cpu_seconds = $(find "$folder" -name '*.log' -exec cat {} + | awk '$1 == "cpu_seconds" { sum += $NF } END { printf "%.1f", sum }')" \
+        >> "$folder/lock.txt"
+}
+
+# lock runs that no branch has taken yet, one at a time, each claimed by its folder
+dll_locks() {
+    local ratio
+    for ratio in 15 16 17; do
+        mkdir "$dir/dll_lock$ratio" 2> /dev/null || continue
+        dll_lock_run "$ratio"
+    done
+}
+
+lock_time() {
+    awk -v key="$1" '$1 == key && $2 == "=" { value = $3 } END { if (value == "") exit 1; print value }' \
+        "$dir/dll_lock$2/lock.txt" || fail "no $1 in $dir/dll_lock$2/lock.txt"
+}
+
 # value of one element of a leaf block in the netlist, such as "dll_cp Cloop", with its scale applied
 element() {
     awk -v block="$1" -v name="$2" -v cap="$cap_scale" -v res="${SIGNOFF_RES_SCALE:-1}" '
@@ -377,51 +426,6 @@ loop_capacitance() {
     local decoupling
     decoupling=$(element dll_cp Cbn 2> /dev/null) || decoupling=0
     calc "$(element dll_cp Cloop) + $decoupling"
-}
-
-# Lock time of one line from reset at N = 16. The control voltage leaves the reset level at the
-# pump's measured current (less the ramp's own charge of the loop capacitor) times the dn duty
-# (1 - line delay / clock period) over the loop capacitor, until the mean pulse falls under the 6 %
-# at which the lock detector's filter can charge, and the filter then charges to half supply.
-dll_lock_time() {
-    local which=$1 cells period column loop
-    cells=$((which == 1 ? 5 : 8))
-    period=$(calc "($which == 1 ? 4 : 6) / 4e9")
-    column=$((which + 2))
-    loop=$(loop_capacitance)
-    {
-        awk -v c="$column" -v loop="$loop" 'NR > 2 && $1 > 2.5e-9 { print "pump", $2, $c - loop * ($2 - v) / ($1 - t) } NR > 1 { t = $1; v = $2 }' \
-            "$dir/pump/pump.txt"
-        awk -v w="$which" -v cells="$cells" '
-            $1 == "stage" && $2 == w && $5 > $4 && $4 > 0 { print "cell", $3, $5 - $4 }
-            $1 == "line" && $2 == w && $5 > $4 && $4 > 0 { print "cell", $3, ($5 - $4) / cells }' \
-            "$dir/stage/run.log" "$dir/lines/run.log"
-    } | awk -v v0="$(calc "$vdd * $(element dll_cp Rbottom) / ($(element dll_cp Rtop) + $(element dll_cp Rbottom))")" \
-            -v cells="$cells" -v period="$period" -v c="$loop" \
-            -v flag="$(calc "$(element dll_pd Rcharge) * $(element dll_pd Cfilter) * log(2)")" '
-        $1 == "pump" { pv[++np] = $2; pi[np] = $3 }
-        $1 == "cell" { cv[++nc] = $2; cr[nc] = 1 / $3 }
-        function lookup(x, xs, ys, n,   i) {
-            for (i = 1; i < n; i++) if (xs[i] <= x && xs[i + 1] >= x)
-                return ys[i] + (ys[i + 1] - ys[i]) * (x - xs[i]) / (xs[i + 1] - xs[i])
-            return -1
-        }
-        END {
-            for (i = 1; i <= nc; i++) for (j = i + 1; j <= nc; j++) if (cv[j] < cv[i]) {
-                t = cv[i]; cv[i] = cv[j]; cv[j] = t; t = cr[i]; cr[i] = cr[j]; cr[j] = t
-            }
-            v = v0; t = 0; dt = 10e-12
-            while (t < 1e-6) {
-                rate = lookup(v, cv, cr, nc)
-                current = lookup(v, pv, pi, np)
-                if (rate <= 0 || current <= 0) exit 1
-                duty = 1 - cells / rate / period
-                if (duty < 0.06) { printf "%.4g %.4g\n", t + flag, v; exit 0 }
-                v -= current * duty * dt / c
-                t += dt
-            }
-            exit 1
-        }'
 }
 
 # kicks
@@ -730,8 +734,12 @@ esac
 [ -x "$measure" ] || fail "no $measure, run make tools first"
 mkdir -p "$dir"
 
+# lock runs of an earlier run in this folder would leave nothing to claim
+rm -rf "$dir"/dll_lock15 "$dir"/dll_lock16 "$dir"/dll_lock17
+
 # The oscillator points run one at a time beside the dll and converter runs, so at most two
-# simulators run at once. Each branch leaves its figures in a file.
+# simulators run at once. Each branch leaves its figures in a file, and each then takes the DLL lock
+# runs from reset that the other has not.
 (
     jobs=1
     dco_law
@@ -746,6 +754,7 @@ mkdir -p "$dir"
         echo "ring_current = $(result "$dir/dco/b${band_4ghz}f64/run.log" supply_current)"
         echo "checks = $checks"
     } > "$dir/dco/figures.txt"
+    dll_locks
 ) > "$dir/dco_branch.log" 2>&1 &
 dco_branch=$!
 (
@@ -755,11 +764,6 @@ dco_branch=$!
     chains_run 17
     tdc_noise
     {
-        for which in 1 2; do
-            read -r lock_time lock_voltage < <(dll_lock_time "$which") || fail "no lock time estimate for dll$which"
-            echo "dll${which}_lock = $lock_time"
-            echo "dll${which}_lock_voltage = $lock_voltage"
-        done
         echo "chain_noise = $chain_noise"
         echo "dll_noise = $dll_noise"
         echo "tdc_noise = $tdc_noise"
@@ -770,6 +774,7 @@ dco_branch=$!
         echo "dll1_bandwidth = $dll1_bandwidth"
         echo "dll2_bandwidth = $dll2_bandwidth"
     } > "$dir/tdc_figures.txt"
+    dll_locks
 ) > "$dir/tdc_branch.log" 2>&1 &
 tdc_branch=$!
 status=0
@@ -819,8 +824,11 @@ held() {
     echo "dll2_noise_s = $(tdc_value dll2_cell_noise)"
     echo "dll1_bandwidth_hz = $(tdc_value dll1_bandwidth)"
     echo "dll2_bandwidth_hz = $(tdc_value dll2_bandwidth)"
-    echo "dll1_lock_s = $(tdc_value dll1_lock)"
-    echo "dll2_lock_s = $(tdc_value dll2_lock)"
+    for ratio in 15 16 17; do
+        for which in 1 2; do
+            echo "dll${which}_lock_s_$ratio = $(lock_time "dll${which}_lock_s_$ratio" "$ratio")"
+        done
+    done
     echo "# held from tests/cases/model/$corner.params"
     for name in tdc_arbiter_offset_s $(seq -f 'tdc_inl_%g' 0 11) dll_cell_min_s dll_cell_max_s; do
         echo "$name = $(held "$name")"
@@ -851,31 +859,44 @@ model_run() {
 
 # loop figures, the worst ratio judged
 model_run "$dir/figures.txt" figures "$params" || fail "the model failed on $params, see $dir/figures.txt.err"
-awk -v corner="$corner" '
+# A ratio whose cold start ends unlocked has no loop figures, and then none of the judged figures is
+# printed, because a row that can't be checked at every ratio must fail.
+awk '
     $2 != "=" { next }
-    $1 == "coldstart_us" { cold[++nc] = $3 }
-    $1 == "bw_mhz" { bw[++nb] = $3 }
-    $1 == "peaking_db" { peak[++np] = $3 }
-    $1 == "jitter_ps" { jitter[++nj] = $3 }
+    { value[$1] = $3 }
     END {
-        if (nc != 3 || nb != 3 || np != 3 || nj != 3) exit 1
-        for (i = 1; i <= 3; i++) {
-            printf "note: N = %d, cold start %s us, bandwidth %s MHz, peaking %s dB, jitter %s ps (model)\n", 14 + i, cold[i], bw[i], peak[i], jitter[i]
-            if (i == 1 || cold[i] > worst_cold) worst_cold = cold[i]
-            if (i == 1 || peak[i] > worst_peak) worst_peak = peak[i]
-            if (i == 1 || jitter[i] > worst_jitter) worst_jitter = jitter[i]
-            if (i == 1 || (bw[i] - 6) ^ 2 > (worst_bw - 6) ^ 2) worst_bw = bw[i]
+        split("dll_fail search_fail cal_fail acq_fail lol", flag_name, " ")
+        for (ratio = 15; ratio <= 17; ratio++) {
+            if (!(("coldstart_flags_" ratio) in value)) exit 1
+            if (("coldstart_us_" ratio) in value) {
+                cold = value["coldstart_us_" ratio]; bw = value["bw_mhz_" ratio]
+                peak = value["peaking_db_" ratio]; jitter = value["jitter_ps_" ratio]
+                if (bw == "" || peak == "" || jitter == "") exit 1
+                printf "note: N = %d, cold start %s us, bandwidth %s MHz, peaking %s dB, jitter %s ps (model)\n", ratio, cold, bw, peak, jitter
+                if (locked == 0 || cold > worst_cold) worst_cold = cold
+                if (locked == 0 || peak > worst_peak) worst_peak = peak
+                if (locked == 0 || jitter > worst_jitter) worst_jitter = jitter
+                if (locked == 0 || (bw - 6) ^ 2 > (worst_bw - 6) ^ 2) worst_bw = bw
+                locked++
+            } else {
+                flags = value["coldstart_flags_" ratio]; names = ""
+                for (bit = 1; bit <= 5; bit++) if (int(flags / 2 ^ (bit - 1)) % 2) names = names (names == "" ? "" : ",") flag_name[bit]
+                printf "note: N = %d, no lock, the sequence stopped in failed with flags %s, so this ratio has no cold start time, bandwidth, peaking or jitter (model)\n", ratio, names == "" ? "none" : names
+            }
         }
-        printf "bw_mhz = %s\npeaking_db = %s\njitter_ps = %s\ncoldstart_us = %s\n", worst_bw, worst_peak, worst_jitter, worst_cold
-    }' "$dir/figures.txt" || fail "the model printed no figures at every ratio, see $dir/figures.txt"
+        if (locked == 3)
+            printf "bw_mhz = %s\npeaking_db = %s\njitter_ps = %s\ncoldstart_us = %s\n", worst_bw, worst_peak, worst_jitter, worst_cold
+        else
+            printf "note: bw_mhz, peaking_db, jitter_ps and coldstart_us are not printed, because the loop locked at %d of the three ratios\n", locked
+    }' "$dir/figures.txt" || fail "the model printed no cold start result at every ratio, see $dir/figures.txt"
 
 # Spread of the loop figures at the ratios of the judged bandwidth and peaking: the transfer at noise
 # seeds 1 to 8, and at the judged figures' own seed with every TDC gain 0.94 and 1.06 times the
 # corner's, the spread of the step about T_dco/20 with both DLLs in their loops.
 worst_ratios=$(awk '
     $2 != "=" { next }
-    $1 == "bw_mhz" { n++; if (n == 1 || ($3 - 6) ^ 2 > (bw - 6) ^ 2) { bw = $3; bw_ratio = 14 + n } }
-    $1 == "peaking_db" { m++; if (m == 1 || $3 > peak) { peak = $3; peak_ratio = 14 + m } }
+    $1 ~ /^bw_mhz_/ { n++; if (n == 1 || ($3 - 6) ^ 2 > (bw - 6) ^ 2) { bw = $3; bw_ratio = substr($1, 8) } }
+    $1 ~ /^peaking_db_/ { m++; if (m == 1 || $3 > peak) { peak = $3; peak_ratio = substr($1, 12) } }
     END { print bw_ratio; if (peak_ratio != bw_ratio) print peak_ratio }' "$dir/figures.txt")
 for scale in 0.94 1.06; do
     awk -v scale="$scale" '$1 ~ /^tdc_gain_1[5-7]$/ && $2 == "=" { $3 = $3 * scale } { print }' "$params" \
@@ -918,7 +939,12 @@ done
 echo "note: DCO $(calc "$(dco_value f_min) / 1e9") to $(calc "$(dco_value f_max) / 1e9") GHz, band $band_4ghz at fine 64 gives $(calc "$f_4ghz / 1e9") GHz with steps of $(calc "$(dco_value band_step) / 1e6") MHz a band and $(calc "$(dco_value fine_step) / 1e6") MHz a code, divider delay $(calc "$(dco_value div_delay) * 1e12") ps"
 echo "law_error_pct = $law_error"
 echo "note: law_error_pct is the worst error of the model's DCO law at four codes held back from its fit, which passes through band $band_4ghz at fine 64 with exponents $(result "$dir/law.txt" exponent_above) above it and $(result "$dir/law.txt" exponent_below) below"
-echo "note: DLL lock times $(calc "$(tdc_value dll1_lock) * 1e9") and $(calc "$(tdc_value dll2_lock) * 1e9") ns are estimates, the measured pump current and line delay integrated from the reset level to a 6 % dn duty, plus the lock filter's charge time, with no run from reset"
+for which in 1 2; do
+    echo "note: DLL$which lock from reset at N = 15, 16 and 17: $(for ratio in 15 16 17; do
+        time=$(lock_time "dll${which}_lock_s_$ratio" "$ratio")
+        [ "$time" = never ] && printf 'never, ' || printf '%s ns, ' "$(calc "$time * 1e9")"
+    done | sed 's/, $//') (both DLLs from reset on the schematic by the tdc bench's lock mode at this corner and wire scale, never for a flag that did not rise or fell again)"
+done
 ring_power=$(calc "$(dco_value ring_current) * $vdd * 1e3")
 echo "ring_power_mw = $ring_power"
 echo "ring_fom_db = $(calc "$white_dbc - 20 * log(4e9 / 1e6) / log(10) + 10 * log($ring_power) / log(10)")"
@@ -930,7 +956,8 @@ done
 echo "note: dll1_settling_ratio and dll2_settling_ratio are the share of a line error left one DLL clock cycle later at N = 16, 1 - I_pump N_cells |dT_cell/dV| / C_loop, from the pump current and the cell slope at the lock voltage; a magnitude of 1 or more means that the DLL rings, and the model then draws its noise white (bandwidth 1e6 MHz)"
 echo "note: jitter is an estimate, not a simulated random jitter. The DCO's white noise ($white_dbc dBc/Hz at 1 MHz, $(calc "$cycle_jitter * 1e15") fs a cycle) and flicker corner ($(calc "$flicker_corner / 1e6") MHz) come from the impulse sensitivity of $kicks kicks of 2 fC in one transient and .noise at the ring's bias at each kick, with the three ring nodes taken as independent and alike; make ring-noise checks the white part against a transient with seeded noise sources. The chain cells' noise ($(calc "$(tdc_value chain_noise) * 1e12") ps from .noise of both ramps over 6 stages at N = 16) is drawn white at each capture. Each DLL's control voltage noise (kT/C on its loop capacitance, Cloop and Cbn, $(calc "$(tdc_value dll1_cell_noise) * 1e15") and $(calc "$(tdc_value dll2_cell_noise) * 1e15") fs a cell, $(calc "$(tdc_value dll_noise) * 1e12") ps over 6 stages together) is a first-order process with the DLL's own bandwidth that moves every cell of its line. The model adds the TDC quantisation"
 echo "note: held from the typed-in corner file, not measured here: the arbiter offset, the stage transition errors and the DLL locked range"
-echo "note: CPU seconds of every ngspice run together, $(cpu_of $(find "$dir" -name run.log -o -name short.log))"
+lock_cpu=$(for ratio in 15 16 17; do lock_time cpu_seconds "$ratio"; done | awk '{ sum += $1 } END { printf "%.1f", sum }')
+echo "note: CPU seconds of every ngspice run together, $(calc "$(cpu_of $(find "$dir" -name run.log -o -name short.log)) + $lock_cpu"), of which $lock_cpu in the DLL lock runs"
 
 # bring-up code of sw/ over the register port, with this corner's parameters
 model_run "$dir/bringup.txt" bringup "$params" || fail "the bring-up run failed, see $dir/bringup.txt.err"
