@@ -49,7 +49,7 @@ echo "reset_unknowns = $unknowns"
 if "$model" figures "$params/tt.params" > "$dir/figures.out" 2> "$dir/figures.err"; then
     awk '$1 ~ /^coldstart_us_/ && $3 > worst { worst = $3 } END { print "note: model at tt with typed-in parameters, coldstart_us " worst }' "$dir/figures.out"
     grep -E '^((bw_mhz|peaking_db|jitter_ps|spur_dbc)_1[5-7]|speed_us_per_cpu_s) = ' "$dir/figures.out" \
-        | sed 's/^\([a-z_]*\) = /note: model at tt with typed-in parameters, \1 /'
+        | sed 's/^\([a-z0-9_]*\) = /note: model at tt with typed-in parameters, \1 /'
     echo "note: jitter and spur rest on placeholder noise parameters and are estimates"
 else
     echo "note: model figures at tt did not run: $(head -c 300 "$dir/figures.err")"
