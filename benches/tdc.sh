@@ -316,18 +316,19 @@ trip_point() {
     result "$dir/trip/trip.log" trip
 }
 
-# filter mean over the last two windows against the trip point
+# filter over the last two windows and the level it heads for, against the trip point
 flag_margins() {
-    local trip which filter low
+    local trip which filter heading
     trip=$(trip_point)
     echo "flag_trip_v = $trip"
     for which in 1 2; do
         filter=$(result "$dir/lock/lock.log" "filter$which")
-        low=$(result "$dir/lock/lock.log" "filter${which}_low")
+        heading=$(result "$dir/lock/lock.log" "heading$which")
         echo "dll${which}_filter_v = $filter"
-        echo "dll${which}_flag_margin_mv = $(calc "($filter - $trip) * 1e3")"
-        echo "note: dll$which flag filter no lower than $low V over the last two windows"
+        echo "dll${which}_filter_heading_v = $heading"
+        echo "dll${which}_flag_margin_mv = $(calc "($heading - $trip) * 1e3")"
     done
+    echo "note: the flag margins are the levels the filters head for in lock, less the trip point"
 }
 
 # line error of the cycle that starts nearest the rise of each flag

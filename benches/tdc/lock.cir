@@ -19,23 +19,36 @@ Cwire_chain_vbp2 vbp2 0 {9.1f*cap_scale*wire_scale}   $ as Cwire_chain_vbn2
 
 .control
 set numdgt=12
-* The flags get until flag_limit to rise. The lines settle after that whether or not both rose, so that
-* a flag that stays low still leaves the step and the static errors to measure.
-let until = limit
-stop when v(lock1) > $&half when v(lock2) > $&half
-stop when time = $&flag_limit
+* The flags are read at the end of every window until both are up or flag_limit is passed. The lines
+* settle after that whether or not both rose, so that a flag that stays low still leaves the step and
+* the static errors to measure. A stop condition on both flags at once stopped the run on lock1 alone.
+let until = window
+stop when time = $&until
 tran $&step $&limit 0 $&step uic
-let reached = time[length(time) - 1]
-let flags_up = 0
-if v(lock1)[length(time) - 1] > half and v(lock2)[length(time) - 1] > half
-  let flags_up = 1
-end
 let stopped = 0
-if reached >= flag_limit - step or flags_up > 0
-  let stopped = 1
+let polling = 1
+while polling > 0
+  let reached = time[length(time) - 1]
+  let last = length(time) - 1
+  let polling = 0
+  if reached >= until - step
+    let stopped = 1
+    let flags_up = 0
+    if v(lock1)[last] > half and v(lock2)[last] > half
+      let flags_up = 1
+    end
+    if flags_up < 1 and until < flag_limit
+      let polling = 1
+      let stopped = 0
+      let until = until + window
+      delete all
+      stop when time = $&until
+      resume
+    end
+  end
 end
 if stopped > 0 and settle_windows > 0
-  let until = (floor(reached / window) + 1) * window
+  let until = until + window
   delete all
   stop when time = $&until
   resume
@@ -160,17 +173,23 @@ echo flag1_end = $&end1
 echo flag2_end = $&end2
 echo flags_missed = $&missed
 
-* flag filters over the last two windows, against their trip point in the script
+* Flag filters over the last two windows. The filter is still charging when the lines have settled, so
+* the level it heads for is worked out as well, from the mean charge and leak currents, with the leak
+* taken as proportional to the filter voltage.
 let from = stop_time - 2 * window
 if settle_windows > 0
   meas tran filter1 avg v(xdll1.xpd.filter) from=$&from to=$&stop_time
   meas tran filter2 avg v(xdll2.xpd.filter) from=$&from to=$&stop_time
-  meas tran filter1_low min v(xdll1.xpd.filter) from=$&from to=$&stop_time
-  meas tran filter2_low min v(xdll2.xpd.filter) from=$&from to=$&stop_time
+  meas tran drain1 avg v(xdll1.xpd.drain) from=$&from to=$&stop_time
+  meas tran drain2 avg v(xdll2.xpd.drain) from=$&from to=$&stop_time
+  let ratio1 = @r.xdll1.xpd.rcharge[resistance] / @r.xdll1.xpd.rleak[resistance]
+  let ratio2 = @r.xdll2.xpd.rcharge[resistance] / @r.xdll2.xpd.rleak[resistance]
+  let heading1 = supply / (1 + ratio1 * (filter1 - drain1) / filter1)
+  let heading2 = supply / (1 + ratio2 * (filter2 - drain2) / filter2)
   echo filter1 = $&filter1
   echo filter2 = $&filter2
-  echo filter1_low = $&filter1_low
-  echo filter2_low = $&filter2_low
+  echo heading1 = $&heading1
+  echo heading2 = $&heading2
 end
 let from = stop_time - window
 meas tran vctrl1 avg v(xdll1.vctrl) from=$&from to=$&stop_time
