@@ -357,34 +357,22 @@ chains_run() {
 # Both DLLs from reset on transistors at one ratio, by the tdc bench's lock mode in its own folder, at this
 # corner and wire scale. A DLL whose flag did not rise, or is low at the end of the run, is written as
 # never.
-#
-# The lock deck stops in the step where both flags pass half supply, and its max and rise measurements
-# can miss a rise within that last step (DLL1 at ss and N = 15 ended such a run at 0.393 V with no rise
-# found and was counted as missed). A flag that ends high in a run stopped on the flags rose at the stop.
 dll_lock_run() {
-    local ratio=$1 folder=$dir/dll_lock$1 log which end nevers=0 at_stop=0 missed stopped=0
+    local ratio=$1 folder=$dir/dll_lock$1 log which end nevers=0 missed
     SIGNOFF_RATIO=$ratio SIGNOFF_DIR=$folder "$root/benches/tdc.sh" lock > "$folder/tdc.out" 2> "$folder/tdc.err" \
         || fail "the DLL lock run at N = $ratio failed, see $folder/tdc.err"
     log=$folder/lock/lock.log
     missed=$(result "$folder/tdc.out" dll_flags_missed)
-    grep -q "condition met: stop *when v(lock1) > [0-9.]* when v(lock2)" "$log" && stopped=1
     for which in 1 2; do
         end=$(result "$log" "flag${which}_end")
-        if ! awk -v v="$end" -v h="$half" 'BEGIN { exit !(v > h) }'; then
-            echo "dll${which}_lock_s_$ratio = never"
-            nevers=$((nevers + 1))
-        elif grep -q "^lock${which}_ns = " "$folder/tdc.out"; then
+        if grep -q "^lock${which}_ns = " "$folder/tdc.out" && awk -v v="$end" -v h="$half" 'BEGIN { exit !(v > h) }'; then
             echo "dll${which}_lock_s_$ratio = $(calc "$(result "$folder/tdc.out" "lock${which}_ns") * 1e-9")"
-        elif (( stopped )); then
-            echo "dll${which}_lock_s_$ratio = $(calc "$(result "$log" stop_time) - $(result "$log" released)")"
-            at_stop=$((at_stop + 1))
         else
             echo "dll${which}_lock_s_$ratio = never"
             nevers=$((nevers + 1))
         fi
     done > "$folder/lock.txt"
-    (( nevers + at_stop == missed )) \
-        || fail "$nevers DLLs without a lock time and $at_stop rising at the stop, but $missed missed flags in $folder/tdc.out"
+    (( nevers == missed )) || fail "$nevers DLLs without a lock time but $missed missed flags in $folder/tdc.out"
     echo "cpu_seconds = $(find "$folder" -name '*.log' -exec cat {} + | awk '$1 == "cpu_seconds" { sum += $NF } END { printf "%.1f", sum }')" \
         >> "$folder/lock.txt"
 }
