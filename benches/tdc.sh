@@ -312,7 +312,7 @@ lock_run() {
 # trip point of the flag's first inverter, filter node forced
 trip_point() {
     mkdir -p "$dir/trip"
-    simulate "$dir/trip" trip 1
+    simulate "$dir/trip" trip 42e-9
     result "$dir/trip/trip.log" trip
 }
 
