@@ -119,7 +119,7 @@ tdc-sweep: tools
 	    status=0; benches/tdc.sh sweep > $(SWEEP_DIR)/tdc.out || status=$$?; \
 	    cat $(SWEEP_DIR)/tdc.out; exit $$status
 
-# the sign-off tdc run that locks both DLLs from reset (tt, N = 16), on its own
+# one sign-off tdc run (tt, N = 16) on its own
 .PHONY: tdc-closed
 tdc-closed: tools
 	eval "$$(benches/env.sh tt $(BUILD)/tdc-closed/tt16 ratio=16)"; \
@@ -255,6 +255,19 @@ dll-cases:
 	eval "$$(benches/env.sh tt $(BUILD)/dll-cases/tt)"; \
 	    status=0; benches/dll/cases.sh all > $(BUILD)/dll-cases/tt/cases.out || status=$$?; \
 	    cat $(BUILD)/dll-cases/tt/cases.out; exit $$status
+
+# dll1's lock flag in lock with threshold offsets on its devices over 16 fixed seeds, at ss and N = 17
+# where its margin is least, then with the tap 40 ps late, where it must stay low, about 35 CPU minutes
+FLAG_CORNER ?= ss
+FLAG_RATIO ?= 17
+FLAG_DIR := $(BUILD)/dll-flag/$(FLAG_CORNER)$(FLAG_RATIO)
+.PHONY: dll-flag
+dll-flag:
+	eval "$$(benches/env.sh $(FLAG_CORNER) $(FLAG_DIR) ratio=$(FLAG_RATIO))"; \
+	    status=0; \
+	    SIGNOFF_DIR=$(FLAG_DIR)/lock benches/dll/flag.sh 1 0 16 high > $(FLAG_DIR)/lock.out || status=$$?; \
+	    SIGNOFF_DIR=$(FLAG_DIR)/late benches/dll/flag.sh 1 40 16 low > $(FLAG_DIR)/late.out || status=$$?; \
+	    cat $(FLAG_DIR)/lock.out $(FLAG_DIR)/late.out; exit $$status
 
 clean:
 	rm -rf $(BUILD)/bin $(BUILD)/obj $(BUILD)/test

@@ -62,13 +62,17 @@ Rdslow dyb dslow {45k*res_scale}   $ as Rlate
 Cdslow dslow vss {5f*cap_scale}   $ as Clate
 
 * lock flag
-* The filter node charges through Rcharge and is pulled down through Rleak while up or dn is high, so it
-* passes the inverter threshold once the mean pulse is under about 6% of the clock period.
-Rcharge vdd filter {500k*res_scale}   $ slow charge, flag rises over many cycles
-Rleak filter drain {30k*res_scale}   $ discharge while up or dn is high
-Cfilter filter vss {30f*cap_scale}   $ averages the pulse widths
-Nn17 drain up vss vss nmos_rvt l=20n nfin=2   $ 2 fins, logic node
-Nn18 drain dn vss vss nmos_rvt l=20n nfin=2   $ 2 fins, logic node
+* The filter charges through Rcharge and is pulled down through Rleak only while exactly one of up and
+* dn is high (up with dy high, dn with uy high). The reset pulse that ends every comparison has both
+* high and is left out, so the filter reads the phase error plus the skew by which up and dn fall after
+* uy and dy rise. At ss and N = 17 the flag rises once dll1's error is under about 25 ps.
+Rcharge vdd filter {800k*res_scale}   $ slow charge, flag rises over many cycles
+Rleak filter drain {15k*res_scale}   $ discharge while one of up and dn is high
+Cfilter filter vss {20f*cap_scale}   $ averages the pulse widths
+Nn17 drain up upleak vss nmos_rvt l=20n nfin=2   $ 2 fins, logic node
+Nn22 upleak dy vss vss nmos_rvt l=20n nfin=2   $ 2 fins, up counts only while dn is low
+Nn18 drain dn dnleak vss nmos_rvt l=20n nfin=2   $ as Nn17
+Nn23 dnleak uy vss vss nmos_rvt l=20n nfin=2   $ as Nn22, dn counts only while up is low
 Np17 lockb filter vdd vdd pmos_rvt l=20n nfin=1   $ 1 fin, logic node
 Nn19 lockb filter vss vss nmos_rvt l=20n nfin=1   $ 1 fin, logic node
 Np18 lock lockb vdd vdd pmos_rvt l=20n nfin=2   $ 2 fins, logic node
@@ -100,4 +104,6 @@ Cw22 dhead2 vss {0.15f*cap_scale*wire_scale}
 Cw23 uyb vss {0.15f*cap_scale*wire_scale}
 Cw24 lateb vss {0.15f*cap_scale*wire_scale}
 Cw25 dyb vss {0.15f*cap_scale*wire_scale}
+Cw26 upleak vss {0.15f*cap_scale*wire_scale}
+Cw27 dnleak vss {0.15f*cap_scale*wire_scale}
 .ends dll_pd
