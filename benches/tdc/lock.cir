@@ -19,13 +19,36 @@ Cwire_chain_vbp2 vbp2 0 {9.1f*cap_scale*wire_scale}   $ as Cwire_chain_vbn2
 
 .control
 set numdgt=12
-* The run stops at the limit if a lock flag never rises.
-let until = limit
-stop when v(lock1) > $&half when v(lock2) > $&half
+* The flags are read at the end of every window until both are up or flag_limit is passed. The lines
+* settle after that whether or not both rose, so that a flag that stays low still leaves the step and
+* the static errors to measure. A stop condition on both flags at once stopped the run on lock1 alone.
+let until = window
+stop when time = $&until
 tran $&step $&limit 0 $&step uic
-let reached = time[length(time) - 1]
-if reached < limit - step
-  let until = (floor(reached / window) + 1) * window
+let stopped = 0
+let polling = 1
+while polling > 0
+  let reached = time[length(time) - 1]
+  let last = length(time) - 1
+  let polling = 0
+  if reached >= until - step
+    let stopped = 1
+    let flags_up = 0
+    if v(lock1)[last] > half and v(lock2)[last] > half
+      let flags_up = 1
+    end
+    if flags_up < 1 and until < flag_limit
+      let polling = 1
+      let stopped = 0
+      let until = until + window
+      delete all
+      stop when time = $&until
+      resume
+    end
+  end
+end
+if stopped > 0 and settle_windows > 0
+  let until = until + window
   delete all
   stop when time = $&until
   resume
@@ -106,21 +129,68 @@ if reached < limit - step
   echo drift2 = $&drift2
 
 else
+  * a run that stopped short of both breakpoints shows as short to the script
   let stop_time = reached
+  if stopped > 0
+    let until = reached
+  end
   print stop_time
   print until
 end
 
-* lock times
+* Lock times. A flag counts as missed when it has not risen by flag_limit or is low at the end of the
+* run, so a flag that chatters and falls back while the line settles fails too.
 let released = 0
+meas tran released when v(rst)=$&half fall=1
+echo released = $&released
+let missed = 0
+let last = length(time) - 1
+meas tran top1 max v(lock1) from=$&release to=$&reached
+meas tran top2 max v(lock2) from=$&release to=$&reached
 let locked1 = 0
 let locked2 = 0
-meas tran released when v(rst)=$&half fall=1
-meas tran locked1 when v(lock1)=$&half rise=1 td=$&release
-meas tran locked2 when v(lock2)=$&half rise=1 td=$&release
-echo released = $&released
-echo locked1 = $&locked1
-echo locked2 = $&locked2
+if top1 > half
+  meas tran locked1 when v(lock1)=$&half rise=1 td=$&release
+  echo locked1 = $&locked1
+else
+  let missed = missed + 1
+end
+if top2 > half
+  meas tran locked2 when v(lock2)=$&half rise=1 td=$&release
+  echo locked2 = $&locked2
+else
+  let missed = missed + 1
+end
+let end1 = v(lock1)[last]
+let end2 = v(lock2)[last]
+if top1 > half and end1 < half
+  let missed = missed + 1
+end
+if top2 > half and end2 < half
+  let missed = missed + 1
+end
+echo flag1_end = $&end1
+echo flag2_end = $&end2
+echo flags_missed = $&missed
+
+* Flag filters over the last two windows. The filter is still charging when the lines have settled, so
+* the level it heads for is worked out as well, from the mean charge and leak currents, with the leak
+* taken as proportional to the filter voltage.
+let from = stop_time - 2 * window
+if settle_windows > 0
+  meas tran filter1 avg v(xdll1.xpd.filter) from=$&from to=$&stop_time
+  meas tran filter2 avg v(xdll2.xpd.filter) from=$&from to=$&stop_time
+  meas tran drain1 avg v(xdll1.xpd.drain) from=$&from to=$&stop_time
+  meas tran drain2 avg v(xdll2.xpd.drain) from=$&from to=$&stop_time
+  let ratio1 = @r.xdll1.xpd.rcharge[resistance] / @r.xdll1.xpd.rleak[resistance]
+  let ratio2 = @r.xdll2.xpd.rcharge[resistance] / @r.xdll2.xpd.rleak[resistance]
+  let heading1 = supply / (1 + ratio1 * (filter1 - drain1) / filter1)
+  let heading2 = supply / (1 + ratio2 * (filter2 - drain2) / filter2)
+  echo filter1 = $&filter1
+  echo filter2 = $&filter2
+  echo heading1 = $&heading1
+  echo heading2 = $&heading2
+end
 let from = stop_time - window
 meas tran vctrl1 avg v(xdll1.vctrl) from=$&from to=$&stop_time
 meas tran vctrl2 avg v(xdll2.vctrl) from=$&from to=$&stop_time
@@ -160,7 +230,9 @@ while from + 1.6 * period2 < stop_time
 end
 
 * state for the converter run
-write state.raw
+if settle_windows > 0
+  write state.raw
+end
 quit 0
 .endc
 .end
