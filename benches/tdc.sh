@@ -102,6 +102,11 @@ fine_corners=${TDC_FINE_CORNERS:-ff}
 long_attempts=$loop_attempts
 [[ " $fine_corners " != *" ${SIGNOFF_CORNER:-none} "* ]] || long_attempts=${loop_attempts#* }
 
+# From the settled state of a run from reset, every ff converter run stopped short on KLU and most on
+# Sparse at 1e-16 as well, which cost 330 to 730 CPU seconds a run before the rung that ran through,
+# so at ff the converter starts on that rung.
+[[ " $fine_corners " != *" ${SIGNOFF_CORNER:-none} "* ]] || converter_attempts=${converter_attempts##* }
+
 # params.spice for one run folder: netlists, options and the values the deck reads
 params() {
     local folder=$1 solver=$2 step=$3 chgtol=$4 pair name value
