@@ -593,3 +593,23 @@ K8 go with the wire-load re-report, and K10 is taken up once the specification s
      - reset test, which now checks every output before the first clock edge
      - Fixed. The reset test reads no unknown output before the first clock edge or
        after release, and fails on the earlier filter with seven unknown bits of fine.
+
+Faults found after the specification
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - DLL1's lock flag never rose at ss with N = 17, so the cold start ended in dll_fail.
+     - high
+     - The flag's filter counts only exclusive up or dn, without the reset pulse.
+     - tdc bench from reset, every ratio; model bench lock runs; make dll-flag
+     - Fixed, 103 mV margin or more.

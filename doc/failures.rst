@@ -428,6 +428,23 @@ Sweep at ff and N = 15
    the machine was needed for the CI run, so the sweep still gives no figure of its
    own, only half of its codes.
 
+DLL lock flag at the detector's reset pulse
+   DLL1's lock flag never rose at ss with N = 17, so txpll_ctrl would stop in
+   dll_fail. The flag's filter was discharged while up or dn was high, which takes in
+   the reset pulse that ends every comparison. At ss that pulse alone filled 5.45% of
+   the DLL1 period at N = 16 and 5.79% at N = 17 against a criterion of about 6%, and
+   with the line in lock the filter settled 8 mV under the flag's trip point (tdc bench
+   from reset at ss and N = 17, schematic). The tdc bench read the flags only at N = 16,
+   and the model bench assumed that they rose. The filter is now discharged only while
+   exactly one of up and dn is high, with Rcharge 800k, Rleak 15k and Cfilter 20 fF, so
+   what is left in lock is the skew of up and dn against uy and dy, about 1.7% of the
+   period at ss. Every tdc run now locks both DLLs from reset and gates on both flags.
+   In design runs at tt, ss and ff with N = 15, 16 and 17 both flags rose with the
+   lines within 3 ps, and each filter headed for at least 103 mV above its trip point
+   (DLL1 at ss and N = 17). make dll-flag draws 16 fixed mismatch seeds on the flag's
+   devices at ss and N = 17 and gives 107 to 154 mV in lock, with every flag low for a
+   tap 40 ps late.
+
 Loop
 ----
 
@@ -707,6 +724,17 @@ Ring noise at ss and -20 C
    little that they almost float. A point that gives no density is now repeated with
    gmin at 1e-9, which solved both points. At points that also solve without it, gmin
    at 1e-9 moved the densities by under 0.01%.
+
+DLL lock time estimated at one ratio
+   The model bench estimated each DLL's lock time at N = 16 from the pump current and
+   the line delay and assumed that the flag rises once the mean detector pulse is under
+   6% of the period, and the model used that time at every ratio. Its cold start
+   therefore locked at ss with N = 17, where on transistors DLL1's flag never rose. The
+   model bench now locks both DLLs from reset on the schematic at N = 15, 16 and 17 with
+   the tdc bench's lock mode, and the model takes a lock time for each ratio, or never
+   for a flag that did not rise. On the earlier flag a design run at ss ended the cold
+   start at N = 17 in dll_fail, with two bring-up failures, and printed no loop
+   figures.
 
 Control logic
 -------------
