@@ -608,8 +608,8 @@ Faults found after the specification
      - Test or run
      - Status
    * - F1
-     - DLL1's lock flag never rose at ss with N = 17, so the cold start ended in dll_fail.
+     - At ss with N = 17 DLL1's lock flag never rose, so the cold start ended in dll_fail.
      - high
-     - The flag's filter counts only exclusive up or dn, without the reset pulse.
-     - tdc bench from reset, every ratio; model bench lock runs; make dll-flag
-     - Fixed, 103 mV margin or more.
+     - The flag's filter counts only exclusive up or dn.
+     - tdc bench from reset, model bench, make dll-flag
+     - Fixed
