@@ -69,8 +69,9 @@ reset_limit=150e-9
 # Converter run. The loops first run alone for two reference cycles, and the second gives the baseline
 # of their cycle errors. The converter then fires once a reference cycle, on the first reading the
 # first row, and every later cycle reads one more, so each row after the first sees the pull of the
-# conversion before it, as in the loop. Sign-off reads two captured words (dt of 5.5 and 11.5 steps)
-# and takes the step from the tap edges of the second. The sweep ramps dt 2 ps a cycle across all codes.
+# conversion before it, as in the loop. Sign-off reads three captured words (dt of 5.5, 11.5 and 2.5
+# steps), so that code bits rise and fall, and takes the step from the tap edges of the second. The
+# sweep ramps dt 2 ps a cycle across all codes.
 # The run starts under uic with the inner nodes of the models at zero, which moves both lines by up to
 # 5 ps, so the first idle cycle lets that settle.
 first_edge=8.2e-9
@@ -80,7 +81,7 @@ read_delay=$(calc "10.4 * $t_dco + 0.3e-9")
 if [ "$mode" = sweep ]; then
     dt_list=$(awk -v lsb="$lsb" 'BEGIN { for (dt = 0.3 * lsb; dt <= 12.5 * lsb * 1.06 + 2e-12; dt += 2e-12) printf "%.6e ", dt }')
 else
-    dt_list=$(awk -v lsb="$lsb" 'BEGIN { printf "%.6e %.6e", 5.5 * lsb, 11.5 * lsb }')
+    dt_list=$(awk -v lsb="$lsb" 'BEGIN { printf "%.6e %.6e %.6e", 5.5 * lsb, 11.5 * lsb, 2.5 * lsb }')
 fi
 read -r -a dts <<< "$dt_list"
 rows=${#dts[@]}
@@ -331,7 +332,7 @@ converter_run() {
     local folder=$1 first=$2 last=$3 warm=$4 total stop
     mkdir -p "$folder"
     total=$((warm + last - first + 1))
-    stop=$(calc "$first_edge + ($total - 1) * $ref_period + $read_delay + 0.05e-9")
+    stop=$(calc "$first_edge + ($total - 1) * $ref_period + $read_delay + 0.35e-9")
     rows_file "$first" "$last" "$warm" > "$folder/rows.spice"
     cp "$dir/state.spice" "$folder/state.spice"
     simulate "$folder" converter "$stop" stop="$stop" rows=$total first_edge=$first_edge ref_period=$ref_period \
@@ -404,7 +405,7 @@ echo "note: both DLLs in their own loops, $how (N = $ratio, wire scale $wire_sca
 
 # converter, in two parts side by side for the sweep, each from the settled state with a warm-up row
 state_file
-if (( rows > 2 )); then
+if [ "$mode" = sweep ]; then
     half_rows=$(((rows + 1) / 2))
     converter_run "$dir/converter1" 1 "$half_rows" 1 &
     first=$!
@@ -473,11 +474,11 @@ awk -v vdd="$vdd" 'NR > 1 {
             count += on
         }
         if (!clean) bubbles++
-        if (NR > 2 && count < last) falling++
-        last = count
+        n++; dt[n] = $1; counts[n] = count
         printf "note: captured word at dt %.2f ps has count %d%s\n", $1 * 1e12, count, clean ? "" : ", not a thermometer code"
     }
     END {
+        for (i = 1; i <= n; i++) for (j = 1; j <= n; j++) if (dt[i] < dt[j] && counts[i] > counts[j]) falling++
         printf "word_errors = %d\n", bubbles + falling
         printf "unsettled_bits = %d\n", unsettled + 0
     }' "$table"
@@ -508,5 +509,78 @@ else
         END { printf "note: stage steps along the chain, tap edges of the second row:"
               for (k = 2; k <= 12; k++) printf " %.2f", t[k] - t[k - 1]
               printf " ps\n" }' "${logs[0]}"
+
+    # Code arrival against the input delays of code[*] in the logic's constraints. REF is taken at the
+    # start input (ref), which stands for the REF net at the edge of txpll_ctrl where clk_ref enters.
+    # The deck has no dither delay in front of the start input, so the figures leave out its latency
+    # and its three quarter steps, and the max input delay must hold margin for them. A bit has
+    # changed once it leaves its old rail by 10% of the supply and settled once it comes within 10% of
+    # its new one.
+    sdc=$root/flow/constraint.sdc
+    input_delay() {
+        awk -v which="-$1" '$1 == "set_input_delay" && /code\[\*\]/ {
+                for (i = 2; i < NF; i++) if ($i == which) { value = $(i + 1); found++ }
+            }
+            END { if (found != 1 || value !~ /^[0-9.]+$/) exit 1; print value }' "$sdc" \
+            || fail "no single numeric $1 input delay of code[*] in $sdc"
+    }
+    max_delay=$(input_delay max)
+    min_delay=$(input_delay min)
+    read -r settled changed rises falls < <(awk -v vdd="$vdd" -v rows="$rows" '
+        NF != 14 { bad++; next }
+        { n++; t[n] = $1; for (k = 2; k <= 14; k++) v[n, k] = $k }
+        END {
+            if (bad || n < 100) { print "short or unparsed code_edges.txt" > "/dev/stderr"; exit 1 }
+            for (i = 2; i <= n; i++) if (v[i - 1, 2] < vdd / 2 && v[i, 2] >= vdd / 2)
+                edge[++edges] = t[i - 1] + (t[i] - t[i - 1]) * (vdd / 2 - v[i - 1, 2]) / (v[i, 2] - v[i - 1, 2])
+            if (edges != rows) { printf "%d REF edges at the start input for %d rows\n", edges, rows > "/dev/stderr"; exit 1 }
+            band = 0.1 * vdd
+            settled = -1; changed = -1
+            for (r = 1; r <= rows; r++) {
+                to = r < rows ? edge[r + 1] : t[n]
+                for (first = 1; t[first] < edge[r]; first++);
+                for (last = n; t[last] > to; last--);
+                early = -1; late = -1
+                for (k = 3; k <= 14; k++) {
+                    old = v[first - 1, k] > vdd / 2 ? vdd : 0
+                    new = v[last, k] > vdd / 2 ? vdd : 0
+                    if (abs(v[first - 1, k] - old) > band || abs(v[last, k] - new) > band) {
+                        printf "code%d off its rail at a REF edge or at the end of row %d\n", k - 3, r - 1 > "/dev/stderr"; exit 1
+                    }
+                    rises += new > old; falls += new < old
+                    for (i = first; i <= last; i++) if (abs(v[i, k] - old) > band) {
+                        at = cross(i - 1, i, k, old ? vdd - band : band)
+                        if (early < 0 || at < early) early = at
+                        break
+                    }
+                    for (i = last; i >= first; i--) if (abs(v[i, k] - new) > band) {
+                        at = cross(i, i + 1, k, new ? vdd - band : band)
+                        if (at > late) late = at
+                        break
+                    }
+                }
+                if (early < 0) { printf "note: no code bit changed in row %d\n", r - 1 > "/dev/stderr"; continue }
+                printf "note: row %d, code changed %.3f ns and settled %.3f ns after REF\n", r - 1, (early - edge[r]) * 1e9, (late - edge[r]) * 1e9 > "/dev/stderr"
+                if (late - edge[r] > settled) settled = late - edge[r]
+                if (changed < 0 || early - edge[r] < changed) changed = early - edge[r]
+            }
+            if (settled < 0) exit 1
+            printf "%.6g %.6g %d %d\n", settled * 1e9, changed * 1e9, rises, falls
+        }
+        function abs(x) { return x < 0 ? -x : x }
+        function cross(a, b, k, level) {
+            if (v[b, k] == v[a, k]) return t[b]
+            return t[a] + (t[b] - t[a]) * (level - v[a, k]) / (v[b, k] - v[a, k])
+        }' "$dir/converter/code_edges.txt" 2> "$dir/arrival.txt") \
+        || fail "no code arrival from $dir/converter/code_edges.txt: $(cat "$dir/arrival.txt")"
+    sed 's/^/tdc.sh: /; s/^tdc.sh: note:/note:/' "$dir/arrival.txt"
+    [ "$rises" -gt 0 ] && [ "$falls" -gt 0 ] || fail "the code bits did not both rise and fall ($rises rises, $falls falls)"
+    echo "note: REF at the start input, from a $(calc "100 * ${SIGNOFF_RES_SCALE:?}") ohm source through a kit INVx1 and INVx2 with 0.15 fF of wire; no dither delay; $rises bit rises and $falls falls"
+    echo "code_settled_ns = $settled"
+    echo "code_change_ns = $changed"
+    echo "code_max_delay_ns = $(calc "$max_delay / 1000")"
+    echo "code_min_delay_ns = $(calc "$min_delay / 1000")"
+    echo "code_arrival_margin_ps = $(awk -v s="$settled" -v c="$changed" -v hi="$max_delay" -v lo="$min_delay" \
+        'BEGIN { late = hi - s * 1000; early = c * 1000 - lo; printf "%.1f", late < early ? late : early }')"
 fi
 echo "note: CPU seconds of every ngspice run of this bench, $(cpu_seconds)"

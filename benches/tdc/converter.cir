@@ -39,7 +39,7 @@ vrst rst_source 0 0
 rref ref_source ref_in {100*res_scale}
 rfb fb_source fb_in {100*res_scale}
 
-.save v(xdll1.line) v(xdll1.tap5) v(xdll2.line) v(xdll2.tap8) v(vbn1) v(vbp1) v(vbn2) v(vbp2)
+.save v(xdll1.line) v(xdll1.tap5) v(xdll2.line) v(xdll2.tap8) v(vbn1) v(vbp1) v(vbn2) v(vbp2) v(ref)
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 + v(code10) v(code11)
 .save v(xtdc.slow1) v(xtdc.slow2) v(xtdc.slow3) v(xtdc.slow4) v(xtdc.slow5) v(xtdc.slow6)
@@ -56,6 +56,10 @@ set numdgt=12
 tran $&step $&stop 0 $&step uic
 let stop_time = time[length(time) - 1]
 print stop_time
+
+* REF and the code as the logic sees them, for the arrival figures
+set wr_singlescale
+wrdata code_edges.txt v(ref) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 
 * static error of every cycle
 let from = 0
