@@ -42,7 +42,7 @@ test-logic: $(BUILD)/test/loop_filter_tb.vvp
 	vvp -n $< | tee $(BUILD)/test/loop_filter_tb.log
 	grep -q '^loop_filter_tb: pass$$' $(BUILD)/test/loop_filter_tb.log
 
-$(BUILD)/test/loop_filter_tb.vvp: tb/loop_filter_tb.sv rtl/loop_filter.sv
+$(BUILD)/test/loop_filter_tb.vvp: tb/loop_filter_tb.sv rtl/loop_filter.sv rtl/code_select.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
@@ -53,7 +53,7 @@ logic-equivalence: $(BUILD)/test/loop_filter_equivalence_tb.vvp
 	vvp -n $< | tee $(BUILD)/test/loop_filter_equivalence_tb.log
 	grep -q '^loop_filter_equivalence_tb: pass$$' $(BUILD)/test/loop_filter_equivalence_tb.log
 
-$(BUILD)/test/loop_filter_equivalence_tb.vvp: tb/loop_filter_equivalence_tb.sv rtl/loop_filter.sv \
+$(BUILD)/test/loop_filter_equivalence_tb.vvp: tb/loop_filter_equivalence_tb.sv rtl/loop_filter.sv rtl/code_select.sv \
         tests/cases/logic/loop_filter_reference.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^

@@ -65,8 +65,8 @@ derate of 5% on every cell and net delay, early and late.
      - 941 ps
      - DCO/4 at 4.25 GHz, the top of the locked range
    * - code[11:0]
-     - 2800 ps max, 2200 ps min, on clk_ref
-     - the capture register leaves 1.2 ns of setup and 2.2 ns of hold
+     - 3350 ps max, 2200 ps min, on clk_ref
+     - the tdc bench's code arrival (below), with 0.29 ns in the max for the dither delay
    * - APB inputs, every output
      - 800 ps on clk_ref
      - 20% of the REF period
@@ -79,6 +79,42 @@ derate of 5% on every cell and net delay, early and late.
    * - clk_ref to clk_cnt
      - false path
      - no such path exists
+
+The tdc bench measures when the captured code settles and when it first changes after
+REF, taken at the converter's start input, and fails when either passes the input delays
+of code[*] read from this SDC (rows code_arrival and code_arrival_wire2x). The bench has
+no dither delay ahead of the start input, so its times leave out the block's latency
+(about 0.2 ns at ss) and its top level of three quarter steps, and the max holds 0.29 ns
+for them. Design runs of the schematic gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Settled
+     - First change
+     - CPU seconds
+   * - ss, N = 15, wire loads 1x
+     - 2.982 ns
+     - 2.923 ns
+     - 485
+   * - ss, N = 15, wire loads 2x
+     - 3.058 ns
+     - 2.961 ns
+     - 454
+   * - tt, N = 15, wire loads 1x
+     - 2.909 ns
+     - 2.873 ns
+     - 486
+   * - ff, N = 17, wire loads 1x
+     - 2.537 ns
+     - 2.512 ns
+     - 941
+
+The code settles latest at
+N = 15 and changes earliest at N = 17, because the capture clock follows the locked delay
+of 13 slow cells.
 
 The count's crossing keeps a bound rather than an asynchronous clock group, because
 a Gray-coded count is off by at most one only while its bits reach the first stage
@@ -123,10 +159,14 @@ from the run's GDS by ``flow/layout_png.py`` under ``$PYTHON_EXE``.
 Results
 -------
 
-The figures below come from one run of the flow on this revision's logic, ``make flow``
-into ``build/flow`` with the settings above. They are timed on the routed layout with
-the flow's own RCX parasitics (``6_final.spef``). The machine had 8 cores, of which the
-flow was given two (``NUM_CORES = 2``).
+The figures below come from one run of the flow, ``make flow`` into ``build/flow``, on the
+working tree after revision f85d41c with the code input delays above and the select of
+the code in ``rtl/code_select.sv``. In that tree the sorting network was written as
+continuous assignments. It is now one always_comb block with the same AND and OR pairs,
+which Icarus runs several times faster, and the flow was not run again on that form. The
+figures are timed on the routed layout with the flow's own RCX parasitics
+(``6_final.spef``). The machine had 8 cores, of which the flow was given two
+(``NUM_CORES = 2``).
 
 .. list-table::
    :header-rows: 1
@@ -137,8 +177,8 @@ flow was given two (``NUM_CORES = 2``).
      - Fast (FF)
      - Limit
    * - worst setup slack
-     - 0.140 ns
-     - 0.573 ns
+     - 0.017 ns
+     - 0.352 ns
      - at least 0 ns
    * - worst hold slack
      - 0.050 ns
@@ -149,32 +189,34 @@ flow was given two (``NUM_CORES = 2``).
      - 0
      - 0
    * - power at typical (TT)
-     - 1.04 mW
+     - 0.43 mW
      -
      - at most 15 mW
 
-The bench printed ``violations = 0``, ``setup_slack_ns = 0.1400``,
-``hold_slack_ns = 0.0210`` and ``power_mw = 1.0386``. Every row passes. The synthesis
-area is 982.3 um2, of which 205.1 um2 is in 541 flip-flops.
+The bench printed ``violations = 0``, ``setup_slack_ns = 0.0167``,
+``hold_slack_ns = 0.0209`` and ``power_mw = 0.4321``. Every row passes. The run took
+1814 CPU seconds and 1008 s of wall time.
 
 Code path
 ---------
 
-The code reaches the logic 2.8 ns after REF at the latest, which leaves 1.2 ns before
-the next REF edge, while the population count, the PI arithmetic and the clamps take
-about 3 ns at the slow corner. The error is affine in the count (4 count - 22 + level),
-and every other input of the filter is known at the start of the cycle. The filter
-therefore forms the integrator, fine and the modulator's residue for each of the 13
-possible counts from registered values, and the count of the code only selects one of
-them. The integral is clamped in each of these results before it enters the total,
-as before. The products of kp and ki with the four level offsets are registered, so the
-gains must be steady for a cycle before the filter's load (rst_n) is released. The
-sequencer changes them only in DLL_WAIT, at least three cycles before ACQUIRE.
+The code reaches the logic 3.35 ns after REF at the latest, which leaves 0.65 ns before
+the next REF edge. The error is affine in the count (4 count - 22 + level), and every
+other input of the filter is known at the start of the cycle. The filter therefore forms
+the integrator, fine and the modulator's residue for each of the 13 possible counts from
+registered values, and the code only selects one of them. The integral is clamped in
+each of these results before it enters the total. The products of kp and ki with the
+four level offsets are registered, so the gains must be steady for a cycle before the
+filter's load (rst_n) is released. The sequencer changes them only in DLL_WAIT, at least
+three cycles before ACQUIRE.
 
-The lock detector decodes a saturated code (no ones or all twelve) from the code
-itself, and only its window test waits on the count. The band-follow steps are formed
-from registers. A saturated code that ends lock cancels the step in the same cycle, and
-the filter applies that cancel for the two saturated counts (step_cancel). Fine and the
+The count is never formed as a number. In code_select a sorting network of AND and OR
+pairs (Batcher's odd-even merge on 16 places) turns the code into a thermometer of its
+ones, bubbles included, and a tree of two-way selects four deep picks the result, each
+select driven by one place of the thermometer. code_select carries keep_hierarchy, so
+that synthesis maps it for its depth from the code rather than from the filter's
+registers. The lock detector's window test (four to seven ones) reads two places of the
+same thermometer, and a saturated code is decoded from the code itself. Fine and the
 lock detector still update on the REF edge right after the code arrives, so the loop
 latency is unchanged.
 
@@ -182,32 +224,9 @@ latency is unchanged.
 under ``tests/cases/logic``, on 1.2 million seeded random cycles and compares fine, rail,
 the integrator and the residue on every cycle.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 52 24 24
-
-   * - Path, in the run above
-     - Slow (SS)
-     - Fast (FF)
-   * - code[11:0] to a REF register (code[3] to fine[1])
-     - 0.140 ns
-     - 0.687 ns
-   * - between REF registers (level to the residue)
-     - 0.388 ns
-     - at least 0.687 ns
-   * - counter's own paths, at 941 ps
-     - 0.186 ns
-     - 0.573 ns
-   * - Gray-code crossing, against its 941 ps bound
-     - 0.777 ns
-     - 0.867 ns
-
-The worst code path spends 0.64 ns in the population count and 0.52 ns in the select
-and its buffers. The earlier filter, which computed the PI step after the count, left
--1.770 ns at the slow corner and -0.233 ns at the fast one with the same flow settings.
-
-The run took 1823 CPU seconds (1718 user, 105 system) and 1015 s of wall time. Detailed
-routing took 720 s of wall time and global routing 102 s.
+The worst setup path of the run above starts at code[3] and ends at fine[4], with 0.017
+ns at the slow corner. The filter with a 12-bit population count ahead of a 13-way
+select left 0.140 ns with the max input delay at 2800 ps, about -0.41 ns at 3350 ps.
 
 Planted fault
 -------------

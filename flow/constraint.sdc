@@ -12,8 +12,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
 
-# TDC capture register, valid from 2.6 ns after REF until the next measurement
-set_input_delay -clock clk_ref -max 2800 [get_ports {code[*]}]
+# TDC code after REF, from the tdc bench's code arrival, with room in the max for the
+# dither delay that the bench leaves out (Logic flow, Constraints)
+set_input_delay -clock clk_ref -max 3350 [get_ports {code[*]}]
 set_input_delay -clock clk_ref -min 2200 [get_ports {code[*]}]
 
 # APB and the DCO, divider and DLL controls on REF

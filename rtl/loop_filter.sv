@@ -15,7 +15,8 @@ module loop_filter #(
     input  logic [6:0]  band_step,
     input  logic        modulate,
     output logic [6:0]  fine,
-    output logic        rail
+    output logic        rail,
+    output logic [11:0] at_least
 );
 
     // The error is in quarter steps, so ki times a quarter of the error needs two bits
@@ -27,7 +28,6 @@ module loop_filter #(
 
     logic [FRACTION+6:0] integrator;
     logic [FRACTION-1:0] residue;
-    logic [3:0] count;
     logic [3:0][13:0] integral_offsets;
     logic [3:0][13:0] proportional_offsets;
     logic signed [WIDTH-1:0] shift;
@@ -37,6 +37,10 @@ module loop_filter #(
     logic [COUNTS-1:0][FRACTION+6:0] integrator_choice;
     logic [COUNTS-1:0][6:0] fine_choice;
     logic [COUNTS-1:0][FRACTION-1:0] residue_choice;
+    logic [COUNTS-1:0][2*FRACTION+13:0] choices;
+    logic [FRACTION+6:0] integrator_chosen;
+    logic [6:0] fine_chosen;
+    logic [FRACTION-1:0] residue_chosen;
 
     // band follow re-centre
     always_comb begin
@@ -111,12 +115,17 @@ module loop_filter #(
         end
     end
 
-    // ones in the code
-    always_comb begin
-        count = '0;
-        for (int i = 0; i < 12; i++)
-            count = count + {3'b0, code[i]};
-    end
+    // result of the count in the code
+    code_select select (
+        .code,
+        .choices(choices),
+        .chosen({integrator_chosen, fine_chosen, residue_chosen}),
+        .at_least
+    );
+
+    always_comb
+        for (int k = 0; k < COUNTS; k++)
+            choices[k] = {integrator_choice[k], fine_choice[k], residue_choice[k]};
 
     assign rail = integrator == '0 || integrator == (FRACTION+7)'(TOP);
 
@@ -132,9 +141,9 @@ module loop_filter #(
             fine <= preset;
             residue <= '0;
         end else begin
-            integrator <= integrator_choice[count];
-            fine <= fine_choice[count];
-            residue <= residue_choice[count];
+            integrator <= integrator_chosen;
+            fine <= fine_chosen;
+            residue <= residue_chosen;
         end
     end
 

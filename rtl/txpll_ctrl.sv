@@ -103,7 +103,7 @@ module txpll_ctrl (
     logic modulator_enable;
     logic [6:0] band_step;
 
-    logic [3:0] ones;
+    logic [11:0] at_least;
     logic in_window;
     logic saturated;
     logic rail;
@@ -187,13 +187,8 @@ module txpll_ctrl (
         hwif_in.cal_count.count_high.next = count_high;
     end
 
-    // code window for acquisition and loss of lock
-    always_comb begin
-        ones = '0;
-        for (int i = 0; i < 12; i++)
-            ones = ones + {3'b0, code[i]};
-        in_window = ones >= 4'd4 && ones <= 4'd7;
-    end
+    // code window for acquisition and loss of lock, four to seven ones
+    assign in_window = at_least[3] && !at_least[7];
 
     // A saturated code is decoded from the code itself, which keeps the count off the
     // loss-of-lock path into the sequencer.
@@ -546,7 +541,8 @@ module txpll_ctrl (
         .band_step,
         .modulate(modulator_enable),
         .fine,
-        .rail
+        .rail,
+        .at_least
     );
 
 endmodule

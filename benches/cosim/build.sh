@@ -25,5 +25,5 @@ esac
 # the timescale of the first file carries into the filter
 iverilog -g2012 -Wall -Wno-timescale -s "$top" \
     -P "$top.KP=$kp" -P "$top.KI=$ki" -P "$top.PRESET=$preset" "${dither[@]}" \
-    -o "$output" "$@" "$root/benches/cosim/loop_filter_cosim.sv" "$root/rtl/loop_filter.sv" \
+    -o "$output" "$@" "$root/benches/cosim/loop_filter_cosim.sv" "$root/rtl/loop_filter.sv" "$root/rtl/code_select.sv" \
     "$root/rtl/dither_generator.sv" "$root/rtl/reset_synchronizer.sv"

@@ -62,11 +62,18 @@ module loop_filter_cosim #(
         return 4 * int'(count) - 22 + int'(level);
     endfunction
 
+    logic [3:0] count;
+    always_comb begin
+        count = '0;
+        for (int i = 0; i < 12; i++)
+            count = count + {3'b0, code[i]};
+    end
+
     always @(posedge clk)
         if (rst_n === 1'b1)
-            $display("filter %0t %0d %0d %0d %0d %0d %0d", $time, filter.count, error(filter.count, level),
+            $display("filter %0t %0d %0d %0d %0d %0d %0d", $time, count, error(count, level),
                      filter.integrator,
-                     int'(filter.integrator_choice[filter.count]) + KP * error(filter.count, level) * 16,
-                     filter.fine_choice[filter.count], level);
+                     int'(filter.integrator_choice[count]) + KP * error(count, level) * 16,
+                     filter.fine_choice[count], level);
 
 endmodule
