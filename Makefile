@@ -47,7 +47,7 @@ $(BUILD)/test/loop_filter_tb.vvp: tb/loop_filter_tb.sv rtl/loop_filter.sv rtl/co
 	iverilog -g2012 -Wall -o $@ $^
 
 # the filter against its form before the result was formed ahead of the code, 1.2 million
-# seeded random cycles, about three CPU minutes
+# seeded random cycles, about 20 CPU minutes
 .PHONY: logic-equivalence
 logic-equivalence: $(BUILD)/test/loop_filter_equivalence_tb.vvp
 	vvp -n $< | tee $(BUILD)/test/loop_filter_equivalence_tb.log

@@ -613,3 +613,9 @@ Faults found after the specification
      - The flag's filter counts only exclusive up or dn.
      - tdc bench from reset, model bench, make dll-flag
      - Fixed
+   * - F2
+     - The TDC code settled 3.06 ns after REF at ss and N = 15, after the SDC's 2.8 ns.
+     - high
+     - Max input delay 3.35 ns, code selected through a sorting network.
+     - tdc bench (code_arrival), flow bench
+     - Fixed

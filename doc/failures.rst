@@ -742,7 +742,7 @@ Control logic
 Code path through the PI filter
    The stock flow routed the logic with no violation but left -1.77 ns of setup
    slack at the slow library corner and -0.23 ns at the fast one, every failing path
-   from code[11:0]. The code is valid 2.8 ns after REF at the latest, and the
+   from code[11:0]. The code was then constrained at 2.8 ns after REF, and the
    population count, the PI arithmetic and the clamps behind it took 3.08 ns at the
    slow corner against the 1.2 ns left. The filter now works out its integrator, fine
    code and residue for all 13 counts from registered values, among them kp and ki
@@ -754,6 +754,24 @@ Code path through the PI filter
    with kp and ki nonzero, because the registered products clear on reset_n. In
    txpll_ctrl kp and ki reset with them, so the testbench now loads the filter after
    every reset and gain change, as the sequencer does.
+
+Code arrival after the constraint
+   The SDC gave the TDC code a max input delay of 2800 ps on clk_ref, written from the
+   cell delays, and no bench measured it. The capture register is clocked by the
+   thirteenth slow cell after the dither, so the code settles with the locked delay of
+   the chain: 2.982 ns after the start input at ss and N = 15, 3.058 ns with the wire
+   loads doubled, and about 0.2 ns more with the dither delay ahead of it. Against the
+   earlier constraint the bench read -182 ps at ss and -109 ps at tt. The tdc bench now
+   measures when the captured code settles and when it first changes, in both
+   directions, against the input delays that it reads from the SDC (code_arrival). The
+   max is 3350 ps, which left the filter's path from the code -0.41 ns at the slow
+   library. The count is no longer formed as a number: a sorting network turns the code
+   into a thermometer of its ones and a tree of two-way selects picks the result. The
+   flow then closed at +0.008 ns at the slow library and +0.353 ns at the fast one
+   (make flow at b7328dd), with the loop latency unchanged and the equivalence bench
+   clean over 1.2 million cycles. The equivalence bench takes about 20 CPU minutes in
+   Icarus on the new select, against about three before, so CI runs the tests beside
+   the sign-off.
 
 Fine code held through a restart
    After a restart from lock the fine code stayed at the last loop value through

@@ -160,11 +160,7 @@ Results
 -------
 
 The figures below come from one run of the flow, ``make flow`` into ``build/flow``, on the
-working tree after revision f85d41c with the code input delays above and the select of
-the code in ``rtl/code_select.sv``. In that tree the sorting network was written as
-continuous assignments. It is now one always_comb block with the same AND and OR pairs,
-which Icarus runs several times faster, and the flow was not run again on that form. The
-figures are timed on the routed layout with the flow's own RCX parasitics
+logic of revision b7328dd with the code input delays above. The figures are timed on the routed layout with the flow's own RCX parasitics
 (``6_final.spef``). The machine had 8 cores, of which the flow was given two
 (``NUM_CORES = 2``).
 
@@ -177,25 +173,26 @@ figures are timed on the routed layout with the flow's own RCX parasitics
      - Fast (FF)
      - Limit
    * - worst setup slack
-     - 0.017 ns
-     - 0.352 ns
+     - 0.008 ns
+     - 0.353 ns
      - at least 0 ns
    * - worst hold slack
-     - 0.050 ns
-     - 0.021 ns
+     - 0.053 ns
+     - 0.023 ns
      - at least 0 ns
    * - routing DRC, antenna, slew and capacitance violations
      - 0
      - 0
      - 0
    * - power at typical (TT)
-     - 0.43 mW
+     - 0.48 mW
      -
      - at most 15 mW
 
-The bench printed ``violations = 0``, ``setup_slack_ns = 0.0167``,
-``hold_slack_ns = 0.0209`` and ``power_mw = 0.4321``. Every row passes. The run took
-1814 CPU seconds and 1008 s of wall time.
+The bench printed ``violations = 0``, ``setup_slack_ns = 0.0079``,
+``hold_slack_ns = 0.0230`` and ``power_mw = 0.4783``. Every row passes. The run took
+1861 CPU seconds and 1028 s of wall time. Synthesis gave 8623 cells in 993.3 um2, of
+which 205.1 um2 is in 541 flip-flops and 73.5 um2 in code_select.
 
 Code path
 ---------
@@ -224,8 +221,9 @@ latency is unchanged.
 under ``tests/cases/logic``, on 1.2 million seeded random cycles and compares fine, rail,
 the integrator and the residue on every cycle.
 
-The worst setup path of the run above starts at code[3] and ends at fine[4], with 0.017
-ns at the slow corner. The filter with a 12-bit population count ahead of a 13-way
+The worst setup path of the run above starts at code[7] and ends at the dll_rst
+flip-flop, through the lock detector's window test, with 0.008 ns at the slow corner
+(``timing.WC.log`` of the run). The filter with a 12-bit population count ahead of a 13-way
 select left 0.140 ns with the max input delay at 2800 ps, about -0.41 ns at 3350 ps.
 
 Planted fault
