@@ -44,7 +44,7 @@ REF 250 MHz --+--------------------------------------> start +
 | div_n | spice/div_n.sp | TSPC /3 /4 prescaler and counter, /15 /16 /17, FB on the Nth edge after reset |
 | div4, div6 | spice/div4.sp, spice/div6.sp | self-starting TSPC dividers for DLL1 and DLL2 |
 | delay_cell | spice/delay_cell.sp | current-starved cell shared by both DLLs and both chains |
-| dll_pd | spice/dll_pd.sp | phase-frequency detector with reset delay, late-up clear and lock flag |
+| dll_pd | spice/dll_pd.sp | phase-frequency detector with reset delay, late-up clear and a lock flag whose filter counts only the time when exactly one of up and dn is high |
 | dll_cp | spice/dll_cp.sp | current-steering pump whose dummy node an amplifier holds at vctrl, its current nine times the replica's, 2 pF loop capacitor, 4 pF on vbn, bias replica |
 | arbiter | spice/arbiter.sp | sense-amplifier flip-flop that holds its decision |
 | bias | spice/bias.sp | pump reference currents |
@@ -54,6 +54,7 @@ REF 250 MHz --+--------------------------------------> start +
 | txpll | spice/txpll.sp | top level of the analog blocks |
 | txpll_ctrl | rtl/txpll_ctrl.sv | sequencer, DCO/4 counter with a Gray-code crossing, calibration, lock detector, band follower, dither LFSR (rtl/dither_generator.sv) |
 | loop_filter | rtl/loop_filter.sv | PI filter, kp with 6 and ki with 10 fractional bits, error in quarter steps, sigma-delta fine output |
+| code_select | rtl/code_select.sv | the filter's result for the TDC code, chosen through a sorting network and a tree of two-way selects without forming the count |
 | registers | rtl/txpll_regs.rdl | register map, generated into the APB block, sw/txpll_regs.h and doc/registers.md |
 | bring-up code | sw/ | C code over the APB port that powers up, calibrates, relocks and reports each failure with its own code (sw/README.md), run against the model |
 | flow | flow/ | txpll_ctrl through the kit's stock OpenROAD flow (doc/flow.rst, layout in doc/logic_layout.png) |
@@ -230,14 +231,23 @@ movement in each cycle with what the fitted DCO gain predicts for the fine codes
 default it stopped at 9.25 ns in every run.
 
 The tdc bench runs both DLLs in their own loops, clocked at 4 and 6 oscillator periods
-through kit inverters. The loops start near lock from a replica estimate, or from reset
-in the N = 16 run of each corner, which prints both lock times, and act until a bound
-on their remaining drift falls under 0.5 ps. The converter then fires twice on the live
-biases, after two idle reference cycles that give the baseline of each DLL's cycle
-error. The bench prints the static errors idle, the pull of the firing cycles against
-the baseline and the errors while the converter fires, the ratio of successive cycle
-errors of each DLL while it settles, the bias swings, both captured words, and the step
-from the tap edges with its error from T/20. The chain cells kick the live biases
+through kit inverters. Every run locks both DLLs from reset, reads both lock flags at the
+end of every window of 12 oscillator periods and prints both lock times, and then lets
+the loops act until a bound on their remaining drift falls under 0.5 ps, whether or not
+a flag rose. A flag that never rises, or falls again while the lines settle, counts in
+dll_flags_missed (rows dll_lock_flags and dll_lock_flags_wire2x, which the project adds
+to the specification's). The bench also prints the trip point of the flag's inverter,
+the level each flag's filter heads for and their difference. The converter then fires
+three times on the live biases, after two idle reference cycles that give the baseline
+of each DLL's cycle error, with FB 5.5, 11.5 and 2.5 steps behind REF, so that the
+captured bits rise and fall. The bench prints the static errors idle, the pull of the
+firing cycles against the baseline and the errors while the converter fires, the ratio of
+successive cycle errors of each DLL while it settles, the bias swings, the captured
+words, and the step from the tap edges of the second word with its error from T/20. The
+capture register and its output inverters are on transistors, and the bench prints when
+the captured code first changes and when it settles after REF at the converter's start
+input, against the input delays of code[*] that it reads from flow/constraint.sdc (rows
+code_arrival and code_arrival_wire2x). The chain cells kick the live biases
 through their overlap capacitance, which the pumps' decoupling (4 pF on vbn, 0.5 pF from
 vbp to each rail) takes up. The firing-cycle errors still lie over their 2 and 3 ps
 budgets at ss and ff and with doubled wires at tt (tdc_bias_pull in signoff/pending).
@@ -261,7 +271,10 @@ the DLLs running. Both end locked, with static errors within 1.28 ps. Design run
 same decks gave at most 1.41 ps at ss and ff.
 
 The loop model, with typed-in parameters, and the logic bench are described in
-model/README.md. The model bench takes bandwidth and peaking from the sampled PI loop
+model/README.md. The model bench locks both DLLs from reset on the schematic at N = 15,
+16 and 17 with the tdc bench's lock mode and gives the model a lock time for each ratio,
+or never for a flag that did not rise, which ends the model's cold start at that ratio in
+dll_fail. It takes bandwidth and peaking from the sampled PI loop
 fitted to all 19 tones of its noisy locked run, and prints their spread over noise seeds
 1 to 8 and their values at 0.94 and 1.06 of its TDC gain. The dither delay
 (spice/dither.sp, `make dither-corners`) holds its levels within 2% of a quarter step over
@@ -299,9 +312,9 @@ signoff/txpll.toml.
     make test       measurement and model tests, logic testbenches, lint, reset test, register check
     make signoff    the sign-off run of signoff/txpll.toml
 
-Longer runs are make targets: dll-cases (DLL start from all-zero nodes and a 16 to 17
-step), tdc-closed (the sign-off tdc run at tt and N = 16, which locks both DLLs from
-reset), tdc-sweep, tdc-mismatch, tdc-mismatch-ff, dither-corners, dither-window,
+Longer runs are make targets: dll-flag (DLL1's lock flag under 16 fixed mismatch seeds on
+its devices at ss and N = 17, in lock and with the tap 40 ps late), dll-cases (DLL start from all-zero nodes and a 16 to 17
+step), tdc-closed (one sign-off tdc run, at tt and N = 16), tdc-sweep, tdc-mismatch, tdc-mismatch-ff, dither-corners, dither-window,
 crossings, lock-wire2x (the lock bench at tt, ss and ff with doubled wire loads),
 ring-noise (doc/ring_noise.rst), plate-kick (doc/plate_kick.rst), model-figures (the
 model with typed-in parameters), logic-bench, flow (the flow bench into build/flow) and
