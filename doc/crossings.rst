@@ -52,7 +52,10 @@ stage and crossing, for example::
 The DLL run is the power-up case of ``benches/dll/cases.sh`` (``start``). Both DLLs
 start from power-up at N = 16 with their control voltages preset to the ss or ff
 values of that bench, and the run lasts 64 ns at the ss crossings and 40 ns at the
-ff crossings. Lock time is taken from the start of the run to the lock flag. The
+ff crossings. Lock time is taken from the start of the run to the lock flag. These
+runs were made with the lock flag's earlier filter, which also counted the
+detector's reset pulse, and were not repeated with the present one, so their lock
+times and flags are those of the earlier detector. The
 static errors delta1 and delta2 are the line delay against one reference period,
 averaged over the last 8 cycles.
 
