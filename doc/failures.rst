@@ -443,7 +443,11 @@ DLL lock flag at the detector's reset pulse
    lines within 3 ps, and each filter headed for at least 103 mV above its trip point
    (DLL1 at ss and N = 17). make dll-flag draws 16 fixed mismatch seeds on the flag's
    devices at ss and N = 17 and gives 107 to 154 mV in lock, with every flag low for a
-   tap 40 ps late.
+   tap 40 ps late. With the wire loads doubled the skew grows, and in the CI run of
+   b7328dd DLL1's filter headed only 20 mV above its trip point at ss and N = 17 (46 and
+   33 mV at N = 15 and 16). Every flag rose there, but 20 mV lies inside the spread of
+   the trip point over the 16 seeds (0.311 to 0.361 V), and no mismatch draw was made
+   with doubled wires, so the flag's margin at ss with doubled wires is still thin.
 
 Loop
 ----

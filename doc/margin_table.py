@@ -5,7 +5,8 @@ usage: doc/margin_table.py [--rst] VALUES_CSV REVISION LOCK_WIRE2X_DIR LOCK_REVI
 
 VALUES_CSV is spec/values.csv of the sign-off run of the CI run of REVISION, and
 LOCK_WIRE2X_DIR the folder of `make lock-wire2x` at LOCK_REVISION (one CORNER/lock.out a
-corner). With FILE the table replaces the lines between the markers in that file,
+corner), or none for both where that target was not run at REVISION. The rows are those of
+signoff/txpll.limits.toml and the project's own in signoff/txpll.toml. With FILE the table replaces the lines between the markers in that file,
 otherwise it goes to stdout. With --rst the table is an RST list-table for the datasheet,
 which also holds the stretch, logic and flow rows, a status column and the substitutions
 |signoff run| and |lock wire2x run| that the figure captions use.
@@ -31,8 +32,8 @@ BENCHES = {"dco": "dco bench, schematic", "tdc": "tdc bench, schematic", "tdc_mi
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def limits(path):
-    rows = tomllib.loads(pathlib.Path(path).read_text())["spec"]
+def limits(*paths):
+    rows = [row for path in paths for row in tomllib.loads(pathlib.Path(path).read_text()).get("spec", [])]
     return {row["name"]: row for row in rows}
 
 
@@ -101,7 +102,7 @@ def pending_rows():
 
 
 def entries(values_path, revision, lock_folder, lock_revision, every=False):
-    rows = limits(ROOT / "signoff" / "txpll.limits.toml")
+    rows = limits(ROOT / "signoff" / "txpll.limits.toml", ROOT / "signoff" / "txpll.toml")
     measured = values(values_path)
     locked = lock_outputs(lock_folder)
     found = []
@@ -122,6 +123,9 @@ def entries(values_path, revision, lock_folder, lock_revision, every=False):
                 elif twice is not None:
                     double = measured.get(twice["name"], {}).get(where + " wire_scale=2")
                     source = f"CI run of {revision}"
+                elif bench == "lock" and lock_revision == "none":
+                    double = None
+                    source = f"CI run of {revision}, make lock-wire2x not run at this revision"
                 elif bench == "lock":
                     double = locked.get(corner, {}).get(figure)
                     source = f"CI run of {revision}, 2x from make lock-wire2x at {lock_revision}"
@@ -169,7 +173,8 @@ def rst_table(values_path, revision, lock_folder, lock_revision):
     pending = pending_rows()
     lines = [
         f".. |signoff run| replace:: CI run of {revision}",
-        f".. |lock wire2x run| replace:: make lock-wire2x at {lock_revision}",
+        f".. |lock wire2x run| replace:: make lock-wire2x at {lock_revision}" if lock_revision != "none"
+        else ".. |lock wire2x run| replace:: no run of make lock-wire2x at this revision",
         "",
         ".. list-table::",
         "   :header-rows: 1",
