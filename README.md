@@ -73,52 +73,59 @@ from the C++ loop model fed by schematic runs at the same corner where the row s
 model, and every one is for a noiseless supply. The ring runs from vdd without
 regulation, so ripple on vdd at the reference frequency would add to the reference spur
 and supply noise to the jitter. None comes from an extracted layout, because nothing analog is drawn on ASAP7.
-Each figure comes from the CI run of revision 758b6ce on a clean clone, whose sign-off
+Each figure comes from the CI run of revision b7328dd on a clean clone, whose sign-off
 ended SIGNOFF OPEN: every row that failed is on the list in signoff/pending.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| lowest output frequency (GHz) | 2.202 | 1.265 | 3.600 | at most 3.75 | dco bench |
-| highest output frequency (GHz) | 7.086 | 4.568 | 10.59 | at least 4.25 | dco bench |
-| least band overlap (band) | 0.425 | 0.432 | 0.415 | at least 0.333 | dco bench |
-| TDC step, N = 15 (ps) | 13.41 | 13.53 | 13.77 | 10.6 to 14.4 | tdc bench, both DLLs in their loops, converter firing |
-| TDC step, N = 16 (ps) | 12.49 | 12.66 | 12.61 | 10.6 to 14.4 | as above |
-| TDC step, N = 17 (ps) | 11.82 | 11.87 | 12.00 | 10.6 to 14.4 | as above |
-| TDC step against T/20, N = 15 / 16 / 17 (%) | +0.58 / -0.05 / +0.50 | +1.45 / +1.27 / +0.94 | +3.30 / +0.88 / +1.99 | | as above |
-| model's TDC step, N = 15 / 16 / 17 (ps) | 13.43 / 12.50 / 11.92 | 13.58 / 12.74 / 11.97 | 13.46 / 12.59 / 11.88 | | model bench, chains on held biases |
-| model's TDC step against tdc_step (%) | +0.14 / +0.05 / +0.80 | +0.42 / +0.62 / +0.81 | -2.26 / -0.18 / -0.99 | within 1 (review K2) | model and tdc benches |
-| TDC step, wire loads doubled, nearest a limit (ps) | 13.44 | 13.54 | 13.71 | 10.6 to 14.4 | tdc bench |
-| DLL static errors idle, delta1 / delta2 (ps), N = 16 | +1.26 / +1.36 | -0.32 / -1.19 | +1.73 / +1.79 | 2 / 3 (plan) | tdc bench |
-| DLL static errors while the converter fires, N = 16 (ps) | +1.40 / +1.11 | -0.67 / -2.90 | +2.05 / +1.84 | 2 / 3 (plan) | as above |
-| DLL static errors while the converter fires, worst of all runs (ps) | +1.78 / +3.03 | -2.19 / -4.51 | +2.25 / +4.58 | 2 / 3 (plan) | as above, every ratio and wire scale |
-| ratio of successive DLL cycle errors, range over all runs | -0.37 to 0.33 | 0.41 to 0.68 | -0.48 to 0.41 | | as above |
-| DLL lock from reset, DLL1 / DLL2 (ns) | 20.8 / 17.8 | 53.1 / 31.7 | 14.6 / 13.5 | | as above, N = 16 |
-| TDC INL, worst of 16 seeds (LSB) | 0.962 | | | at most 2 | tdc_mismatch bench |
+| lowest output frequency (GHz) | 2.201 | 1.265 | 3.598 | at most 3.75 | dco bench |
+| highest output frequency (GHz) | 7.080 | 4.565 | 10.58 | at least 4.25 | dco bench |
+| least band overlap (band) | 0.425 | 0.430 | 0.419 | at least 0.333 | dco bench |
+| TDC step, N = 15 (ps) | 13.42 | 13.52 | 13.80 | 10.6 to 14.4 | tdc bench, both DLLs in their loops from reset, converter firing |
+| TDC step, N = 16 (ps) | 12.48 | 12.66 | 12.58 | 10.6 to 14.4 | as above |
+| TDC step, N = 17 (ps) | 11.81 | 11.88 | 12.04 | 10.6 to 14.4 | as above |
+| TDC step against T/20, N = 15 / 16 / 17 (%) | +0.62 / -0.12 / +0.39 | +1.41 / +1.28 / +0.97 | +3.52 / +0.62 / +2.34 | | as above |
+| model's TDC step, N = 15 / 16 / 17 (ps) | 13.43 / 12.50 / 11.92 | 13.58 / 12.74 / 11.97 | 13.48 / 12.61 / 11.90 | | model bench, chains on held biases |
+| model's TDC step against tdc_step (%) | +0.10 / +0.12 / +0.91 | +0.46 / +0.61 / +0.78 | -2.32 / +0.24 / -1.17 | within 1 (review K2) | model and tdc benches |
+| TDC step, wire loads doubled, nearest a limit (ps) | 13.43 | 13.53 | 13.74 | 10.6 to 14.4 | tdc bench |
+| DLL static errors idle, delta1 / delta2 (ps), N = 16 | +1.28 / +1.41 | -0.51 / -1.26 | +1.59 / +1.55 | 2 / 3 (plan) | tdc bench |
+| DLL static errors while the converter fires, N = 16 (ps) | +1.40 / +1.27 | -0.83 / -2.93 | +1.85 / +1.33 | 2 / 3 (plan) | as above |
+| DLL static errors while the converter fires, worst of all runs (ps) | +1.66 / +2.13 | -2.10 / -4.41 | +2.41 / +4.55 | 2 / 3 (plan) | as above, every ratio and wire scale |
+| ratio of successive DLL cycle errors, range over all runs | -0.35 to 0.47 | 0.25 to 0.63 | -0.56 to 0.88 | | as above |
+| DLL1 lock from reset, N = 15 / 16 / 17 (ns) | 19.0 / 19.6 / 19.3 | 27.9 / 28.9 / 29.6 | 13.1 / 15.0 / 13.7 | | as above |
+| DLL2 lock from reset, N = 15 / 16 / 17 (ns) | 17.8 / 18.0 / 18.2 | 30.6 / 30.6 / 31.4 | 13.5 / 15.1 / 12.8 | | as above |
+| lock flags missed, every ratio and wire scale | 0 | 0 | 0 | 0 | as above |
+| least lock flag margin, wire loads 1x / 2x (mV) | 173 / 94 | 100 / 20 | 223 / 177 | | as above, the filter's heading less the flag's trip point |
+| captured code settled after REF, latest (ns) | 2.951 | 3.058 | 2.887 | at most 3.35 (SDC) | as above, register on transistors, every ratio and wire scale |
+| captured code first change after REF, earliest (ns) | 2.546 | 2.594 | 2.513 | at least 2.2 (SDC) | as above |
+| TDC INL, worst of 16 seeds (LSB) | 0.964 | | | at most 2 | tdc_mismatch bench |
 | TDC INL, wire loads doubled (LSB) | 0.963 | | | at most 2 | as above |
-| TDC step over the seeds (ps) | 9.46 to 15.63 | | | | as above |
-| loop bandwidth over the seeds (MHz) | 3.79 to 10.54 | | | | model on each seed's transitions, tdc_mismatch bench |
-| REF to FB peak to peak, last 32 cycles (ps) | 7.39 | 7.22 | 6.26 | at most 37.5 | lock bench, settling run |
-| mean frequency error, last 32 cycles (ppm) | 53.3 | 58.0 | 38.7 | at most 300 | as above |
-| settling cycles after the 60 ps step | 14 | 14 | 13 | | as above |
+| TDC step over the seeds (ps) | 9.48 to 15.65 | | | | as above |
+| loop bandwidth over the seeds, highest (MHz) | 10.37 | | | | model on each seed's transitions, tdc_mismatch bench |
+| REF to FB peak to peak, last 32 cycles (ps) | 10.20 | 7.63 | 6.00 | at most 37.5 | lock bench, settling run |
+| mean frequency error, last 32 cycles (ppm) | 73.0 | 53.3 | 34.6 | at most 300 | as above |
+| settling cycles after the 60 ps step | 14 | 15 | 13 | | as above |
 | held cycles at dither levels 0 / 1 / 2 / 3 | 10 / 7 / 6 / 8 | 10 / 7 / 6 / 8 | 10 / 7 / 6 / 8 | | as above, from the 31 filter samples |
-| model against the settling run (%) | 11.4 | 12.6 | 19.4 | at most 20 | lock bench, settling run and model |
-| supply power of the analog blocks (mW) | 3.29 | 2.65 | 4.15 | at most 15 at tt | lock bench, transistor run |
-| reference spur (dBc) | -52.4 | -54.6 | -55.6 | at most -35 at ss | as above |
+| model against the settling run (%) | 4.63 | 2.16 | 16.0 | at most 20 | lock bench, settling run and model |
+| supply power of the analog blocks (mW) | 3.33 | 2.69 | 4.20 | at most 15 at tt | lock bench, transistor run |
+| reference spur (dBc) | -75.9 | -50.5 | -53.5 | at most -35 at ss | as above |
 | duty cycle at the buffer output (%) | 48.6 | 46.8 | 50.1 | 45 to 55 (stretch) | as above |
-| DCO gain in the loop against the fit | 1.002 | 1.627 | 1.073 | 0.8 to 1.25 (review K6) | as above |
-| first captured count of the transistor run | 5 | 6 | 6 | 4 to 7 | as above |
-| loop bandwidth, worst ratio (MHz) | 6.19 | 5.76 | 5.62 | 4.5 to 7.5 | model, model bench, sampled loop fitted to 19 tones |
-| loop peaking, worst ratio (dB) | 1.06 | 1.06 | 1.09 | at most 1.5 | as above |
-| spread of bandwidth / peaking over noise seeds 1 to 8, worst ratio | 0.034 MHz / 0.031 dB | 0.030 / 0.029 | 0.032 / 0.037 | | as above |
-| highest bandwidth with the TDC gain at 0.94, and its peaking | 6.98 MHz / 0.96 dB | 6.64 / 1.00 | 6.32 / 1.01 | | as above, at the ratios of the worst bandwidth and peaking |
-| lowest bandwidth with the TDC gain at 1.06, and its peaking | 5.29 MHz / 1.09 dB | 5.17 / 1.11 | 5.07 / 1.16 | | as above |
-| integrated jitter, 10 kHz to 100 MHz (ps) | 1.34 | 1.43 | 1.33 | at most 5 | model estimate, model bench (see below for its noise) |
-| cold start, worst ratio (us) | 4.29 | 4.26 | 4.18 | at most 5 | model, model bench |
-| ring power (mW) and figure of merit at 1 MHz (dB) | 1.83 / -165.3 | 1.17 / -165.3 | 2.73 / -165.9 | | model bench, schematic |
-| DCO law against held-back codes, worst (%) | -0.16 | +2.44 | -0.10 | | model law against schematic runs, model bench |
-| bandwidth / peaking, wire loads doubled | 6.27 MHz / 1.05 dB | 5.78 / 1.06 | 5.59 / 1.08 | as above | model, model bench |
-| jitter / cold start, wire loads doubled | 1.34 ps / 4.29 us | 1.44 / 4.21 | 1.33 / 4.18 | as above | model, model bench |
+| DCO gain in the loop against the fit | 0.995 | 1.174 | 0.948 | 0.8 to 1.25 (review K6) | as above |
+| first captured count of the transistor run | 5 | 6 | 5 | 4 to 7 | as above |
+| loop bandwidth, worst ratio (MHz) | 5.70 | 5.67 | 6.39 | 4.5 to 7.5 | model, model bench, sampled loop fitted to 19 tones |
+| loop peaking, worst ratio (dB) | 1.04 | 1.04 | 1.02 | at most 1.5 | as above |
+| highest bandwidth with the TDC gain at 0.94, and its peaking | 6.40 MHz / 0.98 dB | 6.42 / 1.00 | 7.18 / 0.91 | | as above, at the ratios of the worst bandwidth and peaking |
+| lowest bandwidth with the TDC gain at 1.06, and its peaking | 5.14 MHz / 1.13 dB | 5.06 / 1.16 | 5.31 / 1.10 | | as above |
+| integrated jitter, 10 kHz to 100 MHz (ps) | 1.35 | 1.44 | 1.36 | at most 5 | model estimate, model bench (see below for its noise) |
+| cold start, worst ratio (us) | 4.256 | 4.256 | 4.292 | at most 5 | model, model bench, DLL lock times from runs from reset at each ratio |
+| ring power (mW) and figure of merit at 1 MHz (dB) | 1.84 / -165.3 | 1.18 / -165.3 | 2.74 / -165.9 | | model bench, schematic |
+| DCO law against held-back codes, worst (%) | -0.16 | +2.44 | -0.09 | | model law against schematic runs, model bench |
+| bandwidth / peaking, wire loads doubled | 6.25 MHz / 1.02 dB | 5.67 / 1.07 | 6.41 / 1.03 | as above | model, model bench |
+| jitter / cold start, wire loads doubled | 1.35 ps / 4.256 us | 1.45 / 4.256 | 1.36 / 4.276 | as above | model, model bench |
+| bring-up failures | 0 | 0 | 0 | 0 | bring-up code against the model, model bench |
 | logic bench failures / reset unknowns | 0 / 0 | | | 0 / 0 | logic bench, model and Icarus |
+| routing violations / setup slack at the slow and fast library / hold slack (ns) | 0 / 0.008, 0.353 / 0.023 | | | 0 / at least 0 / at least 0 | flow bench, stock OpenROAD flow, 5% derate |
+| power of the routed logic at the typical library (mW) | 0.478 | | | at most 15 | as above |
 
 The jitter rows rest on the ring's white FM from its impulse sensitivity and .noise,
 which `make ring-noise` checks against a transient of the loaded ring with seeded
@@ -126,11 +133,16 @@ noise sources (64.72 fs a cycle against the estimate's 63.54 fs, one schematic r
 on the working tree after revision ebb606c, doc/ring_noise.rst), on the .noise flicker corner, on each DLL's kT/C noise as a
 first-order process at that DLL's bandwidth, and on the chain, pump and quantisation
 noise of the converter. They leave out the charge kicks of the fine bank's plates (Fine
-and band plates). In the CI run of 758b6ce the loop locked on the MSB carry at ss (fine
-63 and 64), where those kicks are largest, and the DCO gain in the loop read 1.627 of
-the fit there. The fine switches now move on the ring's own clock (fine_retime), and
-design runs of the lock bench read 0.993, 1.173 and 0.915 at tt, ss and ff, and make
-lock-wire2x at f4dcca3 0.990, 1.111 and 0.939 (doc/wire_loads.rst).
+and band plates). With the fine switches moved on the ring's own clock (fine_retime),
+the DCO gain in the loop reads 0.995, 1.174 and 0.948 of the fit at tt, ss and ff in the
+CI run of b7328dd, and make lock-wire2x at f4dcca3 read 0.990, 1.111 and 0.939
+(doc/wire_loads.rst).
+
+The lock flags of both DLLs rise from reset at every corner, ratio and wire scale. With
+the wire loads doubled at ss, DLL1's filter heads only 20 mV above the flag's trip point
+at N = 17 (46 and 33 mV at N = 15 and 16), inside the trip point's spread over 16
+mismatch seeds, so the flag's margin there is thin (design failure notes, DLL lock flag
+at the detector's reset pulse).
 
 ### Margins
 
@@ -138,13 +150,11 @@ Each row of the specification at each corner, with the long wires at their estim
 (1x) and doubled on the converter, the DLLs and their clocks (2x). The margin is the
 distance to the nearer limit, in the row's unit. Every figure comes from the schematic
 with the estimated wire loads, or from the loop model fed by such runs where the run
-says model. The 1x figures and the 2x figures of the tdc, tdc_mismatch and model
-benches come from the CI run named in the last column, and the 2x figures of the lock
-bench from `make lock-wire2x` at the revision named there (doc/wire_loads.rst). The one
-negative margin, the model's agreement with the settling run at ss with doubled wires,
-stands in signoff/pending (lock_agreement_wire2x), and the thinnest positive ones are
-the same row at ff (0.61%) and the lowest frequency at ff (0.15 GHz). The bring-up row
-has no figure yet.
+says model. Every figure comes from the CI run named in the last column. The lock bench
+was not run with doubled wires at that revision (make lock-wire2x), so its 2x column
+is empty; the last such run, at f4dcca3, is in doc/wire_loads.rst. The thinnest margins
+are the lowest frequency at ff (0.15 GHz) and the model's agreement with the settling
+run at ff.
 
 <!-- margin table, generated by doc/margin_table.py; do not edit by hand -->
 | Row | Corner | 1x | 2x | Limit | Margin 1x | Margin 2x | Unit | Run |
