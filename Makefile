@@ -47,16 +47,17 @@ $(BUILD)/test/loop_filter_tb.vvp: tb/loop_filter_tb.sv rtl/loop_filter.sv rtl/co
 	iverilog -g2012 -Wall -o $@ $^
 
 # the filter against its form before the result was formed ahead of the code, 1.2 million
-# seeded random cycles, about 20 CPU minutes
+# seeded random cycles, compiled by Verilator (a few seconds; Icarus took about 20 CPU minutes)
+EQUIVALENCE := $(BUILD)/test/equivalence
 .PHONY: logic-equivalence
-logic-equivalence: $(BUILD)/test/loop_filter_equivalence_tb.vvp
-	vvp -n $< | tee $(BUILD)/test/loop_filter_equivalence_tb.log
+logic-equivalence: $(EQUIVALENCE)/Vloop_filter_equivalence_tb
+	$< | tee $(BUILD)/test/loop_filter_equivalence_tb.log
 	grep -q '^loop_filter_equivalence_tb: pass$$' $(BUILD)/test/loop_filter_equivalence_tb.log
 
-$(BUILD)/test/loop_filter_equivalence_tb.vvp: tb/loop_filter_equivalence_tb.sv rtl/loop_filter.sv rtl/code_select.sv \
+$(EQUIVALENCE)/Vloop_filter_equivalence_tb: tb/loop_filter_equivalence_tb.sv rtl/loop_filter.sv rtl/code_select.sv \
         tests/cases/logic/loop_filter_reference.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $^
+	verilator --binary --timing -O3 --top-module loop_filter_equivalence_tb -Mdir $(@D) $^ > $(@D)/build.log
 
 lint:
 	verilator --lint-only -Wall --top-module txpll_ctrl rtl/lint.vlt $(LOGIC_SOURCES)

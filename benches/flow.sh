@@ -17,9 +17,10 @@ fail() {
 [ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set"
 command -v openroad > /dev/null || fail "openroad is not installed"
 
-# stock flow
+# Stock flow on four threads. The routed layout (6_final.def) is the same byte for byte as on two
+# threads, and the detailed router, most of the flow's time, ends sooner.
 status=0
-/usr/bin/time -f "%e %U %S" -o "$dir/flow.time" "$root/flow/run.sh" "$dir" NUM_CORES="${NUM_CORES:-2}" \
+/usr/bin/time -f "%e %U %S" -o "$dir/flow.time" "$root/flow/run.sh" "$dir" NUM_CORES="${NUM_CORES:-4}" \
     > "$dir/flow.log" 2>&1 || status=$?
 [ $status = 0 ] || fail "the flow stopped with exit $status, see $dir/flow.log"
 read -r wall user system < <(tail -n 1 "$dir/flow.time")

@@ -2,7 +2,7 @@
 # usage: benches/logic.sh, from signoff as a bench with no corners or by hand
 set -euo pipefail
 
-# Sign-off starts every run at once (signoff run -j 32), and this bench yields the cores to the
+# Sign-off starts every run at once (signoff run -j 48), and this bench yields the cores to the
 # lock bench, whose settling runs are the longest chain of the run.
 renice -n 10 -p $$ > /dev/null || echo "note: the bench runs at its normal priority, because renice failed"
 

@@ -2,7 +2,7 @@
 # standalone: eval "$(benches/env.sh tt build/work/modelbench/tt)"; benches/model.sh
 set -euo pipefail
 
-# Sign-off starts every run at once (signoff run -j 32), and this bench yields the cores to the
+# Sign-off starts every run at once (signoff run -j 48), and this bench yields the cores to the
 # lock bench, whose settling runs are the longest chain of the run.
 renice -n 10 -p $$ > /dev/null || echo "note: the bench runs at its normal priority, because renice failed"
 

@@ -4,7 +4,7 @@
 # lock: both DLLs from reset until both flags are up, lock times and missed flags only
 set -euo pipefail
 
-# Sign-off starts every run at once (signoff run -j 32), and this bench yields the cores to the
+# Sign-off starts every run at once (signoff run -j 48), and this bench yields the cores to the
 # lock bench, whose settling runs are the longest chain of the run.
 renice -n 10 -p $$ > /dev/null || echo "note: the bench runs at its normal priority, because renice failed"
 
@@ -67,9 +67,9 @@ flag_limit=$(calc "$release + $reset_limit")
 # Converter run. The loops first run alone for two reference cycles, and the second gives the baseline
 # of their cycle errors. The converter then fires once a reference cycle, on the first reading the
 # first row, and every later cycle reads one more, so each row after the first sees the pull of the
-# conversion before it, as in the loop. Sign-off reads three captured words (dt of 5.5, 11.5 and 2.5
-# steps), so that code bits rise and fall, and takes the step from the tap edges of the second. The
-# sweep ramps dt 2 ps a cycle across all codes.
+# conversion before it, as in the loop. Sign-off reads two captured words, dt of 11.5 and then 5.5
+# steps, so that code bits rise from rest and then fall, and takes the step from the tap edges of the
+# second. The sweep ramps dt 2 ps a cycle across all codes.
 # The run starts under uic with the inner nodes of the models at zero, which moves both lines by up to
 # 5 ps, so the first idle cycle lets that settle.
 first_edge=8.2e-9
@@ -79,7 +79,7 @@ read_delay=$(calc "10.4 * $t_dco + 0.3e-9")
 if [ "$mode" = sweep ]; then
     dt_list=$(awk -v lsb="$lsb" 'BEGIN { for (dt = 0.3 * lsb; dt <= 12.5 * lsb * 1.06 + 2e-12; dt += 2e-12) printf "%.6e ", dt }')
 else
-    dt_list=$(awk -v lsb="$lsb" 'BEGIN { printf "%.6e %.6e %.6e", 5.5 * lsb, 11.5 * lsb, 2.5 * lsb }')
+    dt_list=$(awk -v lsb="$lsb" 'BEGIN { printf "%.6e %.6e", 11.5 * lsb, 5.5 * lsb }')
 fi
 read -r -a dts <<< "$dt_list"
 rows=${#dts[@]}
@@ -103,10 +103,11 @@ fine_corners=${TDC_FINE_CORNERS:-ff}
 long_attempts=$loop_attempts
 [[ " $fine_corners " != *" ${SIGNOFF_CORNER:-none} "* ]] || long_attempts=${loop_attempts#* }
 
-# From the settled state of a run from reset, every ff converter run stopped short on KLU and most on
-# Sparse at 1e-16 as well, which cost 330 to 730 CPU seconds a run before the rung that ran through,
-# so at ff the converter starts on that rung.
-[[ " $fine_corners " != *" ${SIGNOFF_CORNER:-none} "* ]] || converter_attempts=${converter_attempts##* }
+# From the settled state of a run from reset, every ff converter run stopped short on KLU at a 2 ps step
+# and most on Sparse at 1e-16 as well. At ff and N = 15 KLU at a 1 ps step and 1e-16 ran through in 723
+# CPU seconds, against 946 on Sparse at a 2 ps step and 1e-17, so at ff the converter starts there.
+fine_converter_attempts="klu,1e-12,1e-16 sparse,2e-12,1e-17"
+[[ " $fine_corners " != *" ${SIGNOFF_CORNER:-none} "* ]] || converter_attempts=$fine_converter_attempts
 
 # params.spice for one run folder: netlists, options and the values the deck reads
 params() {

@@ -538,6 +538,25 @@ Benches timed out at a lower priority
    lower priority they waited for the settling runs. Their limits are raised to 95
    minutes. This was not yet run again.
 
+CI run over its time limit
+   The CI run of 79c2e1d stopped at its 7200 s limit, because the tdc runs at ff and
+   N = 15, at single and doubled wire loads, had not finished within their 95 minutes.
+   The rows then took about 640 CPU minutes on eight cores, and the six ff tdc runs
+   were the largest at the lower priority (21.6 to 27.5 CPU minutes in the CI run of
+   b7328dd, about 16 of them in the converter on Sparse at a 2 ps step and a charge
+   tolerance of 1e-17), so with every run sharing the cores they finish last. Two of
+   the 34 runs also waited for a slot at -j 32, and the filter's equivalence bench
+   took about 20 CPU minutes in Icarus beside them. The converter now fires twice,
+   with FB 11.5 and then 5.5 steps behind REF, which still makes code bits rise and
+   fall; at ff it starts on KLU at a 1 ps step and 1e-16; the equivalence bench is
+   compiled by Verilator and runs in about 4 s; sign-off runs with -j 48; and the flow
+   routes on four threads, which gives the same routed layout as two. In design runs
+   at ff, all three ratios at both wire scales side by side, every converter run went
+   through on KLU in 665 to 682 CPU seconds, and a whole tdc run took 942 to 1280. At
+   N = 15 the step read 13.57 ps against 13.80 ps before: -0.11 ps comes from the
+   finer time step (the same three rows on KLU at 1 ps gave 13.69 ps) and -0.12 ps
+   from the order of the rows.
+
 Transistor run at ss reads codes 12 and 9 at its start
    In the CI run the ss transistor run captured counts 12 and 9 in its first two
    samples while FB lay 77 and 76 ps behind REF, then 6, 5 and 4 (error -6 quarter

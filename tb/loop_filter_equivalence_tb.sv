@@ -40,7 +40,7 @@ module loop_filter_equivalence_tb;
 
     loop_filter #(.RESET_FINE(7'd64)) filter (
         .clk, .reset_n, .rst_n, .code, .level, .kp, .ki, .preset, .step_up, .step_down,
-        .step_cancel, .band_step, .modulate, .fine, .rail
+        .step_cancel, .band_step, .modulate, .fine, .rail, .at_least()
     );
 
     // the reference takes the steps as the sequencer gave them before, already cancelled
@@ -64,14 +64,18 @@ module loop_filter_equivalence_tb;
     function automatic logic [11:0] next_code();
         logic [11:0] word;
         int kind;
+        int flipped;
         kind = draw(16);
         if (kind < 2)
             return 12'($random(seed));
         if (kind < 3)
-            return draw(2) ? 12'hfff : 12'h000;
+            return draw(2) != 0 ? 12'hfff : 12'h000;
         word = 12'((1 << draw(13)) - 1);
-        if (kind < 7)
-            word[draw(12)] ^= 1'b1;
+        // the index is drawn once, ahead of the read and the write of the bit
+        if (kind < 7) begin
+            flipped = draw(12);
+            word[flipped] ^= 1'b1;
+        end
         return word;
     endfunction
 

@@ -266,9 +266,9 @@ a flag rose. A flag that never rises, or falls again while the lines settle, cou
 dll_flags_missed (rows dll_lock_flags and dll_lock_flags_wire2x, which the project adds
 to the specification's). The bench also prints the trip point of the flag's inverter,
 the level each flag's filter heads for and their difference. The converter then fires
-three times on the live biases, after two idle reference cycles that give the baseline
-of each DLL's cycle error, with FB 5.5, 11.5 and 2.5 steps behind REF, so that the
-captured bits rise and fall. The bench prints the static errors idle, the pull of the
+twice on the live biases, after two idle reference cycles that give the baseline
+of each DLL's cycle error, with FB 11.5 and then 5.5 steps behind REF, so that the
+captured bits rise from rest and then fall. The bench prints the static errors idle, the pull of the
 firing cycles against the baseline and the errors while the converter fires, the ratio of
 successive cycle errors of each DLL while it settles, the bias swings, the captured
 words, and the step from the tap edges of the second word with its error from T/20. The
