@@ -315,7 +315,7 @@ datasheet: $(PEAKRDL) $(BUILD)/bin/txpll_model
 	    $(LOCK_WIRE2X_DIR) $(LOCK_WIRE2X_REVISION) doc/datasheet.rst
 	$(VENV)/bin/python doc/plots.py $(DATASHEET_BUILD) doc
 
-# logic through the stock ORFS flow on ASAP7, about 25 CPU minutes and 14 minutes wall on two cores
+# logic through the stock ORFS flow on ASAP7, about 35 CPU minutes and 14 minutes wall on four threads
 .PHONY: flow
 flow:
 	mkdir -p $(BUILD)/flow

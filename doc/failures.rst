@@ -555,7 +555,9 @@ CI run over its time limit
    through on KLU in 665 to 682 CPU seconds, and a whole tdc run took 942 to 1280. At
    N = 15 the step read 13.57 ps against 13.80 ps before: -0.11 ps comes from the
    finer time step (the same three rows on KLU at 1 ps gave 13.69 ps) and -0.12 ps
-   from the order of the rows.
+   from the order of the rows. The CI run of 13a22a5 then ended SIGNOFF PASS in 96
+   minutes (spec rows 80, faults 15), with the rows at about 585 CPU minutes, still
+   over the plan's 60 minutes and 450 CPU minutes.
 
 Transistor run at ss reads codes 12 and 9 at its start
    In the CI run the ss transistor run captured counts 12 and 9 in its first two

@@ -73,7 +73,7 @@ from the C++ loop model fed by schematic runs at the same corner where the row s
 model, and every one is for a noiseless supply. The ring runs from vdd without
 regulation, so ripple on vdd at the reference frequency would add to the reference spur
 and supply noise to the jitter. None comes from an extracted layout, because nothing analog is drawn on ASAP7.
-Each figure comes from the CI run of revision b7328dd on a clean clone, whose sign-off
+Each figure comes from the CI run of revision 13a22a5 on a clean clone, whose sign-off
 ended SIGNOFF OPEN: every row that failed is on the list in signoff/pending.
 
 | Figure | tt | ss | ff | Limit | Run |
@@ -81,23 +81,23 @@ ended SIGNOFF OPEN: every row that failed is on the list in signoff/pending.
 | lowest output frequency (GHz) | 2.201 | 1.265 | 3.598 | at most 3.75 | dco bench |
 | highest output frequency (GHz) | 7.080 | 4.565 | 10.58 | at least 4.25 | dco bench |
 | least band overlap (band) | 0.425 | 0.430 | 0.419 | at least 0.333 | dco bench |
-| TDC step, N = 15 (ps) | 13.42 | 13.52 | 13.80 | 10.6 to 14.4 | tdc bench, both DLLs in their loops from reset, converter firing |
-| TDC step, N = 16 (ps) | 12.48 | 12.66 | 12.58 | 10.6 to 14.4 | as above |
-| TDC step, N = 17 (ps) | 11.81 | 11.88 | 12.04 | 10.6 to 14.4 | as above |
-| TDC step against T/20, N = 15 / 16 / 17 (%) | +0.62 / -0.12 / +0.39 | +1.41 / +1.28 / +0.97 | +3.52 / +0.62 / +2.34 | | as above |
+| TDC step, N = 15 (ps) | 13.38 | 13.54 | 13.57 | 10.6 to 14.4 | tdc bench, both DLLs in their loops from reset, converter firing |
+| TDC step, N = 16 (ps) | 12.46 | 12.66 | 12.49 | 10.6 to 14.4 | as above |
+| TDC step, N = 17 (ps) | 11.71 | 11.86 | 11.88 | 10.6 to 14.4 | as above |
+| TDC step against T/20, N = 15 / 16 / 17 (%) | +0.38 / -0.36 / -0.45 | +1.59 / +1.30 / +0.84 | +1.76 / -0.07 / +0.99 | | as above |
 | model's TDC step, N = 15 / 16 / 17 (ps) | 13.43 / 12.50 / 11.92 | 13.58 / 12.74 / 11.97 | 13.48 / 12.61 / 11.90 | | model bench, chains on held biases |
-| model's TDC step against tdc_step (%) | +0.10 / +0.12 / +0.91 | +0.46 / +0.61 / +0.78 | -2.32 / +0.24 / -1.17 | within 1 (review K2) | model and tdc benches |
-| TDC step, wire loads doubled, nearest a limit (ps) | 13.43 | 13.53 | 13.74 | 10.6 to 14.4 | tdc bench |
+| model's TDC step against tdc_step (%) | +0.34 / +0.36 / +1.76 | +0.28 / +0.59 / +0.90 | -0.63 / +0.94 / +0.15 | within 1 (review K2) | model and tdc benches |
+| TDC step, wire loads doubled, nearest a limit (ps) | 13.36 | 13.52 | 13.54 | 10.6 to 14.4 | tdc bench |
 | DLL static errors idle, delta1 / delta2 (ps), N = 16 | +1.28 / +1.41 | -0.51 / -1.26 | +1.59 / +1.55 | 2 / 3 (plan) | tdc bench |
-| DLL static errors while the converter fires, N = 16 (ps) | +1.40 / +1.27 | -0.83 / -2.93 | +1.85 / +1.33 | 2 / 3 (plan) | as above |
-| DLL static errors while the converter fires, worst of all runs (ps) | +1.66 / +2.13 | -2.10 / -4.41 | +2.41 / +4.55 | 2 / 3 (plan) | as above, every ratio and wire scale |
+| DLL static errors while the converter fires, N = 16 (ps) | +1.45 / +0.96 | -0.82 / -3.05 | +1.84 / +1.22 | 2 / 3 (plan) | as above |
+| DLL static errors while the converter fires, worst of all runs (ps) | +1.63 / +1.70 | -2.09 / -4.54 | +2.28 / +3.89 | 2 / 3 (plan) | as above, every ratio and wire scale |
 | ratio of successive DLL cycle errors, range over all runs | -0.35 to 0.47 | 0.25 to 0.63 | -0.56 to 0.88 | | as above |
 | DLL1 lock from reset, N = 15 / 16 / 17 (ns) | 19.0 / 19.6 / 19.3 | 27.9 / 28.9 / 29.6 | 13.1 / 15.0 / 13.7 | | as above |
 | DLL2 lock from reset, N = 15 / 16 / 17 (ns) | 17.8 / 18.0 / 18.2 | 30.6 / 30.6 / 31.4 | 13.5 / 15.1 / 12.8 | | as above |
 | lock flags missed, every ratio and wire scale | 0 | 0 | 0 | 0 | as above |
 | least lock flag margin, wire loads 1x / 2x (mV) | 173 / 94 | 100 / 20 | 223 / 177 | | as above, the filter's heading less the flag's trip point |
-| captured code settled after REF, latest (ns) | 2.951 | 3.058 | 2.887 | at most 3.35 (SDC) | as above, register on transistors, every ratio and wire scale |
-| captured code first change after REF, earliest (ns) | 2.546 | 2.594 | 2.513 | at least 2.2 (SDC) | as above |
+| captured code settled after REF, latest (ns) | 2.951 | 3.058 | 2.886 | at most 3.35 (SDC) | as above, register on transistors, every ratio and wire scale |
+| captured code first change after REF, earliest (ns) | 2.547 | 2.594 | 2.513 | at least 2.2 (SDC) | as above |
 | TDC INL, worst of 16 seeds (LSB) | 0.964 | | | at most 2 | tdc_mismatch bench |
 | TDC INL, wire loads doubled (LSB) | 0.963 | | | at most 2 | as above |
 | TDC step over the seeds (ps) | 9.48 to 15.65 | | | | as above |
@@ -135,7 +135,7 @@ first-order process at that DLL's bandwidth, and on the chain, pump and quantisa
 noise of the converter. They leave out the charge kicks of the fine bank's plates (Fine
 and band plates). With the fine switches moved on the ring's own clock (fine_retime),
 the DCO gain in the loop reads 0.995, 1.174 and 0.948 of the fit at tt, ss and ff in the
-CI run of b7328dd, and make lock-wire2x at f4dcca3 read 0.990, 1.111 and 0.939
+CI run of 13a22a5, and make lock-wire2x at f4dcca3 read 0.990, 1.111 and 0.939
 (doc/wire_loads.rst).
 
 The lock flags of both DLLs rise from reset at every corner, ratio and wire scale. With
@@ -168,64 +168,64 @@ run at ff.
 | dco_overlap | tt | 0.4253 | 0.4253 | at least 0.3333 | 0.09203 | 0.09203 | band | dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load |
 | dco_overlap | ss | 0.4304 | 0.4304 | at least 0.3333 | 0.09713 | 0.09713 | band | dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load |
 | dco_overlap | ff | 0.4192 | 0.4192 | at least 0.3333 | 0.08588 | 0.08588 | band | dco bench, schematic, 2x taken as 1x, because only the divider outputs of this bench scale with wire load |
-| tdc_step | tt, N = 15 | 13.42 | 13.43 | 10.6 to 14.4 | 0.9836 | 0.9689 | ps | tdc bench, schematic, CI run of b7328dd |
-| tdc_step | tt, N = 16 | 12.48 | 12.47 | 10.6 to 14.4 | 1.885 | 1.867 | ps | tdc bench, schematic, CI run of b7328dd |
-| tdc_step | tt, N = 17 | 11.81 | 11.81 | 10.6 to 14.4 | 1.21 | 1.215 | ps | tdc bench, schematic, CI run of b7328dd |
-| tdc_step | ss, N = 15 | 13.52 | 13.53 | 10.6 to 14.4 | 0.879 | 0.8657 | ps | tdc bench, schematic, CI run of b7328dd |
-| tdc_step | ss, N = 16 | 12.66 | 12.63 | 10.6 to 14.4 | 1.74 | 1.767 | ps | tdc bench, schematic, CI run of b7328dd |
-| tdc_step | ss, N = 17 | 11.88 | 11.83 | 10.6 to 14.4 | 1.279 | 1.231 | ps | tdc bench, schematic, CI run of b7328dd |
-| tdc_step | ff, N = 15 | 13.8 | 13.74 | 10.6 to 14.4 | 0.5969 | 0.6566 | ps | tdc bench, schematic, CI run of b7328dd |
-| tdc_step | ff, N = 16 | 12.58 | 12.52 | 10.6 to 14.4 | 1.822 | 1.885 | ps | tdc bench, schematic, CI run of b7328dd |
-| tdc_step | ff, N = 17 | 12.04 | 12.06 | 10.6 to 14.4 | 1.44 | 1.458 | ps | tdc bench, schematic, CI run of b7328dd |
-| tdc_inl | tt | 0.964 | 0.963 | at most 2 | 1.036 | 1.037 | LSB | tdc_mismatch bench, schematic, CI run of b7328dd |
-| loop_bw | tt | 5.7 | 6.252 | 4.5 to 7.5 | 1.2 | 1.248 | MHz | model bench, model fed by schematic runs, CI run of b7328dd |
-| loop_bw | ss | 5.667 | 5.674 | 4.5 to 7.5 | 1.167 | 1.174 | MHz | model bench, model fed by schematic runs, CI run of b7328dd |
-| loop_bw | ff | 6.385 | 6.408 | 4.5 to 7.5 | 1.115 | 1.092 | MHz | model bench, model fed by schematic runs, CI run of b7328dd |
-| loop_peaking | tt | 1.038 | 1.021 | at most 1.5 | 0.4621 | 0.4794 | dB | model bench, model fed by schematic runs, CI run of b7328dd |
-| loop_peaking | ss | 1.044 | 1.073 | at most 1.5 | 0.456 | 0.4269 | dB | model bench, model fed by schematic runs, CI run of b7328dd |
-| loop_peaking | ff | 1.021 | 1.033 | at most 1.5 | 0.4785 | 0.4674 | dB | model bench, model fed by schematic runs, CI run of b7328dd |
-| jitter | tt | 1.349 | 1.355 | at most 5 | 3.651 | 3.645 | ps | model bench, model fed by schematic runs, CI run of b7328dd |
-| jitter | ss | 1.441 | 1.447 | at most 5 | 3.559 | 3.553 | ps | model bench, model fed by schematic runs, CI run of b7328dd |
-| jitter | ff | 1.359 | 1.357 | at most 5 | 3.641 | 3.643 | ps | model bench, model fed by schematic runs, CI run of b7328dd |
-| cold_start | tt | 4.256 | 4.256 | at most 5 | 0.744 | 0.744 | us | model bench, model fed by schematic runs, CI run of b7328dd |
-| cold_start | ss | 4.256 | 4.256 | at most 5 | 0.744 | 0.744 | us | model bench, model fed by schematic runs, CI run of b7328dd |
-| cold_start | ff | 4.292 | 4.276 | at most 5 | 0.708 | 0.724 | us | model bench, model fed by schematic runs, CI run of b7328dd |
+| tdc_step | tt, N = 15 | 13.38 | 13.36 | 10.6 to 14.4 | 1.016 | 1.036 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| tdc_step | tt, N = 16 | 12.46 | 12.43 | 10.6 to 14.4 | 1.855 | 1.832 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| tdc_step | tt, N = 17 | 11.71 | 11.76 | 10.6 to 14.4 | 1.112 | 1.157 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| tdc_step | ss, N = 15 | 13.54 | 13.52 | 10.6 to 14.4 | 0.8552 | 0.8755 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| tdc_step | ss, N = 16 | 12.66 | 12.63 | 10.6 to 14.4 | 1.738 | 1.769 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| tdc_step | ss, N = 17 | 11.86 | 11.82 | 10.6 to 14.4 | 1.264 | 1.221 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| tdc_step | ff, N = 15 | 13.57 | 13.54 | 10.6 to 14.4 | 0.8315 | 0.8563 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| tdc_step | ff, N = 16 | 12.49 | 12.47 | 10.6 to 14.4 | 1.891 | 1.871 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| tdc_step | ff, N = 17 | 11.88 | 11.85 | 10.6 to 14.4 | 1.281 | 1.247 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| tdc_inl | tt | 0.964 | 0.963 | at most 2 | 1.036 | 1.037 | LSB | tdc_mismatch bench, schematic, CI run of 13a22a5 |
+| loop_bw | tt | 5.7 | 6.252 | 4.5 to 7.5 | 1.2 | 1.248 | MHz | model bench, model fed by schematic runs, CI run of 13a22a5 |
+| loop_bw | ss | 5.667 | 5.674 | 4.5 to 7.5 | 1.167 | 1.174 | MHz | model bench, model fed by schematic runs, CI run of 13a22a5 |
+| loop_bw | ff | 6.385 | 6.408 | 4.5 to 7.5 | 1.115 | 1.092 | MHz | model bench, model fed by schematic runs, CI run of 13a22a5 |
+| loop_peaking | tt | 1.038 | 1.021 | at most 1.5 | 0.4621 | 0.4794 | dB | model bench, model fed by schematic runs, CI run of 13a22a5 |
+| loop_peaking | ss | 1.044 | 1.073 | at most 1.5 | 0.456 | 0.4269 | dB | model bench, model fed by schematic runs, CI run of 13a22a5 |
+| loop_peaking | ff | 1.021 | 1.033 | at most 1.5 | 0.4785 | 0.4674 | dB | model bench, model fed by schematic runs, CI run of 13a22a5 |
+| jitter | tt | 1.349 | 1.355 | at most 5 | 3.651 | 3.645 | ps | model bench, model fed by schematic runs, CI run of 13a22a5 |
+| jitter | ss | 1.441 | 1.447 | at most 5 | 3.559 | 3.553 | ps | model bench, model fed by schematic runs, CI run of 13a22a5 |
+| jitter | ff | 1.359 | 1.357 | at most 5 | 3.641 | 3.643 | ps | model bench, model fed by schematic runs, CI run of 13a22a5 |
+| cold_start | tt | 4.256 | 4.256 | at most 5 | 0.744 | 0.744 | us | model bench, model fed by schematic runs, CI run of 13a22a5 |
+| cold_start | ss | 4.256 | 4.256 | at most 5 | 0.744 | 0.744 | us | model bench, model fed by schematic runs, CI run of 13a22a5 |
+| cold_start | ff | 4.292 | 4.276 | at most 5 | 0.708 | 0.724 | us | model bench, model fed by schematic runs, CI run of 13a22a5 |
 | bringup | tt | 0 | no figure | at most 0 | 0 | no figure |  | model bench, model fed by schematic runs, no 2x run |
 | bringup | ss | 0 | no figure | at most 0 | 0 | no figure |  | model bench, model fed by schematic runs, no 2x run |
 | bringup | ff | 0 | no figure | at most 0 | 0 | no figure |  | model bench, model fed by schematic runs, no 2x run |
-| lock_typical | tt | 10.2 | no figure | at most 37.5 | 27.3 | no figure | ps | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| lock_corners | tt | 10.2 | no figure | at most 37.5 | 27.3 | no figure | ps | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| lock_corners | ss | 7.626 | no figure | at most 37.5 | 29.87 | no figure | ps | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| lock_corners | ff | 6.004 | no figure | at most 37.5 | 31.5 | no figure | ps | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| lock_frequency | tt | 73 | no figure | at most 300 | 227 | no figure | ppm | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| lock_frequency | ss | 53.28 | no figure | at most 300 | 246.7 | no figure | ppm | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| lock_frequency | ff | 34.65 | no figure | at most 300 | 265.4 | no figure | ppm | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| model_agreement | tt | 4.63 | no figure | at most 20 | 15.37 | no figure | % | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| model_agreement | ss | 2.157 | no figure | at most 20 | 17.84 | no figure | % | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| model_agreement | ff | 16.01 | no figure | at most 20 | 3.989 | no figure | % | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| ref_spur | ss | -50.53 | no figure | at most -35 | 15.53 | no figure | dBc | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| power | tt | 3.332 | no figure | at most 15 | 11.67 | no figure | mW | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| duty_cycle | tt | 48.64 | no figure | 45 to 55 | 3.637 | no figure | % | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| duty_cycle | ss | 46.8 | no figure | 45 to 55 | 1.803 | no figure | % | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| duty_cycle | ff | 50.11 | no figure | 45 to 55 | 4.885 | no figure | % | lock bench, schematic, CI run of b7328dd, make lock-wire2x not run at this revision |
-| dll_lock_flags | tt, N = 15 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of b7328dd |
-| dll_lock_flags | tt, N = 16 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of b7328dd |
-| dll_lock_flags | tt, N = 17 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of b7328dd |
-| dll_lock_flags | ss, N = 15 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of b7328dd |
-| dll_lock_flags | ss, N = 16 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of b7328dd |
-| dll_lock_flags | ss, N = 17 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of b7328dd |
-| dll_lock_flags | ff, N = 15 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of b7328dd |
-| dll_lock_flags | ff, N = 16 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of b7328dd |
-| dll_lock_flags | ff, N = 17 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of b7328dd |
-| code_arrival | tt, N = 15 | 441.3 | 398.9 | at least 0 | 441.3 | 398.9 | ps | tdc bench, schematic, CI run of b7328dd |
-| code_arrival | tt, N = 16 | 499.5 | 520.6 | at least 0 | 499.5 | 520.6 | ps | tdc bench, schematic, CI run of b7328dd |
-| code_arrival | tt, N = 17 | 346.5 | 368.1 | at least 0 | 346.5 | 368.1 | ps | tdc bench, schematic, CI run of b7328dd |
-| code_arrival | ss, N = 15 | 368.1 | 292.2 | at least 0 | 368.1 | 292.2 | ps | tdc bench, schematic, CI run of b7328dd |
-| code_arrival | ss, N = 16 | 543.5 | 467.9 | at least 0 | 543.5 | 467.9 | ps | tdc bench, schematic, CI run of b7328dd |
-| code_arrival | ss, N = 17 | 393.6 | 430.2 | at least 0 | 393.6 | 430.2 | ps | tdc bench, schematic, CI run of b7328dd |
-| code_arrival | ff, N = 15 | 486.8 | 463.2 | at least 0 | 486.8 | 463.2 | ps | tdc bench, schematic, CI run of b7328dd |
-| code_arrival | ff, N = 16 | 464 | 475.2 | at least 0 | 464 | 475.2 | ps | tdc bench, schematic, CI run of b7328dd |
-| code_arrival | ff, N = 17 | 312.6 | 324.2 | at least 0 | 312.6 | 324.2 | ps | tdc bench, schematic, CI run of b7328dd |
+| lock_typical | tt | 10.2 | no figure | at most 37.5 | 27.3 | no figure | ps | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| lock_corners | tt | 10.2 | no figure | at most 37.5 | 27.3 | no figure | ps | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| lock_corners | ss | 7.626 | no figure | at most 37.5 | 29.87 | no figure | ps | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| lock_corners | ff | 6.004 | no figure | at most 37.5 | 31.5 | no figure | ps | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| lock_frequency | tt | 73 | no figure | at most 300 | 227 | no figure | ppm | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| lock_frequency | ss | 53.28 | no figure | at most 300 | 246.7 | no figure | ppm | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| lock_frequency | ff | 34.65 | no figure | at most 300 | 265.4 | no figure | ppm | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| model_agreement | tt | 4.63 | no figure | at most 20 | 15.37 | no figure | % | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| model_agreement | ss | 2.157 | no figure | at most 20 | 17.84 | no figure | % | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| model_agreement | ff | 16.01 | no figure | at most 20 | 3.989 | no figure | % | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| ref_spur | ss | -50.53 | no figure | at most -35 | 15.53 | no figure | dBc | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| power | tt | 3.332 | no figure | at most 15 | 11.67 | no figure | mW | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| duty_cycle | tt | 48.64 | no figure | 45 to 55 | 3.637 | no figure | % | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| duty_cycle | ss | 46.8 | no figure | 45 to 55 | 1.803 | no figure | % | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| duty_cycle | ff | 50.11 | no figure | 45 to 55 | 4.885 | no figure | % | lock bench, schematic, CI run of 13a22a5, make lock-wire2x not run at this revision |
+| dll_lock_flags | tt, N = 15 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of 13a22a5 |
+| dll_lock_flags | tt, N = 16 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of 13a22a5 |
+| dll_lock_flags | tt, N = 17 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of 13a22a5 |
+| dll_lock_flags | ss, N = 15 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of 13a22a5 |
+| dll_lock_flags | ss, N = 16 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of 13a22a5 |
+| dll_lock_flags | ss, N = 17 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of 13a22a5 |
+| dll_lock_flags | ff, N = 15 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of 13a22a5 |
+| dll_lock_flags | ff, N = 16 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of 13a22a5 |
+| dll_lock_flags | ff, N = 17 | 0 | 0 | at most 0 | 0 | 0 |  | tdc bench, schematic, CI run of 13a22a5 |
+| code_arrival | tt, N = 15 | 441.6 | 399.1 | at least 0 | 441.6 | 399.1 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| code_arrival | tt, N = 16 | 498.9 | 520.1 | at least 0 | 498.9 | 520.1 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| code_arrival | tt, N = 17 | 346.6 | 368.6 | at least 0 | 346.6 | 368.6 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| code_arrival | ss, N = 15 | 368.4 | 292.4 | at least 0 | 368.4 | 292.4 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| code_arrival | ss, N = 16 | 543.8 | 468.2 | at least 0 | 543.8 | 468.2 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| code_arrival | ss, N = 17 | 393.8 | 430.6 | at least 0 | 393.8 | 430.6 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| code_arrival | ff, N = 15 | 487.4 | 464.4 | at least 0 | 487.4 | 464.4 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| code_arrival | ff, N = 16 | 465.1 | 476.3 | at least 0 | 465.1 | 476.3 | ps | tdc bench, schematic, CI run of 13a22a5 |
+| code_arrival | ff, N = 17 | 313.3 | 324.6 | at least 0 | 313.3 | 324.6 | ps | tdc bench, schematic, CI run of 13a22a5 |
 <!-- end of margin table -->
 
 The settling run has a behavioural oscillator and divider fitted to the DCO runs at the
@@ -271,7 +271,11 @@ of each DLL's cycle error, with FB 11.5 and then 5.5 steps behind REF, so that t
 captured bits rise from rest and then fall. The bench prints the static errors idle, the pull of the
 firing cycles against the baseline and the errors while the converter fires, the ratio of
 successive cycle errors of each DLL while it settles, the bias swings, the captured
-words, and the step from the tap edges of the second word with its error from T/20. The
+words, and the step from the tap edges of the second word with its error from T/20. It
+reads each word 10.4 oscillator periods plus 0.3 ns after REF, by half the supply; at ss
+with doubled wire loads that instant comes before the last bits settle (6 bits within 10%
+to 90% of the supply in each of those runs, CI run of 13a22a5), while the logic takes the
+code at the next REF edge, which code_arrival bounds. The
 capture register and its output inverters are on transistors, and the bench prints when
 the captured code first changes and when it settles after REF at the converter's start
 input, against the input delays of code[*] that it reads from flow/constraint.sdc (rows
@@ -311,29 +315,31 @@ the crossings of the corners (`make crossings`, doc/crossings.rst).
 
 ### CPU time
 
-Taken from the sign-off logs of the CI run of b7328dd on 8 cores (nproc 8, AMD EPYC),
-one thread a run. As a reference for other machines, the tt dco bench took 320 CPU
+Taken from the sign-off logs of the CI run of 13a22a5 on 8 cores (nproc 8, AMD EPYC),
+one thread a ngspice run. As a reference for other machines, the tt dco bench took 326 CPU
 seconds there. Every run starts at once, and every bench but lock runs at a lower
 priority, so the CPU seconds of a run depend on the load beside it.
 
 | Bench | CPU minutes a run | Runs in sign-off | Runs in this CI run |
 |---|---|---|---|
-| lock, characterisation | 6.0 to 8.4 | 3 | tt 6.0, ss 6.0, ff 8.4 |
-| lock, settling run | 18 to 26 | 3 | tt 22.5, ss 18.3, ff 26.3 |
-| lock, transistor run with its pump run | 22 to 40 | 3 | tt 22.7, ss 22.1, ff 40.0 |
-| tdc | 10.3 to 27.5 | 18 | 276 in all, tt 11.1 to 13.6, ss 10.3 to 11.6, ff 21.6 to 27.5 |
-| tdc_mismatch | 19.0 to 19.2 | 2 | tt 19.2, tt with wire loads doubled 19.0 |
-| dco | 5.0 to 6.2 | 3 | tt 5.3, ss 5.0, ff 6.2 |
-| model | 13.6 to 19.0 | 6 | 96 in all, of which 52 in the DLL lock runs from reset |
-| flow | 34.7 | 1 | 2818 s of wall time on two cores |
+| lock, characterisation | 8.5 to 11.8 | 3 | tt 8.5, ss 8.7, ff 11.8 |
+| lock, settling run | 18 to 23 | 3 | tt 20.7, ss 17.6, ff 23.3 |
+| lock, transistor run with its pump run | 19 to 38 | 3 | tt 20.7, ss 19.3, ff 37.6 |
+| tdc | 9.4 to 20.4 | 18 | 224 in all, tt 9.9 to 12.8, ss 9.4 to 10.5, ff 14.8 to 20.4 |
+| tdc_mismatch | 19.6 to 19.8 | 2 | tt 19.8, tt with wire loads doubled 19.6 |
+| dco | 5.1 to 6.5 | 3 | tt 5.4, ss 5.1, ff 6.5 |
+| model | 14.0 to 19.8 | 6 | 99 in all, of which 53 in the DLL lock runs from reset |
+| flow | 38.5 | 1 | 4374 s of wall time on four threads at the lower priority |
 | logic | under 1 | 1 | |
 
-The sign-off rows took about 640 CPU minutes in all, over the plan's 450, and the
-whole CI run took 115 minutes (46,700 CPU seconds, SIGNOFF PASS), over the plan's 60 and under the 120 at which a
-landing is refused. The tests (`make test`, whose filter equivalence bench alone takes
-about 20 CPU minutes) run beside the sign-off. The tdc runs at ff cost about twice those
-at tt and ss, because their converter runs need the sparse solver at a charge tolerance
-of 1e-17, and every tdc run now locks both DLLs from reset. The faults are described in
+The sign-off rows took about 585 CPU minutes in all, over the plan's 450, and the whole
+CI run took 96 minutes (5750 s: spec rows 4799 s, faults 886 s; SIGNOFF PASS), over the
+plan's 60 and under the 120 at which a landing is refused. The faults took about 96 CPU
+minutes by the same logs (the model bench at three corners 49, the flow 34, the dco bench
+13). The CI run was not timed with `time`, so its whole user time is not given. The tests
+(`make test`, about 2.5 CPU minutes) run beside the sign-off. The tdc runs at ff cost about
+half as much again as those at tt and ss, because their converter runs need KLU at a 1 ps
+step, and every tdc run locks both DLLs from reset. The faults are described in
 doc/failures.rst and signoff/txpll.toml.
 
 ## Commands
