@@ -446,8 +446,12 @@ DLL lock flag at the detector's reset pulse
    tap 40 ps late. With the wire loads doubled the skew grows, and in the CI run of
    b7328dd DLL1's filter headed only 20 mV above its trip point at ss and N = 17 (46 and
    33 mV at N = 15 and 16). Every flag rose there, but 20 mV lies inside the spread of
-   the trip point over the 16 seeds (0.311 to 0.361 V), and no mismatch draw was made
-   with doubled wires, so the flag's margin at ss with doubled wires is still thin.
+   the trip point over the 16 seeds (0.311 to 0.361 V). The flag bench with the wire
+   loads doubled at ss and N = 17 (16 seeds, one schematic run at 13a22a5) gave every
+   flag high in lock with 17.3 to 62.1 mV over the trip point, and every flag low with
+   the tap 40 ps late. No seed failed, but the flag's margin at ss with doubled wires is
+   still thin; less skew in the exclusive-OR leak or a lower Rleak against Rcharge would
+   raise it, and neither is built.
 
 Loop
 ----

@@ -140,9 +140,13 @@ CI run of 13a22a5, and make lock-wire2x at f4dcca3 read 0.990, 1.111 and 0.939
 
 The lock flags of both DLLs rise from reset at every corner, ratio and wire scale. With
 the wire loads doubled at ss, DLL1's filter heads only 20 mV above the flag's trip point
-at N = 17 (46 and 33 mV at N = 15 and 16), inside the trip point's spread over 16
-mismatch seeds, so the flag's margin there is thin (design failure notes, DLL lock flag
-at the detector's reset pulse).
+at N = 17 (46 and 33 mV at N = 15 and 16). The flag's own bench (benches/dll/flag.sh, 16
+fixed mismatch seeds on the flag's eight devices, ss, N = 17, wire loads doubled, one
+schematic run at 13a22a5) gave every flag high in lock with 17.3 to 62.1 mV over the trip
+point (34.2 mV without offsets), and every flag low with the tap 40 ps late (94 to 143 mV
+under it). No seed failed, but 17 mV is thin against a trip point that spreads from 0.312
+to 0.362 V over the seeds (design failure notes, DLL lock flag at the detector's reset
+pulse).
 
 ### Margins
 
