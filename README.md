@@ -341,7 +341,7 @@ CI run took 96 minutes (5750 s: spec rows 4799 s, faults 886 s; SIGNOFF PASS), o
 plan's 60 and under the 120 at which a landing is refused. The faults took about 96 CPU
 minutes by the same logs (the model bench at three corners 49, the flow 34, the dco bench
 13). The CI run was not timed with `time`, so its whole user time is not given. The tests
-(`make test`, about 2.5 CPU minutes) run beside the sign-off. The tdc runs at ff cost about
+(`make test`, 136 CPU seconds in one run of it on the same machine) run beside the sign-off. The tdc runs at ff cost about
 half as much again as those at tt and ss, because their converter runs need KLU at a 1 ps
 step, and every tdc run locks both DLLs from reset. The faults are described in
 doc/failures.rst and signoff/txpll.toml.
