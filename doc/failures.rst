@@ -556,7 +556,7 @@ CI run over its time limit
    compiled by Verilator and runs in about 4 s; sign-off runs with -j 48; and the flow
    routes on four threads, which gives the same routed layout as two. In design runs
    at ff, all three ratios at both wire scales side by side, every converter run went
-   through on KLU in 665 to 682 CPU seconds, and a whole tdc run took 942 to 1280. At
+   through on KLU in 665 to 682 CPU seconds, and a whole tdc run in 942 to 1280. At
    N = 15 the step read 13.57 ps against 13.80 ps before: -0.11 ps comes from the
    finer time step (the same three rows on KLU at 1 ps gave 13.69 ps) and -0.12 ps
    from the order of the rows. The CI run of 13a22a5 then ended SIGNOFF PASS in 96
